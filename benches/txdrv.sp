@@ -132,6 +132,12 @@ Roffbias offrn 0 1meg
 * Two edges between 0.5 and 5.1 ns, each tail settled before the window ends.
 .meas tran edrive integ par('-v(vdrv)*i(vdrv)') from=0.5n to=5.1n
 .meas tran energy_pj param='1e12*edrive/2'
+
+* The charge through the coil, drawn at vdd, is the series capacitor's 2 C VDD^2. The rest of
+* energy_pj is overhead: predriver, bridge gates and drains, crowbar current, and the charge of
+* the coil's capacitance to substrate that does not pass the sense source.
+.meas tran loop_pj param='1e12*vdd*(upcharge - downcharge)/2'
+.meas tran overhead_pj param='energy_pj - loop_pj'
 .meas tran istatic avg i(vdrv) from=11n to=16n
 .meas tran static_ua param='-1e6*istatic'
 

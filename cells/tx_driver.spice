@@ -7,7 +7,7 @@ XMTP dp vss d vdd sg13_lv_pmos w=5u l=0.13u ng=1 ; always on, delay matched to t
 XMTN dp vdd d vss sg13_lv_nmos w=2u l=0.13u ng=1 ; always on, same as the inverter nmos
 XMAP1 gp1 dp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; rise set to match the series fall, legs within 11 ps
 XMAP2 gp1 en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; same as the data input
-XMAN1 gp1 dp ap vss sg13_lv_nmos w=4u l=0.13u ng=1 ; two in series, fanout 2.5 into the next stage
+XMAN1 gp1 dp ap vss sg13_lv_nmos w=4u l=0.13u ng=1 ; two in series, fanout 2.2 into the next stage
 XMAN2 ap en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; series with the data input
 XMBP1 gn1 db vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; matches the p-leg nand
 XMBP2 gn1 en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; matches the p-leg nand
@@ -15,32 +15,32 @@ XMBN1 gn1 db bn vss sg13_lv_nmos w=4u l=0.13u ng=1 ; matches the p-leg nand
 XMBN2 bn en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; matches the p-leg nand
 
 * P-LEG PREDRIVER
-XMP2P gp2 gp1 vdd vdd sg13_lv_pmos w=17.5u l=0.13u ng=2 ; fanout 3.4 into the last stage
-XMP2N gp2 gp1 vss vss sg13_lv_nmos w=7u l=0.13u ng=1 ; p to n 2.5 for equal rise and fall
-XMP3P gp3 gp2 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=6 ; fanout 4.3 into the bridge, 46 ps output edge at ss_hot
-XMP3N gp3 gp2 vss vss sg13_lv_nmos w=24u l=0.13u ng=3 ; p to n 2.5 for equal rise and fall
+XMP2P gp2 gp1 vdd vdd sg13_lv_pmos w=15.6u l=0.13u ng=2 ; fanout 3.5 into the last stage
+XMP2N gp2 gp1 vss vss sg13_lv_nmos w=6.2u l=0.13u ng=1 ; p to n 2.5 for equal rise and fall
+XMP3P gp3 gp2 vdd vdd sg13_lv_pmos w=54u l=0.13u ng=6 ; fanout 3.4 into the bridge, 46 ps output edge at ss_hot
+XMP3N gp3 gp2 vss vss sg13_lv_nmos w=21.6u l=0.13u ng=3 ; p to n 2.5 for equal rise and fall
 
 * N-LEG PREDRIVER
-XMN2P gn2 gn1 vdd vdd sg13_lv_pmos w=17.5u l=0.13u ng=2 ; same as the p leg
-XMN2N gn2 gn1 vss vss sg13_lv_nmos w=7u l=0.13u ng=1 ; same as the p leg
-XMN3P gn3 gn2 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=6 ; same as the p leg
-XMN3N gn3 gn2 vss vss sg13_lv_nmos w=24u l=0.13u ng=3 ; same as the p leg
+XMN2P gn2 gn1 vdd vdd sg13_lv_pmos w=15.6u l=0.13u ng=2 ; same as the p leg
+XMN2N gn2 gn1 vss vss sg13_lv_nmos w=6.2u l=0.13u ng=1 ; same as the p leg
+XMN3P gn3 gn2 vdd vdd sg13_lv_pmos w=54u l=0.13u ng=6 ; same as the p leg
+XMN3N gn3 gn2 vss vss sg13_lv_nmos w=21.6u l=0.13u ng=3 ; same as the p leg
 
 * H-BRIDGE
-XMHPP sidep gp3 vdd vdd sg13_lv_pmos w=240u l=0.13u ng=24 ; 9 ohm on at tt, whole driver leaks 5.9 uA at ff_hot
-XMHPN sidep gp3 vss vss sg13_lv_nmos w=120u l=0.13u ng=12 ; 5.5 ohm on at tt, n to p width for least gate charge
-XMHNP siden gn3 vdd vdd sg13_lv_pmos w=240u l=0.13u ng=24 ; same as the p leg
-XMHNN siden gn3 vss vss sg13_lv_nmos w=120u l=0.13u ng=12 ; same as the p leg
+XMHPP sidep gp3 vdd vdd sg13_lv_pmos w=168u l=0.13u ng=16 ; 12.5 ohm on at tt, 19.4 ohm with the nmos against 20 allowed
+XMHPN sidep gp3 vss vss sg13_lv_nmos w=90u l=0.13u ng=10 ; 6.9 ohm on at tt, p to n 1.9 for least gate charge per ohm
+XMHNP siden gn3 vdd vdd sg13_lv_pmos w=168u l=0.13u ng=16 ; same as the p leg
+XMHNN siden gn3 vss vss sg13_lv_nmos w=90u l=0.13u ng=10 ; same as the p leg
 
 * SERIES CAPACITOR AND RESISTORS
 * The rppd segments are at the minimum length, so the contact heads carry a third of their
 * resistance. The heads neither follow the sheet corner nor rise with temperature, which keeps
-* the loop within 15 percent of typical at ss_hot, where the bridge is up by 45 percent.
+* the loop within 20 percent of typical at ss_hot, where the bridge is up by 55 percent.
 XCS mid sidep cap_cmim w=36.5u l=36.5u ; 2.0 pF, bottom plate on the driven side
-XRP1 mid rp vss rppd w=11.2u l=0.5u ; 17.9 ohm, 2 mA/um at the 22 mA peak of ff_cold
-XRP2 rp coilp vss rppd w=11.2u l=0.5u ; 17.9 ohm, loop 90 ohm with the bridge
-XRN1 siden rn vss rppd w=11.2u l=0.5u ; half the series resistance on each coil end
-XRN2 rn coiln vss rppd w=11.2u l=0.5u ; same as the p side
+XRP1 mid rp vss rppd w=12.4u l=0.5u ; 16.1 ohm, 1.8 mA/um at the 22 mA peak of ff_cold
+XRP2 rp coilp vss rppd w=12.4u l=0.5u ; 16.1 ohm, loop 90 ohm with the bridge
+XRN1 siden rn vss rppd w=12.4u l=0.5u ; half the series resistance on each coil end
+XRN2 rn coiln vss rppd w=12.4u l=0.5u ; same as the p side
 
 * WIRES
 Cwgp3 gp3 vss 15f ; estimated wire

@@ -56,8 +56,11 @@ def deck(case):
         f"Vn siden vss {pwl(siden)}",
         f"Cs sidep mid {C}",
         f"Rp mid coilp {case['resistance'] / 2}",
-        f"Rn coiln siden {case['resistance'] / 2}",
-        "Iload vdd vss pwl(0 50u 10.9n 50u 11n 100u)",
+        f"Rn coiln loopn {case['resistance'] / 2}",
+        "Vloop loopn siden 0",
+        # a lossless bridge: the supply gives the power that the bridge puts into the loop
+        "Bsupply vdd vss i='i(Vloop)*(v(sidep)-v(siden))/vdd'",
+        f"Iload vdd vss pwl(0 {case['load']} 10.9n {case['load']} 11n 100u)",
         ".ends tx_driver",
         "Vdrv vdrv 0 {vdd}",
         "Vd d 0 0",
@@ -84,11 +87,13 @@ def deck(case):
 def expected(case):
     """Figures of the case, computed without ngspice."""
     step = 0.05e-12
-    t = np.arange(0, 16e-9, step)
+    # start 10 ns early so that the loop has settled at -VDD, as in ngspice's operating point
+    early = 10e-9
+    t = np.arange(0, 16e-9 + early, step) - early
     points = bridge_points(case["targets"], case["ramps"])
     v = np.interp(t, [p[0] for p in points], [p[1] for p in points])
     loop = signal.lti([C, 0], [L * C, case["resistance"] * C, 1])
-    _, i, _ = signal.lsim(loop, v, t)
+    _, i, _ = signal.lsim(loop, v, t + early)
 
     def pick(time, sign):
         window = (t >= time * 1e-9 + 0.2e-9) & (t <= time * 1e-9 + 0.7e-9)
@@ -110,6 +115,12 @@ def expected(case):
     sidep, siden = (v[first] + VDD) / 2, (VDD - v[first]) / 2
     extra = np.trapezoid((VDD - sidep + siden) * i[first], t[first]) / np.trapezoid(i[first] ** 2, t[first])
     ramps = case["ramps"]
+    drive = (t >= 0.5e-9) & (t <= 5.1e-9)
+    supplied = np.trapezoid(i[drive] * v[drive], t[drive]) / VDD
+    up = (t >= 1.0e-9) & (t <= 3.1e-9)
+    down = (t >= 3.0e-9) & (t <= 5.1e-9)
+    loop = 1e12 * VDD * (np.trapezoid(i[up], t[up]) - np.trapezoid(i[down], t[down])) / 2
+    energy = 1e12 * VDD * (case["load"] * 4.6e-9 + supplied) / 2
     return {
         "coil_peak_ma": 1e3 * min(peaks),
         "loop_ohm": case["resistance"] + extra,
@@ -118,7 +129,9 @@ def expected(case):
         "rx_trail_mv": 1e3 * max(case["trails"]),
         "open_pulse_mv": 1e3 * min(case["open"][:3]),
         "edge_ps": 1e12 * 0.8 * max(ramps[0], ramps[1]),
-        "energy_pj": 1e12 * 50e-6 * VDD * 4.6e-9 / 2,
+        "energy_pj": energy,
+        "loop_pj": loop,
+        "overhead_pj": energy - loop,
         "static_ua": 100.0,
         "off_peak_ma": 1e3 * max(abs(value) for _, value in case["off"]),
     }
@@ -126,11 +139,12 @@ def expected(case):
 
 TOLERANCE = {"coil_peak_ma": 0.01, "loop_ohm": 0.01, "damping_ratio": 0.01, "rx_pulse_mv": 0.005,
              "rx_trail_mv": 0.005, "open_pulse_mv": 0.005, "edge_ps": 0.02, "energy_pj": 0.01,
-             "static_ua": 0.01, "off_peak_ma": 0.005}
+             "loop_pj": 0.01, "overhead_pj": 0.01, "static_ua": 0.01, "off_peak_ma": 0.005}
 
 CASE_A = {
     "name": "a",
     "resistance": 90.0,
+    "load": 200e-6,
     # smallest step on edge 4 (falling); rising edge 1 slower than falling edge 2
     "targets": [VDD, -VDD, VDD, -0.8 * VDD, VDD, -VDD, VDD],
     "ramps": [40e-12, 100e-12, 40e-12, 40e-12, 40e-12, 40e-12, 40e-12],
@@ -144,6 +158,7 @@ CASE_A = {
 CASE_B = {
     "name": "b",
     "resistance": 60.0,
+    "load": 300e-6,
     # smallest step on edge 7 (rising); falling edge 2 slower than rising edge 1
     "targets": [VDD, -VDD, VDD, -VDD, VDD, -VDD, 0.7 * VDD],
     "ramps": [100e-12, 40e-12, 40e-12, 40e-12, 40e-12, 40e-12, 40e-12],
