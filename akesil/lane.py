@@ -20,7 +20,9 @@ LEVELS = ["lane/tx_lane.spice", "lane/rx_lane.spice", "lane/lane.spice", "channe
 RESET_END = 4e-9          # divider reset released in a low phase of the bench clock
 CLOCK_ON = 6e-9           # forwarded clock driver enabled
 DATA_ON = 8e-9            # data driver enabled
-LATENCY = 14e-9           # parallel input to deserialiser output, with margin
+SETTLE = 14e-9            # after the data driver is enabled, before the first word is taken
+TAIL = 24e-9              # run on past the last word, longer than the lane's latency
+PREAMBLE = (1, 0, 1, 0, 1, 0, 1, 0)  # sets both receive latches before the PRBS
 SOURCE_OHMS = 200         # bench clock and data source impedance
 EDGE = 40e-12             # bench source edges, 0 to 100%
 CODE_BITS = 6
@@ -145,8 +147,11 @@ def lane_instance():
 
 # OFFSET TRIM
 
-def trim_deck(header, cells, codes, stop=6e-9):
-    """Both receive chains on their coils, transmit drivers off, hysteresis off."""
+def trim_deck(header, cells, codes):
+    """Both front ends with their trim DACs on their coils, transmit drivers off, hysteresis off.
+
+    With the drivers off and hysteresis off the latch state is a static decision, so the
+    operating point gives it, and the delay cells behind the latches play no part."""
     return "\n".join([
         "akesil offset trim step",
         preamble(header, cells),
@@ -161,13 +166,12 @@ def trim_deck(header, cells, codes, stop=6e-9):
         static_source("hyst", "hyst", 0),
         code_sources("tdat", codes["data"]),
         code_sources("tclk", codes["clock"]),
-        code_sources("dly", MID_CODE),
-        "Xrx_dat rd_p rd_n hyst tdat5 tdat4 tdat3 tdat2 tdat1 tdat0 dly5 dly4 dly3 dly2 dly1 dly0 nrz_dat od odb vdd_rx 0 rx_lane",
-        "Xrx_clk rc_p rc_n hyst tclk5 tclk4 tclk3 tclk2 tclk1 tclk0 dly5 dly4 dly3 dly2 dly1 dly0 nrz_clk oc ocb vdd_rx 0 rx_lane",
-        "Cfl_d od 0 10f", "Cfl_c oc 0 10f",
-        f".tran {STEP:.1e} {stop:.3e} 0 {MAX_STEP:.1e}",
-        f".meas tran nrz_data avg v(nrz_dat) from={stop - 1e-9:.3e} to={stop:.3e}",
-        f".meas tran nrz_clock avg v(nrz_clk) from={stop - 1e-9:.3e} to={stop:.3e}",
+        "Xafe_dat rd_p rd_n itp_dat itn_dat hyst nrz_dat nrzb_dat vdd_rx 0 rx_afe",
+        "Xdac_dat tdat5 tdat4 tdat3 tdat2 tdat1 tdat0 itp_dat itn_dat vdd_rx 0 rx_trim_dac",
+        "Xafe_clk rc_p rc_n itp_clk itn_clk hyst nrz_clk nrzb_clk vdd_rx 0 rx_afe",
+        "Xdac_clk tclk5 tclk4 tclk3 tclk2 tclk1 tclk0 itp_clk itn_clk vdd_rx 0 rx_trim_dac",
+        ".control", "op", "let nrz_data = v(nrz_dat)", "let nrz_clock = v(nrz_clk)",
+        "print nrz_data nrz_clock", ".endc",
         ".end",
     ])
 
@@ -196,15 +200,10 @@ def offset_search(header, cells, vdd, folder):
 # DELAY TABLE
 
 def delay_table(header, cells, folder):
-    deck = (ROOT / "benches/delay_table.sp").read_text()
-    title, _, body = deck.partition("\n")
-    body = re.sub(r"\$ROOT", str(ROOT), body)
-    output = ngspice.run("\n".join([title, header, cells, body]), folder, "delay_table")
-    found = ngspice.figures(output)
-    table = [found.get(f"delay_code_{code}") for code in range(2 ** CODE_BITS)]
-    if any(value is None for value in table):
-        raise ngspice.SimulationError("delay table is missing codes")
-    return table
+    """Delay of every code, from the delay bench's code 0 and bit weights."""
+    from akesil import delay
+
+    return delay.table_from_figures(delay.run(header, cells, folder))
 
 
 def nearest_code(table, target):
@@ -353,17 +352,29 @@ def clock_phase(time, data, clock, vdd, start):
 
 
 def compare_prbs(bits, received, min_bits=254):
-    """Errors over the PRBS7 bits alone.
+    """Errors over the PRBS7 bits sent after the latency, each bit never received counted as one.
 
     After the last word the bench holds its inputs, so the lane goes on sending that word.
-    The alignment is found against what was really sent, and the tail is then cut off."""
-    held = list(bits) + list(bits[-8:]) * (len(received) // 8 + 1)
-    latency = measure.compare(held, received, min_bits)["latency"]
-    return measure.compare(bits, received[:len(bits) - latency], min_bits)
+    The alignment is found against what was really sent, no later than leaves min_bits to
+    count, and the tail is then cut off. A recovered clock that stops delivers fewer words,
+    so the bits counted are always the bits sent less the latency, never the bits received."""
+    bits = list(bits)
+    received = list(received)
+    latest = len(bits) - min_bits
+    if latest < 0:
+        raise ValueError(f"only {len(bits)} bits sent, {min_bits} needed")
+    if not received:
+        raise ValueError("no deserialiser words received")
+    held = bits + bits[-8:] * (len(received) // 8 + 1)
+    latency = measure.compare(held[:latest + len(received)], received, 1)["latency"]
+    expected = len(bits) - latency
+    delivered = received[:expected]
+    errors = measure.compare(bits[latency:latency + len(delivered)], delivered, 1)["errors"]
+    return {"errors": errors + expected - len(delivered), "bits": expected, "latency": latency}
 
 
 def run_lane(header, cells, codes, bits, first_edge, launch, folder, name):
-    stop = first_edge + (len(bits) // 8) * WORD + LATENCY
+    stop = first_edge + (len(bits) // 8) * WORD + TAIL
     deck = lane_deck(header, cells, codes, bits, first_edge, launch, stop, PROBES)
     ngspice.run(deck, folder, name)
     return read_waves(folder)
@@ -401,11 +412,15 @@ def figures(corner=None, folder=None, total_bits=288, standins=()):
     result.update(delay_clock=codes["delay_clock"], delay_data=MID_CODE, phase_at_mid_ui=phase)
 
     # PRBS7 through the lane
-    bits = measure.prbs7(total_bits)
-    time, waves = run_lane(header, cells, codes, bits, first_edge, launch, folder / "prbs", "prbs")
-    start = DATA_ON + LATENCY
+    # The receive latch holds whatever state it powered up in until the first pulse, so one
+    # word of alternating bits goes first. Only the PRBS7 bits after it are counted.
+    bits = measure.prbs7(total_bits - len(PREAMBLE))
+    sent = list(PREAMBLE) + bits
+    time, waves = run_lane(header, cells, codes, sent, first_edge, launch, folder / "prbs", "prbs")
+    start = DATA_ON + SETTLE
     received = received_bits(time, waves, vdd, start)
-    comparison = compare_prbs(bits, received)
+    preamble_left = max(0, len(PREAMBLE) - compare_prbs(sent, received)["latency"])
+    comparison = compare_prbs(bits, received[preamble_left:])
     result.update(errors=comparison["errors"], bits=comparison["bits"])
 
     inside = time > start

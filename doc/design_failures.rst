@@ -31,6 +31,20 @@ Driver operating point at ss_cold
    The first solver guess left the transmit loop connected only through off bridge devices, and
    the operating point needed gmin stepping. The driver bench sets a 1 Tohm shunt on every node.
 
+Driver energy above its allotment
+   The energy budget allows the driver 6.8 pJ a transition at tt, 1.0 pJ above the 5.8 pJ of the
+   series capacitor. The first cut took 7.70 pJ. Cutting the bridge to its 20 ohm on-resistance
+   allowance (168/90 um) and the predriver taper with it brought the txdrv bench to 7.30 pJ at
+   tt. At that allowance the bridge gates alone take 0.61 pJ and its drains with the coil's
+   charge to substrate another 0.45 pJ, so 1.0 pJ is spent before any predriver. A 90/48 um
+   bridge reaches 6.74 pJ, but its loop reaches 150 ohm and its edge 527 ps at ss_hot. The row
+   stays open, and the way forward is a budget decision (bridge allowance or capacitor).
+
+Predriver with one stage fewer
+   Dropping one predriver stage put the two legs 12 to 72 ps apart and slowed the ss_hot edge to
+   80 to 139 ps, because the larger nand unbalanced the data split's inverter and pass gate. The
+   driver keeps three stages, which cost about 0.06 pJ a transition.
+
 Trailing lobe larger than planned
    The plan kept the trailing lobe at the receiver to 14 mV, but left the receive coil's own
    capacitance (46 fF differential) out of the input network. With 200 ohm and 100 fF the coil
@@ -44,33 +58,66 @@ Lane run time
    cost four times more again. The lane runs with a 20 ps ceiling (crossings move by under
    4 ps against 2 ps) and sends 288 bits, which leaves at least 254 compared.
 
-Receiver front end not closed
-   No receiver front end met the pulse at tt yet, so rx_afe and rx_trim_dac are not in the
-   lane. The attempts, all at tt on the real channel and driver, failed as follows.
+Receiver front end
+   The receive pulse is a doublet whose trailing lobe has the same area as its leading lobe,
+   so every linear front end leaves an opposite excursion of a third of its peak, and the
+   first attempts failed on it. Every attempt below ran at tt on the real tx_driver into the
+   coil pair, 127 bits of PRBS7, in design runs of candidate netlists (schematic, not kept in
+   the project).
 
    * Pseudo-differential inverter stages with diode or feedback loads have a gain-bandwidth of
      about 4.6 GHz a stage. The 60 ps leading lobe gets a fifth of the DC gain, while the slow
      tail after it gets all of it and flips the latch.
    * Resistor-loaded nmos stages (pole near 6 GHz) with a 120 ohm termination and a latch whose
      inputs are shorted for 300 to 400 ps after each change of state caught some pulses and
-     missed isolated ones. The latch needed a pulse 2.5 to 3 times its DC threshold, and that
-     ratio moved fast with the cross-coupled load ratio (1.2 flipped on the trailing lobe, 1.4
-     missed 160 mV pulses at the latch).
+     missed isolated ones.
    * Blanking started by a change of the output never starts when a pulse leaves the state as
      it was (after power-up or an error), so the lobe after it flips the latch and the output
      can lock to inverted data. Blanking must start on a detected pulse of either sign.
-   * A DC-coupled chain without a common-mode loop per stage walked off its bias, because the
-     trip-point differences of unequal widths were multiplied down the chain. A replica of a
+   * A DC-coupled chain without a common-mode loop per stage walked off its bias. A replica of a
      whole stage setting one common mode for every stage fixed it.
    * A series switch in the cross-coupled loads to disable hysteresis left the latch unable to
-     hold. The enable now switches extra diode loads in parallel instead.
+     hold.
+   * Two ratio stages (4u drivers, diode loads of 1.6u, DC gain 2.2 each) before a ratioed
+     latch of diode loads and a cross-coupled pair. Every latch whose DC threshold lay above the
+     undershoot (5 to 14 mV input-referred) flipped once from its balanced start and never
+     again. A settled state sits 610 mV from the trip, so a flip needs about 8 fC on some 48 fF
+     against the 3 to 5 fC that the bump delivers above threshold. A lower threshold flipped on
+     the undershoot as well. A CML latch with diode and cross-coupled pmos loads behaved the
+     same way, because its settled state is a whole Vsg deep.
+   * A third ratio stage compresses the bump but not the undershoot, so the ratio rose from
+     0.30 to 0.47. An RC low-pass of rppd and cap_cmim at the input made it 0.34 against 0.23.
+   * Skewed inverters as pulse detectors moved only 0.2 V on a 50 mV, 60 ps overdrive, and their
+     rest level was set against the bias replica rather than the stage, so most of the skew went
+     into the stage's own 19 mV offset.
+   * Mirror-loaded detectors behind diode-loaded stages reached their threshold only after the
+     bump had passed, because the mirror node carried the drain of a trim device. Their output
+     then rested near the next inverter's trip, and the latch received half swings.
 
-   An ideal low-pass view of the received pulse (benches/received_lowpass.sp run with `python3 -m akesil.sim` at tt, driver and channel as in the
-   lane, 200 ohm and 100 fF) shows the way forward. With a 100 ps time constant the received
-   di/dt pulse turns into the shape of the coil current, a 21 mV bump with a -5.7 mV undershoot
-   (0.27 of it), against 52/-24 mV (0.46) unfiltered. A front end whose bandwidth is about
-   1.6 GHz, with enough gain after it, leaves a threshold window that a fixed hysteresis can hit
-   over corners.
+   The fix keeps the latch out of the analog path. Two pairs of a transconductance inverter into
+   an inverter with an rppd feedback resistor give a gain of 10 at 3 GHz, twice the
+   gain-bandwidth of the diode-loaded stages at the same current. A mirror-loaded detector for
+   each sign compares the two sides, with its threshold set by the mirror ratio (0.61), and a
+   NAND latch is set and reset by the detectors, so no analog node has to be pulled out of a
+   deep state. An accepted detection blanks the detector of the other sign for about 250 ps.
+   The first restoring inverter behind each detector has a strong nmos, so a short detection
+   still reaches a rail. At tt this recovers 127 bits without error for leading lobes of 0.85
+   to 1.15 times the lane's. The window misses the plan's +-20% at tt, and the design fails at
+   ss_hot, ss_cold and ff_cold, where the self-biased stages draw 0.26 to 3.0 mA against 1.6 mA
+   at tt.
+
+Trim trip away from the thresholds' centre
+   With hysteresis off, the two detectors left a dead band of +-2.5 mV, in which neither
+   fired and the latch held its state, so the trim search saw hysteresis. The reset now comes
+   from the complement of the positive detection while hysteresis is off. The positive
+   detector alone then tripped at +2.5 mV against a thresholds' centre of 0 mV, because its
+   output rests near the next inverter's trip. An extra mirror output switched in for trim
+   (1.3:1 in all) puts the trim trip within 0.3 mV of the centre at tt.
+
+Trim step too large
+   The first trim unit (0.3u by 0.26u) gave 10.6 uA, an 8 mV step. A unit of 0.3u by 1.3u
+   gives 2.3 to 3.8 mV over the five corners (2.7 mV at tt) in design runs of the front end
+   with its DAC, against the plan's 4 mV at most.
 
 Serialiser bench sampled past its end
    The serialiser bench keeps four spare slots so that a late pipeline shows as latency. Its

@@ -62,9 +62,11 @@ Findings of the first review
    * - 8. A 5-bit delay could not give both step and range.
      - degrades margin at ff
      - 6-bit code, step at most 30 ps at ss, range at least 2 UI at ff.
-     - The ``delay_table`` bench prints the step and range at each corner, but it takes over 25
-       CPU minutes a corner, so its rows are not in the sign-off yet. The logic bench case with the
-       eye centre near the end of the code range is not written yet.
+     - The ``delay`` bench (code 0, each single bit and code 63, about 1.5 CPU minutes a corner)
+       and the project rows delay_step (at most 30 ps at ss_hot and ss_cold) and delay_range (at
+       least 1000 ps at ff_hot and ff_cold) in the sign-off. The step is predicted from the bit
+       weights; a 64-code run at ss_cold, made once, found 27.8 ps against 26.0 ps predicted. The
+       logic bench case with the eye centre near the end of the code range is not written yet.
    * - 9. A lane that never toggles trains as clean.
      - false pass
      - prbs7_check counts a 16-bit word with no transition as an error.
@@ -105,3 +107,50 @@ Cases of the second reading
        search of the benches keeps offset_cal's rule.
      - The lane's own offset search keeps offset_cal's rule. The trim DAC and its step bench are
        not built yet, and neither is the offset bench with its mismatch run.
+
+Findings of the review of the revised receiver plan
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10. A shaping pole made by an inverter's output spreads 1.8 times over corners, and the
+       window of a fixed threshold closes.
+     - blocks the lane
+     - rx_afe takes the blanking route. Two pairs of a transconductance inverter into an inverter
+       with an rppd feedback resistor give a gain of 10 at 3 GHz, a detector for each sign
+       compares the two sides with a threshold set by a mirror ratio, and an NRZ latch is set and
+       reset by the detectors. An accepted detection of one sign blanks the other sign.
+     - At tt, a design run of the receiver on the real driver and coil pair recovers 127 bits of
+       PRBS7 without error for leading lobes from 0.85 to 1.15 times the lane's (45 to 60 mV), and
+       misses at 0.75 and 1.3 times. The sense bench, with its smallest and largest recovered lobe
+       at every corner and its project rows, is not written yet. At ss_hot, ss_cold and ff_cold the
+       same design run fails (design failures note).
+   * - 11. Blanking of 250 ps at ff_cold overruns the UI at ss_hot.
+     - blocks the lane
+     - Blanking starts from an accepted detection and ends when a node charged by a weak pmos
+       recovers, about 250 ps at tt.
+     - The lane at tt (errors and bits, where a stopped clock reads as errors, unit test of the bit
+       comparison). The blanking time at ff_cold and ss_hot is not measured yet, and the lane at
+       ss_hot and ss_cold fails with the receiver as it is.
+   * - 12. The trained clock sits half a UI of unmatched delay from the data.
+     - degrades margin
+     - The trim DAC is biased from a quarter-size replica of the first inverter, so the step
+       follows the first stage's transconductance (2.3 to 3.8 mV over corners in design runs).
+     - The drift bench and the trim-at-one-end run are not built yet, because training on the
+       model is not built.
+   * - 13. The CPU budget covered one configuration.
+     - degrades CI time
+     - The deserialiser's sixteen kit flops are replaced by rx_dff, and the trim search takes the
+       operating point of the front ends alone instead of a transient of both whole chains.
+     - The lane's CPU seconds a nanosecond in the README, with the run that made it.
+   * - 14. The energy allotment added to more than 15 pJ/bit.
+     - blocks the energy row
+     - The bridge is cut to its 20 ohm allowance and the predriver taper with it.
+     - The txdrv bench's energy a transition at tt (7.30 pJ, over the 6.8 pJ allotment, pending
+       with its reason) and the lane's energy row at tt.

@@ -19,7 +19,7 @@ xrxd rd_p rd_n hyst_en tdat5 tdat4 tdat3 tdat2 tdat1 tdat0 ddat5 ddat4 ddat3 dda
 xrxc rc_p rc_n hyst_en tclk5 tclk4 tclk3 tclk2 tclk1 tclk0 dclk5 dclk4 dclk3 dclk2 dclk1 dclk0
 + nrz_clk ckr ckrb vdd_rx vss rx_lane
 Cw_dat dat vss 10f ; delay cell to both flops, about 60 um
-Cw_ckr ckr vss 12f ; clock to flop, two first stages and spine buffer
+Cw_ckr ckr vss 20f ; clock to flop and the eight shift-register stages
 Cw_ckrb ckrb vss 10f ; clock to flop and divider
 
 * RETIMING
@@ -29,35 +29,32 @@ xfo dat ckrb qo qob vdd_rx vss rx_flop
 * DESERIALISER CLOCKS
 * The dividers run from the falling edge so that the parallel capture lands half a
 * period after the shift registers move.
-xbck cks ckr vdd_rx vss sg13g2_buf_4
 xdv2 ckrb rst_rx ck500r ck500rb vdd_rx vss clk_div2
 xdv4 ck500r rst_rx ck250i ck250ib vdd_rx vss clk_div2
 xdv8 ck250i rst_rx ck125r ck125rb vdd_rx vss clk_div2
 xbw ck250r ck250i vdd_rx vss sg13g2_buf_4
-Cw_cks cks vss 8f ; clock spine of eight flops
 Cw_ck250 ck250r vss 8f ; capture spine of eight flops
 
 * SHIFT REGISTERS, EVEN AND ODD BITS
-* The first stages take the unbuffered clock, because qe moves one rx_flop clock-to-q
-* after the same edge and a buffered clock would race it.
-xse0 se0 se0b ckr qe rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xse1 se1 se1b cks se0 rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xse2 se2 se2b cks se1 rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xse3 se3 se3b cks se2 rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xso0 so0 so0b ckr qo rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xso1 so1 so1b cks so0 rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xso2 so2 so2b cks so1 rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xso3 so3 so3b cks so2 rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xrstb rst_rxb rst_rx vdd_rx vss sg13g2_inv_1
+* Every stage takes the unbuffered clock. A spine buffer delays its stages by about as
+* much as rx_dff's clock-to-q, so a stage behind it would race the first one.
+xse0 qe ckr se0 vdd_rx vss rx_dff
+xse1 se0 ckr se1 vdd_rx vss rx_dff
+xse2 se1 ckr se2 vdd_rx vss rx_dff
+xse3 se2 ckr se3 vdd_rx vss rx_dff
+xso0 qo ckr so0 vdd_rx vss rx_dff
+xso1 so0 ckr so1 vdd_rx vss rx_dff
+xso2 so1 ckr so2 vdd_rx vss rx_dff
+xso3 so2 ckr so3 vdd_rx vss rx_dff
 
 * PARALLEL CAPTURE
 * w0 is the oldest bit of the word: se3 was sampled on the rising edge before so3.
-xw0 w0 w0b ck250r se3 rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xw1 w1 w1b ck250r so3 rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xw2 w2 w2b ck250r se2 rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xw3 w3 w3b ck250r so2 rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xw4 w4 w4b ck250r se1 rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xw5 w5 w5b ck250r so1 rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xw6 w6 w6b ck250r se0 rst_rxb vdd_rx vss sg13g2_dfrbp_1
-xw7 w7 w7b ck250r so0 rst_rxb vdd_rx vss sg13g2_dfrbp_1
+xw0 se3 ck250r w0 vdd_rx vss rx_dff
+xw1 so3 ck250r w1 vdd_rx vss rx_dff
+xw2 se2 ck250r w2 vdd_rx vss rx_dff
+xw3 so2 ck250r w3 vdd_rx vss rx_dff
+xw4 se1 ck250r w4 vdd_rx vss rx_dff
+xw5 so1 ck250r w5 vdd_rx vss rx_dff
+xw6 se0 ck250r w6 vdd_rx vss rx_dff
+xw7 so0 ck250r w7 vdd_rx vss rx_dff
 .ends lane

@@ -105,10 +105,32 @@ def test_compare_prbs_ignores_held_tail_and_counts_planted_errors():
     assert lane.compare_prbs(bits, planted)["errors"] == 3
 
 
-def test_compare_prbs_short_stream_fails():
+def test_compare_prbs_late_short_stream_counts_missing_bits():
+    bits = measure.prbs7(320)
+    result = lane.compare_prbs(bits, bits[100:])
+    assert result["bits"] == 320 - result["latency"] >= 254
+    assert result["errors"] >= result["bits"] - 220
+    assert result["errors"] > 100
+
+
+def test_compare_prbs_stopped_stream_counts_every_missing_bit():
+    bits = measure.prbs7(320)
+    received = bits[21:21 + 120]
+    assert lane.compare_prbs(bits, received) == {"errors": 320 - 21 - 120, "bits": 299, "latency": 21}
+    received[60] ^= 1
+    assert lane.compare_prbs(bits, received)["errors"] == 320 - 21 - 120 + 1
+    longer = measure.prbs7(480)
+    assert lane.compare_prbs(longer, longer[21:21 + 300]) == {"errors": 480 - 21 - 300, "bits": 459, "latency": 21}
+
+
+def test_compare_prbs_without_words_or_bits_fails():
     bits = measure.prbs7(320)
     with pytest.raises(ValueError):
-        lane.compare_prbs(bits, bits[100:])
+        lane.compare_prbs(bits, [])
+    with pytest.raises(ValueError):
+        lane.compare_prbs(bits[:200], bits[10:200])
+    with pytest.raises(ValueError):
+        lane.compare_prbs(bits, [0, 1, 2] * 100)
 
 
 def test_compare_prbs_dead_lane_never_passes():
@@ -118,3 +140,38 @@ def test_compare_prbs_dead_lane_never_passes():
     except ValueError:
         return
     assert errors > 100
+
+
+# STOPPED RECOVERED CLOCK
+
+def deserialiser_waves(stream, clocked_words, step=10e-12):
+    """Words of stream on w0 to w7, each 100 ps after its capture edge, with ck250r
+    stopping low after clocked_words rising edges."""
+    words = [stream[8 * k:8 * k + 8] for k in range(len(stream) // 8)]
+    time = np.arange(0, (len(words) + 2) * lane.WORD, step)
+    running = time < (clocked_words + 0.75) * lane.WORD
+    waves = {"v(ck250r)": VDD * (((time % lane.WORD) < lane.WORD / 2) & running)}
+    for index in range(8):
+        column = np.zeros_like(time)
+        for number, word in enumerate(words):
+            column[time >= (number + 1) * lane.WORD + 100e-12] = VDD * word[index]
+        waves[f"v(w{index})"] = column
+    return time, waves
+
+
+def test_stopped_recovered_clock_reads_as_errors():
+    bits = measure.prbs7(320)
+    latency = 16
+    stream = bits[latency:] + bits[-8:] * 3
+    start = 0.5 * lane.WORD
+
+    time, waves = deserialiser_waves(stream, clocked_words=len(stream) // 8)
+    received = lane.received_bits(time, waves, VDD, start)
+    assert len(received) == len(stream)
+    assert lane.compare_prbs(bits, received) == {"errors": 0, "bits": 320 - latency, "latency": latency}
+
+    time, waves = deserialiser_waves(stream, clocked_words=20)
+    received = lane.received_bits(time, waves, VDD, start)
+    assert received == stream[:160]
+    assert lane.compare_prbs(bits, received) == {"errors": 320 - latency - 160, "bits": 320 - latency,
+                                                 "latency": latency}
