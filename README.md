@@ -53,15 +53,15 @@ ss_cold and 3.0 mA at ff_cold.
 
 The lane runs on transistors at every block of its data path and carries PRBS7 without error
 at tt. Its receiver front end works at tt only, so the lane rows at the other corners are open
-in `signoff/pending`. All figures are from the schematic (no layout is drawn yet). Lane figures
-come from `signoff sim signoff/akesil.toml lane --corner tt`, which runs the same command bench
-as the sign-off. Other figures name their bench and come from `signoff run signoff/akesil.toml`
-at the corners given, except where a row names a design run of `python3 -m akesil.sim` or of the
-bench's own module. The channel figures are from the channel model.
+in `signoff/pending`. All figures are from the schematic (no layout is drawn yet). Unless a row
+says otherwise, they come from the last whole run of `.ci/run` (`signoff run
+signoff/akesil.toml`), which gave the same tt lane figures as `signoff sim signoff/akesil.toml
+lane --corner tt` before it. A row marked as a design run comes from `python3 -m akesil.sim` or
+from the bench's own module. The channel figures are from the channel model.
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | lane | 0 of 280 | | | | | 0, at least 254 |
+| PRBS7 bit errors, bits compared | lane | 0 of 280 | no clock recovered | operating point failed | 137 of 270 | 136 of 272 | 0, at least 254 |
 | nearest data transition before / after the sampling edge (UI) | lane | 0.35 / 0.32 | | | | | at least 0.2 at ss |
 | energy, data bit with its whole clock path (pJ/bit) | lane | 13.99 (10.74 transmit, 3.25 receive) | | | | | at most 15 |
 | received leading lobe, smallest (mV) | lane | 48.4 | | | | | |
@@ -73,7 +73,7 @@ bench's own module. The channel figures are from the channel model.
 | transmit loop damping ratio | txdrv, design run | 1.09 | 1.24 | 1.19 | 0.98 | 0.94 | |
 | leading / trailing lobe at the receive coil, 200 ohm and 100 fF (mV) | txdrv, design run | 54.0 / 24.4 | 42.5 / 19.0 | 46.6 / 22.3 | 57.4 / 26.6 | 61.7 / 29.0 | |
 | serialiser bit errors, 128 bits | ser | 0 | 0 | 0 | | 0 | 0 |
-| narrowest bit at the driver input (ps) | ser | 480.7 | 479.6 | 479.5 | | 485.9 | at least 400 |
+| narrowest bit at the driver input (ps) | ser | 480.4 | 479.7 | 479.7 | | 486.5 | at least 400 |
 | rx_flop window centre against its edge (ps) | flop_window | -4.9 | -7.8 | -3.7 | | | within 25 |
 | rx_flop clock to q (ps) | flop_window | 177 | 249 | 258 | | | |
 | delay step, largest, from the bit weights (ps) | delay, design run | 21.5 | 25.1 | 26.0 | 19.3 | 17.2 | at most 30 at ss |
@@ -81,7 +81,8 @@ bench's own module. The channel figures are from the channel model.
 
 The txdrv and delay figures come from design runs, `python3 -m akesil.sim benches/txdrv.sp
 --corner C` and `python3 -m akesil.delay --corner C`, made once at each corner after the driver
-and the delay cell were last changed. The delay bench predicts the step from the bit weights; a
+and the delay cell were last changed; the sign-off's own runs of those benches at their rows'
+corners gave the same figures. The delay bench predicts the step from the bit weights; a
 64-code run at ss_cold, made once, found 27.8 ps where it predicted 26.0 ps.
 
 The channel model (`channel/coils.py`, 2 turns, 10 um wide, 5 um apart on TopMetal2) gives a self
