@@ -74,13 +74,14 @@ from the bench's own module. The channel figures are from the channel model.
 | leading / trailing lobe at the receive coil, 200 ohm and 100 fF (mV) | txdrv, design run | 54.0 / 24.4 | 42.5 / 19.0 | 46.6 / 22.3 | 57.4 / 26.6 | 61.7 / 29.0 | |
 | serialiser bit errors, 128 bits | ser | 0 | 0 | 0 | | 0 | 0 |
 | narrowest bit at the driver input (ps) | ser | 480.4 | 479.7 | 479.7 | | 486.5 | at least 400 |
+| deserialiser bit errors (rx_dff), 184 bits | dff_chain, design run | 0 | 0 | 0 | 0 | 0 | |
 | rx_flop window centre against its edge (ps) | flop_window | -4.9 | -7.8 | -3.7 | | | within 25 |
 | rx_flop clock to q (ps) | flop_window | 177 | 249 | 258 | | | |
 | delay step, largest, from the bit weights (ps) | delay, design run | 21.5 | 25.1 | 26.0 | 19.3 | 17.2 | at most 30 at ss |
 | delay range, code 0 to 63 (ps) | delay, design run | 1294 | 1550 | 1606 | 1154 | 1094 | at least 1000 at ff |
 
-The txdrv and delay figures come from design runs, `python3 -m akesil.sim benches/txdrv.sp
---corner C` and `python3 -m akesil.delay --corner C`, made once at each corner after the driver
+The txdrv, delay and dff_chain figures come from design runs, `python3 -m akesil.sim
+benches/txdrv.sp --corner C` (dff_chain likewise) and `python3 -m akesil.delay --corner C`, made once at each corner after the driver
 and the delay cell were last changed; the sign-off's own runs of those benches at their rows'
 corners gave the same figures. The delay bench predicts the step from the bit weights; a
 64-code run at ss_cold, made once, found 27.8 ps where it predicted 26.0 ps.
