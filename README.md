@@ -80,10 +80,11 @@ from the bench's own module. The channel figures are from the channel model.
 | delay step, largest, from the bit weights (ps) | delay, design run | 21.5 | 25.1 | 26.0 | 19.3 | 17.2 | at most 30 at ss |
 | delay range, code 0 to 63 (ps) | delay, design run | 1294 | 1550 | 1606 | 1154 | 1094 | at least 1000 at ff |
 
-The txdrv, delay and dff_chain figures come from design runs, `python3 -m akesil.sim
-benches/txdrv.sp --corner C` (dff_chain likewise) and `python3 -m akesil.delay --corner C`, made once at each corner after the driver
-and the delay cell were last changed; the sign-off's own runs of those benches at their rows'
-corners gave the same figures. The delay bench predicts the step from the bit weights; a
+The txdrv, delay and dff_chain figures come from design runs (`python3 -m akesil.sim
+benches/txdrv.sp --corner C`, `python3 -m akesil.delay --corner C` and `python3 -m akesil.sim
+benches/dff_chain.sp --corner C`), made once at each corner after the cell was last changed.
+The sign-off's own runs of txdrv and delay at their rows' corners gave the same figures;
+dff_chain is not a sign-off bench. The delay bench predicts the step from the bit weights; a
 64-code run at ss_cold, made once, found 27.8 ps where it predicted 26.0 ps.
 
 The channel model (`channel/coils.py`, 2 turns, 10 um wide, 5 um apart on TopMetal2) gives a self
