@@ -119,6 +119,16 @@ Trim step too large
    gives 2.3 to 3.8 mV over the five corners (2.7 mV at tt) in design runs of the front end
    with its DAC, against the plan's 4 mV at most.
 
+Deserialiser stages behind a spine buffer
+   With the kit flops replaced by rx_dff, the later shift-register stages first took the
+   clock through the spine buffer. Its 108 ps ate rx_dff's 118 ps clock-to-q less its hold
+   time, and the chain bench gave 39 errors at tt. Every shift stage now takes the unbuffered
+   recovered clock, and the spine buffer is gone.
+
+Deserialiser flop without a keeper
+   The first rx_dff left its output node floating while the clock is low, and the operating
+   point failed at ss_cold. A weak long-channel inverter around the output inverter fixed it.
+
 Serialiser bench sampled past its end
    The serialiser bench keeps four spare slots so that a late pipeline shows as latency. Its
    transient ended at 81 ns, so the last spare slot was sampled after the end and ngspice took
