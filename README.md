@@ -47,7 +47,10 @@ has no cross-coupled analog pair, so it changes the detectors' mirror ratio and 
 source instead. The receiver recovers 127 bits of PRBS7 without error at tt for leading lobes
 of 0.85 to 1.15 times the lane's, a window of about +-15%, and fails at the slow and fast
 corners (`doc/design_failures.rst`). Its self-biased stages draw 1.6 mA at tt, 0.26 mA at
-ss_cold and 3.0 mA at ff_cold.
+ss_cold and 3.0 mA at ff_cold. The figures of this section come from design decks of the cell
+(the real tx_driver into the coil pair, 127 bits of PRBS7, and DC sweeps of the front end with
+its DAC) that are not kept in the project. The sense and offset benches that will repeat them
+are not written yet, and are listed in `signoff/pending`.
 
 ## Results
 
@@ -92,7 +95,8 @@ inductance of 3.25 nH, 3.0 ohm at DC and 3.5 ohm at 2 GHz, 186 fF to the substra
 of 0.039 (128 pH) to the facing coil, -0.0045 to the coplanar neighbour and -0.0010 diagonally.
 
 The lane's PRBS transient (173.8 ns) took 1828 s of one core at tt in the run above, about
-10.5 s a simulated nanosecond against the 4 s that the CPU budget allows. Its bit count is the
+10.5 s a simulated nanosecond against the 4 s that the CPU budget allows. Other runs of the same
+netlist on this shared machine measured 11.9 to 15.2 s/ns. Its bit count is the
 PRBS7 bits sent less the latency, so a recovered clock that stops reads as errors. One word of
 alternating bits goes ahead of the PRBS7 to set both receive latches, and is not counted.
 
