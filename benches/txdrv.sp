@@ -69,7 +69,8 @@ Roffbias offrn 0 1meg
 * LOOP RESISTANCE
 * Drop across bridge and rppd weighted by the coil current over the first pulse, so the
 * bridge's loss while it switches counts as loop resistance.
-.meas tran loss integ par('(v(vdrv) - v(xdrv.sidep) + v(xdrv.mid) - v(coilp) + v(coiln))*i(vsense)') from=1n to=3.1n
+.meas tran loss integ par('(v(vdrv) - v(xdrv.sidep) + v(xdrv.mid) - v(coilp) + v(coiln) - v(xdrv.midn) + v(xdrv.siden))*i(vsense)')
++ from=1n to=3.1n
 .meas tran isquare integ par('i(vsense)*i(vsense)') from=1n to=3.1n
 .meas tran loop_ohm param='loss/isquare'
 
@@ -134,8 +135,7 @@ Roffbias offrn 0 1meg
 .meas tran energy_pj param='1e12*edrive/2'
 
 * The charge through the coil, drawn at vdd, is the series capacitor's 2 C VDD^2. The rest of
-* energy_pj is overhead: predriver, bridge gates and drains, crowbar current, and the charge of
-* the coil's capacitance to substrate that does not pass the sense source.
+* energy_pj is overhead: predriver, bridge gates and drains, and crowbar current.
 .meas tran loop_pj param='1e12*vdd*(upcharge - downcharge)/2'
 .meas tran overhead_pj param='energy_pj - loop_pj'
 .meas tran istatic avg i(vdrv) from=11n to=16n

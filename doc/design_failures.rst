@@ -37,8 +37,29 @@ Driver energy above its allotment
    allowance (168/90 um) and the predriver taper with it brought the txdrv bench to 7.30 pJ at
    tt. At that allowance the bridge gates alone take 0.61 pJ and its drains with the coil's
    charge to substrate another 0.45 pJ, so 1.0 pJ is spent before any predriver. A 90/48 um
-   bridge reaches 6.74 pJ, but its loop reaches 150 ohm and its edge 527 ps at ss_hot. The row
-   stays open, and the way forward is a budget decision (bridge allowance or capacitor).
+   bridge reaches 6.74 pJ, but its loop reaches 150 ohm and its edge 527 ps at ss_hot. Three
+   more attempts follow below (split capacitor, leaner taper, bridge ratio), which end at
+   7.09 pJ. The row stays open, and the way forward is a budget decision (bridge allowance or
+   capacitor).
+
+Coil common mode swung with the bridge
+   With one series capacitor the coil and its 226 fF to substrate followed one side of the
+   bridge, which cost 0.18 pJ a transition. The capacitor is now split into 4 pF on each coil
+   end, with a 20 kohm rppd holding the coil at vss, and the txdrv bench went from 7.30 to
+   7.12 pJ at tt. The coil ends now swing about +-0.9 V around vss, so no junction may sit on
+   them, and the split costs four times the MIM area.
+
+Leading lobe fell with the split capacitor
+   The coil's common-mode current had added to the leading lobe, which fell from 54.0 to
+   53.8 mV at tt. The rppd was widened from 12.4 to 12.7 um (loop 88 ohm), which restores the
+   leading lobe at tt, ss_hot and ff_cold. The trailing lobe's share rose from 0.452 to 0.460
+   at tt and from 0.469 to 0.479 at ff_cold.
+
+Leaner predriver missed the edge
+   The second and third predriver stages at 0.7 and 0.85 of their size saved 0.04 to 0.06 pJ
+   but slowed the ss_hot edge to 52 and 60 ps, over the 50 ps allowed. The predriver keeps a
+   fanout of 3.4 into the bridge. A bridge pmos to nmos ratio of 1.47, 1.84 and 2.2 at the
+   20 ohm allowance gave 7.11, 7.09 and 7.10 pJ, so 1.84 is kept.
 
 Predriver with one stage fewer
    Dropping one predriver stage put the two legs 12 to 72 ps apart and slowed the ss_hot edge to

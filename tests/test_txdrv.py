@@ -54,10 +54,13 @@ def deck(case):
         ".subckt tx_driver d en coilp coiln vdd vss",
         f"Vp sidep vss {pwl(sidep)}",
         f"Vn siden vss {pwl(siden)}",
-        f"Cs sidep mid {C}",
+        # the series capacitance split between the coil ends, as in the driver
+        f"Cs sidep mid {2 * C}",
         f"Rp mid coilp {case['resistance'] / 2}",
-        f"Rn coiln loopn {case['resistance'] / 2}",
+        f"Rn coiln midn {case['resistance'] / 2}",
+        f"Cn midn loopn {2 * C}",
         "Vloop loopn siden 0",
+        "Rhold coiln vss 1meg",
         # a lossless bridge: the supply gives the power that the bridge puts into the loop
         "Bsupply vdd vss i='i(Vloop)*(v(sidep)-v(siden))/vdd'",
         f"Iload vdd vss pwl(0 {case['load']} 10.9n {case['load']} 11n 100u)",
