@@ -1,0 +1,449 @@
+// Closed-loop bench of both dies' logic around the lane.
+`timescale 1ps / 1fs
+`ifndef LANE
+`define LANE lane_model
+`endif
+module tb_logic;
+
+    // Lane settings of the case, set at compile time; each reaches the lane only
+    // with its LANE_ macro defined, so the lane keeps its own value otherwise.
+    parameter real OFFSET_DAT_MV = 0.0;
+    parameter real OFFSET_CLK_MV = 0.0;
+    parameter bit  STUCK_DAT     = 1'b0;
+    parameter real SKEW_PS       = 0.0;
+
+`ifdef LANE_MODEL
+`include "model_params.svh"
+    localparam real TRIM_STEP_SIGN0_MV = `AFE_TRIM_STEP_SIGN0_MV;
+    localparam real TRIM_STEP_SIGN1_MV = `AFE_TRIM_STEP_SIGN1_MV;
+`else
+    localparam real TRIM_STEP_SIGN0_MV = 2.5;
+    localparam real TRIM_STEP_SIGN1_MV = -2.5;
+`endif
+
+    // CLOCKS AND RESET
+    // Both reference clocks come from one source, so the 125 MHz edges keep a
+    // fixed phase to the 1 GHz clock, as they do in the stack.
+    logic clk_1g = 1'b0;
+    logic ref_clk = 1'b0;
+    logic rst_n;
+
+    // Reset falls from unknown at time zero, so that every asynchronous reset sees its edge
+    initial rst_n = 1'b0;
+
+    always #500 clk_1g = ~clk_1g;
+    initial begin
+        #1250;
+        forever #4000 ref_clk = ~ref_clk;
+    end
+
+    // DIES AND LANE
+    logic [7:0]  ser_word;
+    logic        en_clk, en_data;
+    logic        ck250t, ck125t, ck250r, ck125r;
+    logic        latch_dat, latch_clk;
+    logic [7:0]  deser_word;
+    logic        reg_write = 1'b0, reg_read = 1'b0;
+    logic [3:0]  reg_addr = 4'd0;
+    logic [31:0] reg_wdata = 32'd0;
+    logic [31:0] reg_rdata;
+    logic [5:0]  trim_dat, trim_clk, delay_clk, delay_dat;
+    logic        hyst_en, rst_rx, done, fail;
+    logic [2:0]  fail_cause;
+    logic [3:0]  state;
+
+    // NARROW CLOSURE
+    // The lane's edges spread over several delay steps, so a closure narrower than one
+    // step is made here: the lane's clock delay is held at a clean code and the recovered
+    // bits are slipped by one bit each time the trained code crosses a bit boundary.
+    localparam int HOLD_CODE = 20;       // clean code of the lane's clock delay
+    localparam int CODES_A_BIT = 25;     // about 500 ps at 20 ps a code
+    localparam int SLIP_PHASE = 12;
+
+    bit          narrow_closure = 1'b0;
+    logic [5:0]  lane_delay_clk;
+    logic [7:0]  rx_deser_word;
+    logic [23:0] recovered_bits = '0;    // oldest bit at the bottom
+
+    always @(negedge ck250r) recovered_bits <= {deser_word, recovered_bits[23:8]};
+
+    always_comb begin
+        int slip;
+        slip = (delay_clk + SLIP_PHASE) / CODES_A_BIT;
+        lane_delay_clk = narrow_closure ? 6'(HOLD_CODE) : delay_clk;
+        rx_deser_word  = narrow_closure ? recovered_bits[16 - slip +: 8] : deser_word;
+    end
+
+    tx_top tx (
+        .ck125t(ck125t), .ck250t(ck250t), .rst_n(rst_n),
+        .ser_word(ser_word), .en_clk(en_clk), .en_data(en_data)
+    );
+
+    `LANE #(
+        .STUCK_DAT(STUCK_DAT), .SKEW_PS(SKEW_PS)
+`ifdef LANE_OFFSET_DAT_MV
+        , .OFFSET_DAT_MV(OFFSET_DAT_MV)
+`endif
+`ifdef LANE_OFFSET_CLK_MV
+        , .OFFSET_CLK_MV(OFFSET_CLK_MV)
+`endif
+    ) lane (
+        .clk_1g(clk_1g), .rst_tx(~rst_n), .ser_word(ser_word),
+        .en_clk(en_clk), .en_data(en_data), .hyst_en(hyst_en),
+        .trim_dat(trim_dat), .trim_clk(trim_clk), .delay_dat(delay_dat), .delay_clk(lane_delay_clk),
+        .rst_rx(rst_rx),
+        .ck250t(ck250t), .ck125t(ck125t), .latch_dat(latch_dat), .latch_clk(latch_clk),
+        .ck250r(ck250r), .ck125r(ck125r), .deser_word(deser_word)
+    );
+
+    rx_top rx (
+        .ref_clk(ref_clk), .rst_n(rst_n), .ck250r(ck250r), .ck125r(ck125r),
+        .deser_word(rx_deser_word), .latch_dat(latch_dat), .latch_clk(latch_clk),
+        .reg_write(reg_write), .reg_read(reg_read), .reg_addr(reg_addr),
+        .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+        .trim_dat(trim_dat), .trim_clk(trim_clk), .delay_clk(delay_clk), .delay_dat(delay_dat),
+        .hyst_en(hyst_en), .rst_rx(rst_rx),
+        .done(done), .fail(fail), .fail_cause(fail_cause), .state(state)
+    );
+
+    // STATES AND CAUSES
+    localparam logic [3:0] TRIM_CLK = 4'd1, TRIM_DAT = 4'd2, CLK_DETECT = 4'd3,
+                           DAT_DETECT = 4'd4, SEARCH = 4'd5, RUN = 4'd6, FAILED = 4'd7;
+    localparam logic [2:0] NOT_QUIET = 3'd1, OUT_OF_RANGE = 3'd2, TIMEOUT = 3'd3, NO_EYE = 3'd4;
+    localparam logic [3:0] CTRL = 4'd0, STATUS = 4'd1, TRIM_DATA_REG = 4'd2, TRIM_CLK_REG = 4'd3,
+                           DELAY = 4'd4, ERRORS = 4'd5, TIMEOUT_REG = 4'd6;
+
+    // CHECKS
+    int checks = 0;
+    int failed = 0;
+    string case_name;
+
+    task automatic check(input string name, input bit pass, input string detail);
+        checks++;
+        if (!pass)
+            failed++;
+        $display("CHECK %s %s %s %s", case_name, name, pass ? "PASS" : "FAIL", detail);
+    endtask
+
+    // REGISTER ACCESS
+    task automatic write_reg(input logic [3:0] address, input logic [31:0] value);
+        @(negedge ref_clk);
+        reg_addr = address;
+        reg_wdata = value;
+        reg_write = 1'b1;
+        @(negedge ref_clk);
+        reg_write = 1'b0;
+    endtask
+
+    task automatic read_reg(input logic [3:0] address, output logic [31:0] value);
+        @(negedge ref_clk);
+        reg_addr = address;
+        reg_read = 1'b1;
+        @(negedge ref_clk);
+        reg_read = 1'b0;
+        value = reg_rdata;
+    endtask
+
+    // RESET TEST
+    int unknown_outputs = 0;
+
+    task automatic count_unknown();
+        logic [76:0] outputs;
+        outputs = {ser_word, en_clk, en_data, reg_rdata, trim_dat, trim_clk, delay_clk, delay_dat,
+                   hyst_en, rst_rx, done, fail, fail_cause, state};
+        unknown_outputs = 0;
+        for (int i = 0; i < $bits(outputs); i++)
+            if (outputs[i] === 1'bx || outputs[i] === 1'bz)
+                unknown_outputs++;
+    endtask
+
+    // SEARCH TABLE
+    // Errors of each code as the search reports them; the bench finds its own
+    // centre from them and holds the trained code to it.
+    int code_errors[64];
+    int codes_seen = 0;
+
+    always @(posedge ref_clk)
+        if (rst_n && rx.search.code_checked) begin
+            code_errors[rx.search.code] = rx.search.code_errors;
+            codes_seen++;
+        end
+
+    // One character a code: '.' clean, a digit for fewer than ten errors, '#' for more
+    function automatic string table_line();
+        string line = "";
+        for (int code = 0; code < 64; code++)
+            if (code_errors[code] < 0)
+                line = {line, "?"};
+            else if (code_errors[code] == 0)
+                line = {line, "."};
+            else if (code_errors[code] < 10)
+                line = {line, $sformatf("%0d", code_errors[code])};
+            else
+                line = {line, "#"};
+        return line;
+    endfunction
+
+    function automatic int closures();
+        int count = 0;
+        for (int code = 0; code < 64; code++)
+            if (code_errors[code] != 0 && (code == 0 || code_errors[code - 1] == 0))
+                count++;
+        return count;
+    endfunction
+
+    task automatic expected_eye(output int found, output int left, output int right, output int centre);
+        int start = -1;
+        int best = 0;
+        bit closed = 0;
+        found = 0;
+        left = 0;
+        right = 0;
+        centre = 0;
+        for (int code = 0; code < 64; code++) begin
+            if (code_errors[code] == 0) begin
+                if (start < 0)
+                    start = code;
+            end else begin
+                if (closed && start >= 0 && code - start > best) begin
+                    best = code - start;
+                    left = start;
+                    right = code - 1;
+                end
+                closed = 1;
+                start = -1;
+            end
+        end
+        found = best > 0;
+        centre = left + (right - left) / 2;
+    endtask
+
+    // INDEPENDENT PRBS CHECK OF THE RECOVERED WORDS
+    // A reference PRBS7 locked to the gearbox output, counting bit errors.
+    logic [6:0] reference_history;
+    bit         counting = 0;
+    int         word_bit_errors = 0;
+    int         words_checked = 0;
+
+    always @(posedge ck125r) begin
+        logic [15:0] word;
+        logic [6:0]  history;
+        word = rx.word;
+        if (counting) begin
+            history = reference_history;
+            for (int i = 0; i < 16; i++) begin
+                logic expected;
+                expected = history[1] ^ history[0];
+                if (word[i] !== expected)
+                    word_bit_errors++;
+                history = {expected, history[6:1]};
+            end
+            reference_history = history;
+            words_checked++;
+        end else begin
+            reference_history = word[15:9];
+        end
+    end
+
+    // RUNS
+    int words_limit;
+    int train_clocks;
+
+    task automatic wait_for_end(input int limit_clocks);
+        int clocks = 0;
+        while (!done && !fail && clocks < limit_clocks) begin
+            @(posedge ref_clk);
+            clocks++;
+        end
+        train_clocks = clocks;
+    endtask
+
+    task automatic expect_failure(input logic [2:0] cause, input logic [3:0] where);
+        logic [31:0] status;
+        read_reg(STATUS, status);
+        check("fails", status[5] === 1'b1 && fail === 1'b1 && done === 1'b0,
+              $sformatf("status %h", status));
+        check("cause", status[8:6] === cause, $sformatf("cause %0d, expected %0d", status[8:6], cause));
+        check("state", status[12:9] === where, $sformatf("failed in state %0d, expected %0d", status[12:9], where));
+    endtask
+
+    // The code that a successive approximation on a clean sign must reach: the sign
+    // of the untrimmed latch, and the largest magnitude that leaves that sign.
+    function automatic logic [5:0] expected_trim(input real offset_mv);
+        logic sign;
+        int magnitude = 0;
+        real step_mv;
+        sign = offset_mv > 0.0;
+        step_mv = sign ? TRIM_STEP_SIGN1_MV : TRIM_STEP_SIGN0_MV;
+        while (magnitude < 31 && ((offset_mv + step_mv * (magnitude + 1)) > 0.0) == sign)
+            magnitude++;
+        return {sign, 5'(magnitude)};
+    endfunction
+
+    function automatic real residual_mv(input real offset_mv, input logic [5:0] code);
+        return offset_mv + (code[5] ? TRIM_STEP_SIGN1_MV : TRIM_STEP_SIGN0_MV) * code[4:0];
+    endfunction
+
+    task automatic expect_trims(input real offset_dat_mv, input real offset_clk_mv);
+        logic [31:0] code_dat, code_clk;
+        logic [5:0] want_dat, want_clk;
+        real step_mv;
+        read_reg(TRIM_DATA_REG, code_dat);
+        read_reg(TRIM_CLK_REG, code_clk);
+        want_dat = expected_trim(offset_dat_mv);
+        want_clk = expected_trim(offset_clk_mv);
+        step_mv = TRIM_STEP_SIGN0_MV > -TRIM_STEP_SIGN1_MV ? TRIM_STEP_SIGN0_MV : -TRIM_STEP_SIGN1_MV;
+        $display("TRIM %s data %0d residual %.2f mV, clock %0d residual %.2f mV", case_name,
+                 code_dat[5:0], residual_mv(offset_dat_mv, code_dat[5:0]),
+                 code_clk[5:0], residual_mv(offset_clk_mv, code_clk[5:0]));
+        check("trim_data", code_dat[5:0] == want_dat && code_dat[5:0] == trim_dat
+              && residual_mv(offset_dat_mv, code_dat[5:0]) < step_mv
+              && residual_mv(offset_dat_mv, code_dat[5:0]) > -step_mv,
+              $sformatf("code %0d, expected %0d", code_dat[5:0], want_dat));
+        check("trim_clock", code_clk[5:0] == want_clk && code_clk[5:0] == trim_clk
+              && residual_mv(offset_clk_mv, code_clk[5:0]) < step_mv
+              && residual_mv(offset_clk_mv, code_clk[5:0]) > -step_mv,
+              $sformatf("code %0d, expected %0d", code_clk[5:0], want_clk));
+    endtask
+
+    task automatic expect_training(input bit end_clipped);
+        logic [31:0] status, delay, errors;
+        int found, left, right, centre;
+        read_reg(STATUS, status);
+        check("trains", done === 1'b1 && fail === 1'b0 && status[3:0] == RUN,
+              $sformatf("status %h after %0d reference clocks", status, train_clocks));
+        check("all_codes", codes_seen == 64, $sformatf("%0d codes checked", codes_seen));
+        expected_eye(found, left, right, centre);
+        $display("TABLE %s %s", case_name, table_line());
+        read_reg(DELAY, delay);
+        check("eye", found && delay[13:8] == left && delay[21:16] == right,
+              $sformatf("edges %0d..%0d, expected %0d..%0d", delay[13:8], delay[21:16], left, right));
+        check("centre", delay[5:0] == centre && delay_clk == centre,
+              $sformatf("code %0d, expected %0d", delay[5:0], centre));
+        check("bounded", left > 0 && right < 63 && closures() >= 2,
+              $sformatf("run %0d..%0d, %0d closures", left, right, closures()));
+        if (end_clipped)
+            check("end_clipped", code_errors[63] == 0 && code_errors[62] == 0 && right < 62,
+                  "a clean run reaches the end of the range and is passed over");
+
+        // Error-free PRBS through both gearboxes
+        if (!done) begin
+            check("prbs_bench", 1'b0, "not trained");
+            return;
+        end
+        repeat (8) @(posedge ck125r);
+        counting = 1;
+        repeat (words_limit) @(posedge ck125r);
+        counting = 0;
+        repeat (24) @(posedge ref_clk);
+        read_reg(ERRORS, errors);
+        check("prbs_bench", words_checked >= words_limit && word_bit_errors == 0,
+              $sformatf("%0d bit errors in %0d words", word_bit_errors, words_checked));
+        check("prbs_register", errors == 0, $sformatf("ERRORS %0d", errors));
+    endtask
+
+    // A case that hangs ends here with a failed check
+    initial begin
+        #100us;
+        check("finishes", 1'b0, "still running at 100 us");
+        $display("CASE %s checks %0d failed %0d", case_name, checks, failed);
+        $finish;
+    end
+
+    initial begin
+        logic [31:0] value;
+        string name;
+        if (!$value$plusargs("case=%s", case_name))
+            case_name = "bringup";
+        name = case_name;
+
+        narrow_closure = name == "narrow_closure";
+
+        // Transmitter faults of the cases, forced at the driver enables
+        if (name == "early_tx") begin
+            force en_clk = 1'b1;
+            force en_data = 1'b1;
+        end else if (name == "timeout_clk_detect") begin
+            force en_clk = 1'b0;
+            force en_data = 1'b0;
+        end else if (name == "timeout_dat_detect") begin
+            force en_data = 1'b0;
+        end
+        if (!$value$plusargs("words=%d", words_limit))
+            words_limit = 256;
+        for (int code = 0; code < 64; code++)
+            code_errors[code] = -1;
+
+        // Reset test: every output known during and after reset
+        #20000;
+        count_unknown();
+        check("known_in_reset", unknown_outputs == 0, $sformatf("%0d unknown", unknown_outputs));
+        #80000;
+        rst_n = 1'b1;
+        repeat (8) @(posedge ref_clk);
+        count_unknown();
+        $display("RESET unknown_outputs %0d", unknown_outputs);
+
+        if (name == "bringup" || name == "eye_end" || name == "narrow_closure") begin
+            wait_for_end(8000);
+            $display("TRAIN %s clocks %0d", name, train_clocks);
+            expect_training(name == "eye_end");
+`ifdef LANE_OFFSET_DAT_MV
+`ifdef LANE_OFFSET_CLK_MV
+            expect_trims(OFFSET_DAT_MV, OFFSET_CLK_MV);
+`endif
+`endif
+        end else if (name == "offset_range") begin
+            wait_for_end(4000);
+            expect_failure(OUT_OF_RANGE, TRIM_DAT);
+        end else if (name == "early_tx") begin
+            wait_for_end(4000);
+            expect_failure(NOT_QUIET, TRIM_CLK);
+        end else if (name == "stuck_data") begin
+            // A latch that never leaves low reads as an offset beyond the trim range
+            wait_for_end(4000);
+            expect_failure(OUT_OF_RANGE, TRIM_DAT);
+        end else if (name == "stuck_data_late") begin
+            // The latch sticks after the trims: no data is detected, and every
+            // recovered word, having no transition, is counted as an error.
+            wait (state == CLK_DETECT);
+            force latch_dat = 1'b0;
+            force deser_word = 8'h00;
+            wait (state == DAT_DETECT);
+            write_reg(TIMEOUT_REG, 32'd600);
+            wait_for_end(8000);
+            read_reg(ERRORS, value);
+            check("dead_words_counted", value > 100, $sformatf("ERRORS %0d", value));
+            expect_failure(TIMEOUT, DAT_DETECT);
+        end else if (name == "timeout_trim_clk") begin
+            write_reg(TIMEOUT_REG, 32'd100);
+            wait_for_end(4000);
+            expect_failure(TIMEOUT, TRIM_CLK);
+        end else if (name == "timeout_trim_dat") begin
+            wait (state == TRIM_DAT);
+            write_reg(TIMEOUT_REG, 32'd100);
+            wait_for_end(4000);
+            expect_failure(TIMEOUT, TRIM_DAT);
+        end else if (name == "timeout_clk_detect") begin
+            write_reg(TIMEOUT_REG, 32'd1000);
+            wait_for_end(4000);
+            expect_failure(TIMEOUT, CLK_DETECT);
+        end else if (name == "timeout_dat_detect") begin
+            wait (state == DAT_DETECT);
+            write_reg(TIMEOUT_REG, 32'd600);
+            wait_for_end(4000);
+            expect_failure(TIMEOUT, DAT_DETECT);
+        end else if (name == "timeout_search") begin
+            wait (state == SEARCH);
+            write_reg(TIMEOUT_REG, 32'd300);
+            wait_for_end(8000);
+            expect_failure(TIMEOUT, SEARCH);
+        end else begin
+            check("known_case", 1'b0, name);
+        end
+
+        $display("CASE %s checks %0d failed %0d", name, checks, failed);
+        $finish;
+    end
+
+endmodule
