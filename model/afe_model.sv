@@ -1,0 +1,166 @@
+// Receiver front end: shaping pole, offset and trim, hysteresis latch with blanking.
+`timescale 1ps/1fs
+module afe_model #(
+  parameter real OFFSET_MV = 0.0,
+  parameter real TRIM_STEP_SIGN0_MV = 2.5,
+  parameter real TRIM_STEP_SIGN1_MV = -2.5,
+  parameter real SET_MV = 5.0,
+  parameter real RESET_MV = 5.0,
+  parameter real TAU_PS = 60.0,
+  parameter real BLANK_PS = 250.0,
+  parameter real DELAY_PS = 200.0,
+  parameter bit  STUCK = 1'b0,
+  parameter real STEP_PS = 10.0
+) (
+  input  logic       tick,
+  input  real        now_ps,         // time of this tick
+  input  real        received,       // differential input, V
+  input  logic [5:0] trim,           // sign in bit 5
+  input  logic       hyst_en,
+  output logic       out
+);
+
+  // One real pole of unity gain at DC, trapezoidal rule
+  real a, b, shaped, previous_in;
+  real offset_total;                 // offset and trim, mV
+
+  // Latch state and blanking, in ps
+  logic state;
+  real previous_decision, blocked_set, blocked_reset;
+  logic setting, resetting;
+
+  // Figures of the error-rate estimate: the smallest overdrive of an accepted detection
+  // past its threshold, in mV, and the slowest slope at a threshold crossing, in mV/ps.
+  real stretch_peak, least_overdrive_mv, least_slope_mv_ps;
+
+  initial begin
+    // A pole far faster than the step leaves the input as it is, averaged over one step.
+    if (TAU_PS > STEP_PS / 10.0) begin
+      a = (1.0 - STEP_PS / (2.0 * TAU_PS)) / (1.0 + STEP_PS / (2.0 * TAU_PS));
+      b = (STEP_PS / (2.0 * TAU_PS)) / (1.0 + STEP_PS / (2.0 * TAU_PS));
+    end else begin
+      a = 0.0;
+      b = 0.5;
+    end
+    shaped = 0.0;
+    previous_in = 0.0;
+    offset_total = OFFSET_MV;
+    previous_decision = 0.0;
+    blocked_set = -1.0;
+    blocked_reset = -1.0;
+    setting = 1'b0;
+    resetting = 1'b0;
+    state = 1'b0;
+    out = 1'b0;
+    stretch_peak = 0.0;
+    least_overdrive_mv = 1e9;
+    least_slope_mv_ps = 1e9;
+  end
+
+  function automatic real magnitude(input real value);
+    magnitude = (value < 0.0) ? -value : value;
+  endfunction
+
+  task automatic note_crossing(input real earlier, input real now_value);
+    if (magnitude(now_value - earlier) / STEP_PS < least_slope_mv_ps)
+      least_slope_mv_ps = magnitude(now_value - earlier) / STEP_PS;
+  endtask
+
+  task automatic note_end(input real overdrive);
+    if (overdrive < least_overdrive_mv) least_overdrive_mv = overdrive;
+  endtask
+
+  function automatic real trim_mv(input logic [5:0] code);
+    trim_mv = (code[5] ? TRIM_STEP_SIGN1_MV : TRIM_STEP_SIGN0_MV) * code[4:0];
+  endfunction
+
+  // DECISION
+  // The latch compares the shaped input plus offset and trim, in mV.
+  always @(trim) offset_total = OFFSET_MV + trim_mv(trim);
+
+  task automatic drive_out(input logic level, input real moment);
+    real wait_ps;
+    state = level;
+    wait_ps = moment + DELAY_PS - $realtime;
+    if (wait_ps < 0.0) wait_ps = 0.0;
+    out <= #(wait_ps) (STUCK ? 1'b0 : level);
+  endtask
+
+  // Crossing time of a level between the previous step and this one
+  function automatic real crossing(input real earlier, input real now_value, input real level);
+    if (now_value == earlier) crossing = now_ps;
+    else crossing = now_ps - STEP_PS * (now_value - level) / (now_value - earlier);
+  endfunction
+
+  always @(tick) begin : step_latch
+    real value, moment;
+    shaped = a * shaped + b * (previous_in + received);
+    previous_in = received;
+    if (received == 0.0 && shaped * shaped < 1e-14) shaped = 0.0;
+    value = 1e3 * shaped + offset_total;
+
+    // A quiet input with nothing pending is skipped.
+    if (shaped == 0.0 && received == 0.0 && value == previous_decision && !setting && !resetting
+        && now_ps > blocked_set && now_ps > blocked_reset && hyst_en === 1'b1)
+      disable step_latch;
+
+    if (hyst_en !== 1'b1) begin
+      // Comparator on the sign, which the offset calibration reads
+      if ((value > 0.0) != state)
+        drive_out(value > 0.0, crossing(previous_decision, value, 0.0));
+      setting = 1'b0;
+      resetting = 1'b0;
+    end else begin
+      // SET DETECTION
+      // A detection of one sign, once accepted, blocks the other sign until BLANK_PS
+      // after it ends.
+      if (value > SET_MV && now_ps >= blocked_set) begin
+        if (!setting) begin
+          moment = (previous_decision <= SET_MV) ? crossing(previous_decision, value, SET_MV) : now_ps;
+          if (moment < blocked_set) moment = blocked_set;
+          setting = 1'b1;
+          stretch_peak = value;
+          if (previous_decision <= SET_MV) note_crossing(previous_decision, value);
+          if (!state) drive_out(1'b1, moment);
+        end
+        if (value > stretch_peak) stretch_peak = value;
+        blocked_reset = now_ps + BLANK_PS;
+      end else if (setting) begin
+        setting = 1'b0;
+        note_end(stretch_peak - SET_MV);
+        blocked_reset = crossing(previous_decision, value, SET_MV) + BLANK_PS;
+      end
+
+      // RESET DETECTION
+      if (value < -RESET_MV && now_ps >= blocked_reset) begin
+        if (!resetting) begin
+          moment = (previous_decision >= -RESET_MV) ? crossing(previous_decision, value, -RESET_MV) : now_ps;
+          if (moment < blocked_reset) moment = blocked_reset;
+          resetting = 1'b1;
+          stretch_peak = value;
+          if (previous_decision >= -RESET_MV) note_crossing(previous_decision, value);
+          if (state) drive_out(1'b0, moment);
+        end
+        if (value < stretch_peak) stretch_peak = value;
+        blocked_set = now_ps + BLANK_PS;
+      end else if (resetting) begin
+        resetting = 1'b0;
+        note_end(-stretch_peak - RESET_MV);
+        blocked_set = crossing(previous_decision, value, -RESET_MV) + BLANK_PS;
+      end
+    end
+    previous_decision = value;
+  end
+
+  // With the drivers off the lane may stop its tick, so trim and hysteresis changes
+  // are decided here too.
+  always @(trim or hyst_en) begin : static_decision
+    real value;
+    #0;
+    value = 1e3 * shaped + offset_total;
+    if (hyst_en !== 1'b1 && (value > 0.0) != state)
+      drive_out(value > 0.0, $realtime);
+    previous_decision = value;
+  end
+
+endmodule

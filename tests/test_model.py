@@ -1,0 +1,290 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import characterise  # noqa: E402
+from akesil import model  # noqa: E402
+
+VDD = 1.2
+TRANSITIONS = [(1.0e-9, 1), (3.0e-9, -1), (5.0e-9, 1), (6.0e-9, -1), (6.5e-9, 1)]
+
+
+# DRIVER AND CHANNEL
+
+def driver_waveform(peak=0.02, damping=1.1, natural=12.5e9, edge=60e-12, delay_s=150e-12):
+    time = np.arange(0.0, 9e-9, 1e-12)
+    return time, characterise.coil_current(time, TRANSITIONS, peak, damping, natural, edge, delay_s)
+
+
+def test_driver_fit_recovers_a_known_pulse():
+    time, current = driver_waveform()
+    found = characterise.fit_driver(time, current, TRANSITIONS)
+    assert found["peak_ma"] == pytest.approx(20.0, rel=0.02)
+    assert found["damping"] == pytest.approx(1.1, rel=0.05)
+    assert found["delay_ps"] == pytest.approx(150.0, abs=10.0)
+
+
+def test_driver_fit_follows_a_current_twice_as_large():
+    time, current = driver_waveform()
+    found = characterise.fit_driver(time, 2 * current, TRANSITIONS)
+    assert found["peak_ma"] == pytest.approx(40.0, rel=0.02)
+
+
+def test_driver_fit_sees_a_swapped_sign():
+    time, current = driver_waveform()
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.fit_driver(time, -current, TRANSITIONS)
+
+
+def test_driver_fit_rejects_no_current():
+    time, _ = driver_waveform()
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.fit_driver(time, np.zeros_like(time), TRANSITIONS)
+
+
+def test_lobe_peaks_of_a_known_pulse():
+    time = np.arange(0.0, 8e-9, 1e-12)
+    value = np.zeros_like(time)
+    for moment, sign in TRANSITIONS[:3]:
+        value += sign * 0.05 * np.exp(-((time - moment - 100e-12) / 30e-12) ** 2)
+        value -= sign * 0.02 * np.exp(-((time - moment - 250e-12) / 40e-12) ** 2)
+    peak, trail = characterise.lobe_peaks(time, value, TRANSITIONS[:3])
+    assert peak == pytest.approx(0.05, rel=0.01)
+    assert trail == pytest.approx(0.4, rel=0.02)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.lobe_peaks(time, -value, TRANSITIONS[:3])
+
+
+def test_channel_fit_recovers_a_known_mutual_inductance():
+    time, current = driver_waveform()
+    received = characterise.received_voltage(time, current, 150e-12, 50e9, 0.4)
+    driver = characterise.fit_driver(time, current, TRANSITIONS)
+    found = characterise.fit_channel(time, received, TRANSITIONS, driver)
+    assert found["model_peak_mv"] == pytest.approx(found["measured_peak_mv"], rel=0.03)
+    assert found["mutual_ph"] == pytest.approx(150.0, rel=0.1)
+    doubled = characterise.fit_channel(time, 2 * received, TRANSITIONS, driver)
+    assert doubled["mutual_ph"] == pytest.approx(300.0, rel=0.1)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.fit_channel(time, -received, TRANSITIONS, driver)
+
+
+# THRESHOLDS AND TRIM
+
+def write_sweep(path, start, stop, trip, rising_output=True):
+    sweep = np.linspace(start, stop, 1201)
+    high = sweep > trip if rising_output else sweep < trip
+    lines = [" v-sweep  v(out)"] + [f" {x:.8e} {VDD * level:.8e}" for x, level in zip(sweep, high)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def threshold_folder(tmp_path, trip=0.4e-3, step=2.5e-3, set_mv=5.0, reset_mv=6.0):
+    probe = characterise.TRIM_PROBE
+    write_sweep(tmp_path / "trip0.txt", -0.06, 0.06, trip)
+    write_sweep(tmp_path / "trip1.txt", -0.06, 0.06, trip - probe * step)
+    write_sweep(tmp_path / "trip2.txt", -0.06, 0.06, trip + probe * step)
+    offset = -trip
+    write_sweep(tmp_path / "rising.txt", -0.06, 0.06, (set_mv * 1e-3) - offset)
+    write_sweep(tmp_path / "falling.txt", 0.06, -0.06, -(reset_mv * 1e-3) - offset)
+    return tmp_path
+
+
+def test_thresholds_of_known_sweeps(tmp_path):
+    found = characterise.fit_thresholds(threshold_folder(tmp_path), VDD)
+    assert found["offset_mv"] == pytest.approx(-0.4, abs=0.11)
+    assert found["trim_step_sign0_mv"] == pytest.approx(2.5, abs=0.05)
+    assert found["trim_step_sign1_mv"] == pytest.approx(-2.5, abs=0.05)
+    assert found["set_mv"] == pytest.approx(5.0, abs=0.11)
+    assert found["reset_mv"] == pytest.approx(6.0, abs=0.11)
+
+
+def test_thresholds_follow_a_step_twice_as_large(tmp_path):
+    found = characterise.fit_thresholds(threshold_folder(tmp_path, step=5e-3), VDD)
+    assert found["trim_step_sign0_mv"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_thresholds_catch_a_swapped_trim_sign(tmp_path):
+    found = characterise.fit_thresholds(threshold_folder(tmp_path, step=-2.5e-3), VDD)
+    assert found["trim_step_sign0_mv"] < 0 < found["trim_step_sign1_mv"]
+
+
+def test_thresholds_reject_an_inverted_output(tmp_path):
+    threshold_folder(tmp_path)
+    write_sweep(tmp_path / "trip0.txt", -0.06, 0.06, 0.0, rising_output=False)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.fit_thresholds(tmp_path, VDD)
+
+
+def test_thresholds_reject_a_missing_or_garbled_sweep(tmp_path):
+    threshold_folder(tmp_path)
+    (tmp_path / "rising.txt").unlink()
+    with pytest.raises(OSError):
+        characterise.fit_thresholds(tmp_path, VDD)
+    threshold_folder(tmp_path)
+    (tmp_path / "falling.txt").write_text(" v-sweep  v(out)\n 0.01 1.2\n nan garbage\n")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.fit_thresholds(tmp_path, VDD)
+
+
+def test_thresholds_reject_a_latch_without_hysteresis(tmp_path):
+    threshold_folder(tmp_path)
+    write_sweep(tmp_path / "falling.txt", 0.06, -0.06, 8e-3)
+    write_sweep(tmp_path / "rising.txt", -0.06, 0.06, 8e-3)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.fit_thresholds(tmp_path, VDD)
+
+
+def test_sweep_that_never_trips_fails(tmp_path):
+    threshold_folder(tmp_path)
+    write_sweep(tmp_path / "trip1.txt", -0.06, 0.06, 0.1)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.fit_thresholds(tmp_path, VDD)
+
+
+# FRONT END PULSE RESPONSE
+
+def test_latch_blanks_the_other_sign_until_after_the_detection():
+    time = np.arange(0.0, 3e-9, 1e-12)
+    shaped = np.zeros_like(time)
+    shaped[(time > 0.5e-9) & (time < 0.7e-9)] = 0.01
+    shaped[(time > 0.9e-9) & (time < 1.0e-9)] = -0.01
+    edges = characterise.latch_edges(time, shaped, 5.0, 5.0, 350e-12, 100e-12, False)
+    assert [sign for _, sign in edges] == [1]
+    assert edges[0][0] == pytest.approx(0.6e-9, abs=2e-12)
+    edges = characterise.latch_edges(time, shaped, 5.0, 5.0, 250e-12, 100e-12, False)
+    assert [sign for _, sign in edges] == [1, -1]
+    assert edges[1][0] == pytest.approx(1.05e-9, abs=2e-12)
+    edges = characterise.latch_edges(time, shaped, 5.0, 5.0, 100e-12, 100e-12, False)
+    assert edges[1][0] == pytest.approx(1.0e-9, abs=2e-12)
+
+
+def test_front_end_fit_recovers_known_shaping_and_delay():
+    pulse_time = np.arange(-0.1e-9, 1.6e-9, 1e-12)
+    pulse = 0.05 * np.exp(-((pulse_time - 0.1e-9) / 30e-12) ** 2) - 0.02 * np.exp(-((pulse_time - 0.25e-9) / 60e-12) ** 2)
+    replay, _ = characterise.replay_plan(pulse_time, pulse)
+    time = np.array([point[0] for point in replay])
+    vin = np.array([point[1] for point in replay])
+    grid, value = characterise.uniform(time, vin, 0.0, time[-1])
+    thresholds = {"offset_mv": 0.0, "set_mv": 5.0, "reset_mv": 5.0}
+    shaped = characterise.shaping(grid, value, 60e-12)
+    edges = characterise.latch_edges(grid, shaped, 5.0, 5.0, 300e-12, 200e-12, False)
+    out = np.zeros_like(grid)
+    for moment, sign in edges:
+        out[grid >= moment] = VDD if sign > 0 else 0.0
+    found = characterise.fit_front_end(grid, value, out, VDD, thresholds)
+    assert found["tau_ps"] == pytest.approx(60.0, abs=15.0)
+    assert found["delay_ps"] == pytest.approx(200.0, abs=10.0)
+    assert found["mismatch"] < 0.5
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.fit_front_end(grid, value, VDD - out, VDD, thresholds)
+
+
+def test_edge_mismatch_counts_a_missing_edge():
+    measured = [(1e-9, 1), (2e-9, -1)]
+    cost, delay_s = characterise.edge_mismatch([(0.8e-9, 1), (1.8e-9, -1)], measured)
+    assert cost < 0.01 and delay_s == pytest.approx(0.2e-9)
+    cost, _ = characterise.edge_mismatch([(0.8e-9, 1)], measured)
+    assert cost >= 1
+    cost, _ = characterise.edge_mismatch([(0.8e-9, -1), (1.8e-9, 1)], measured)
+    assert cost >= 2
+
+
+# DELAY, NOISE, PARAMETER FILE
+
+def delay_figures(weights=(20e-12, 40e-12, 80e-12, 160e-12, 320e-12, 640e-12)):
+    found = {"delay0": 2.4e-9, "step": 21e-12, "range": 1.26e-9}
+    found.update({f"weight{bit}": weight for bit, weight in enumerate(weights)})
+    return found
+
+
+def test_delay_params_of_known_weights():
+    found = characterise.delay_params(delay_figures())
+    assert found["base_ps"] == pytest.approx(2400.0)
+    assert found["weights_ps"] == pytest.approx([20, 40, 80, 160, 320, 640])
+
+
+def test_delay_params_reject_a_missing_or_negative_weight():
+    found = delay_figures()
+    del found["weight3"]
+    with pytest.raises(ValueError):
+        characterise.delay_params(found)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.delay_params(delay_figures((20e-12, -40e-12, 80e-12, 160e-12, 320e-12, 640e-12)))
+
+
+def test_noise_of_a_white_spectrum(tmp_path):
+    frequency = np.logspace(6, np.log10(4e10), 400)
+    density = np.full_like(frequency, 10e-9)
+    lines = [f"{f:.8e} {d:.8e}" for f, d in zip(frequency, density)]
+    (tmp_path / "noise.txt").write_text("\n".join(lines) + "\n")
+    tau = 100e-12
+    expected = 1e3 * 10e-9 * math.sqrt(math.atan(2 * math.pi * 4e10 * tau) / (2 * math.pi * tau))
+    assert characterise.noise_rms_mv(tmp_path, tau) == pytest.approx(expected, rel=0.02)
+
+
+def test_parameter_file_rejects_a_missing_figure():
+    params = {"corner": "tt", "driver": {}, "channel": {}, "afe": {}, "delay": {}, "flop": {}}
+    with pytest.raises(KeyError):
+        characterise.svh_text(params, "test")
+
+
+# MODEL BENCH
+
+def prbs(count):
+    bits, state = [], 0x7F
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def write_words(path, bits):
+    words = ["".join(str(bit) for bit in reversed(bits[index:index + 8])) for index in range(0, len(bits), 8)]
+    Path(path).write_text("\n".join(words) + "\n")
+
+
+def test_prbs_violations_of_a_clean_and_a_hit_stream(tmp_path):
+    bits = prbs(400)
+    write_words(tmp_path / "words.txt", bits)
+    assert model.prbs_violations(model.read_words(tmp_path / "words.txt")) == (0, 400)
+    bits[200] ^= 1
+    write_words(tmp_path / "words.txt", bits)
+    assert model.prbs_violations(model.read_words(tmp_path / "words.txt"))[0] == 3
+
+
+def test_prbs_violations_reject_a_stuck_short_or_garbled_stream(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.prbs_violations([0] * 400)
+    with pytest.raises(model.BenchError):
+        model.prbs_violations(prbs(100))
+    (tmp_path / "words.txt").write_text("01010101\n0101x101\n")
+    with pytest.raises(model.BenchError):
+        model.read_words(tmp_path / "words.txt")
+
+
+def test_eye_margins_of_known_edges(tmp_path):
+    data = [index * 500e-12 for index in range(1, 40)]
+    clock = [index * 500e-12 + 200e-12 for index in range(1, 40)]
+    lines = [f"data {1e12 * t:.3f}" for t in data] + [f"clock {1e12 * t:.3f}" for t in clock]
+    (tmp_path / "edges.txt").write_text("\n".join(lines) + "\n")
+    margin = model.eye_margins(model.read_edges(tmp_path / "edges.txt"))
+    assert margin["setup_ui"] == pytest.approx(0.4, abs=0.01)
+    assert margin["hold_ui"] == pytest.approx(0.6, abs=0.01)
+    (tmp_path / "edges.txt").write_text("data 1.0\nclock x\n")
+    with pytest.raises((model.BenchError, ValueError)):
+        model.read_edges(tmp_path / "edges.txt")
+
+
+def test_error_rate_grows_with_jitter_and_with_noise():
+    low = model.error_rate(0.3, 0.3, 10.0, 1.0, 10.0)
+    assert model.error_rate(0.3, 0.3, 10.0, 1.0, 20.0) > low
+    assert model.error_rate(0.3, 0.3, 10.0, 2.0, 10.0) > low
+    assert model.error_rate(0.3, 0.1, 10.0, 1.0, 10.0) > low
+    assert model.error_rate(0.1, 0.3, 10.0, 1.0, 10.0) == pytest.approx(model.error_rate(0.3, 0.1, 10.0, 1.0, 10.0))
+    with pytest.raises(model.BenchError):
+        model.error_rate(0.3, 0.3, 10.0, 0.0, 10.0)
