@@ -1,0 +1,426 @@
+import argparse
+import os
+import re
+import select
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+from akesil import corners, ngspice
+
+ROOT = ngspice.ROOT
+MAGNITUDE_BITS = 5
+FULL_SCALE = 2 ** MAGNITUDE_BITS - 1
+LAST_DECISIONS = 8         # offset_cal's decisions at each of the two codes of its last step
+COIL_OHMS = 1.5           # the coil's 3.0 ohm at DC, half at each end of the series source
+RESOLUTION = 0.1e-3       # bisection ends when the bracket is this narrow
+FIRST_SPAN = 20e-3        # first bracket around zero input, widened by four until the output changes
+WIDEST_SPAN = 0.32        # no trip point within this input is a stuck output
+COMMAND_SECONDS = 300     # one operating point; a hung ngspice is a failed run, never a slow one
+MARKER = "@@akesil-done@@"
+ERROR = re.compile(r"\berror\b|\bfatal\b|singular matrix|aborted|no such vector|timestep too small|"
+                   r"simulation interrupted", re.I)
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+# TRIM CODES
+
+def code_bits(code):
+    """Signed trim code as rx_trim_dac's code5..code0: sign bit first, then the magnitude from the top.
+
+    A negative code sets the sign bit, which steers the current to itrimn and lowers the output."""
+    if isinstance(code, bool) or int(code) != code or abs(code) > FULL_SCALE:
+        raise ValueError(f"trim code {code!r} outside -{FULL_SCALE}..{FULL_SCALE}")
+    magnitude = abs(int(code))
+    return [int(code < 0)] + [(magnitude >> bit) & 1 for bit in range(MAGNITUDE_BITS - 1, -1, -1)]
+
+
+def signed_code(sign, magnitude):
+    if sign not in (0, 1) or not 0 <= magnitude <= FULL_SCALE:
+        raise ValueError(f"sign {sign!r} and magnitude {magnitude!r} are no trim code")
+    return -magnitude if sign else magnitude
+
+
+# SEARCHES
+
+def trip_point(decide, resolution=RESOLUTION, first_span=FIRST_SPAN, widest_span=WIDEST_SPAN):
+    """Input at which the output changes state, by bisection.
+
+    decide(vin) is True when the output is high. The output must be low below the trip
+    point and high above it; an output that rises as the input falls has its sign swapped,
+    and one that does not change within widest_span is stuck. Both raise."""
+    span = first_span
+    while True:
+        low, high = decide(-span), decide(span)
+        if low != high:
+            break
+        if span >= widest_span:
+            state = "high" if low else "low"
+            raise OffsetError(f"output stays {state} from {-span * 1e3:.0f} to {span * 1e3:.0f} mV")
+        span = min(4 * span, widest_span)
+    if low:
+        raise OffsetError(f"output falls as the input rises through +-{span * 1e3:.0f} mV, so its sign is swapped")
+    below, above = -span, span
+    while above - below > resolution:
+        middle = 0.5 * (below + above)
+        if decide(middle):
+            above = middle
+        else:
+            below = middle
+    return 0.5 * (below + above)
+
+
+def successive_approximation(decide):
+    """offset_cal's rule on the latch sign at zero input, one decision a step.
+
+    decide(code) is True when the output is high with that signed code. The sign is taken
+    at code zero: a high output sets the sign bit, whose current lowers the output. Each
+    magnitude bit from the top is then kept while the output keeps the sign it had at
+    code zero. Returns the signed code and the decisions in order."""
+    decisions = []
+    high = bool(decide(0))
+    decisions.append((0, high))
+    sign = int(high)
+    magnitude = 0
+    for bit in range(MAGNITUDE_BITS - 1, -1, -1):
+        trial = signed_code(sign, magnitude | (1 << bit))
+        output = bool(decide(trial))
+        decisions.append((trial, output))
+        if output == high:
+            magnitude |= 1 << bit
+    return signed_code(sign, magnitude), decisions
+
+
+def last_decision(code, same_here, same_further, decisions=8):
+    """offset_cal's last step between the search's code and the code one step further out.
+
+    same_here and same_further count the decisions, of `decisions` at each code, in which
+    the latch still reads the sign it had at code zero. More than half of both together
+    puts the trip point nearer the code further out. An operating point gives the same
+    decision every time, so the search then keeps its own code and ends within one step."""
+    for count in (same_here, same_further):
+        if not 0 <= count <= decisions:
+            raise ValueError(f"{count} same-sign decisions of {decisions}")
+    if code is None:
+        raise ValueError("no code to decide on")
+    return "further" if same_here + same_further > decisions else "here"
+
+
+def next_code_out(code, high_at_zero):
+    """The neighbour one step further from zero than the search's code, or None at full scale."""
+    sign = int(high_at_zero)
+    magnitude = abs(code)
+    return None if magnitude == FULL_SCALE else signed_code(sign, magnitude + 1)
+
+
+def dac_step(trips):
+    """Input-referred step from the trip points of the codes on either side of the result.
+
+    A positive code moves the trip point down, so the step is positive for a DAC of the
+    right sign. trips maps codes to trip points and holds code - 1 or code + 1 or both."""
+    codes = sorted(trips)
+    if len(codes) < 2 or codes[-1] - codes[0] not in (1, 2):
+        raise ValueError(f"need neighbouring codes for the step, got {codes}")
+    return (trips[codes[0]] - trips[codes[-1]]) / (codes[-1] - codes[0])
+
+
+def calibrate(decide, trip_at):
+    """The whole bench on two measurements: decide(code) and trip_at(code).
+
+    Returns untrimmed, trimmed and step in volts and the signed trim code. A DAC that does
+    not work (no step, a step of the wrong sign, full scale reached with the sign unchanged)
+    is described in notes, and its trimmed offset is still measured and returned, so the
+    row judges the figure."""
+    trips = {0: trip_at(0)}
+
+    def trip(code):
+        if code not in trips:
+            trips[code] = trip_at(code)
+        return trips[code]
+
+    searched, decisions = successive_approximation(decide)
+    high = decisions[0][1]
+    further = next_code_out(searched, high)
+    code = searched
+    if further is not None:
+        same_here = LAST_DECISIONS * (bool(decide(searched)) == high)
+        same_further = LAST_DECISIONS * (bool(decide(further)) == high)
+        if last_decision(searched, same_here, same_further, LAST_DECISIONS) == "further":
+            code = further
+    around = {neighbour: trip(neighbour) for neighbour in (code - 1, code + 1) if abs(neighbour) <= FULL_SCALE}
+    if len(around) < 2:
+        around[code] = trip(code)
+    step = dac_step(around)
+    notes = []
+    if further is not None and trip(searched) * trip(further) > 0:
+        notes.append(f"trip points {trip(searched) * 1e3:.2f} mV at code {searched} and {trip(further) * 1e3:.2f} mV "
+                     f"at code {further} lie on the same side of zero")
+    if step <= 0:
+        notes.append(f"the trim does not move the trip point down for a higher code: step {step * 1e3:.3f} mV")
+    if abs(code) == FULL_SCALE and (decide(code) == high):
+        notes.append(f"the search ended at full scale, code {code}, with the sign unchanged")
+    return {"untrimmed": trips[0], "trimmed": trip(code), "code": code, "step": step,
+            "searched": searched, "decisions": decisions, "notes": notes}
+
+
+# NGSPICE SESSION
+
+def probe_value(lines):
+    """The one value that `print probe` wrote among lines."""
+    values = []
+    for line in lines:
+        match = re.match(r"^\s*probe\s*=\s*(\S+)\s*$", line)
+        if match:
+            values.append(match.group(1))
+    if len(values) != 1:
+        raise ngspice.SimulationError(f"{len(values)} printed values")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise ngspice.SimulationError(f"printed value {values[0]!r} is no number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise ngspice.SimulationError(f"printed value {values[0]!r} is not finite")
+    return value
+
+
+class Session:
+    """One interactive ngspice on a deck, so a search keeps its mismatch sample throughout.
+
+    Each command ends with an echo of a marker, and the output up to it is checked for
+    errors. The plots are destroyed before each operating point, so a failed one leaves
+    no old vector behind to be read."""
+
+    def __init__(self, deck, folder, name="offset"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(ngspice.spiceinit())
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        env = dict(os.environ, PDK="ihp-sg13g2")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+                                        env=env, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.pending = ""
+        self.ops = 0
+        self.command("echo loaded")
+
+    def _read_until_marker(self):
+        lines = []
+        deadline = clock.monotonic() + COMMAND_SECONDS
+        stream = self.process.stdout
+        while True:
+            while "\n" in self.pending:
+                line, self.pending = self.pending.split("\n", 1)
+                self.log.write(line + "\n")
+                if line.strip() == MARKER:
+                    return lines
+                lines.append(line)
+            remaining = deadline - clock.monotonic()
+            ready, _, _ = select.select([stream], [], [], max(remaining, 0))
+            if not ready:
+                self.close()
+                raise ngspice.SimulationError(f"ngspice gave no answer within {COMMAND_SECONDS} s in {self.folder}")
+            chunk = os.read(stream.fileno(), 65536).decode(errors="replace")
+            if not chunk:
+                raise ngspice.SimulationError(f"ngspice ended early in {self.folder}")
+            self.pending += chunk
+
+    def command(self, *lines):
+        for line in lines:
+            self.process.stdin.write(line + "\n")
+        self.process.stdin.write(f"echo {MARKER}\n")
+        self.process.stdin.flush()
+        output = self._read_until_marker()
+        bad = [line for line in output if ERROR.search(line)]
+        if bad:
+            self.close()
+            raise ngspice.SimulationError(f"ngspice failed in {self.folder}: " + "; ".join(bad[:3]))
+        return output
+
+    def value(self, expression):
+        output = self.command(f"let probe = {expression}", "print probe")
+        try:
+            return probe_value(output)
+        except ngspice.SimulationError as error:
+            self.close()
+            raise ngspice.SimulationError(f"{error} for {expression} in {self.folder}") from None
+
+    def op(self, probe):
+        self.command("destroy all", "op")
+        self.ops += 1
+        return self.value(probe)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
+# BENCH
+
+def deck(header, cells):
+    """rx_afe with its trim DAC, hysteresis off, a DC source in series with the coil's resistance."""
+    return "\n".join([
+        "akesil receiver offset",
+        header,
+        cells,
+        "* SUPPLY, HYSTERESIS OFF, TRIM CODE",
+        "Vsup vdd 0 {vdd}",
+        "Vhyst hyst_src 0 0",
+        "Rhyst hyst_src hyst 1k",
+        *[f"Vcode{bit} code{bit}_src 0 0\nRcode{bit} code{bit}_src code{bit} 1k" for bit in range(5, -1, -1)],
+        "* INPUT",
+        "* The coil shorts the input at DC, so the offset source sits in series with its resistance.",
+        "Vin src_p src_n 0",
+        f"Rcoil_p inp src_p {COIL_OHMS}",
+        f"Rcoil_n src_n inn {COIL_OHMS}",
+        "* RECEIVER",
+        "Xafe inp inn itrimp itrimn hyst out outb vdd 0 rx_afe",
+        "Xdac code5 code4 code3 code2 code1 code0 itrimp itrimn vdd 0 rx_trim_dac",
+        "Cw_out out 0 5f",
+        "Cw_outb outb 0 2f",
+        "* At -40 C some mismatch samples start the operating point from a singular matrix, and",
+        "* every stepping method then fails. A 1 Tohm shunt on every node avoids that and adds",
+        "* about 1 pA a node against the 100 ohm input.",
+        ".option rshunt=1e12",
+        ".end",
+    ])
+
+
+class Receiver:
+    """The deck's receiver under one supply and temperature at a time."""
+
+    def __init__(self, session, vdd):
+        self.session = session
+        self.vdd = vdd
+        self.code = None
+
+    def condition(self, vdd, temp=None):
+        self.vdd = vdd
+        self.session.command(f"alter vsup dc={vdd}")
+        if temp is not None:
+            self.session.command(f"option temp={temp}")
+        if self.code is not None:
+            code, self.code = self.code, None
+            self.set_code(code)
+
+    def set_code(self, code):
+        if code == self.code:
+            return
+        bits = code_bits(code)
+        self.session.command(*[f"alter vcode{bit} dc={self.vdd * level}"
+                               for bit, level in zip(range(5, -1, -1), bits)])
+        self.code = code
+
+    def high(self, code, vin):
+        self.set_code(code)
+        self.session.command(f"alter vin dc={vin:.6e}")
+        out = self.session.op("v(out)")
+        outb = self.session.value("v(outb)")
+        if not (out > 0.8 * self.vdd and outb < 0.2 * self.vdd) and not (out < 0.2 * self.vdd and outb > 0.8 * self.vdd):
+            raise OffsetError(f"output not at a rail at code {code}, {vin * 1e3:.2f} mV: "
+                              f"out {out:.3f} V, outb {outb:.3f} V")
+        return out > outb
+
+    def calibrate(self):
+        return calibrate(lambda code: self.high(code, 0.0),
+                         lambda code: trip_point(lambda vin: self.high(code, vin)))
+
+    def offset(self, code):
+        return trip_point(lambda vin: self.high(code, vin))
+
+
+def corner_vdd(header):
+    match = re.search(r"^\.param vdd=([0-9.eE+-]+)", header, re.M)
+    if not match:
+        raise OffsetError("the header sets no vdd")
+    return float(match.group(1))
+
+
+def report(result):
+    return {"untrimmed_mv": 1e3 * result["untrimmed"], "trimmed_mv": 1e3 * result["trimmed"],
+            "trim_code": result["code"], "step_mv": 1e3 * result["step"]}
+
+
+def figures(corner=None, folder=None):
+    header, cells = ngspice.context(corner)
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/sim/rxbench/offset" / (corner or "tt"))
+    session = Session(deck(header, cells), folder)
+    try:
+        receiver = Receiver(session, corner_vdd(header))
+        calibration = receiver.calibrate()
+        result = report(calibration)
+        result["operating_points"] = session.ops
+    finally:
+        session.close()
+    for note in calibration["notes"]:
+        print(note, file=sys.stderr)
+    return result
+
+
+# DRIFT
+
+def drift_header(process, seed):
+    """Corner header for the drift case: the process's mismatch models drawn by seed, trim at 1.26 V and -40 C."""
+    header = corners.header({"ss": "ss_cold", "ff": "ff_cold", "tt": "tt"}[process])
+    models = "_mismatch" if seed else ""
+    lines = []
+    for line in header.splitlines():
+        if line.startswith(".lib"):
+            line += models
+        elif line.startswith(".temp"):
+            line = ".temp -40"
+        elif line.startswith(".param vdd"):
+            line = ".param vdd=1.26"
+        lines.append(line)
+    if seed:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+def drift(process="ss", seed=1, folder=None):
+    """Trim at 1.26 V and -40 C, read the offset with the same code and sample at 1.14 V and 125 C."""
+    folder = Path(folder or ROOT / "build/sim/rxbench/drift" / f"{process}_seed{seed}")
+    session = Session(deck(drift_header(process, seed), ngspice.cells_netlist()), folder, "drift")
+    try:
+        receiver = Receiver(session, 1.26)
+        trimmed = receiver.calibrate()
+        for note in trimmed["notes"]:
+            print(note, file=sys.stderr)
+        receiver.condition(1.14, 125)
+        drifted = receiver.offset(trimmed["code"])
+    finally:
+        session.close()
+    cold = report(trimmed)
+    return {"cold_untrimmed_mv": cold["untrimmed_mv"], "cold_trimmed_mv": cold["trimmed_mv"],
+            "trim_code": cold["trim_code"], "cold_step_mv": cold["step_mv"], "hot_trimmed_mv": 1e3 * drifted}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None, help="design run outside signoff")
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--drift", default=None, metavar="PROCESS", help="trim cold at 1.26 V, read hot at 1.14 V")
+    parser.add_argument("--seed", type=int, default=1, help="mismatch sample of the drift case, 0 for none")
+    args = parser.parse_args(argv)
+    if args.drift:
+        result = drift(args.drift, args.seed, args.out)
+    else:
+        result = figures(args.corner, args.out)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,199 @@
+import pytest
+
+from akesil import ngspice, offset
+
+MV = 1e-3
+
+
+def receiver(untrimmed, step):
+    """A receiver whose trip point moves down by step for each code."""
+    def trip(code):
+        return untrimmed - code * step
+
+    def decide(code):
+        return 0.0 > trip(code)
+
+    return decide, trip
+
+
+def bisected(trip):
+    return offset.trip_point(lambda vin: vin > trip)
+
+
+# TRIM CODES
+
+def test_code_bits_sign_then_magnitude_from_the_top():
+    assert offset.code_bits(5) == [0, 0, 0, 1, 0, 1]
+    assert offset.code_bits(-5) == [1, 0, 0, 1, 0, 1]
+    assert offset.code_bits(-31) == [1, 1, 1, 1, 1, 1]
+    assert offset.code_bits(16) == [0, 1, 0, 0, 0, 0]
+    for bad in (32, -32, 1.5, True):
+        with pytest.raises(ValueError):
+            offset.code_bits(bad)
+
+
+# TRIP POINT
+
+@pytest.mark.parametrize("trip", [3.7 * MV, -12.34 * MV, 0.0, 150 * MV, -290 * MV])
+def test_trip_point_known_answer(trip):
+    assert bisected(trip) == pytest.approx(trip, abs=offset.RESOLUTION / 2 + 1e-12)
+
+
+def test_trip_point_sign_swap_raises():
+    with pytest.raises(offset.OffsetError, match="swapped"):
+        offset.trip_point(lambda vin: vin < 2 * MV)
+
+
+@pytest.mark.parametrize("level", [True, False])
+def test_trip_point_stuck_output_raises(level):
+    with pytest.raises(offset.OffsetError, match="stays"):
+        offset.trip_point(lambda vin: level)
+
+
+# SUCCESSIVE APPROXIMATION
+
+def test_sar_decisions_in_order():
+    decide, _ = receiver(7.3 * MV, 2.5 * MV)
+    code, decisions = offset.successive_approximation(decide)
+    assert code == 2
+    assert decisions == [(0, False), (16, True), (8, True), (4, True), (2, False), (3, True)]
+
+
+def test_sar_negative_offset_sets_sign():
+    decide, _ = receiver(-7.3 * MV, 2.5 * MV)
+    code, decisions = offset.successive_approximation(decide)
+    assert decisions[0] == (0, True)
+    assert code == -2
+    assert [trial for trial, _ in decisions[1:]] == [-16, -8, -4, -2, -3]
+
+
+@pytest.mark.parametrize("untrimmed, step, code", [
+    (7.3, 2.5, 2), (5.5, 2.5, 2), (-7.3, 2.5, -2), (-5.5, 2.5, -2),
+    (0.4, 2.8, 0), (-0.4, 2.8, 0), (1.6, 2.8, 0), (-1.6, 2.8, 0), (62.0, 2.0, 31), (-60.9, 2.0, -30)])
+def test_calibrate_ends_within_one_step(untrimmed, step, code):
+    decide, trip = receiver(untrimmed * MV, step * MV)
+    result = offset.calibrate(decide, lambda c: bisected(trip(c)))
+    assert result["code"] == code
+    assert abs(result["trimmed"]) <= step * MV + offset.RESOLUTION
+    assert result["untrimmed"] == pytest.approx(untrimmed * MV, abs=offset.RESOLUTION)
+    assert result["step"] == pytest.approx(step * MV, abs=offset.RESOLUTION)
+
+
+def test_calibrate_full_scale_keeps_the_residue():
+    decide, trip = receiver(100 * MV, 2.5 * MV)
+    result = offset.calibrate(decide, lambda c: bisected(trip(c)))
+    assert result["code"] == 31
+    assert result["trimmed"] == pytest.approx(22.5 * MV, abs=offset.RESOLUTION)
+
+
+def test_calibrate_dac_of_the_wrong_sign_is_caught():
+    decide, trip = receiver(0.4 * MV, -2.5 * MV)
+    result = offset.calibrate(decide, lambda c: bisected(trip(c)))
+    assert result["code"] == 31
+    assert result["step"] == pytest.approx(-2.5 * MV, abs=offset.RESOLUTION)
+    assert result["trimmed"] == pytest.approx(77.9 * MV, abs=offset.RESOLUTION)
+    assert any("full scale" in note for note in result["notes"])
+    assert any("does not move" in note for note in result["notes"])
+
+
+def test_calibrate_dead_dac_keeps_the_offset():
+    decide, trip = receiver(-8.4 * MV, 0.0)
+    result = offset.calibrate(decide, lambda c: bisected(trip(c)))
+    assert result["code"] == -31
+    assert result["trimmed"] == pytest.approx(-8.4 * MV, abs=offset.RESOLUTION)
+    assert result["step"] == pytest.approx(0.0, abs=offset.RESOLUTION)
+    assert result["notes"]
+
+
+def test_calibrate_working_dac_has_no_notes():
+    decide, trip = receiver(7.3 * MV, 2.5 * MV)
+    assert offset.calibrate(decide, lambda c: bisected(trip(c)))["notes"] == []
+
+
+def test_last_decision_counts_both_codes():
+    assert offset.last_decision(2, 8, 0) == "here"
+    assert offset.last_decision(2, 8, 1) == "further"
+    assert offset.last_decision(2, 1, 8) == "further"
+    assert offset.last_decision(2, 0, 8) == "here"
+    assert offset.last_decision(2, 5, 3) == "here"
+    assert offset.last_decision(2, 3, 6) == "further"
+
+
+@pytest.mark.parametrize("here, further", [(9, 0), (0, -1)])
+def test_last_decision_impossible_count_raises(here, further):
+    with pytest.raises(ValueError):
+        offset.last_decision(2, here, further)
+
+
+def test_dac_step_from_either_side():
+    assert offset.dac_step({2: 1.0 * MV, 4: -4.0 * MV}) == pytest.approx(2.5 * MV)
+    assert offset.dac_step({4: -4.0 * MV, 2: 1.0 * MV}) == pytest.approx(2.5 * MV)
+    assert offset.dac_step({30: 2.0 * MV, 31: -0.5 * MV}) == pytest.approx(2.5 * MV)
+    assert offset.dac_step({-1: 1.0 * MV, 1: 4.0 * MV}) == pytest.approx(-1.5 * MV)
+    with pytest.raises(ValueError):
+        offset.dac_step({2: 1.0 * MV})
+    with pytest.raises(ValueError):
+        offset.dac_step({2: 1.0 * MV, 7: 0.0})
+
+
+# OUTPUT PARSING
+
+def test_probe_value_reads_one_number():
+    assert offset.probe_value(["ngspice 5 -> print probe", "probe = 1.199e+00"]) == pytest.approx(1.199)
+
+
+@pytest.mark.parametrize("lines", [[], ["probe = abc"], ["probe = 1.0", "probe = 2.0"], ["prob = 1.0"],
+                                   ["probe = nan"]])
+def test_probe_value_missing_or_garbled_raises(lines):
+    with pytest.raises(ngspice.SimulationError):
+        offset.probe_value(lines)
+
+
+class FakeSession:
+    def __init__(self, out, outb):
+        self.values = {"v(out)": out, "v(outb)": outb}
+
+    def command(self, *lines):
+        return []
+
+    def op(self, probe):
+        return self.values[probe]
+
+    def value(self, probe):
+        return self.values[probe]
+
+
+def test_receiver_reads_the_output_pair():
+    assert offset.Receiver(FakeSession(1.2, 0.0), 1.2).high(0, 0.0) is True
+    assert offset.Receiver(FakeSession(0.0, 1.2), 1.2).high(0, 0.0) is False
+
+
+@pytest.mark.parametrize("out, outb", [(0.6, 0.6), (1.2, 1.2), (0.0, 0.0), (0.9, 0.3)])
+def test_receiver_output_off_the_rails_raises(out, outb):
+    with pytest.raises(offset.OffsetError, match="rail"):
+        offset.Receiver(FakeSession(out, outb), 1.2).high(3, 1e-3)
+
+
+# NGSPICE SESSION
+
+def test_session_reads_an_operating_point(tmp_path):
+    deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.end\n"
+    session = offset.Session(deck, tmp_path)
+    try:
+        assert session.op("v(b)") == pytest.approx(0.75)
+        session.command("alter v1 dc=2")
+        assert session.op("v(b)") == pytest.approx(1.5)
+        with pytest.raises(ngspice.SimulationError):
+            session.value("v(nowhere)")
+    finally:
+        session.close()
+
+
+def test_session_failed_operating_point_raises(tmp_path):
+    deck = "floating\nV1 a 0 1\nR1 a b 1k\nC1 b c 1p\nR2 c d 1k\n.end\n"
+    session = offset.Session(deck, tmp_path)
+    try:
+        with pytest.raises(ngspice.SimulationError):
+            session.op("v(d)")
+    finally:
+        session.close()

@@ -1,0 +1,219 @@
+import numpy as np
+import pytest
+
+from akesil import measure, sense
+
+UI = sense.UI
+VDD = 1.2
+START = sense.START
+STEP = 2e-12
+
+
+def grid(bits, tail=sense.TAIL):
+    return np.arange(0.0, START + len(bits) * UI + tail, STEP)
+
+
+def nrz(time, bits, delay):
+    index = np.floor((time - START - delay) / UI).astype(int)
+    level = np.where(index < 0, bits[0], np.asarray(bits)[np.clip(index, 0, len(bits) - 1)])
+    return VDD * level.astype(float)
+
+
+def doublet(time, edges, directions, lead, trail_share=0.45, delay=120e-12, width=30e-12):
+    """Leading lobe of the edge's sign and a trailing lobe of the other, after each edge."""
+    value = np.zeros_like(time)
+    for edge, direction in zip(edges, directions):
+        lobe = lead[edge] if isinstance(lead, dict) else lead
+        value += direction * lobe * np.exp(-0.5 * ((time - edge - delay) / width) ** 2)
+        value -= direction * trail_share * lobe * np.exp(-0.5 * ((time - edge - delay - 90e-12) / width) ** 2)
+    return value
+
+
+# COIL PAIR
+
+def test_coil_pair_scales_the_facing_coupling_alone():
+    text = sense.coil_pair(0.5)
+    assert ".subckt coil_pair_sense" in text and ".ends coil_pair_sense" in text
+    couplings = [line.split() for line in text.splitlines() if line.startswith("K")]
+    assert len(couplings) == 1
+    original = [line.split() for line in sense.coil_pair(1.0).splitlines() if line.startswith("K")][0]
+    assert float(couplings[0][3]) == pytest.approx(0.5 * float(original[3]), rel=1e-5)
+    assert [line for line in text.splitlines() if not line.startswith("K") and ".subckt" not in line
+            and ".ends" not in line] == [line for line in sense.coil_pair(1.0).splitlines()
+                                         if not line.startswith("K") and ".subckt" not in line and ".ends" not in line]
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0, 40.0])
+def test_coil_pair_rejects_no_coupling(scale):
+    with pytest.raises(sense.SenseError):
+        sense.coil_pair(scale)
+
+
+# LEADING LOBES
+
+def test_leading_lobes_known_peaks_and_signs():
+    bits = [0, 1, 0, 0, 1, 1, 0, 1]
+    time = grid(bits)
+    data = nrz(time, bits, 0.0)
+    edges, directions = measure.crossings(time, data, VDD / 2)
+    lead = {edge: value for edge, value in zip(edges, [0.040, 0.035, 0.050, 0.030, 0.045])}
+    vdiff = doublet(time, edges, directions, lead)
+    lobes = sense.leading_lobes(time, data, vdiff, VDD)
+    assert lobes == pytest.approx([0.040, 0.035, 0.050, 0.030, 0.045], abs=4e-4)
+
+
+def test_leading_lobes_inverted_channel_reads_negative():
+    bits = [0, 1, 0, 1]
+    time = grid(bits)
+    data = nrz(time, bits, 0.0)
+    edges, directions = measure.crossings(time, data, VDD / 2)
+    lobes = sense.leading_lobes(time, data, -doublet(time, edges, directions, 0.04), VDD)
+    assert lobes == pytest.approx([-0.04] * 3, abs=4e-4)
+
+
+def test_leading_lobes_no_edge_raises():
+    bits = [0] * 6
+    time = grid(bits)
+    with pytest.raises(sense.SenseError):
+        sense.leading_lobes(time, nrz(time, bits, 0.0), np.zeros_like(time), VDD)
+
+
+# BIT COMPARISON
+
+def pattern():
+    return sense.stream()
+
+
+def test_compare_clean_output_with_latency():
+    bits = pattern()
+    time = grid(bits, tail=3e-9)
+    for delay, latency in ((0.3 * UI, 0), (1.4 * UI, 1), (2.2 * UI, 2)):
+        found = sense.compare_bits(bits, 8, time, nrz(time, bits, delay), VDD, START, 4)
+        assert found == {"errors": 0, "bits": 127, "latency": latency}
+
+
+def test_compare_counts_flipped_bits():
+    bits = pattern()
+    wrong = list(bits)
+    for index in (20, 21, 90):
+        wrong[index] ^= 1
+    time = grid(bits)
+    found = sense.compare_bits(bits, 8, time, nrz(time, wrong, 0.6 * UI), VDD, START, 3)
+    assert found["errors"] == 3 and found["bits"] == 127
+
+
+def test_compare_inverted_output_is_all_errors():
+    bits = pattern()
+    time = grid(bits)
+    found = sense.compare_bits(bits, 8, time, VDD - nrz(time, bits, 0.6 * UI), VDD, START, 0)
+    assert found["errors"] == 127
+
+
+@pytest.mark.parametrize("level", [0.0, VDD])
+def test_compare_stuck_output_is_all_errors(level):
+    bits = pattern()
+    time = grid(bits)
+    found = sense.compare_bits(bits, 8, time, np.full_like(time, level), VDD, START, 3)
+    assert found == {"errors": 127, "bits": 127, "latency": None}
+
+
+def test_compare_stopped_output_counts_the_rest():
+    bits = pattern()
+    time = grid(bits)
+    output = nrz(time, bits, 0.6 * UI)
+    output[time > START + 60 * UI] = output[time <= START + 60 * UI][-1]
+    found = sense.compare_bits(bits, 8, time, output, VDD, START, 3)
+    assert found["bits"] == 127
+    assert found["errors"] >= 25
+
+
+def test_compare_run_cut_short_counts_missing_bits():
+    bits = pattern()
+    time = grid(bits, tail=0.0)
+    time = time[time < START + (len(bits) - 10) * UI]
+    found = sense.compare_bits(bits, 8, time, nrz(time, bits, 0.3 * UI), VDD, START, 2)
+    assert found["bits"] == 127
+    assert found["errors"] >= 10
+
+
+def test_sample_phase_known_delay():
+    bits = pattern()
+    time = grid(bits)
+    assert sense.sample_phase(time, nrz(time, bits, 0.3 * UI), VDD, START) == pytest.approx(0.3 * UI, abs=3e-12)
+    assert sense.sample_phase(time, nrz(time, bits, 1.7 * UI), VDD, START) == pytest.approx(0.7 * UI, abs=3e-12)
+    assert sense.sample_phase(time, np.zeros_like(time), VDD, START) is None
+
+
+# SUPPLY CURRENT
+
+def test_mean_current_known_answer():
+    time = np.linspace(0, 10e-9, 1001)
+    current = 1.5e-3 + 1e-3 * (time > 5e-9)
+    assert sense.mean_current_ma(time, current, 0.0, 10e-9) == pytest.approx(2.0, rel=1e-3)
+    assert sense.mean_current_ma(time, current, 6e-9, 10e-9) == pytest.approx(2.5, rel=1e-6)
+    with pytest.raises(ValueError):
+        sense.mean_current_ma(time, current, 0.0, 11e-9)
+
+
+def test_evaluate_known_run():
+    bits = pattern()
+    time = grid(bits)
+    data = nrz(time, bits, 0.0)
+    edges, directions = measure.crossings(time, data, VDD / 2)
+    waves = {"v(d)": data, "v(inp)": 0.5 * doublet(time, edges, directions, 0.038), "v(inn)": np.zeros_like(time),
+             "v(nrz)": VDD - nrz(time, bits, 1.3 * UI), "i(vafe)": np.full_like(time, -1.5e-3)}
+    found = sense.evaluate(time, waves, bits, VDD)
+    assert found["pulse_mv"] == pytest.approx(19.0, abs=0.1)
+    assert found["errors"] > 30 and found["inverted_errors"] == 0
+    assert found["bits"] == 127
+    assert found["afe_ma"] == pytest.approx(1.5)
+
+
+def test_evaluate_missing_probe_raises():
+    bits = pattern()
+    time = grid(bits)
+    with pytest.raises(KeyError):
+        sense.evaluate(time, {"v(d)": nrz(time, bits, 0.0)}, bits, VDD)
+
+
+# SEARCH
+
+def test_recovered_range_longest_clean_stretch():
+    runs = {0.026: 5, 0.032: 0, 0.040: 0, 0.052: 0, 0.073: 3, 0.088: 0}
+    assert sense.recovered_range(runs) == (0.032, 0.052)
+    assert sense.recovered_range({0.040: 0, 0.026: 0, 0.032: 1}) == (0.040, 0.040)
+    assert sense.recovered_range({0.030: 2, 0.040: 1}) is None
+
+
+def test_recovered_range_gap_breaks_the_stretch():
+    assert sense.recovered_range({0.030: 0, 0.036: 0, 0.040: 4, 0.052: 0}) == (0.030, 0.036)
+    assert sense.recovered_range({0.030: 0, 0.036: 2, 0.040: 0, 0.052: 0}) == (0.040, 0.052)
+
+
+def test_ladder_walks_out_from_the_level_and_stops_at_failures():
+    visited = []
+
+    def passes(level):
+        visited.append(level)
+        return 0.030 <= level <= 0.060
+
+    results = sense.ladder_plan(passes)
+    assert visited == [0.040, 0.052, 0.073, 0.032, 0.026]
+    assert results == {0.040: True, 0.052: True, 0.073: False, 0.032: True, 0.026: False}
+
+
+def test_ladder_failing_level_searches_upward_then_downward():
+    visited = []
+    sense.ladder_plan(lambda level: visited.append(level) or 0.045 <= level <= 0.080)
+    assert visited == [0.040, 0.052, 0.073, 0.088]
+    visited.clear()
+    sense.ladder_plan(lambda level: visited.append(level) or level <= 0.030)
+    assert visited == [0.040, 0.052, 0.073, 0.088, 0.032, 0.026]
+
+
+def test_refinements_between_each_end_and_its_failure():
+    runs = {0.026: 5, 0.032: 0, 0.040: 0, 0.052: 0, 0.073: 3}
+    middles = sense.refinements(runs, (0.032, 0.052))
+    assert middles == pytest.approx([(0.026 * 0.032) ** 0.5, (0.052 * 0.073) ** 0.5])
+    assert sense.refinements({0.040: 0}, (0.040, 0.040)) == []
+    assert sense.refinements(runs, None) == []
