@@ -1,5 +1,5 @@
 import argparse
-import math
+import json
 import os
 import re
 import sys
@@ -12,7 +12,6 @@ from akesil import measure, ngspice
 ROOT = ngspice.ROOT
 UI = 500e-12
 WORD = 8 * UI
-MID_CODE = 32
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVELS = ["lane/tx_lane.spice", "lane/rx_lane.spice", "lane/lane.spice", "channel/coils.spice"]
 
@@ -28,6 +27,8 @@ EDGE = 40e-12             # bench source edges, 0 to 100%
 CODE_BITS = 6
 STEP = 5e-12              # output grid of waveforms for the measurements
 MAX_STEP = 20e-12         # a 2 ps ceiling costs four times the run time and moves crossings by under 4 ps
+RAMP = 1e-9               # supplies of the transient decks rise from zero
+SOLVER = ".option klu"
 
 
 def code_bits(code):
@@ -47,11 +48,19 @@ def preamble(header, cells):
     return "\n".join([header, cells, f".include {STDCELLS}", levels])
 
 
-def supplies():
+def supplies(ramp=False):
+    """Supplies at vdd, or rising from zero over RAMP for a transient.
+
+    A transient deck powers the lane up from zero, so that its operating point is the
+    unpowered circuit. Started powered, the operating point must find the states of the
+    latches and of the long inverter chains. Newton from zero and gmin stepping then meet a
+    singular matrix in the dividers' keepers, and at ss_cold source stepping and the
+    transient operating point fail as well."""
+    level = f"PWL(0 0 {RAMP:.1e} {{vdd}})" if ramp else "{vdd}"
     return "\n".join([
-        "Vtx vdd_tx 0 {vdd}",
-        "Vrx vdd_rx 0 {vdd}",
-        "Vagg vdd_agg 0 {vdd}",
+        f"Vtx vdd_tx 0 {level}",
+        f"Vrx vdd_rx 0 {level}",
+        f"Vagg vdd_agg 0 {level}",
     ])
 
 
@@ -80,10 +89,24 @@ def pwl_logic(start_level, changes):
     return " ".join(points)
 
 
+def logic_source(name, node, start_level, changes):
+    """Behavioural source of a logic signal with real edges, held after its last change.
+
+    Every corner of a PWL voltage source is a breakpoint, after which the step starts again
+    ten times smaller, and the lane's words and aggressors put about six corners in each
+    nanosecond. A behavioural source sets no breakpoints, so the step control follows its
+    edges alone. The bench clock stays a PWL source, because its edges set every crossing of
+    the lane, and following them by the step control alone moved crossings by up to 7 ps.
+    pwl() goes on along its last segment, so a flat point at one second ends it."""
+    points = pwl_logic(start_level, changes).split()
+    points += ["1", points[-1]]
+    return f"B{name} {node} 0 V=pwl(time, {', '.join(points)})"
+
+
 def driven_input(name, node, start_level, changes, supply="vdd_tx"):
     """Bench source through its impedance into a kit buffer, as a real driver would."""
     return "\n".join([
-        f"V{name} {name}_src 0 PWL({pwl_logic(start_level, changes)})",
+        logic_source(name, f"{name}_src", start_level, changes),
         f"R{name} {name}_src {name}_in {SOURCE_OHMS}",
         f"X{name}_buf {node} {name}_in {supply} 0 sg13g2_buf_2",
     ])
@@ -101,6 +124,12 @@ def bench_clock(stop):
         f"Rck ck_src ck {SOURCE_OHMS}",
         "Cck ck 0 5f",
     ])
+
+
+def saved(probes):
+    """A .save card for the probes alone; a source current i(vname) is saved as its branch."""
+    names = [re.sub(r"^i\((\w+)\)$", r"\1#branch", probe) for probe in probes]
+    return ".save " + " ".join(names)
 
 
 def control_ramp(name, node, on_time, supply_level=True):
@@ -145,82 +174,17 @@ def lane_instance():
     ])
 
 
-# OFFSET TRIM
-
-def trim_deck(header, cells, codes):
-    """Both front ends with their trim DACs on their coils, transmit drivers off, hysteresis off.
-
-    With the drivers off and hysteresis off the latch state is a static decision, so the
-    operating point gives it, and the delay cells behind the latches play no part."""
-    return "\n".join([
-        "akesil offset trim step",
-        preamble(header, cells),
-        supplies(),
-        "Xch ta_p ta_n td_p td_n tc_p tc_n tb_p tb_n ra_p ra_n rd_p rd_n rc_p rc_n rb_p rb_n 0 channel",
-        static_source("dd", "dd", 0), static_source("doff", "doff", 0),
-        "Xdrv_dat dd doff td_p td_n vdd_tx 0 tx_driver",
-        "Xdrv_clk dd doff tc_p tc_n vdd_tx 0 tx_driver",
-        "Xdrv_a dd doff ta_p ta_n vdd_tx 0 tx_driver",
-        "Xdrv_b dd doff tb_p tb_n vdd_tx 0 tx_driver",
-        idle_terminations(),
-        static_source("hyst", "hyst", 0),
-        code_sources("tdat", codes["data"]),
-        code_sources("tclk", codes["clock"]),
-        "Xafe_dat rd_p rd_n itp_dat itn_dat hyst nrz_dat nrzb_dat vdd_rx 0 rx_afe",
-        "Xdac_dat tdat5 tdat4 tdat3 tdat2 tdat1 tdat0 itp_dat itn_dat vdd_rx 0 rx_trim_dac",
-        "Xafe_clk rc_p rc_n itp_clk itn_clk hyst nrz_clk nrzb_clk vdd_rx 0 rx_afe",
-        "Xdac_clk tclk5 tclk4 tclk3 tclk2 tclk1 tclk0 itp_clk itn_clk vdd_rx 0 rx_trim_dac",
-        ".control", "op", "let nrz_data = v(nrz_dat)", "let nrz_clock = v(nrz_clk)",
-        "print nrz_data nrz_clock", ".endc",
-        ".end",
-    ])
-
-
-def offset_search(header, cells, vdd, folder):
-    """Successive approximation on the latch sign, as the offset calibration runs it.
-
-    The sign is taken at code zero; each magnitude bit from the top is kept while the
-    latch keeps that sign."""
-    codes = {"data": 0, "clock": 0}
-    output = ngspice.run(trim_deck(header, cells, codes), folder, "trim0")
-    found = ngspice.figures(output)
-    high = {"data": found["nrz_data"] > vdd / 2, "clock": found["nrz_clock"] > vdd / 2}
-    sign = {lane: 1 if high[lane] else 0 for lane in codes}
-    magnitude = {lane: 0 for lane in codes}
-    for bit in range(4, -1, -1):
-        trial = {lane: trim_code(sign[lane], magnitude[lane] | (1 << bit)) for lane in codes}
-        output = ngspice.run(trim_deck(header, cells, trial), folder, f"trim{5 - bit}")
-        found = ngspice.figures(output)
-        for lane, figure in (("data", "nrz_data"), ("clock", "nrz_clock")):
-            if (found[figure] > vdd / 2) == high[lane]:
-                magnitude[lane] |= 1 << bit
-    return {lane: trim_code(sign[lane], magnitude[lane]) for lane in codes}
-
-
-# DELAY TABLE
-
-def delay_table(header, cells, folder):
-    """Delay of every code, from the delay bench's code 0 and bit weights."""
-    from akesil import delay
-
-    return delay.table_from_figures(delay.run(header, cells, folder))
-
-
-def nearest_code(table, target):
-    return int(np.argmin([abs(value - target) for value in table]))
-
-
-# TRANSMIT PHASE
+# TRANSMIT CLOCK PHASE
 
 def tx_phase_deck(header, cells, stop=24e-9):
     """The transmitter alone after reset, to find the phase of its 250 MHz clock."""
-    lines = ["akesil transmit phase", preamble(header, cells), supplies(), bench_clock(stop),
+    lines = ["akesil transmit phase", preamble(header, cells), supplies(ramp=True), bench_clock(stop),
              reset_source("rst", "rst", RESET_END), static_source("en0", "en_off", 0)]
     for index in range(8):
         lines.append(static_source(f"p{index}", f"p{index}", 0))
     lines += [
         "Xtx p0 p1 p2 p3 p4 p5 p6 p7 ck rst en_off en_off td_p td_n tc_p tc_n ck250 ck125 vdd_tx 0 tx_lane",
-        "Rtd td_p td_n 100", "Rtc tc_p tc_n 100",
+        "Rtd td_p td_n 100", "Rtc tc_p tc_n 100", SOLVER,
         f".tran {STEP:.1e} {stop:.3e} 0 {MAX_STEP:.1e}",
     ]
     for edge in range(1, 5):
@@ -238,51 +202,6 @@ def tx_phase(header, cells, folder):
     return edges[0]
 
 
-# CLOCK PHASE AT THE FLOPS
-
-def skew_deck(header, cells, codes, bits, stop):
-    """Both drivers fed by the bench in step, as the matched last muxes feed them, into the
-    channel and both receive chains with the flops as their loads."""
-    start = 2e-9
-    data = [(start + index * UI, bit) for index, bit in enumerate(bits)]
-    clock = [(start + index * UI, (index + 1) % 2) for index in range(len(bits))]
-    lines = ["akesil clock phase", preamble(header, cells), supplies(),
-             driven_input("dser", "dser", 0, data), driven_input("cser", "cser", 0, clock),
-             static_source("enable", "enable", 1), static_source("hyst", "hyst_en", 1),
-             "Xdrv_dat dser enable td_p td_n vdd_tx 0 tx_driver",
-             "Xdrv_clk cser enable tc_p tc_n vdd_tx 0 tx_driver",
-             static_source("quiet", "quiet", 0),
-             "Xdrv_a quiet enable ta_p ta_n vdd_tx 0 tx_driver",
-             "Xdrv_b quiet enable tb_p tb_n vdd_tx 0 tx_driver",
-             "Xch ta_p ta_n td_p td_n tc_p tc_n tb_p tb_n ra_p ra_n rd_p rd_n rc_p rc_n rb_p rb_n 0 channel",
-             idle_terminations(),
-             code_sources("tdat", codes["trim_data"]), code_sources("tclk", codes["trim_clock"]),
-             code_sources("ddat", codes["delay_data"]), code_sources("dclk", codes["delay_clock"]),
-             "Xrx_dat rd_p rd_n hyst_en tdat5 tdat4 tdat3 tdat2 tdat1 tdat0 ddat5 ddat4 ddat3 ddat2 ddat1 ddat0 nrz_dat dat datb vdd_rx 0 rx_lane",
-             "Xrx_clk rc_p rc_n hyst_en tclk5 tclk4 tclk3 tclk2 tclk1 tclk0 dclk5 dclk4 dclk3 dclk2 dclk1 dclk0 nrz_clk ckr ckrb vdd_rx 0 rx_lane",
-             "Xfe dat ckr qe qeb vdd_rx 0 rx_flop", "Xfo dat ckrb qo qob vdd_rx 0 rx_flop",
-             "Cw_dat dat 0 10f", "Cw_ckr ckr 0 30f", "Cw_ckrb ckrb 0 20f",
-             f".tran {STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
-             ".control", "run", "wrdata skew.txt v(dat) v(ckr)", ".endc", ".end"]
-    return "\n".join(lines)
-
-
-def clock_code(header, cells, codes, table, vdd, folder, bits=48):
-    """Clock delay code that puts the clock edges at mid-bit, nearest zero delay difference."""
-    stop = 2e-9 + bits * UI + 4e-9
-    ngspice.run(skew_deck(header, cells, codes, measure.prbs7(bits), stop), folder, "skew")
-    waves = measure.read_wrdata(Path(folder) / "skew.txt", ["v(dat)", "v(ckr)"])
-    time, data = waves["v(dat)"]
-    _, clock = waves["v(ckr)"]
-    phase = clock_phase(time, data, clock, vdd, start=10e-9)
-    shift = (0.5 - phase) * UI
-    if shift > UI / 2:
-        shift -= UI
-    if shift < -UI / 2:
-        shift += UI
-    return nearest_code(table, table[codes["delay_data"]] + shift), phase
-
-
 # WHOLE LANE
 
 def word_changes(bits, first_edge, launch):
@@ -297,7 +216,7 @@ def word_changes(bits, first_edge, launch):
 
 
 def lane_deck(header, cells, codes, bits, first_edge, launch, stop, probes):
-    lines = ["akesil lane", preamble(header, cells), supplies(), bench_clock(stop),
+    lines = ["akesil lane", preamble(header, cells), supplies(ramp=True), bench_clock(stop),
              reset_source("rst", "rst", RESET_END), reset_source("rstrx", "rst_rx", RESET_END),
              control_ramp("enc", "en_clk", CLOCK_ON), control_ramp("end", "en_data", DATA_ON),
              static_source("hyst", "hyst_en", 1),
@@ -305,7 +224,7 @@ def lane_deck(header, cells, codes, bits, first_edge, launch, stop, probes):
              code_sources("ddat", codes["delay_data"]), code_sources("dclk", codes["delay_clock"])]
     for index, changes in word_changes(bits, first_edge, launch).items():
         lines.append(driven_input(f"p{index}", f"p{index}", 0, changes))
-    lines += [aggressors(stop), idle_terminations(), lane_instance(),
+    lines += [aggressors(stop), idle_terminations(), lane_instance(), SOLVER, saved(probes),
               f".tran {STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}"]
     lines += [".control", "run",
               f"wrdata waves.txt {' '.join(probes)}", ".endc", ".end"]
@@ -314,7 +233,7 @@ def lane_deck(header, cells, codes, bits, first_edge, launch, stop, probes):
 
 PROBES = ["v(xlane.dat)", "v(xlane.ckr)", "v(ck250r)", "v(w0)", "v(w1)", "v(w2)", "v(w3)",
           "v(w4)", "v(w5)", "v(w6)", "v(w7)", "v(xlane.rd_p)", "v(xlane.rd_n)",
-          "v(xlane.xtx.dser)", "i(vtx)", "i(vrx)"]
+          "v(xlane.xtx.dser)", "v(xlane.ckrb)", "i(vtx)", "i(vrx)"]
 
 
 def read_waves(folder):
@@ -335,20 +254,15 @@ def received_bits(time, waves, vdd, start):
     return bits
 
 
-def clock_phase(time, data, clock, vdd, start):
-    """Mean position of the clock edges inside the bit, in UI, from the nearest data transition before."""
-    data_times, _ = measure.crossings(time, data, vdd / 2)
-    clock_times, _ = measure.crossings(time, clock, vdd / 2)
-    data_times = np.asarray([t for t in data_times if t > start])
-    phases = []
-    for edge in clock_times:
-        before = data_times[data_times < edge]
-        if edge > start and before.size:
-            phases.append(((edge - before[-1]) / UI) % 1.0)
-    if len(phases) < 8:
-        raise ngspice.SimulationError("too few clock edges against data to find the phase")
-    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phases))))
-    return (angle / (2 * np.pi)) % 1.0
+def retiming_margin(time, data, clock, clock_b, vdd):
+    """Worse setup and worse hold of the two retiming flops, in UI.
+
+    Each flop samples on the rising edge of its own clock, ckr or ckrb. The two are loaded
+    unequally, so the falling edge of ckr does not stand for the rising edge of ckrb."""
+    even = measure.margins(time, data, time, clock, vdd / 2, UI, edges="rising")
+    odd = measure.margins(time, data, time, clock_b, vdd / 2, UI, edges="rising")
+    return {"setup_ui": min(even["setup_ui"], odd["setup_ui"]),
+            "hold_ui": min(even["hold_ui"], odd["hold_ui"])}
 
 
 def compare_prbs(bits, received, min_bits=254):
@@ -373,6 +287,42 @@ def compare_prbs(bits, received, min_bits=254):
     return {"errors": errors + expected - len(delivered), "bits": expected, "latency": latency}
 
 
+def after_preamble(preamble, bits, received):
+    """The received bits from the first PRBS7 bit on.
+
+    The stream is aligned against the preamble and the PRBS7 bits together. Received bits
+    that fall inside the preamble are dropped, and they must be the preamble's own bits,
+    else the preamble was never received where the alignment puts it. A clock trained a UI
+    earlier frames the words one bit sooner, so the stream may also open with up to a
+    preamble's length of bits sampled before anything was sent; those are dropped only in
+    front of the whole preamble, and only where that leaves fewer errors."""
+    preamble = list(preamble)
+    bits = list(bits)
+    received = list(received)
+    if not preamble:
+        raise ValueError("no preamble sent")
+    if not received:
+        raise ValueError("no deserialiser words received")
+    candidates = []
+    try:
+        latency = compare_prbs(preamble + bits, received)["latency"]
+        left = max(0, len(preamble) - latency)
+        if received[:left] != preamble[latency:]:
+            raise ValueError(f"the {left} bits before the PRBS7 are {received[:left]}, "
+                             f"not the preamble's {preamble[latency:]}")
+        candidates.append((compare_prbs(bits, received[left:])["errors"], 0, received[left:]))
+    except ValueError as error:
+        refused = error
+    for lead in range(1, len(preamble) + 1):
+        rest = received[lead:]
+        if rest[:len(preamble)] == preamble and len(rest) > len(preamble):
+            kept = rest[len(preamble):]
+            candidates.append((compare_prbs(bits, kept)["errors"], lead, kept))
+    if not candidates:
+        raise refused
+    return min(candidates, key=lambda candidate: candidate[:2])[2]
+
+
 def run_lane(header, cells, codes, bits, first_edge, launch, folder, name):
     stop = first_edge + (len(bits) // 8) * WORD + TAIL
     deck = lane_deck(header, cells, codes, bits, first_edge, launch, stop, PROBES)
@@ -381,14 +331,40 @@ def run_lane(header, cells, codes, bits, first_edge, launch, folder, name):
 
 
 def swap_cells(cells, names):
-    """Replace the named cells by their behavioural stand-ins, to close the lane a block at a time."""
+    """Replace the named cells by their behavioural stand-ins, to close the lane a block at a time.
+
+    A cell missing from the netlist is added as its stand-in, so that an older netlist runs."""
     for name in names:
+        standin = ROOT / "benches/standins" / f"{name}.spice"
+        if not standin.is_file():
+            raise ValueError(f"no stand-in for {name}")
         pattern = re.compile(rf"^\.subckt {name}\b.*?^\.ends[^\n]*\n?", re.S | re.M | re.I)
-        if not pattern.search(cells):
-            raise ValueError(f"no cell {name} to swap")
         cells = pattern.sub("", cells)
-        cells += "\n" + (ROOT / "benches/standins" / f"{name}.spice").read_text()
+        cells += "\n" + standin.read_text()
     return cells
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def trained_codes(corner, folder):
+    """The codes that the bring-up logic found on the model, characterised at this corner.
+
+    The lane runs no search of its own. A training that failed leaves the lane without
+    codes, and the bench fails with the model's cause."""
+    from akesil import model
+    trained = model.figures(corner, folder)
+    record = json.loads((Path(folder) / "trained.json").read_text())
+    if not record.get("trained"):
+        raise LaneError(f"training on the model found no codes: {trained}")
+    return record
+
+
+def ratio(model_figure, transistor_figure, name):
+    if not transistor_figure > 0:
+        raise LaneError(f"{name} on transistors is {transistor_figure}, so the model has nothing to be compared with")
+    return model_figure / transistor_figure
 
 
 def figures(corner=None, folder=None, total_bits=288, standins=()):
@@ -398,18 +374,15 @@ def figures(corner=None, folder=None, total_bits=288, standins=()):
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/sim/lane" / (corner or "tt"))
     result = {}
 
-    # Codes from the cells alone
-    trims = offset_search(header, cells, vdd, folder / "trim")
-    table = delay_table(header, cells, folder / "delay")
+    # Codes from training on the model
+    trained = trained_codes(corner, folder / "model")
+    codes = {"trim_data": trained["trim_dat"], "trim_clock": trained["trim_clk"],
+             "delay_data": trained["delay_dat"], "delay_clock": trained["delay_clk"]}
+    result.update(trim_data=codes["trim_data"], trim_clock=codes["trim_clock"],
+                  delay_data=codes["delay_data"], delay_clock=codes["delay_clock"],
+                  train_clocks=trained["train_clocks"])
     first_edge = tx_phase(header, cells, folder / "phase")
     launch = 0.0
-    result.update(trim_data=trims["data"], trim_clock=trims["clock"])
-
-    # Clock code at mid-bit nearest zero delay difference
-    codes = {"trim_data": trims["data"], "trim_clock": trims["clock"],
-             "delay_data": MID_CODE, "delay_clock": MID_CODE}
-    codes["delay_clock"], phase = clock_code(header, cells, codes, table, vdd, folder / "skew")
-    result.update(delay_clock=codes["delay_clock"], delay_data=MID_CODE, phase_at_mid_ui=phase)
 
     # PRBS7 through the lane
     # The receive latch holds whatever state it powered up in until the first pulse, so one
@@ -419,14 +392,12 @@ def figures(corner=None, folder=None, total_bits=288, standins=()):
     time, waves = run_lane(header, cells, codes, sent, first_edge, launch, folder / "prbs", "prbs")
     start = DATA_ON + SETTLE
     received = received_bits(time, waves, vdd, start)
-    preamble_left = max(0, len(PREAMBLE) - compare_prbs(sent, received)["latency"])
-    comparison = compare_prbs(bits, received[preamble_left:])
+    comparison = compare_prbs(bits, after_preamble(PREAMBLE, bits, received))
     result.update(errors=comparison["errors"], bits=comparison["bits"])
 
     inside = time > start
-    margin = measure.margins(time[inside], waves["v(xlane.dat)"][inside], time[inside],
-                             waves["v(xlane.ckr)"][inside], vdd / 2, UI, edges="both")
-    result.update(setup_ui=margin["setup_ui"], hold_ui=margin["hold_ui"])
+    result.update(retiming_margin(time[inside], waves["v(xlane.dat)"][inside],
+                                  waves["v(xlane.ckr)"][inside], waves["v(xlane.ckrb)"][inside], vdd))
 
     window = (start, time[-1] - 10e-9)
     window_bits = int(round((window[1] - window[0]) / UI))
@@ -439,6 +410,13 @@ def figures(corner=None, folder=None, total_bits=288, standins=()):
     vdiff = waves["v(xlane.rd_p)"] - waves["v(xlane.rd_n)"]
     peaks = measure.pulse_peaks(time, vdiff, [t for t, _ in keep], 400e-12, [d for _, d in keep])
     result.update(pulse_mv=1000 * min(peak * direction for peak, (_, direction) in zip(peaks, keep)))
+
+    # Model against transistors, at the same codes
+    result.update(model_pulse_mv=trained["pulse_mv"],
+                  model_margin_ui=min(trained["margin_setup_ui"], trained["margin_hold_ui"]))
+    result["pulse_ratio"] = ratio(trained["pulse_mv"], result["pulse_mv"], "pulse_mv")
+    result["margin_ratio"] = ratio(result["model_margin_ui"], min(result["setup_ui"], result["hold_ui"]),
+                                   "the retiming margin")
     return result
 
 

@@ -8,6 +8,7 @@ from akesil import corners
 
 ROOT = corners.ROOT
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+FAILURE = re.compile(r"\berror\b|singular matrix|timestep too small|simulation interrupted|is not available", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 
@@ -52,12 +53,23 @@ def run(deck, folder, name="deck", timeout=3600):
                           capture_output=True, text=True, timeout=timeout)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
-    bad = [line for line in output.splitlines()
-           if re.search(r"\berror\b|singular matrix|timestep too small|simulation interrupted", line, re.I)
-           and "no error" not in line.lower()]
+    bad = failures(output)
     if done.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed in {folder}: " + "; ".join(bad[:5] or [f"exit {done.returncode}"]))
     return output
+
+
+def failures(output):
+    """The parts of an ngspice output's lines that void its run.
+
+    A singular matrix voids the run even where a later step of the operating point
+    converges, and a vector that a command asks for and does not find voids it too."""
+    found = []
+    for line in output.splitlines():
+        match = FAILURE.search(line)
+        if match and "no error" not in line.lower():
+            found.append(line[max(0, match.start() - 60):match.end() + 120].strip())
+    return found
 
 
 def figures(output):

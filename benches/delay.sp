@@ -4,7 +4,7 @@ rx_delay at code 0, each single bit and code 63, with a 1 GHz clock
 .csparam half={vdd/2}
 
 * SUPPLIES
-* The delay cell and the two flops have supplies of their own for their currents.
+* The delay cell and its loads have supplies of their own for their currents.
 vdd vdd 0 {vdd}
 vdd_delay vdd_delay 0 {vdd}
 vdd_flops vdd_flops 0 {vdd}
@@ -30,23 +30,30 @@ vc0 code0 0 0
 xdut clk code5 code4 code3 code2 code1 code0 out outb vdd_delay 0 rx_delay
 
 * LOAD AS IN THE LANE
-* Both retiming flops on their own supply. The spine buffer is a kit buffer, and the
-* clock inputs of the two first shift-register flops and of the divider are kit
-* inverters of the same size as a kit flop's clock input. The flops' data changes
-* every other sample, the average activity of PRBS7.
+* The delay cell drives the clock chain's loads of the lane: on out the even retiming
+* flop, the eight shift-register stages and their wire, on outb the odd retiming flop,
+* the first receive divider and its wire. Flops and divider have a supply of their own.
+* The flops' data changes every other sample, the average activity of PRBS7. The
+* divider is held in reset, which leaves the load on its clock input as it is.
 vdat datsrc 0 pulse(0 {vdd} 0.45n 40p 40p 1.96n 4n)
 rdat datsrc datin 200
 xbdat data datin vdd 0 sg13g2_buf_2
+vrst rstsrc 0 {vdd}
+rrst rstsrc rst 1k
 xfe data out qe qeb vdd_flops 0 rx_flop
 xfo data outb qo qob vdd_flops 0 rx_flop
-xspine spine out vdd 0 sg13g2_buf_4
-xse0 se0ck out vdd 0 sg13g2_inv_1
-xso0 so0ck out vdd 0 sg13g2_inv_1
-xdiv divck outb vdd 0 sg13g2_inv_1
-Cw_out out 0 12f ; estimated wire, clock to flop, first stages and spine buffer
+xse0 qe out se0 vdd_flops 0 rx_dff
+xse1 se0 out se1 vdd_flops 0 rx_dff
+xse2 se1 out se2 vdd_flops 0 rx_dff
+xse3 se2 out se3 vdd_flops 0 rx_dff
+xso0 qo out so0 vdd_flops 0 rx_dff
+xso1 so0 out so1 vdd_flops 0 rx_dff
+xso2 so1 out so2 vdd_flops 0 rx_dff
+xso3 so2 out so3 vdd_flops 0 rx_dff
+xdv2 outb rst ck500 ck500b vdd_flops 0 clk_div2
+Cw_out out 0 20f ; estimated wire, clock to flop and the eight shift-register stages
 Cw_outb outb 0 10f ; estimated wire, clock to flop and divider
 Cw_data data 0 10f ; estimated wire
-Cw_spine spine 0 8f ; estimated wire
 
 .control
 * One transient a code. Each writes delay_code_N.txt, whose edges akesil/delay.py

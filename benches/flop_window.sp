@@ -24,8 +24,9 @@ Cwd d 0 5f ; estimated wire
 
 * FLOP AND ITS LOAD
 xdut d ck q qb vdd 0 rx_flop
-xkit kq kqb ck q vdd vdd 0 sg13g2_dfrbp_1
+xnext q ck nq vdd 0 rx_dff
 Cwq q 0 3f ; estimated wire
+Cwn nq 0 2f ; estimated wire to the next stage
 Cwqb qb 0 1f ; estimated wire
 
 .control

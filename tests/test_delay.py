@@ -258,11 +258,3 @@ def test_table_from_figures_needs_every_figure():
         delay.table_from_figures(found)
     with pytest.raises(ValueError, match="delay0"):
         delay.table_from_figures({f"weight{bit}": BINARY[bit] for bit in range(6)})
-
-
-def test_lane_table_comes_from_the_bench_figures(monkeypatch, tmp_path):
-    found = {"delay0": 3e-9, "step": 26e-12, **{f"weight{bit}": BINARY[bit] for bit in range(6)}}
-    monkeypatch.setattr(delay, "run", lambda header, cells, folder: found)
-    table = lane.delay_table("* header", "* cells", tmp_path)
-    assert table == pytest.approx([3e-9 + code * UNIT for code in range(64)])
-    assert lane.nearest_code(table, table[32] + 2.6 * UNIT) == 35

@@ -1,3 +1,6 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -32,29 +35,6 @@ def test_code_bits_msb_first():
 def test_trim_code_sign_is_top_bit():
     assert lane.trim_code(1, 3) == 35
     assert lane.trim_code(0, 31) == 31
-
-
-def test_nearest_code_picks_closest_delay():
-    table = [100e-12 + 20e-12 * code for code in range(64)]
-    assert lane.nearest_code(table, 100e-12 + 20e-12 * 40 + 4e-12) == 40
-    assert lane.nearest_code(table, 100e-12 + 20e-12 * 40 - 11e-12) == 39
-
-
-# CLOCK PHASE
-
-@pytest.mark.parametrize("phase", [0.3, 0.5, 0.8])
-def test_clock_phase_known_offset(phase):
-    bits = measure.prbs7(200)
-    time, data = nrz(bits)
-    clk = clock(time, phase * UI)
-    found = lane.clock_phase(time, data, clk, VDD, start=10 * UI)
-    assert found == pytest.approx(phase, abs=0.01)
-
-
-def test_clock_phase_needs_edges():
-    time, data = nrz([0] * 50)
-    with pytest.raises(ngspice.SimulationError):
-        lane.clock_phase(time, data, clock(time, 0.3 * UI), VDD, start=0.0)
 
 
 # RECEIVED WORDS
@@ -175,3 +155,216 @@ def test_stopped_recovered_clock_reads_as_errors():
     assert received == stream[:160]
     assert lane.compare_prbs(bits, received) == {"errors": 320 - latency - 160, "bits": 320 - latency,
                                                  "latency": latency}
+
+
+# PREAMBLE
+
+def preamble_case(count=280):
+    return list(lane.PREAMBLE), measure.prbs7(count)
+
+
+@pytest.mark.parametrize("inside", [0, 1, 5, 7, 8])
+def test_after_preamble_drops_exactly_the_preamble_bits(inside):
+    preamble, bits = preamble_case()
+    received = preamble[inside:] + bits + bits[-8:] * 2
+    kept = lane.after_preamble(preamble, bits, received)
+    assert kept[:len(bits)] == bits
+    assert lane.compare_prbs(bits, kept) == {"errors": 0, "bits": len(bits), "latency": 0}
+
+
+def test_after_preamble_keeps_a_stream_that_starts_past_it():
+    preamble, bits = preamble_case()
+    received = bits[21:] + bits[-8:] * 3
+    assert lane.after_preamble(preamble, bits, received) == received
+    assert lane.compare_prbs(bits, received)["latency"] == 21
+
+
+def test_after_preamble_one_bit_off_is_caught():
+    preamble, bits = preamble_case()
+    received = preamble[3:] + bits
+    kept = lane.after_preamble(preamble, bits, received)
+    assert len(kept) == len(received) - 5
+    one_short = received[4:]
+    assert lane.compare_prbs(bits, one_short)["errors"] > 50
+    one_over = received[6:]
+    assert lane.compare_prbs(bits, one_over)["bits"] == len(bits) - 1
+
+
+def test_after_preamble_counts_errors_in_the_prbs():
+    preamble, bits = preamble_case()
+    received = preamble[6:] + bits
+    received[2 + 100] ^= 1
+    assert lane.compare_prbs(bits, lane.after_preamble(preamble, bits, received))["errors"] == 1
+
+
+@pytest.mark.parametrize("early", [[0], [1], [1, 1, 0], [0, 1, 0, 1, 0, 1, 0, 1]])
+def test_after_preamble_drops_bits_framed_before_it(early):
+    preamble, bits = preamble_case()
+    received = early + preamble + bits + bits[-8:]
+    kept = lane.after_preamble(preamble, bits, received)
+    assert kept[:len(bits)] == bits
+    assert lane.compare_prbs(bits, kept) == {"errors": 0, "bits": len(bits), "latency": 0}
+
+
+def test_after_preamble_early_bits_keep_the_errors():
+    preamble, bits = preamble_case()
+    received = [1] + preamble + bits
+    received[1 + len(preamble) + 40] ^= 1
+    received[1 + len(preamble) + 90] ^= 1
+    assert lane.compare_prbs(bits, lane.after_preamble(preamble, bits, received))["errors"] == 2
+
+
+def test_after_preamble_early_bits_need_the_whole_preamble():
+    preamble, bits = preamble_case()
+    with pytest.raises(ValueError):
+        lane.after_preamble(preamble, bits, [1, 1] + preamble[:5] + [1, 1, 1] + bits)
+
+
+def test_after_preamble_missing_fails():
+    preamble, bits = preamble_case()
+    with pytest.raises(ValueError):
+        lane.after_preamble(preamble, bits, [1, 1, 1] + bits)
+    with pytest.raises(ValueError):
+        lane.after_preamble((), bits, bits)
+    with pytest.raises(ValueError):
+        lane.after_preamble(preamble, bits, [])
+
+
+# STAND-IN SWAP
+
+CELLS = "\n".join([".subckt rx_flop d ck q qb vdd vss", "XM1 q d vss vss sg13_lv_nmos w=1u l=0.13u",
+                   ".ends rx_flop", ".subckt rx_dff d ck q vdd vss", "XM2 q d vss vss sg13_lv_nmos w=1u l=0.13u",
+                   ".ends rx_dff", ""])
+
+
+def test_swap_cells_replaces_a_cell():
+    swapped = lane.swap_cells(CELLS, ["rx_flop"])
+    assert swapped.lower().count(".subckt rx_flop ") == 1
+    assert "XM1 " not in swapped
+    assert "XM2 " in swapped
+    assert (lane.ROOT / "benches/standins/rx_flop.spice").read_text() in swapped
+
+
+def test_swap_cells_adds_a_missing_cell():
+    without = CELLS.split(".subckt rx_dff")[0]
+    assert "rx_dff" not in without
+    swapped = lane.swap_cells(without, ["rx_delay", "rx_flop"])
+    assert swapped.lower().count(".subckt rx_delay ") == 1
+    assert swapped.lower().count(".subckt rx_flop ") == 1
+
+
+def test_swap_cells_without_a_stand_in_fails():
+    with pytest.raises(ValueError):
+        lane.swap_cells(CELLS, ["rx_dff"])
+    with pytest.raises(ValueError):
+        lane.swap_cells(CELLS, ["nocell"])
+
+
+# CLOCK-PHASE RUN
+
+def clock_loads(text, clock, prefix, subckt=None):
+    """Instances clocked by clock, by cell, and the wire on clock, at the top level of a
+    netlist or inside one of its subcircuits."""
+    cells, wire, inside = {}, None, None
+    for line in text.splitlines():
+        fields = line.split(";")[0].split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1]
+        if fields[0].lower() == ".ends":
+            inside = None
+        if inside != subckt:
+            continue
+        if fields[0].lower().startswith("x") and fields[-1] in ("rx_dff", "rx_flop", "clk_div2"):
+            pins = {"rx_dff": 2, "rx_flop": 2, "clk_div2": 1}[fields[-1]]
+            if fields[pins] == clock:
+                cells[fields[-1]] = cells.get(fields[-1], 0) + 1
+        if fields[0].lower() == f"cw_{prefix}" and fields[1] == clock:
+            wire = fields[3]
+    return cells, wire
+
+
+def test_transient_decks_power_up_from_zero():
+    codes = {"trim_data": 0, "trim_clock": 0, "delay_data": 32, "delay_clock": 32}
+    decks = [lane.lane_deck("* header", "", codes, measure.prbs7(16), 6e-9, 0.0, 12e-9, lane.PROBES),
+             lane.tx_phase_deck("* header", "")]
+    for deck in decks:
+        assert "Vrx vdd_rx 0 PWL(0 0 1.0e-09 {vdd})" in deck or "Vtx vdd_tx 0 PWL(0 0 1.0e-09 {vdd})" in deck
+        assert " 0 {vdd}\n" not in deck.replace("_src 0 {vdd}", "")
+
+
+def test_logic_source_holds_its_last_level(tmp_path):
+    source = lane.logic_source("d", "d", 0, [(1e-9, 1), (2e-9, 0), (3e-9, 1)])
+    assert source.startswith("Bd d 0 V=pwl(time, 0, 0, ")
+    assert source.endswith(", 1, {vdd})")
+    deck = "\n".join(["logic source", ".param vdd=1.2", source, "r1 d 0 1k", ".tran 10p 6n",
+                      ".control", "run"] +
+                     [f"meas tran v{index} find v(d) at={time}" for index, time in
+                      enumerate(["0.5n", "1.5n", "2.5n", "3.5n", "5.9n"])] +
+                     ["let held = v4", "echo held = $&held", ".endc", ".end"])
+    found = ngspice.figures(ngspice.run(deck, tmp_path, "logic"))
+    assert [round(found[f"v{index}"], 3) for index in range(5)] == [0, 1.2, 0, 1.2, 1.2]
+
+
+def test_saved_keeps_probes_and_source_currents():
+    assert lane.saved(["v(xlane.dat)", "i(vtx)", "v(w0)"]) == ".save v(xlane.dat) vtx#branch v(w0)"
+
+
+# RETIMING MARGIN
+
+def margin_case(even_at, odd_at):
+    """PRBS7 data with ckr rising at even_at and ckrb rising at odd_at into each bit pair, in UI."""
+    time, data = nrz(measure.prbs7(200))
+    return time, data, clock(time, even_at * UI), clock(time, (1 + odd_at) * UI)
+
+
+@pytest.mark.parametrize("even_at, odd_at", [(0.5, 0.3), (0.3, 0.5), (0.6, 0.45), (0.45, 0.6)])
+def test_retiming_margin_takes_each_flop_on_its_own_clock(even_at, odd_at):
+    found = lane.retiming_margin(*margin_case(even_at, odd_at), VDD)
+    assert found["setup_ui"] == pytest.approx(min(even_at, odd_at), abs=0.02)
+    assert found["hold_ui"] == pytest.approx(1 - max(even_at, odd_at), abs=0.02)
+
+
+def test_retiming_margin_needs_both_clocks():
+    time, data, ckr, _ = margin_case(0.5, 0.5)
+    with pytest.raises(ValueError):
+        lane.retiming_margin(time, data, ckr, np.zeros_like(time), VDD)
+
+
+# CODES FROM THE MODEL
+
+def fake_model(monkeypatch, record):
+    from akesil import model
+
+    def figures(corner, folder):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "trained.json").write_text(json.dumps(record))
+        return dict(record)
+    monkeypatch.setattr(model, "figures", figures)
+
+
+def test_trained_codes_come_from_the_model_run(monkeypatch, tmp_path):
+    record = {"trained": True, "trim_dat": 35, "trim_clk": 2, "delay_clk": 19, "delay_dat": 32,
+              "train_clocks": 3843.0, "margin_setup_ui": 0.44, "margin_hold_ui": 0.42, "pulse_mv": 50.3}
+    fake_model(monkeypatch, record)
+    found = lane.trained_codes("tt", tmp_path / "model")
+    assert (found["trim_dat"], found["trim_clk"], found["delay_clk"]) == (35, 2, 19)
+
+
+def test_failed_training_leaves_the_lane_without_codes(monkeypatch, tmp_path):
+    fake_model(monkeypatch, {"trained": False, "trim_dat": 0, "trim_clk": 0, "delay_clk": 0, "delay_dat": 32})
+    with pytest.raises(lane.LaneError, match="no codes"):
+        lane.trained_codes("ff_cold", tmp_path / "model")
+
+
+def test_ratio_is_model_over_transistors():
+    assert lane.ratio(50.3, 49.3, "pulse_mv") == pytest.approx(1.0203, abs=1e-4)
+    assert lane.ratio(0.42, 0.21, "margin") == pytest.approx(2.0)
+    assert lane.ratio(0.21, 0.42, "margin") == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("transistors", [0.0, -0.1, float("nan")])
+def test_ratio_without_a_transistor_figure_fails(transistors):
+    with pytest.raises(lane.LaneError):
+        lane.ratio(0.4, transistors, "margin")
