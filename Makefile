@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test lane channel plots signoff clean
+.PHONY: setup test lane channel plots signoff crossed offset_drift clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -17,6 +17,13 @@ channel:
 
 plots: setup
 	$(PYTHON) channel/coils.py --turns 2 --width-um 10 --spacing-um 5 --gap-um 325 --plot doc/channel_loss.png
+	$(PYTHON) -m akesil.plots --out doc
+
+crossed: setup channel
+	$(PYTHON) -m akesil.crossed
+
+offset_drift: setup
+	$(PYTHON) -m akesil.offset --drift ss --seed 1
 
 signoff: setup channel
 	signoff run signoff/akesil.toml

@@ -12,8 +12,25 @@ def locked():
         return tomllib.load(handle)["corner"]
 
 
+# CROSSINGS
+# Pairings of devices, supply, temperature and passives that the locked corners leave out.
+# They serve design runs only and carry no sign-off row.
+CROSSED = [
+    {"name": "ss_cold_hv", "process": "ss", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    {"name": "ff_hot_lv", "process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    {"name": "ss_hot_bcs", "process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    {"name": "ss_cold_bcs", "process": "ss", "vdd": 1.14, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    {"name": "ff_hot_wcs", "process": "ff", "vdd": 1.26, "temp": 125, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    {"name": "ff_cold_wcs", "process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+]
+
+
+def crossed():
+    return [dict(corner) for corner in CROSSED]
+
+
 def find(name):
-    for corner in locked():
+    for corner in locked() + crossed():
         if corner["name"] == name:
             return corner
     raise KeyError(f"unknown corner {name}")
