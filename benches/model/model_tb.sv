@@ -88,6 +88,30 @@ module model_tb;
             && 1e3 * pulse_sign * lane.received_dat > pulse_peak)
             pulse_peak = 1e3 * pulse_sign * lane.received_dat;
 
+    // BRING-UP TRACE
+    // With +trace=FILE, one line a reference clock after reset and one a checked delay code.
+    integer trace_file = 0;
+    integer trace_clocks = 0;
+    string trace_name;
+
+    initial
+        if ($value$plusargs("trace=%s", trace_name)) begin
+            trace_file = $fopen(trace_name, "w");
+            if (trace_file == 0) $display("error: cannot open the trace file %s", trace_name);
+        end
+
+    always @(negedge ref_clk)
+        if (trace_file != 0 && rst_n) begin
+            trace_clocks = trace_clocks + 1;
+            $fdisplay(trace_file, "clock %0d %0d %0d %0d %0d %0d %0d %0d", trace_clocks, state,
+                      rx.trim_clock_lane, rx.trim_busy, rx.trim_code, trim_clk, trim_dat, delay_clk);
+        end
+
+    // Read on the rising edge, before the search moves to the next code
+    always @(posedge ref_clk)
+        if (trace_file != 0 && rx.search.code_checked)
+            $fdisplay(trace_file, "code %0d %0d", rx.search.code, rx.search.code_errors);
+
     // REGISTER READ
     task automatic read_register(input logic [3:0] address, output logic [31:0] value);
         @(negedge ref_clk);
@@ -127,6 +151,9 @@ module model_tb;
         $display("trim_clk = %0d", trim_clk);
         $display("delay_clk = %0d", delay_clk);
         $display("delay_dat = %0d", delay_dat);
+        if (trace_file != 0)
+            $fdisplay(trace_file, "search %0d %0d %0d %0d %0d", done, rx.search.no_eye,
+                      rx.search.left_edge, rx.search.right_edge, delay_clk);
 
         if (done) begin
             read_register(4'd5, errors_before);
@@ -147,6 +174,7 @@ module model_tb;
         end
         $fclose(words_file);
         $fclose(edges_file);
+        if (trace_file != 0) $fclose(trace_file);
         $finish;
     end
 
