@@ -127,6 +127,68 @@ Receiver front end
    ss_hot, ss_cold and ff_cold, where the self-biased stages draw 0.26 to 3.0 mA against 1.6 mA
    at tt.
 
+Receiver front end over corners
+   The front end above works at tt and ff_hot only. Design runs of 127 PRBS7 bits with the real
+   pulse of each corner, the coupling scaled from 0.6 to 1.5, recovered leading lobes of 44.7 to
+   68.4 mV at tt and 32.5 to 70.3 mV at ff_hot, and no error-free run at ss_cold (28.5 to
+   71.2 mV tried), ss_hot (24.5 to 61.2 mV) or ff_cold (35.4 to 88.6 mV).
+
+   * A self-biased 4u/8u inverter draws 19 uA at ss_cold, 66 at ss_hot, 101 at tt, 180 at
+     ff_cold and 283 at ff_hot. At ss_cold it sits in weak inversion with the whole 1.14 V
+     across it, so the first pair's pulse gain falls to about 0.4 and the detectors move by
+     about 15 mV. A current-fed rail can lower the current at the other corners but cannot
+     raise it at ss_cold, and a wider inverter is no faster in weak inversion.
+   * At ff_cold the low-frequency gain is high enough that the slow tail after each pulse
+     (about +15 mV for 500 ps) fires both detectors, which asks for a threshold near 20 mV
+     input-referred on a fast chain.
+   * Three resistor-loaded nmos pairs biased from a constant-gm reference (beta multiplier with
+     an rppd resistor, which started at every corner) held a gain of 1.46 to 1.83 a stage and a
+     bandwidth of 7.0 to 8.6 GHz over the five corners at 0.78 to 1.40 mA. Their mirror-ratio
+     detectors rose only 0.2 to 0.37 V within the pulse, short of the next inverter's trip, so
+     no bit was recovered.
+   * Two such stages with an offset stage for each sign (a current sink on one side) into small
+     converters gave thresholds of 30.6 mV at ff_cold to 62.6 mV at ss_hot, and the converters'
+     pair drove its tail into triode, so the output swung 0.2 to 0.28 V and no amplitude up to
+     94.6 mV was recovered at tt.
+   * nmos gain stages with pmos current-source loads from the same reference and rppd feedback,
+     behind the existing detectors and latch, gave thresholds of 3.2 to 8.1 mV and recovered
+     only 94.6 mV pulses at tt.
+   * The offset and mirror-ratio thresholds of these attempts rose 1.9 to 2.5 times from
+     ff_cold to ss_hot, against the gain. A resistor of rsil, which rises 65% from -40 to
+     125 C, in the offset or the loads might cancel it; not tried.
+
+Receiver front end over corners, constant-gm chain
+   A second design pass kept the gain in constant-gm biased nmos pairs (4u pairs, 10u tails,
+   2 kohm loads of half rppd and half rsil, the first load tapped at 0.3 for the trim inputs),
+   with one offset detector for each sign (a 3u offset sink from the same reference, removed by
+   its own detection), a pseudo-differential converter into a pmos mirror, and the present
+   blanking and NRZ latch. Its DC thresholds held within +-13% over the five corners (4.7 to
+   6.1 mV up) and its trim step stayed under 4 mV, but it drew 2.39 mA at tt and recovered
+   127 bits only from 52.6 to 68.3 mV at tt, with nothing error-free at ss_hot, ss_cold or
+   ff_cold (design runs, schematic).
+
+   * Three stages integrate the pulse. The chain's bandwidth was 1.2 to 1.8 GHz, and the ratio
+     of peak to opposite excursion fell from 4.1 at the input to 1.93 (ss_hot) and 2.66 (tt)
+     at the third stage, about +-10% of window for an ideal detector. One stage keeps 3.85.
+   * A stage's gain-bandwidth was only 6 to 11 GHz with about 25 fF on its output, mostly the
+     two detector pairs. An 8u pair with 1 kohm loads gave 2.88 at 4.1 GHz for 2.3 mA in all.
+   * With rppd loads the stage gain ran from 1.94 at ss_hot to 2.51 at ff_cold, because the
+     hot corners lose gm and the tail sat in triode at ss_hot. Loads of half rsil flattened
+     the thresholds from 7.0 to 17.5 mV to 9.5 to 14.2 mV.
+   * The converter and logic took about 250 ps from the detector's crossing at ss_hot, and on
+     a 52.9 mV pulse the converter output stayed above 0.55 V for only 30 ps, so the first
+     inverter never tripped. A tailed converter behind the detector's 0.77 to 0.96 V output
+     had its tail at 0.15 V and reached only 0.52 to 0.60 V.
+   * A cross-coupled CML threshold latch had flat DC thresholds (20.7 to 22.7 mV) but needed
+     40 to 80 ps to regenerate at the hysteresis the window needs, and never flipped on a
+     73 mV pulse.
+   * With hysteresis off the trip lay 2.3 to 3.5 mV from the thresholds' centre, against the
+     1 mV the trim needs.
+   * rx_trim_dac takes its unit current from an inverter replica, whose current spreads 15
+     times over the corners. Behind a constant-gm first stage that gives steps of 0.81 to
+     2.32 mV and only about 25 mV of range at ss_cold, so the DAC would then need its bias
+     from the same reference.
+
 Trim trip away from the thresholds' centre
    With hysteresis off, the two detectors left a dead band of +-2.5 mV, in which neither
    fired and the latch held its state, so the trim search saw hysteresis. The reset now comes
@@ -155,3 +217,51 @@ Serialiser bench sampled past its end
    transient ended at 81 ns, so the last spare slot was sampled after the end and ngspice took
    the last point in silence; a stream four slots late then showed one error. The transient now
    runs to 84 ns, and the bench's measurement test holds a four-slot latency at zero errors.
+
+Lane decks' operating point
+   Started powered, the lane decks asked the operating point for the states of every latch and
+   of the long delay chains. Newton from zero and gmin stepping drove a divider keeper's pmos
+   deep into cut-off, where the KLU solver found the matrix singular, and at ss_cold source
+   stepping and the transient operating point failed as well. The transient decks now ramp the
+   supplies up from zero over 1 ns, so the operating point is the unpowered circuit.
+
+Unequal loads on the two retiming clocks
+   ckr carries eight rx_dff clock inputs and 20 fF, ckrb a divider and 10 fF, so ckrb rises
+   about 17 ps before ckr falls at tt. The first margin measurement took the falling edge of
+   ckr for the odd flop's clock and overstated setup by 0.034 UI. Each flop's margin is now
+   taken on its own clock. The loads themselves are still unequal.
+
+Words framed one bit early
+   With the clock code trained on the model (19 at tt, about one UI earlier than the 43 that
+   the lane's former search found), the deserialiser framed one bit sampled before the
+   preamble, and the bit comparison, which allowed only a late stream, refused the run. Bits
+   framed before a whole preamble are now dropped where that leaves fewer errors.
+
+Trim ends within one step
+   offset_cal's last decision compares the same-sign votes at the search's code and the next
+   code out. An operating point, and the model without latch noise, give the same decision
+   every time, so the search keeps its own code and the trim ends within one step, not half.
+   A half-step offset in the DAC is the fix that needs no noise; it is not built.
+
+Model's narrow closure
+   The model spreads its data edges over four to seven delay codes through the latch's
+   pattern-dependent delay, even with no transition width of its own, so it cannot make a
+   closure narrower than one delay step. The logic bench's narrow-closure case therefore holds
+   the clock delay and slips the recovered bits by one at each bit boundary.
+
+Stuck data latch caught at the trim
+   A data latch stuck low from the start ends in "out of range" at the data lane's trim,
+   before the PRBS check sees it. A second case sticks the latch after the trims, which the
+   checker's rule for a word with no transition catches.
+
+Model's clock lane slope
+   The model notes the slope of a detection only when the input crosses the threshold after
+   its blanking. On the clock lane the next pulse arrives while the fitted 425 ps of blanking
+   still runs, so its detection is taken at the end of blanking and no slope is recorded, and
+   the jitter of the error-rate estimate leaves out the clock lane. Not mended.
+
+Receiver trim at the fast corners
+   At ff_hot 3 of 10 mismatch samples and at ff_cold 2 of 10 end at trim code +31 with the
+   trip point unmoved, worst 25.6 mV. A later stage on one side sits at a rail with that
+   mismatch, past the first-stage trim node, so the trim cannot reach the latch.
+

@@ -28,10 +28,12 @@ Findings of the first review
    * - 2. The latch threshold sits inside the trailing lobe plus offset, so a run of ones reads as zeros.
      - blocks the lane
      - Threshold 30 mV +-5 mV input-referred, trim step at most 4 mV at the lowest-gain corner.
-     - The lane at tt (errors), once the receiver front end is closed. The recorded lane run with
-       the trim code one step off in each direction at tt and ff_cold, and the sensitivity bench,
-       are not written yet. The measured trailing lobe is larger than planned (0.44 of the leading
-       lobe), which the design failures note records.
+     - The lane at tt (errors), the sense bench (the 40 mV pulse at ss_hot and ss_cold, the
+       smallest and largest recovered leading lobe) and the offset bench (trimmed offset over ten
+       mismatch samples at every corner), both in the sign-off. The recorded lane runs with the
+       trim code one step off in each direction at tt and ff_cold are not run yet. The measured
+       trailing lobe is larger than planned (0.44 of the leading lobe), which the design failures
+       note records.
    * - 3. Bridge on-resistance spreads 1.8 times over corners, so one sizing cannot damp the loop
        at both ss and ff.
      - blocks the lane at ss or ff
@@ -43,12 +45,13 @@ Findings of the first review
      - blocks trim in a real stack
      - tx_seq holds the drivers off for 1,024 word clocks after reset; offset_cal first checks
        with hysteresis on that the channel is quiet.
-     - The logic bench case in which the transmitter starts early. Not written yet, because the
-       logic is not built.
+     - The logic bench case in which the transmitter starts early, which ends in "not quiet" in
+       the clock lane's trim (logic bench, on the model).
    * - 5. The gearboxes ran at the wrong word rates.
      - blocks training
      - 16-bit sides on 125 MHz, 8-bit sides on 250 MHz.
-     - The logic bench's bring-up case. Not written yet.
+     - The logic bench's bring-up case: 0 errors in 256 words through both gearboxes after
+       training (logic bench, on the model).
    * - 6. The last serialiser mux had half a 1 GHz period for the divider.
      - blocks at ss
      - Every tx_mux2 retimes both inputs on its own clock, the late one through a latch.
@@ -58,7 +61,7 @@ Findings of the first review
      - blocks retime_hold
      - rx_flop is a sense-amplifier flop with its window within +-25 ps of its edge.
      - The ``flop_window`` bench at tt, ss_hot and ss_cold in CI. The model's window offset is
-       not built yet.
+       characterised by model/characterise.py at each corner (-4.9 ps at tt).
    * - 8. A 5-bit delay could not give both step and range.
      - degrades margin at ff
      - 6-bit code, step at most 30 ps at ss, range at least 2 UI at ff.
@@ -66,12 +69,15 @@ Findings of the first review
        and the project rows delay_step (at most 30 ps at ss_hot and ss_cold) and delay_range (at
        least 1000 ps at ff_hot and ff_cold) in the sign-off. The step is predicted from the bit
        weights; a 64-code run at ss_cold, made once, found 27.8 ps against 26.0 ps predicted. The
-       logic bench case with the eye centre near the end of the code range is not written yet.
+       logic bench case with the eye centre near the end of the code range, where a clean run
+       that reaches code 63 is passed over for the longest run bounded by closures.
    * - 9. A lane that never toggles trains as clean.
      - false pass
      - prbs7_check counts a 16-bit word with no transition as an error.
-     - The logic bench case with the data latch stuck low. Not written yet. The lane's own bit
-       comparison counts an all-zero stream as errors (unit test).
+     - The logic bench cases with the data latch stuck low: from the start it ends in "out of
+       range" in the data lane's trim, and stuck after the trims it times out in data detect
+       with the dead words counted. The lane's own bit comparison counts an all-zero stream as
+       errors (unit test).
 
 Cases of the second reading
 ---------------------------
@@ -90,23 +96,28 @@ Cases of the second reading
      - The data chain carries its own rx_delay at the fixed mid code 32, and the clock code is
        trained to the eye nearest zero delay difference. The residual drift is that of half a UI
        of delay instead of 1.5 UI.
-     - The lane netlist carries the data-path delay cell, and the lane bench picks the clock code
-       nearest zero difference. The lane run that trains at one supply and temperature and samples
-       at the other extreme is not written yet, because training comes from the logic on the model.
+     - The lane netlist carries the data-path delay cell, and the lane runs with the clock code
+       that delay_search found on the model at the same corner. The drift run (train at one end of
+       supply and temperature, sample at the other) is not built, because the model cannot be
+       characterised at the slow corners with the present receiver front end.
    * - 2. A closure narrower than a delay step can fall between codes, so the longest clean run
        merges two eyes and its centre lands on a transition.
      - training reports done with no margin
      - The checker's PRBS runs on from the previous code across each delay change and a one-bit
        slip counts as a closure; it is reseeded afterwards. This is a rule of delay_search and
        prbs7_check.
-     - Not built yet; a logic bench case with a 20 ps transition spread at 30 ps steps will cover it.
+     - The logic bench's narrow-closure case, in which one-code closures at codes 13, 38 and 63
+       are each found, and the logic fault (a fresh error baseline after each code change, so a
+       slip goes uncounted), which the logic bench catches.
    * - 3. Successive approximation truncates, so up to one step of offset remains; with an 8 mV
        step the residual of 7.9 mV can reset the latch on the trailing lobe or miss a small pulse.
      - false reset or missed pulse
      - The trim step is at most 4 mV input-referred at the lowest-gain corner, and the offset
        search of the benches keeps offset_cal's rule.
-     - The lane's own offset search keeps offset_cal's rule. The trim DAC and its step bench are
-       not built yet, and neither is the offset bench with its mismatch run.
+     - The offset bench finds its code by offset_cal's rule over ten mismatch samples at every
+       corner and prints the step (2.0 to 4.5 mV over the corners in design runs). With an
+       operating point the last decision between the two neighbouring codes always keeps the
+       search's code, so the trim ends within one step, not half (pending, with its figures).
 
 Findings of the review of the revised receiver plan
 ---------------------------------------------------
@@ -128,9 +139,10 @@ Findings of the review of the revised receiver plan
        reset by the detectors. An accepted detection of one sign blanks the other sign.
      - At tt, a design run of the receiver on the real driver and coil pair recovers 127 bits of
        PRBS7 without error for leading lobes from 0.85 to 1.15 times the lane's (45 to 60 mV), and
-       misses at 0.75 and 1.3 times. The sense bench, with its smallest and largest recovered lobe
-       at every corner and its project rows, is not written yet. At ss_hot, ss_cold and ff_cold the
-       same design run fails (design failures note).
+       misses at 0.75 and 1.3 times. The sense bench prints the smallest and largest recovered
+       lobe at every corner, held by project rows at ss and ff. At ss_hot, ss_cold and ff_cold the
+       front end recovers nothing, and four redesigns of it failed there too (design failures
+       note); the rows are pending.
    * - 11. Blanking of 250 ps at ff_cold overruns the UI at ss_hot.
      - blocks the lane
      - Blanking starts from an accepted detection and ends when a node charged by a weak pmos
@@ -142,15 +154,20 @@ Findings of the review of the revised receiver plan
      - degrades margin
      - The trim DAC is biased from a quarter-size replica of the first inverter, so the step
        follows the first stage's transconductance (2.3 to 3.8 mV over corners in design runs).
-     - The drift bench and the trim-at-one-end run are not built yet, because training on the
-       model is not built.
+     - The offset bench's drift case (`python3 -m akesil.offset --drift ss --seed 1`, outside CI)
+       trimmed at 1.26 V and -40 C to -1.60 mV and read +1.76 mV at 1.14 V and 125 C with the same
+       code. The drift bench of the lane is not built (second reading, case 1).
    * - 13. The CPU budget covered one configuration.
      - degrades CI time
-     - The deserialiser's sixteen kit flops are replaced by rx_dff, and the trim search takes the
-       operating point of the front ends alone instead of a transient of both whole chains.
-     - The lane's CPU seconds a nanosecond in the README, with the run that made it.
+     - The deserialiser's sixteen kit flops are replaced by rx_dff, the lane takes its codes from
+       training on the model instead of searches of its own, its decks power up from zero so
+       that KLU solves them, and its word sources set no breakpoints.
+     - The lane's CPU seconds a nanosecond in the README, with the run that made it (about 8 s/ns,
+       pending against 4).
    * - 14. The energy allotment added to more than 15 pJ/bit.
      - blocks the energy row
-     - The bridge is cut to its 20 ohm allowance and the predriver taper with it.
-     - The txdrv bench's energy a transition at tt (7.30 pJ, over the 6.8 pJ allotment, pending
-       with its reason) and the lane's energy row at tt.
+     - The bridge is cut to its 20 ohm allowance and the predriver taper with it, and the series
+       capacitor is split across both coil ends so that the coil's common mode stays still.
+     - The txdrv bench's energy a transition at tt (7.09 pJ, over the 6.8 pJ allotment, pending
+       with its reason and three attempts), rx_afe's supply current in the sense bench, and the
+       lane's energy row at tt.

@@ -16,7 +16,7 @@ Akesil is a 2 Gb/s inductive die-to-die link IP on IHP SG13G2 1.2 V CMOS. A data
 |---|---|---|
 | tx_mux2 | half-rate 2:1 mux, both inputs retimed on the falling edge, d1 through a latch | d0 d1 ck ckb q vdd vss |
 | clk_div2 | divide-by-2 with reset, toggling on the rising edge | ck rst q qb vdd vss |
-| tx_driver | tapered predriver, H-bridge, series rppd, 2 pF cap_cmim, enable | d en coilp coiln vdd vss |
+| tx_driver | tapered predriver, H-bridge, series rppd, 2 pF in series as 4 pF cap_cmim at each coil end, enable | d en coilp coiln vdd vss |
 | rx_afe | termination, self-biased inverter gain stages, pulse detectors, blanking and NRZ latch, hysteresis enable | inp inn itrimp itrimn hyst_en out outb vdd vss |
 | rx_trim_dac | sign and 5-bit magnitude current DAC into the first stage | code5..code0 itrimp itrimn vdd vss |
 | rx_delay | inverter chain with switched MOS-capacitor loads, 6-bit code | in code5..code0 out outb vdd vss |
@@ -44,61 +44,115 @@ third of its peak. rx_afe therefore keeps its state in logic rather than in an a
 With hyst_en low the receiver compares without hysteresis, which the offset search uses. The
 plan disables hysteresis by switching extra diode loads across a cross-coupled pair. rx_afe
 has no cross-coupled analog pair, so it changes the detectors' mirror ratio and the reset
-source instead. The receiver recovers 127 bits of PRBS7 without error at tt for leading lobes
-of 0.85 to 1.15 times the lane's, a window of about +-15%, and fails at the slow and fast
-corners (`doc/design_failures.rst`). Its self-biased stages draw 1.6 mA at tt, 0.26 mA at
-ss_cold and 3.0 mA at ff_cold. The figures of this section come from design decks of the cell
-(the real tx_driver into the coil pair, 127 bits of PRBS7, and DC sweeps of the front end with
-its DAC) that are not kept in the project. The sense and offset benches that will repeat them
-are not written yet, and are listed in `signoff/pending`.
+source instead.
+
+The front end works at tt and ff_hot only. A self-biased inverter is in weak inversion at
+ss_cold (19 uA for a 4u/8u inverter against 101 uA at tt), so the chain's pulse gain falls
+below one there, and at ff_cold the slow tail after each pulse fires both detectors. Four
+redesigns on constant-gm biased nmos stages held their thresholds within +-13% over the
+corners but recovered no bit at ss_hot, ss_cold or ff_cold either. Each attempt and its
+figures are in `doc/design_failures.rst`, and the rows that depend on the front end are open in
+`signoff/pending`.
+
+## Bring-up logic and model
+
+The logic is synthesisable SystemVerilog in `rtl/`, 16 bits wide at 125 MHz. The logic die
+runs `tx_top` (tx_seq, prbs7_gen, tx_gearbox) on its own fixed schedule: drivers off for
+1,024 word clocks after reset, then the clock driver, and 256 word clocks later the data
+driver with PRBS7. The memory die runs `rx_top` (rx_gearbox, prbs7_check, regs, sequencer,
+offset_cal, delay_search) on the 125 MHz reference. The sequencer trims the clock lane and
+then the data lane inside the quiet window, waits for the clock and the data, searches the
+delay and runs. Each state has a time-out and ends in a reported failure with its cause.
+
+| Register | Fields |
+|---|---|
+| CTRL | [0] start (retrains the delay, keeps the trims), [1] manual |
+| STATUS | [3:0] state, [4] done, [5] fail, [8:6] cause (1 not quiet, 2 out of range, 3 time-out, 4 no eye), [12:9] state that failed |
+| TRIM_DATA, TRIM_CLK | 6-bit codes, sign in bit 5 |
+| DELAY | [5:0] code, [13:8] left edge, [21:16] right edge |
+| ERRORS | saturating count of errored words |
+| TIMEOUT | time-out in word clocks, 4096 after reset |
+
+offset_cal first checks with hysteresis on that the latch stays still, then runs successive
+approximation on the latch sign through a two-flop synchroniser with a majority of 16
+decisions a step. delay_search runs every code for 32 words, lets the checker's PRBS run on
+across each code change so that a one-bit slip counts as a closure, and takes the centre of
+the longest clean run bounded by closures.
+
+`model/` holds real-number SystemVerilog models of the driver, the coupled coils, the front
+end, the delay cell and the flop, and `lane_model` chains them as the lane does.
+`model/characterise.py` fits their parameters from short benches of the blocks at the corner.
+The model bench (`python3 -m akesil.model`) runs the real RTL around the model in Icarus
+through bring-up and a PRBS run, and the lane bench then runs the transistor lane at the codes
+that training found. `doc/training_trace.png` and `doc/model_eye.png` show the training and the
+data eye on the model at tt (`python3 -m akesil.plots --out doc`, committed parameter set
+`tests/cases/model_params_tt.svh`).
 
 ## Results
 
-The lane runs on transistors at every block of its data path and carries PRBS7 without error
-at tt. Its receiver front end works at tt only, so the lane rows at the other corners are open
-in `signoff/pending`. All figures are from the schematic (no layout is drawn yet). Unless a row
-says otherwise, they come from the last whole run of `.ci/run` (`signoff run
-signoff/akesil.toml`), which gave the same tt lane figures as `signoff sim signoff/akesil.toml
-lane --corner tt` before it. A row marked as a design run comes from `python3 -m akesil.sim` or
-from the bench's own module. The channel figures are from the channel model.
+The lane carries PRBS7 without error at tt at the codes that the logic found on the model. Its
+receiver front end works at tt and ff_hot only, so the lane rows at the other corners are open
+in `signoff/pending`. Figures marked schematic are ngspice runs of the transistor netlists (no
+layout is drawn yet), and figures marked model come from the real-number model. Each row names
+its run: "sim" is `signoff sim signoff/akesil.toml BENCH --corner C` of the bench as committed,
+"design run" is the bench's own module or `python3 -m akesil.sim` outside the sign-off, made
+once after the cell was last changed.
 
-| Figure | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+| Figure | Source, run | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | lane | 0 of 280 | no clock recovered | operating point failed | 137 of 270 | 136 of 272 | 0, at least 254 |
-| nearest data transition before / after the sampling edge (UI) | lane | 0.35 / 0.32 | | | | | at least 0.2 at ss |
-| energy, data bit with its whole clock path (pJ/bit) | lane | 13.99 (10.74 transmit, 3.25 receive) | | | | | at most 15 |
-| received leading lobe, smallest (mV) | lane | 48.4 | | | | | |
-| trim codes, clock delay code (data at 32) | lane | 0, 0, 43 | | | | | |
-| coil self-resonance (GHz) | coil | 7.10 | 7.09 | 7.11 | 7.09 | 7.11 | at least 4 |
-| peak coil current (mA) | txdrv, design run | 19.11 | 15.00 | 16.28 | 21.21 | 22.19 | at least 6 at ss |
-| driver supply current, data static (uA) | txdrv, design run | 0.023 | 0.15 | 0.0016 | 4.49 | 0.030 | at most 20 at ff_hot |
-| driver energy a transition, loop and overhead (pJ) | txdrv, design run | 7.30 = 5.81 + 1.49 | 7.07 | 7.05 | 7.67 | 7.48 | at most 6.8 at tt |
-| transmit loop damping ratio | txdrv, design run | 1.09 | 1.24 | 1.19 | 0.98 | 0.94 | |
-| leading / trailing lobe at the receive coil, 200 ohm and 100 fF (mV) | txdrv, design run | 54.0 / 24.4 | 42.5 / 19.0 | 46.6 / 22.3 | 57.4 / 26.6 | 61.7 / 29.0 | |
-| serialiser bit errors, 128 bits | ser | 0 | 0 | 0 | | 0 | 0 |
-| narrowest bit at the driver input (ps) | ser | 480.4 | 479.7 | 479.7 | | 486.5 | at least 400 |
-| deserialiser bit errors (rx_dff), 184 bits | dff_chain, design run | 0 | 0 | 0 | 0 | 0 | |
-| rx_flop window centre against its edge (ps) | flop_window | -4.9 | -7.8 | -3.7 | | | within 25 |
-| rx_flop clock to q (ps) | flop_window | 177 | 249 | 258 | | | |
-| delay step, largest, from the bit weights (ps) | delay, design run | 21.5 | 25.1 | 26.0 | 19.3 | 17.2 | at most 30 at ss |
-| delay range, code 0 to 63 (ps) | delay, design run | 1294 | 1550 | 1606 | 1154 | 1094 | at least 1000 at ff |
+| PRBS7 bit errors, bits compared | schematic, lane sim | 0 of 280 | no codes (model not characterised) | no codes | no codes | no codes (training found no eye) | 0, at least 254 |
+| trim codes, clock delay code (data at 32) | model, lane sim | 0, 0, 19 | | | | | |
+| nearest data transition before / after the sampling edge (UI) | schematic, lane sim | 0.33 / 0.32 | | | | | at least 0.2 at ss |
+| energy, data bit with its whole clock path (pJ/bit) | schematic, lane sim | 13.73 (10.59 transmit, 3.15 receive) | | | | | at most 15 |
+| received leading lobe, smallest (mV) | schematic, lane sim | 49.3 | | | | | |
+| pulse, model over transistors | model and schematic, lane sim | 1.02 | | | | | 0.8 to 1.2 |
+| retiming margin, model over transistors | model and schematic, lane sim | 1.32 (0.420 / 0.317 UI) | | | | | 0.8 to 1.2 |
+| training time (word clocks) | model, model sim | 3843 | stops | stops | stops | 3843, no eye | at most 4096 (stretch) |
+| trained margin before / after the edge (UI) | model, model sim | 0.439 / 0.420 | stops | stops | stops | no eye | at least 0.2 at ss |
+| error-rate estimate (log10), noise, jitter | model, model sim | -51.4 at 0.152 mV and 1.73 ps rms | | | | | at most -12 (stretch) |
+| logic bench failures, cases, unknown outputs | model, logic sim | 0, 12, 0 | | | | | 0, at least 4, 0 |
+| trimmed / untrimmed offset, worst of 10 samples (mV) | schematic, offset design run | 1.21 / 8.16 | -0.90 / 8.32 | -1.76 / -25.4 | 25.59 / 25.66 | 7.23 / 8.40 | within 10 |
+| trim step (mV) | schematic, offset design run | 2.58 to 2.97 | 1.99 to 2.58 | 3.32 to 4.49 | 0 to 2.23 | 0 to 4.53 | at most 4 (design) |
+| 40 mV sensitivity run, errors of 127 bits | schematic, sense design run | 38 | 127 (sim) | 127 | | 64 | 0 at ss |
+| recovered leading lobe, smallest to largest (mV) | schematic, sense design run | 45.5 to 62.2 | none | none | | 25.7 | at most 32 at ss, at least 73 at ff |
+| rx_afe supply current (mA) | schematic, sense design run | 1.53 | 0.89 (sim) | 0.26 | | 3.02 | |
+| coil self-resonance (GHz) | channel model, coil sim | 7.10 | 7.09 | 7.11 | 7.09 | 7.11 | at least 4 |
+| peak coil current (mA) | schematic, txdrv sim | 19.76 | 15.49 | 16.85 | 21.87 | 22.88 | at least 6 at ss |
+| driver supply current, data static (uA) | schematic, txdrv sim | 0.040 | 0.17 | 0.020 | 4.43 | 0.042 | at most 20 at ff_hot |
+| driver energy a transition, loop and overhead (pJ) | schematic, txdrv sim | 7.09 = 5.76 + 1.33 | 6.89 | 6.87 | 7.44 | 7.26 | at most 6.8 at tt |
+| transmit loop damping ratio | schematic, txdrv sim | 1.07 | 1.22 | 1.17 | 0.96 | 0.91 | |
+| leading / trailing lobe at the receive coil, 200 ohm and 100 fF (mV) | schematic, txdrv sim | 54.2 / 24.9 | 42.6 / 19.4 | 47.0 / 22.7 | 57.7 / 27.2 | 61.9 / 29.7 | |
+| serialiser bit errors, 128 bits | schematic, ser (last CI run) | 0 | 0 | 0 | | 0 | 0 |
+| narrowest bit at the driver input (ps) | schematic, ser (last CI run) | 480.4 | 479.7 | 479.7 | | 486.5 | at least 400 |
+| deserialiser bit errors (rx_dff), 184 bits | schematic, dff_chain design run | 0 | 0 | 0 | 0 | 0 | 0 |
+| rx_flop window centre against its edge (ps) | schematic, flop_window | -5.0 (sim) | -7.8 | -3.7 | | | within 25 |
+| delay step, largest, from the bit weights (ps) | schematic, delay | 21.5 | 25.1 | 25.9 (sim) | 19.3 | 17.2 | at most 30 at ss |
+| delay range, code 0 to 63 (ps) | schematic, delay | 1294 | 1550 | 1606 (sim) | 1154 | 1094 | at least 1000 at ff |
 
-The txdrv, delay and dff_chain figures come from design runs (`python3 -m akesil.sim
-benches/txdrv.sp --corner C`, `python3 -m akesil.delay --corner C` and `python3 -m akesil.sim
-benches/dff_chain.sp --corner C`), made once at each corner after the cell was last changed.
-The sign-off's own runs of txdrv and delay at their rows' corners gave the same figures;
-dff_chain is not a sign-off bench. The delay bench predicts the step from the bit weights; a
-64-code run at ss_cold, made once, found 27.8 ps where it predicted 26.0 ps.
+Where a cell of the offset, sense, flop_window and delay rows carries no "(sim)", the figure
+is a design run of the committed bench (offset and sense through a copy of the sign-off
+configuration, `signoff sim` at each corner), or, for flop_window and delay, the last CI run
+before their loads were set to the lane's. The offset figures at every corner were made before
+the bench's last step was set to offset_cal's own rule, which keeps the search's code where a
+design run took the nearer of two neighbours, so the trimmed figures can grow by up to one
+step. The sign-off's own run of each bench is the one that counts, and the closing figures of
+each CI run are in its log.
+
+The lane's PRBS transient (173.8 ns) costs about 8.0 s of one core a simulated nanosecond at tt
+(about 1,390 CPU s in a lane sim on this shared machine), against the 4 s that the CPU budget
+allows. 36 ns runs at tt measured 12.95 s/ns with the former settings and 7.09 s/ns with the
+KLU solver, the supplies ramped from zero, behavioural word and aggressor sources and saved
+probes, with crossings within 3.5 ps. Device evaluation is 90% of the time, and rx_delay's
+switched-capacitor cells take 29% of it. Its bit count is the PRBS7 bits sent less the
+latency, so a recovered clock that stops reads as errors. One word of alternating bits goes
+ahead of the PRBS7 to set both receive latches, and is not counted.
 
 The channel model (`channel/coils.py`, 2 turns, 10 um wide, 5 um apart on TopMetal2) gives a self
 inductance of 3.25 nH, 3.0 ohm at DC and 3.5 ohm at 2 GHz, 186 fF to the substrate, and a coupling
 of 0.039 (128 pH) to the facing coil, -0.0045 to the coplanar neighbour and -0.0010 diagonally.
 
-The lane's PRBS transient (173.8 ns) took 1828 s of one core at tt in the run above, about
-10.5 s a simulated nanosecond against the 4 s that the CPU budget allows. Other runs of the same
-netlist on this shared machine measured 11.9 to 15.2 s/ns. Its bit count is the
-PRBS7 bits sent less the latency, so a recovered clock that stops reads as errors. One word of
-alternating bits goes ahead of the PRBS7 to set both receive latches, and is not counted.
+Outside the locked corners, every block's shortest bench ran at six crossings of process,
+supply, temperature and passives (`make crossed`, `doc/crossed_corners.rst`).
 
 ## Using it
 
@@ -106,10 +160,10 @@ Two commands do all the set-up on a fresh machine with the kit and the EDA tools
 
 ```
 make lane      # runs the whole lane at the typical corner and prints its figures
-make test      # unit tests of the channel model, the measurements and the lane's bit comparison
+make test      # unit tests of the channel model, the measurements, the benches' arithmetic and the logic runner
 ```
 
-`make lane CORNER=ss_hot` runs another corner. `make signoff` runs every bench at every corner.
+`make lane CORNER=ss_hot` runs another corner. `make signoff` runs every bench at every corner. `make crossed` runs the block benches at the crossed corners, `make offset_drift` trims the receiver at 1.26 V and -40 C and reads its offset at 1.14 V and 125 C, and `make plots` remakes the plots in `doc/`. Icarus Verilog and Yosys (with read_slang) are needed for the logic and the model.
 
 ## Sign-off
 
@@ -119,4 +173,6 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 
 - `doc/design_review.rst`: the faults found in the plan, with their fixes and the tests that cover them.
 - `doc/design_failures.rst`: the design failures met on the way, with cause and fix.
+- `doc/crossed_corners.rst`: the block benches at the crossed corners.
 - `doc/channel_loss.png`: transfer and pulse response of the channel model.
+- `doc/training_trace.png`, `doc/model_eye.png`: bring-up and data eye on the model at tt.
