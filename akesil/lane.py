@@ -367,7 +367,7 @@ def ratio(model_figure, transistor_figure, name):
     return model_figure / transistor_figure
 
 
-def figures(corner=None, folder=None, total_bits=288, standins=()):
+def figures(corner=None, folder=None, total_bits=288, standins=(), codes=None):
     header, cells = ngspice.context(corner)
     cells = swap_cells(cells, standins)
     vdd = float(re.search(r"\.param vdd=([0-9.]+)", header).group(1))
@@ -375,12 +375,15 @@ def figures(corner=None, folder=None, total_bits=288, standins=()):
     result = {}
 
     # Codes from training on the model
-    trained = trained_codes(corner, folder / "model")
-    codes = {"trim_data": trained["trim_dat"], "trim_clock": trained["trim_clk"],
-             "delay_data": trained["delay_dat"], "delay_clock": trained["delay_clk"]}
+    # Given codes replace training only in the recorded runs with a code moved on purpose.
+    trained = None
+    if codes is None:
+        trained = trained_codes(corner, folder / "model")
+        codes = {"trim_data": trained["trim_dat"], "trim_clock": trained["trim_clk"],
+                 "delay_data": trained["delay_dat"], "delay_clock": trained["delay_clk"]}
+        result.update(train_clocks=trained["train_clocks"])
     result.update(trim_data=codes["trim_data"], trim_clock=codes["trim_clock"],
-                  delay_data=codes["delay_data"], delay_clock=codes["delay_clock"],
-                  train_clocks=trained["train_clocks"])
+                  delay_data=codes["delay_data"], delay_clock=codes["delay_clock"])
     first_edge = tx_phase(header, cells, folder / "phase")
     launch = 0.0
 
@@ -412,6 +415,8 @@ def figures(corner=None, folder=None, total_bits=288, standins=()):
     result.update(pulse_mv=1000 * min(peak * direction for peak, (_, direction) in zip(peaks, keep)))
 
     # Model against transistors, at the same codes
+    if trained is None:
+        return result
     result.update(model_pulse_mv=trained["pulse_mv"],
                   model_margin_ui=min(trained["margin_setup_ui"], trained["margin_hold_ui"]))
     result["pulse_ratio"] = ratio(trained["pulse_mv"], result["pulse_mv"], "pulse_mv")
@@ -425,10 +430,18 @@ def main(argv=None):
     parser.add_argument("--corner", default=None, help="design run outside signoff")
     parser.add_argument("--out", default=None)
     parser.add_argument("--bits", type=int, default=288)
+    parser.add_argument("--codes", default="",
+                        help="trim_data,trim_clock,delay_data,delay_clock in place of training, for recorded runs")
     parser.add_argument("--standin", default="", help="cells replaced by behavioural stand-ins, comma-separated")
     args = parser.parse_args(argv)
     standins = [name for name in args.standin.split(",") if name]
-    result = figures(args.corner, args.out, args.bits, standins=standins)
+    codes = None
+    if args.codes:
+        values = [int(value) for value in args.codes.split(",")]
+        if len(values) != 4:
+            parser.error("--codes takes four codes")
+        codes = dict(zip(("trim_data", "trim_clock", "delay_data", "delay_clock"), values))
+    result = figures(args.corner, args.out, args.bits, standins=standins, codes=codes)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -42,7 +42,7 @@ def sources():
     return rtl + models + [ROOT / "benches/model/model_tb.sv"]
 
 
-def simulate(folder, params_file, run_words=RUN_WORDS, seed=1, timeout=900):
+def simulate(folder, params_file, run_words=RUN_WORDS, seed=1, timeout=900, plusargs=()):
     """Compile and run the bench in folder with this parameter file; its printed figures."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -57,7 +57,7 @@ def simulate(folder, params_file, run_words=RUN_WORDS, seed=1, timeout=900):
     (folder / "compile.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:400]}")
-    done = subprocess.run([VVP, "-n", "model_tb.vvp"], cwd=folder, capture_output=True, text=True,
+    done = subprocess.run([VVP, "-n", "model_tb.vvp", *plusargs], cwd=folder, capture_output=True, text=True,
                           timeout=timeout)
     output = done.stdout + done.stderr
     (folder / "run.log").write_text(output)

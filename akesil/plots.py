@@ -1,7 +1,6 @@
 """Figures of the lane model at tt: the bring-up trace and the data eye at the retiming flop."""
 import argparse
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,30 +28,11 @@ class PlotError(RuntimeError):
 def simulate_traced(folder, params_file, seed=1, timeout=900):
     """The model bench as akesil.model runs it, with the bring-up trace on; its printed figures."""
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    include = folder / "include"
-    include.mkdir(exist_ok=True)
-    shutil.copyfile(params_file, include / "model_params.svh")
-    trace = folder / "trace.txt"
-    trace.unlink(missing_ok=True)
-
-    compile_command = [model.IVERILOG, "-g2012", "-o", str(folder / "model_tb.vvp"), "-s", "model_tb",
-                       f"-I{include}", f"-Pmodel_tb.RUN_WORDS={model.RUN_WORDS}",
-                       f"-Pmodel_tb.TRAIN_LIMIT={model.TRAIN_LIMIT}", f"-Pmodel_tb.SEED={seed}"]
-    compile_command += [str(path) for path in model.sources()]
-    done = subprocess.run(compile_command, cwd=folder, capture_output=True, text=True, timeout=300)
-    (folder / "compile.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise PlotError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:400]}")
-
-    done = subprocess.run([model.VVP, "-n", "model_tb.vvp", f"+trace={trace.name}"], cwd=folder,
-                          capture_output=True, text=True, timeout=timeout)
-    output = done.stdout + done.stderr
-    (folder / "run.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.search(r"\berror\b|ASSERT", line, re.I)]
-    if done.returncode != 0 or errors:
-        raise PlotError("model run failed: " + "; ".join(errors[:5] or [f"exit {done.returncode}"]))
-    return ngspice.figures(output)
+    (folder / "trace.txt").unlink(missing_ok=True)
+    try:
+        return model.simulate(folder, params_file, seed=seed, timeout=timeout, plusargs=["+trace=trace.txt"])
+    except model.BenchError as error:
+        raise PlotError(str(error)) from None
 
 
 # READERS
