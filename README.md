@@ -151,6 +151,14 @@ The channel model (`channel/coils.py`, 2 turns, 10 um wide, 5 um apart on TopMet
 inductance of 3.25 nH, 3.0 ohm at DC and 3.5 ohm at 2 GHz, 186 fF to the substrate, and a coupling
 of 0.039 (128 pH) to the facing coil, -0.0045 to the coplanar neighbour and -0.0010 diagonally.
 
+`python3 budget/link_budget.py` prints the link budget from the coil current through the
+coupling, the receive coil and the front end's shaping to the latch margin and the energy per
+bit at tt, ss_hot and ff_cold, each figure marked model or schematic with its source. Its
+pulse and energy lie within 5% of the lane at tt. Its retiming margin (0.43 UI) is 35% above the
+lane's 0.317 UI, because the model's front end has neither the later rising edges nor the
+clock lane's duty-cycle error of the transistors, and the test that holds it to the lane stays
+in as a listed miss.
+
 Outside the locked corners, every block's shortest bench ran at six crossings of process,
 supply, temperature and passives (`make crossed`, `doc/crossed_corners.rst`).
 
