@@ -265,3 +265,10 @@ Receiver trim at the fast corners
    trip point unmoved, worst 25.6 mV. A later stage on one side sits at a rail with that
    mismatch, past the first-stage trim node, so the trim cannot reach the latch.
 
+Trim one step off at tt
+   The lane at tt carries PRBS7 without error at the trained trim codes, but with the data
+   lane's trim one step off it fails in both directions: 115 errors in 277 bits at code +1,
+   and at code -1 the preamble is lost. One step is 2.6 to 3.0 mV input-referred at tt, so
+   the front end's window there is narrower than one trim step of offset, which the
+   thresholds of +-5.3 mV and the window of 0.85 to 1.15 times the lane's lobe already showed.
+

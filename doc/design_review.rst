@@ -30,8 +30,10 @@ Findings of the first review
      - Threshold 30 mV +-5 mV input-referred, trim step at most 4 mV at the lowest-gain corner.
      - The lane at tt (errors), the sense bench (the 40 mV pulse at ss_hot and ss_cold, the
        smallest and largest recovered leading lobe) and the offset bench (trimmed offset over ten
-       mismatch samples at every corner), both in the sign-off. The recorded lane runs with the
-       trim code one step off in each direction at tt and ff_cold are not run yet. The measured
+       mismatch samples at every corner), both in the sign-off. Recorded lane runs at tt with the
+       data lane's trim one step off the trained code fail in both directions (115 errors in
+       277 bits at +1, the preamble lost at -1), so the front end's window at tt is narrower
+       than one trim step (pending); the runs at ff_cold wait for training there. The measured
        trailing lobe is larger than planned (0.44 of the leading lobe), which the design failures
        note records.
    * - 3. Bridge on-resistance spreads 1.8 times over corners, so one sizing cannot damp the loop
