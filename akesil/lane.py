@@ -313,11 +313,11 @@ def after_preamble(preamble, bits, received):
         candidates.append((compare_prbs(bits, received[left:])["errors"], 0, received[left:]))
     except ValueError as error:
         refused = error
-    for lead in range(1, len(preamble) + 1):
-        rest = received[lead:]
+    for early in range(1, len(preamble) + 1):
+        rest = received[early:]
         if rest[:len(preamble)] == preamble and len(rest) > len(preamble):
             kept = rest[len(preamble):]
-            candidates.append((compare_prbs(bits, kept)["errors"], lead, kept))
+            candidates.append((compare_prbs(bits, kept)["errors"], early, kept))
     if not candidates:
         raise refused
     return min(candidates, key=lambda candidate: candidate[:2])[2]
