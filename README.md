@@ -88,6 +88,12 @@ that training found. `doc/training_trace.png` and `doc/model_eye.png` show the t
 data eye on the model at tt (`python3 -m akesil.plots --out doc`, committed parameter set
 `tests/cases/model_params_tt.svh`).
 
+The flow (`flow/`, `python3 -m akesil.flow`) takes tx_top and rx_top through the kit's stock
+OpenROAD flow from `rtl/`, synthesis reading the SystemVerilog with read_slang, each top with
+its own SDC, timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+with a 5% derate. tx_top comes to 181 cells (4,119 um2), rx_top to 2,467 cells (43,809 um2).
+The flow's `make lvs` fails as installed and is not run.
+
 ## Results
 
 The lane carries PRBS7 without error at tt at the codes that the logic found on the model. Its
@@ -111,6 +117,7 @@ once after the cell was last changed.
 | trained margin before / after the edge (UI) | model, model sim | 0.439 / 0.420 | stops | stops | stops | no eye | at least 0.2 at ss |
 | error-rate estimate (log10), noise, jitter | model, model sim | -51.4 at 0.152 mV and 1.73 ps rms | | | | | at most -12 (stretch) |
 | logic bench failures, cases, unknown outputs | model, logic sim | 0, 12, 0 | | | | | 0, at least 4, 0 |
+| routing violations, setup slack at slow, hold slack at fast (ns), both logic tops | stock OpenROAD flow, flow sim | 0, 0.652, 0.105 | | | | | 0, at least 0, at least 0 |
 | trimmed / untrimmed offset, worst of 10 samples (mV) | schematic, offset design run | 1.21 / 8.16 | -0.90 / 8.32 | -1.76 / -25.4 | 25.59 / 25.66 | 7.23 / 8.40 | within 10 |
 | trim step (mV) | schematic, offset design run | 2.58 to 2.97 | 1.99 to 2.58 | 3.32 to 4.49 | 0 to 2.23 | 0 to 4.53 | at most 4 (design) |
 | 40 mV sensitivity run, errors of 127 bits | schematic, sense design run | 38 | 127 (sim) | 127 | | 64 | 0 at ss |
@@ -184,3 +191,4 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 - `doc/crossed_corners.rst`: the block benches at the crossed corners.
 - `doc/channel_loss.png`: transfer and pulse response of the channel model.
 - `doc/training_trace.png`, `doc/model_eye.png`: bring-up and data eye on the model at tt.
+- `doc/flow_rx_top.png`: the memory die's logic routed by the stock OpenROAD flow (`python3 -m akesil.flow`).
