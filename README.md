@@ -99,55 +99,49 @@ The flow's `make lvs` fails as installed and is not run.
 The lane carries PRBS7 without error at tt at the codes that the logic found on the model. Its
 receiver front end works at tt and ff_hot only, so the lane rows at the other corners are open
 in `signoff/pending`. Figures marked schematic are ngspice runs of the transistor netlists (no
-layout is drawn yet), and figures marked model come from the real-number model. Each row names
-its run: "sim" is `signoff sim signoff/akesil.toml BENCH --corner C` of the bench as committed,
-"design run" is the bench's own module or `python3 -m akesil.sim` outside the sign-off, made
-once after the cell was last changed.
+layout is drawn yet), and figures marked model come from the real-number model. Unless a row
+says otherwise, every figure comes from the whole sign-off run of `.ci/run` on a clean clone of
+commit 75c46f2 (`signoff run signoff/akesil.toml`, SIGNOFF OPEN, 36 minutes on 8 cores); a
+corner left blank is one at which that bench does not run, and "design run" marks a run of the
+bench's own module outside the sign-off, made once after the cell was last changed.
 
-| Figure | Source, run | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+| Figure | Source, bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | schematic, lane sim | 0 of 280 | no codes (model not characterised) | no codes | no codes | no codes (training found no eye) | 0, at least 254 |
-| trim codes, clock delay code (data at 32) | model, lane sim | 0, 0, 19 | | | | | |
-| nearest data transition before / after the sampling edge (UI) | schematic, lane sim | 0.33 / 0.32 | | | | | at least 0.2 at ss |
-| energy, data bit with its whole clock path (pJ/bit) | schematic, lane sim | 13.73 (10.59 transmit, 3.15 receive) | | | | | at most 15 |
-| received leading lobe, smallest (mV) | schematic, lane sim | 49.3 | | | | | |
-| pulse, model over transistors | model and schematic, lane sim | 1.02 | | | | | 0.8 to 1.2 |
-| retiming margin, model over transistors | model and schematic, lane sim | 1.32 (0.420 / 0.317 UI) | | | | | 0.8 to 1.2 |
-| training time (word clocks) | model, model sim | 3843 | stops | stops | stops | 3843, no eye | at most 4096 (stretch) |
-| trained margin before / after the edge (UI) | model, model sim | 0.439 / 0.420 | stops | stops | stops | no eye | at least 0.2 at ss |
-| error-rate estimate (log10), noise, jitter | model, model sim | -51.4 at 0.152 mV and 1.73 ps rms | | | | | at most -12 (stretch) |
-| logic bench failures, cases, unknown outputs | model, logic sim | 0, 12, 0 | | | | | 0, at least 4, 0 |
-| routing violations, setup slack at slow, hold slack at fast (ns), both logic tops | stock OpenROAD flow, flow sim | 0, 0.652, 0.105 | | | | | 0, at least 0, at least 0 |
-| trimmed / untrimmed offset, worst of 10 samples (mV) | schematic, offset design run | 1.21 / 8.16 | -0.90 / 8.32 | -1.76 / -25.4 | 25.59 / 25.66 | 7.23 / 8.40 | within 10 |
-| trim step (mV) | schematic, offset design run | 2.58 to 2.97 | 1.99 to 2.58 | 3.32 to 4.49 | 0 to 2.23 | 0 to 4.53 | at most 4 (design) |
-| 40 mV sensitivity run, errors of 127 bits | schematic, sense design run | 38 | 127 (sim) | 127 | | 64 | 0 at ss |
-| recovered leading lobe, smallest to largest (mV) | schematic, sense design run | 45.5 to 62.2 | none | none | | 25.7 | at most 32 at ss, at least 73 at ff |
-| rx_afe supply current (mA) | schematic, sense design run | 1.53 | 0.89 (sim) | 0.26 | | 3.02 | |
-| coil self-resonance (GHz) | channel model, coil sim | 7.10 | 7.09 | 7.11 | 7.09 | 7.11 | at least 4 |
-| peak coil current (mA) | schematic, txdrv sim | 19.76 | 15.49 | 16.85 | 21.87 | 22.88 | at least 6 at ss |
-| driver supply current, data static (uA) | schematic, txdrv sim | 0.040 | 0.17 | 0.020 | 4.43 | 0.042 | at most 20 at ff_hot |
-| driver energy a transition, loop and overhead (pJ) | schematic, txdrv sim | 7.09 = 5.76 + 1.33 | 6.89 | 6.87 | 7.44 | 7.26 | at most 6.8 at tt |
-| transmit loop damping ratio | schematic, txdrv sim | 1.07 | 1.22 | 1.17 | 0.96 | 0.91 | |
-| leading / trailing lobe at the receive coil, 200 ohm and 100 fF (mV) | schematic, txdrv sim | 54.2 / 24.9 | 42.6 / 19.4 | 47.0 / 22.7 | 57.7 / 27.2 | 61.9 / 29.7 | |
-| serialiser bit errors, 128 bits | schematic, ser (last CI run) | 0 | 0 | 0 | | 0 | 0 |
-| narrowest bit at the driver input (ps) | schematic, ser (last CI run) | 480.4 | 479.7 | 479.7 | | 486.5 | at least 400 |
-| deserialiser bit errors (rx_dff), 184 bits | schematic, dff_chain design run | 0 | 0 | 0 | 0 | 0 | 0 |
-| rx_flop window centre against its edge (ps) | schematic, flop_window | -5.0 (sim) | -7.8 | -3.7 | | | within 25 |
-| delay step, largest, from the bit weights (ps) | schematic, delay | 21.5 | 25.1 | 25.9 (sim) | 19.3 | 17.2 | at most 30 at ss |
-| delay range, code 0 to 63 (ps) | schematic, delay | 1294 | 1550 | 1606 (sim) | 1154 | 1094 | at least 1000 at ff |
+| PRBS7 bit errors, bits compared | schematic, lane | 0 of 280 | no codes (model not characterised) | no codes | no codes | no codes (training found no eye) | 0, at least 254 |
+| trim codes, clock delay code (data at 32) | model, lane | 0, 0, 19 | | | | | |
+| nearest data transition before / after the sampling edge (UI) | schematic, lane | 0.33 / 0.32 | | | | | at least 0.2 at ss |
+| energy, data bit with its whole clock path (pJ/bit) | schematic, lane | 13.73 (10.59 transmit, 3.15 receive) | | | | | at most 15 |
+| received leading lobe, smallest (mV) | schematic, lane | 49.3 | | | | | |
+| pulse, model over transistors | model and schematic, lane | 1.02 | | | | | 0.8 to 1.2 |
+| retiming margin, model over transistors | model and schematic, lane | 1.32 (0.420 / 0.317 UI) | | | | | 0.8 to 1.2 |
+| training time (word clocks) | model, model | 3843 | stops | stops | stops | 3836, no eye | at most 4096 (stretch) |
+| trained margin before / after the edge (UI) | model, model | 0.439 / 0.420 | stops | stops | stops | 0 / 0 (no eye) | at least 0.2 at ss |
+| error-rate estimate (log10), noise, jitter, over 2552 bits | model, model | -51.4 at 0.152 mV and 1.73 ps rms | | | | | at most -12 (stretch) |
+| logic bench failures, cases, unknown outputs | model, logic | 0, 12, 0 | | | | | 0, at least 4, 0 |
+| routing violations, setup slack at slow, hold slack at fast (ns), both logic tops | stock OpenROAD flow, flow | 0, 0.652, 0.105 | | | | | 0, at least 0, at least 0 |
+| trimmed / untrimmed offset, worst of 10 samples (mV) | schematic, offset | 2.70 / 8.16 | 1.76 / 8.32 | -3.40 / -25.4 | 25.59 / 25.66 | 7.23 / 8.40 | within 10 |
+| trim step (mV) | schematic, offset | 2.58 to 2.97 | 1.99 to 2.34 | 3.48 to 4.49 | 0 to 2.23 | 0 to 4.53 | at most 4 (design) |
+| 40 mV sensitivity run, errors of 127 bits | schematic, sense | 38 | 127 | 127 | 127 | 64 | 0 at ss |
+| recovered leading lobe, smallest to largest (mV) | schematic, sense | 45.5 to 62.2 | none | none | none | 25.7 | at most 32 at ss, at least 73 at ff |
+| rx_afe supply current (mA) | schematic, sense | 1.53 | 0.89 | 0.26 | 4.30 | 3.02 | |
+| coil self-resonance (GHz) | channel model, coil | 7.10 | 7.09 | 7.11 | 7.09 | 7.11 | at least 4 |
+| peak coil current (mA) | schematic, txdrv | 19.76 | 15.49 | 16.85 | 21.87 | | at least 6 at ss |
+| driver supply current, data static (uA) | schematic, txdrv | 0.040 | 0.17 | 0.020 | 4.43 | | at most 20 at ff_hot |
+| driver energy a transition (pJ) | schematic, txdrv | 7.09 (5.76 loop, 1.33 overhead) | 6.89 | 6.87 | 7.44 | 7.26 (design run) | at most 6.8 at tt |
+| leading / trailing lobe at the receive coil, 200 ohm and 100 fF (mV) | schematic, txdrv | 54.2 / 24.9 | 42.6 / 19.4 | 46.9 / 22.7 | 57.7 / 27.1 | 61.9 / 29.7 (design run) | |
+| serialiser bit errors, 128 bits | schematic, ser | 0 | 0 | 0 | | 0 | 0 |
+| narrowest bit at the driver input (ps) | schematic, ser | 480.4 | 479.6 | 479.8 | | 486.2 | at least 400 |
+| deserialiser bit errors (rx_dff), 184 bits | schematic, dff_chain | 0 | 0 | 0 | 0 | 0 | 0 |
+| rx_flop window centre against its edge (ps) | schematic, flop_window | -5.0 | -7.8 | -3.8 | | | within 25 |
+| delay step, largest, from the bit weights (ps) | schematic, delay | | 24.9 | 25.9 | 20.3 | 17.2 | at most 30 at ss |
+| delay range, code 0 to 63 (ps) | schematic, delay | | 1550 | 1606 | 1154 | 1094 | at least 1000 at ff |
 
-Where a cell of the offset, sense, flop_window and delay rows carries no "(sim)", the figure
-is a design run of the committed bench (offset and sense through a copy of the sign-off
-configuration, `signoff sim` at each corner), or, for flop_window and delay, the last CI run
-before their loads were set to the lane's. The offset figures at every corner were made before
-the bench's last step was set to offset_cal's own rule, which keeps the search's code where a
-design run took the nearer of two neighbours, so the trimmed figures can grow by up to one
-step. The sign-off's own run of each bench is the one that counts, and the closing figures of
-each CI run are in its log.
+The sign-off's fault runs caught both planted slips: the logic fault fails logic_bench, and
+the delay cell's unit capacitors at a quarter of their width fail delay_range.
 
-The lane's PRBS transient (173.8 ns) costs about 8.0 s of one core a simulated nanosecond at tt
-(about 1,390 CPU s in a lane sim on this shared machine), against the 4 s that the CPU budget
-allows. 36 ns runs at tt measured 12.95 s/ns with the former settings and 7.09 s/ns with the
+The lane's PRBS transient (173.8 ns) took 1424 s of one core at tt in the CI run above, about
+8.2 s a simulated nanosecond against the 4 s that the CPU budget allows, and the whole lane
+bench at tt, with the model's characterisation and training before it, took 32 minutes. Design runs of 36 ns at tt measured 12.95 s/ns with the former settings and 7.09 s/ns with the
 KLU solver, the supplies ramped from zero, behavioural word and aggressor sources and saved
 probes, with crossings within 3.5 ps. Device evaluation is 90% of the time, and rx_delay's
 switched-capacitor cells take 29% of it. Its bit count is the PRBS7 bits sent less the
