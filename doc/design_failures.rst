@@ -128,7 +128,7 @@ Receiver front end
    at tt.
 
 Receiver front end over corners
-   The front end above works at tt and ff_hot only. Design runs of 127 PRBS7 bits with the real
+   The front end above works at tt only, and at ff_hot with its trim at code 0. Design runs of 127 PRBS7 bits with the real
    pulse of each corner, the coupling scaled from 0.6 to 1.5, recovered leading lobes of 44.7 to
    68.4 mV at tt and 32.5 to 70.3 mV at ff_hot, and no error-free run at ss_cold (28.5 to
    71.2 mV tried), ss_hot (24.5 to 61.2 mV) or ff_cold (35.4 to 88.6 mV).

@@ -46,7 +46,9 @@ plan disables hysteresis by switching extra diode loads across a cross-coupled p
 has no cross-coupled analog pair, so it changes the detectors' mirror ratio and the reset
 source instead.
 
-The front end works at tt and ff_hot only. A self-biased inverter is in weak inversion at
+The front end works at tt only. A design run recovered 32.5 to 70.3 mV at ff_hot with the
+trim at code 0, but the sense bench, at the code that its trim search finds there, recovers
+nothing at ff_hot. A self-biased inverter is in weak inversion at
 ss_cold (19 uA for a 4u/8u inverter against 101 uA at tt), so the chain's pulse gain falls
 below one there, and at ff_cold the slow tail after each pulse fires both detectors. Four
 redesigns on constant-gm biased nmos stages held their thresholds within +-13% over the
@@ -97,7 +99,7 @@ The flow's `make lvs` fails as installed and is not run.
 ## Results
 
 The lane carries PRBS7 without error at tt at the codes that the logic found on the model. Its
-receiver front end works at tt and ff_hot only, so the lane rows at the other corners are open
+receiver front end works at tt only, so the lane rows at the other corners are open
 in `signoff/pending`. Figures marked schematic are ngspice runs of the transistor netlists (no
 layout is drawn yet), and figures marked model come from the real-number model. Unless a row
 says otherwise, every figure comes from the whole sign-off run of `.ci/run` on a clean clone of
