@@ -182,6 +182,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 
 ## Documents
 
+- `doc/datasheet.rst`: the IP as an integrator reads it: pins, bring-up, registers, results, unmet rows.
 - `doc/design_review.rst`: the faults found in the plan, with their fixes and the tests that cover them.
 - `doc/design_failures.rst`: the design failures met on the way, with cause and fix.
 - `doc/crossed_corners.rst`: the block benches at the crossed corners.
