@@ -39,7 +39,7 @@ third of its peak. rx_afe therefore keeps its state in logic rather than in an a
 | blanking | an accepted detection of one sign blocks the other for the trailing lobe | about 250 ps |
 | latch | NAND latch set by the positive and reset by the negative detector | |
 | trim | reset from the complement of the positive detection, mirror 1.3:1 | trip 0.3 mV from the thresholds' centre |
-| rx_trim_dac | sign and five binary bits of 0.3u x 1.3u sinks biased from a quarter-size replica of the first inverter | step 2.7 mV (2.3 to 3.8 mV over the five corners) |
+| rx_trim_dac | sign and five binary bits of 0.3u x 1.3u sinks biased from a quarter-size replica of the first inverter | step 2.6 to 3.0 mV (2.0 to 4.5 mV over the five corners and ten mismatch samples, offset bench in CI) |
 
 With hyst_en low the receiver compares without hysteresis, which the offset search uses. The
 plan disables hysteresis by switching extra diode loads across a cross-coupled pair. rx_afe
@@ -51,8 +51,8 @@ trim at code 0, but the sense bench, at the code that its trim search finds ther
 nothing at ff_hot. A self-biased inverter is in weak inversion at
 ss_cold (19 uA for a 4u/8u inverter against 101 uA at tt), so the chain's pulse gain falls
 below one there, and at ff_cold the slow tail after each pulse fires both detectors. Four
-redesigns on constant-gm biased nmos stages held their thresholds within +-13% over the
-corners but recovered no bit at ss_hot, ss_cold or ff_cold either. Each attempt and its
+redesigns on constant-gm biased nmos stages recovered no bit at ss_hot, ss_cold or ff_cold
+either, although the last of them held its thresholds within +-13% over the corners. Each attempt and its
 figures are in `doc/design_failures.rst`, and the rows that depend on the front end are open in
 `signoff/pending`.
 
