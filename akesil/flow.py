@@ -118,13 +118,13 @@ def run_top(top, work):
     if place.exists():
         shutil.rmtree(place)
     place.mkdir(parents=True)
-    script = ROOT / "flow" / top / "run.sh"
-    run([str(script), str(place), "finish"], place / "flow.log", FLOW_SECONDS, f"flow of {top}")
+    script = ROOT / "flow" / "run.sh"
+    run([str(script), top, str(place), "finish"], place / "flow.log", FLOW_SECONDS, f"flow of {top}")
 
     # Each corner is timed in a session of its own.
     slacks = {}
     for corner in ("slow", "fast"):
-        run([str(script), str(place), "run", f"RUN_SCRIPT={SLACK_SCRIPT}", f"CORNERS={corner}",
+        run([str(script), top, str(place), "run", f"RUN_SCRIPT={SLACK_SCRIPT}", f"CORNERS={corner}",
              f"RUN_LOG_NAME_STEM=slack_{corner}"],
             place / f"slack_{corner}.log", SLACK_SECONDS, f"{corner} timing of {top}")
         slacks[corner] = parse_slack(read(place / f"slack_{corner}.log"), f"{top} at {corner}")

@@ -14,7 +14,6 @@ TOPS = ["tx_top", "rx_top"]
 BENCH = "benches/logic/tb_logic.sv"
 MODEL = "model/lane_model.sv"
 MODEL_PARAMETERS = "tests/cases/model_params_tt.svh"
-STANDIN = "benches/logic/lane_standin.sv"
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 TOOLS = ["iverilog", "vvp", "yosys"]
 WORKERS = 3
@@ -143,14 +142,10 @@ def require_tools():
         raise BenchError("missing tools: " + ", ".join(missing))
 
 
-def sources(lane):
+def sources():
     files = [ROOT / "rtl" / f"{name}.sv" for name in RTL]
-    if lane == "model":
-        files += sorted((ROOT / "model").glob("*.sv"))
-        needed = [ROOT / MODEL, ROOT / MODEL_PARAMETERS]
-    else:
-        files += [ROOT / STANDIN]
-        needed = []
+    files += sorted((ROOT / "model").glob("*.sv"))
+    needed = [ROOT / MODEL, ROOT / MODEL_PARAMETERS]
     files.append(ROOT / BENCH)
     for path in files + needed:
         if not path.is_file():
@@ -158,12 +153,11 @@ def sources(lane):
     return files
 
 
-def compile_case(name, settings, folder, files, lane):
+def compile_case(name, settings, folder, files):
     case_folder = folder / name
     case_folder.mkdir(parents=True, exist_ok=True)
     command = ["iverilog", "-g2012", "-o", str(case_folder / "bench.vvp"), "-s", "tb_logic",
                "-I", str(folder)]
-    command.append("-DLANE_MODEL" if lane == "model" else "-DLANE=lane_standin")
     for key, value in settings.items():
         command += [f"-DLANE_{key}", f"-Ptb_logic.{key}={value}"]
     command += [str(path) for path in files]
@@ -174,8 +168,8 @@ def compile_case(name, settings, folder, files, lane):
     return case_folder
 
 
-def run_case(name, settings, folder, files, lane):
-    case_folder = compile_case(name, settings, folder, files, lane)
+def run_case(name, settings, folder, files):
+    case_folder = compile_case(name, settings, folder, files)
     try:
         done = subprocess.run(["vvp", "-n", "bench.vvp", f"+case={name}"], cwd=case_folder,
                               capture_output=True, text=True, timeout=RUN_SECONDS)
@@ -212,16 +206,15 @@ def synthesise(top, folder):
     return figures
 
 
-def figures(folder, lane="model", names=None):
+def figures(folder, names=None):
     require_tools()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    files = sources(lane)
-    if lane == "model":
-        shutil.copyfile(ROOT / MODEL_PARAMETERS, folder / "model_params.svh")
+    files = sources()
+    shutil.copyfile(ROOT / MODEL_PARAMETERS, folder / "model_params.svh")
     names = names or list(CASES)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {name: pool.submit(run_case, name, CASES[name], folder, files, lane) for name in names}
+        jobs = {name: pool.submit(run_case, name, CASES[name], folder, files) for name in names}
         results = {name: job.result() for name, job in jobs.items()}
     result = combine(results)
     for top in TOPS:
@@ -234,13 +227,11 @@ def figures(folder, lane="model", names=None):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=None)
-    parser.add_argument("--lane", choices=["model", "standin"], default="model",
-                        help="standin runs the behavioural lane of the unit runs")
     parser.add_argument("--case", action="append", choices=list(CASES), help="run only these cases")
     args = parser.parse_args(argv)
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/sim/logic/run")
     try:
-        result = figures(folder, args.lane, args.case)
+        result = figures(folder, args.case)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1

@@ -117,7 +117,7 @@ Cases of the second reading
      - The trim step is at most 4 mV input-referred at the lowest-gain corner, and the offset
        search of the benches keeps offset_cal's rule.
      - The offset bench finds its code by offset_cal's rule over ten mismatch samples at every
-       corner and prints the step (2.0 to 4.5 mV over the corners in design runs). With an
+       corner and prints the step (2.0 to 4.5 mV over the corners in the CI run of commit 75c46f2, schematic). With an
        operating point the last decision between the two neighbouring codes always keeps the
        search's code, so the trim ends within one step, not half (pending, with its figures).
 
@@ -155,7 +155,7 @@ Findings of the review of the revised receiver plan
    * - 12. The trained clock sits half a UI of unmatched delay from the data.
      - degrades margin
      - The trim DAC is biased from a quarter-size replica of the first inverter, so the step
-       follows the first stage's transconductance (2.3 to 3.8 mV over corners in design runs).
+       follows the first stage's transconductance (2.3 to 3.8 mV over corners in design runs of the nominal cell, schematic).
      - The offset bench's drift case (`python3 -m akesil.offset --drift ss --seed 1`, outside CI)
        trimmed at 1.26 V and -40 C to -1.60 mV and read +1.76 mV at 1.14 V and 125 C with the same
        code. The drift bench of the lane is not built (second reading, case 1).

@@ -288,3 +288,78 @@ def test_error_rate_grows_with_jitter_and_with_noise():
     assert model.error_rate(0.1, 0.3, 10.0, 1.0, 10.0) == pytest.approx(model.error_rate(0.3, 0.1, 10.0, 1.0, 10.0))
     with pytest.raises(model.BenchError):
         model.error_rate(0.3, 0.3, 10.0, 0.0, 10.0)
+
+
+# FLOP WINDOW AND COUPLING
+
+def ideal_flop_waves(path, centre, clock_to_q=150e-12, vdd=1.2, ramp=10e-12):
+    """window.txt of a flop that samples d exactly centre after each rising clock edge."""
+    toggles, stop = characterise.window_plan()
+    time = np.arange(0.0, stop, 1e-12)
+    edges = characterise.WINDOW_FIRST_EDGE + characterise.WINDOW_PERIOD * np.arange(
+        int(round((stop - characterise.WINDOW_FIRST_EDGE) / characterise.WINDOW_PERIOD)) + 1)
+
+    def levels(changes, start):
+        value = np.full_like(time, start)
+        for moment, level in changes:
+            value = np.where(time >= moment + ramp / 2, level, value)
+            inside = (time > moment - ramp / 2) & (time < moment + ramp / 2)
+            value[inside] = (level * (time[inside] - moment + ramp / 2) / ramp
+                             + (1 - level) * (moment + ramp / 2 - time[inside]) / ramp)
+        return vdd * value
+
+    data_changes = [(moment, int(rising)) for moment, rising, _ in toggles]
+    clock_changes = []
+    for edge in edges:
+        clock_changes += [(edge, 1), (edge + characterise.WINDOW_PERIOD / 2, 0)]
+    d = levels(data_changes, 0)
+    state, q_changes = 0, []
+    for edge in edges:
+        sampled = int(np.interp(edge + centre, time, d) > vdd / 2)
+        if sampled != state:
+            q_changes.append((edge + clock_to_q, sampled))
+            state = sampled
+    ck = levels(clock_changes, 0)
+    q = levels(q_changes, 0)
+    rows = np.column_stack([time, ck, time, d, time, q])
+    np.savetxt(path / "window.txt", rows[::2])
+
+
+@pytest.mark.parametrize("centre", [-12e-12, 16e-12])
+def test_fit_window_finds_a_known_sampling_instant(tmp_path, centre):
+    ideal_flop_waves(tmp_path, centre)
+    found = characterise.fit_window(tmp_path, 1.2)
+    assert found["window_centre_ps"] == pytest.approx(1e12 * centre, abs=1e12 * characterise.WINDOW_STEP)
+    assert found["clk_q_ps"] == pytest.approx(150.0, abs=3.0)
+
+
+def test_fit_window_rejects_a_missing_or_short_run(tmp_path):
+    with pytest.raises((OSError, ValueError)):
+        characterise.fit_window(tmp_path, 1.2)
+    ideal_flop_waves(tmp_path, 0.0)
+    lines = (tmp_path / "window.txt").read_text().splitlines()
+    (tmp_path / "window.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.fit_window(tmp_path, 1.2)
+
+
+def test_neighbour_ratio_of_a_known_file(tmp_path):
+    path = tmp_path / "coils.spice"
+    path.write_text("Ktd_rd Ltd Lrd 0.04\nKta_rd Lta Lrd -0.001\nKtc_rc Ltc Lrc 0.04\n")
+    assert characterise.neighbour_ratio(path) == pytest.approx(-0.025)
+    path.write_text("Ktd_rd Ltd Lrd 0.04\n")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.neighbour_ratio(path)
+
+
+@pytest.mark.parametrize("order", [(0.05, 0.03), (0.03, 0.05)])
+def test_lobe_peaks_takes_the_smallest_lobe_in_either_order(order):
+    time = np.arange(0.0, 8e-9, 1e-12)
+    value = np.zeros_like(time)
+    transitions = TRANSITIONS[:2]
+    for (moment, sign), size in zip(transitions, order):
+        value += sign * size * np.exp(-((time - moment - 100e-12) / 30e-12) ** 2)
+        value -= sign * 0.4 * size * np.exp(-((time - moment - 250e-12) / 40e-12) ** 2)
+    peak, trail = characterise.lobe_peaks(time, value, transitions)
+    assert peak == pytest.approx(0.03, rel=0.01)
+    assert trail == pytest.approx(0.4, rel=0.02)

@@ -1,8 +1,5 @@
 // Closed-loop bench of both dies' logic around the lane.
 `timescale 1ps / 1fs
-`ifndef LANE
-`define LANE lane_model
-`endif
 module tb_logic;
 
     // Lane settings of the case, set at compile time; each reaches the lane only
@@ -12,14 +9,9 @@ module tb_logic;
     parameter bit  STUCK_DAT     = 1'b0;
     parameter real SKEW_PS       = 0.0;
 
-`ifdef LANE_MODEL
 `include "model_params.svh"
     localparam real TRIM_STEP_SIGN0_MV = `AFE_TRIM_STEP_SIGN0_MV;
     localparam real TRIM_STEP_SIGN1_MV = `AFE_TRIM_STEP_SIGN1_MV;
-`else
-    localparam real TRIM_STEP_SIGN0_MV = 2.5;
-    localparam real TRIM_STEP_SIGN1_MV = -2.5;
-`endif
 
     // CLOCKS AND RESET
     // Both reference clocks come from one source, so the 125 MHz edges keep a
@@ -79,7 +71,7 @@ module tb_logic;
         .ser_word(ser_word), .en_clk(en_clk), .en_data(en_data)
     );
 
-    `LANE #(
+    lane_model #(
         .STUCK_DAT(STUCK_DAT), .SKEW_PS(SKEW_PS)
 `ifdef LANE_OFFSET_DAT_MV
         , .OFFSET_DAT_MV(OFFSET_DAT_MV)

@@ -49,10 +49,11 @@ source instead.
 The front end works at tt only. A design run recovered 32.5 to 70.3 mV at ff_hot with the
 trim at code 0, but the sense bench, at the code that its trim search finds there, recovers
 nothing at ff_hot. A self-biased inverter is in weak inversion at
-ss_cold (19 uA for a 4u/8u inverter against 101 uA at tt), so the chain's pulse gain falls
+ss_cold (19 uA for a 4u/8u inverter against 101 uA at tt, DC design runs, schematic), so the chain's pulse gain falls
 below one there, and at ff_cold the slow tail after each pulse fires both detectors. Four
 redesigns on constant-gm biased nmos stages recovered no bit at ss_hot, ss_cold or ff_cold
-either, although the last of them held its thresholds within +-13% over the corners. Each attempt and its
+either, although the last of them held its thresholds within +-13% over the corners (design
+runs of the candidate netlists, schematic, not kept in the project). Each attempt and its
 figures are in `doc/design_failures.rst`, and the rows that depend on the front end are open in
 `signoff/pending`.
 
