@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test lane channel plots signoff crossed offset_drift clean
+.PHONY: setup test lane channel plots signoff crossed offset_drift layout layout_png clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,8 +25,15 @@ crossed: setup channel
 offset_drift: setup
 	$(PYTHON) -m akesil.offset --drift ss --seed 1
 
-signoff: setup channel
+signoff: setup channel layout
+	signoff run signoff/rx_afe.toml
 	signoff run signoff/akesil.toml
+
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/rx_afe.py
+
+layout_png: layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py
 
 clean:
 	rm -rf build

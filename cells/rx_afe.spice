@@ -14,37 +14,30 @@ XRtn inn vm vss rppd w=2u l=0.5u ; 100 ohm, half the 200 ohm termination
 * stage's low input impedance keeps the first node fast, which gives twice the
 * gain-bandwidth of diode-loaded stages at the same current. The feedback stage's inputs
 * are the trim inputs, so the input-referred trim step is the trim current over the
-* first inverter's transconductance.
-XMg1ap itrimp inp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ; 1.8 mS with the nmos at 94 uA
-XMg1an itrimp inp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; p to n 2 as in the replica
-XMg1bp itrimn inn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ; same as the a side
-XMg1bn itrimn inn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; same as the a side
-XMf2ap s2a itrimp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ; feedback stage, same size
-XMf2an s2a itrimp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; feedback stage, same size
-XMf2bp s2b itrimn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ; same as the a side
-XMf2bn s2b itrimn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; same as the a side
+* first inverter's transconductance. Each half of every gain pair is drawn as two
+* fingers, common-centroid with the other half between shorted dummies that LVS drops.
+XMg1ap itrimp inp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; 1.8 mS with the nmos at 94 uA
+XMg1an itrimp inp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; p to n 2 as in the replica
+XMg1bp itrimn inn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; same as the a side
+XMg1bn itrimn inn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; same as the a side
+XMf2ap s2a itrimp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; feedback stage, same size
+XMf2an s2a itrimp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; feedback stage, same size
+XMf2bp s2b itrimn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; same as the a side
+XMf2bn s2b itrimn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; same as the a side
 XRf2a itrimp s2a vss rppd w=0.5u l=4.5u ; 2.4 kohm, pair gain 3.2 at 3 GHz
 XRf2b itrimn s2b vss rppd w=0.5u l=4.5u ; 2.4 kohm, pair gain 3.2 at 3 GHz
-Cw_s1a itrimp vss 2f ; estimated wire
-Cw_s1b itrimn vss 2f ; estimated wire
-Cw_s2a s2a vss 2f ; estimated wire
-Cw_s2b s2b vss 2f ; estimated wire
 
 * SECOND GAIN PAIR
-XMg3ap s3a s2a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ; as the first pair
-XMg3an s3a s2a vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; as the first pair
-XMg3bp s3b s2b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ; as the first pair
-XMg3bn s3b s2b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; as the first pair
-XMf4ap s4a s3a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ; as the first pair
-XMf4an s4a s3a vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; as the first pair
-XMf4bp s4b s3b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ; as the first pair
-XMf4bn s4b s3b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; as the first pair
+XMg3ap s3a s2a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the first pair
+XMg3an s3a s2a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as the first pair
+XMg3bp s3b s2b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the first pair
+XMg3bn s3b s2b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as the first pair
+XMf4ap s4a s3a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the first pair
+XMf4an s4a s3a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as the first pair
+XMf4bp s4b s3b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the first pair
+XMf4bn s4b s3b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as the first pair
 XRf4a s3a s4a vss rppd w=0.5u l=4.5u ; 2.4 kohm, chain gain 10 at 3 GHz
 XRf4b s3b s4b vss rppd w=0.5u l=4.5u ; 2.4 kohm, chain gain 10 at 3 GHz
-Cw_s3a s3a vss 2f ; estimated wire
-Cw_s3b s3b vss 2f ; estimated wire
-Cw_s4a s4a vss 4f ; estimated wire to both detectors
-Cw_s4b s4b vss 4f ; estimated wire to both detectors
 
 * PULSE DETECTORS
 * One detector for each sign. The mirror output is 0.6 of the diode side, so a detector
@@ -52,22 +45,20 @@ Cw_s4b s4b vss 4f ; estimated wire to both detectors
 * input at tt. The threshold is a current ratio, so it follows the transconductance of
 * the same kind of stage. With hyst_en low part of each diode is switched out, and the
 * positive detector alone trips at the centre of the two thresholds.
-XMpa pd s4a pt vss sg13_lv_nmos w=8u l=0.13u ng=1 ; input pair, 94 uA a side at balance
-XMpb po s4b pt vss sg13_lv_nmos w=8u l=0.13u ng=1 ; input pair, 94 uA a side at balance
-XMpt pt vm vss vss sg13_lv_nmos w=16u l=0.13u ng=1 ; tail, mirror of the replica, fast output slew
+XMpa pd s4a pt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; input pair, 94 uA a side at balance
+XMpb po s4b pt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; input pair, 94 uA a side at balance
+XMpt pt vm vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; tail, mirror of the replica, fast output slew
 XMpd pd pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; mirror diode, pole near 10 GHz
 XMpm po pd vdd vdd sg13_lv_pmos w=2.45u l=0.13u ng=1 ; 0.65 of the diode sets the threshold
 XMpe po pd pe vdd sg13_lv_pmos w=2.65u l=0.13u ng=1 ; with it the mirror is 1.3:1, trim trip at the thresholds centre
 XMps pe hyst_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; on while hysteresis is off
-XMna nd s4b nt vss sg13_lv_nmos w=8u l=0.13u ng=1 ; as the positive detector
-XMnb no s4a nt vss sg13_lv_nmos w=8u l=0.13u ng=1 ; as the positive detector
-XMnt nt vm vss vss sg13_lv_nmos w=16u l=0.13u ng=1 ; as the positive detector
+XMna nd s4b nt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; as the positive detector
+XMnb no s4a nt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; as the positive detector
+XMnt nt vm vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; as the positive detector
 XMnd nd nd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; as the positive detector
 XMnm no nd vdd vdd sg13_lv_pmos w=2.45u l=0.13u ng=1 ; as the positive detector
 XMne no nd ne vdd sg13_lv_pmos w=2.65u l=0.13u ng=1 ; as the positive detector
 XMns ne hyst_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as the positive detector
-Cw_po po vss 1f ; estimated wire
-Cw_no no vss 1f ; estimated wire
 
 * RESTORING STAGES
 * The detector output rests near 0.2 V and swings to about 0.9 V for 100 ps. A first
@@ -106,7 +97,6 @@ XMxnn n2 hyst_en re vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the negative det
 XMxnp n2 hb re vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; passes the negative detection
 XMxpn p1 hb re vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the inverted positive detection
 XMxpp p1 hyst_en re vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; passes the inverted positive detection
-Cw_re re vss 1f ; estimated wire
 
 * GATED SET AND RESET
 XMs1 setb p2 sg vss sg13_lv_nmos w=2u l=0.13u ng=1 ; nand, detection
