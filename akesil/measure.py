@@ -142,15 +142,22 @@ def sample(time, value, times, level):
 
 # BIT COMPARISON
 
-def compare(sent, received, min_bits):
+def compare(sent, received, min_bits, most_latency=None):
     """Errors of received against sent at the alignment with fewest errors.
 
     received must be a contiguous run of sent. Latency is the index in sent of
     the first received bit, the smallest one on a tie (PRBS7 repeats every 127
-    bits). An inverted stream is not corrected and counts as errors."""
+    bits). An inverted stream is not corrected and counts as errors.
+
+    With most_latency, received is instead a sampled stream that runs on before
+    and past the bits sent. Latency is then the index in received of the first
+    bit sent, from 0 to most_latency, every bit sent is counted, and a bit sent
+    that falls past the end of received is an error."""
     sent = _bits(sent, "sent")
     received = _bits(received, "received")
     min_bits = _positive_count(min_bits, "min_bits")
+    if most_latency is not None:
+        return _compare_within(sent, received, min_bits, most_latency)
     length = received.size
     if length < min_bits:
         raise ValueError(f"only {length} bits received, {min_bits} needed")
@@ -161,6 +168,22 @@ def compare(sent, received, min_bits):
     block = max(1, ALIGNMENT_BLOCK // length)
     errors = np.concatenate([np.count_nonzero(windows[first:first + block] != received, axis=1)
                              for first in range(0, windows.shape[0], block)])
+    latency = int(np.argmin(errors))
+    return {"errors": int(errors[latency]), "bits": int(length), "latency": latency}
+
+
+def _compare_within(sent, received, min_bits, most_latency):
+    if isinstance(most_latency, bool) or int(most_latency) != most_latency or most_latency < 0:
+        raise ValueError(f"most_latency must be a whole number of bits from 0, got {most_latency!r}")
+    most_latency = int(most_latency)
+    if received.size < min_bits:
+        raise ValueError(f"only {received.size} bits received, {min_bits} needed")
+    length = sent.size
+    span = length + most_latency
+    padded = np.full(span, -1, dtype=np.int8)
+    padded[:min(span, received.size)] = received[:span]
+    windows = np.lib.stride_tricks.sliding_window_view(padded, length)
+    errors = np.count_nonzero(windows != sent, axis=1)
     latency = int(np.argmin(errors))
     return {"errors": int(errors[latency]), "bits": int(length), "latency": latency}
 

@@ -287,6 +287,8 @@ def deck(header, cells):
         "* RECEIVER",
         "Xafe inp inn itrimp itrimn hyst out outb vdd 0 rx_afe",
         "Xdac code5 code4 code3 code2 code1 code0 itrimp itrimn vdd 0 rx_trim_dac",
+        "Cw_itrimp itrimp 0 2f",
+        "Cw_itrimn itrimn 0 2f",
         "Cw_out out 0 5f",
         "Cw_outb outb 0 2f",
         "* At -40 C some mismatch samples start the operating point from a singular matrix, and",

@@ -56,6 +56,32 @@ def coil_pair(scale):
 
 # DECK
 
+def delay_head(node, supply, prefix="load"):
+    """rx_delay's input inverter and first stage at code 32, where the lane's data chain runs it.
+
+    Code 32 connects the bit 5 cell of every node. The second stage's inverter loads the
+    first node and drives a wire alone. Past the first stage's resistor the chain does not
+    reach back to the input, so the input charge and edge are those of the whole cell."""
+    return "\n".join([
+        f"XM{prefix}ip {prefix}_a0 {node} {supply} {supply} sg13_lv_pmos w=1u l=0.13u ng=1",
+        f"XM{prefix}in {prefix}_a0 {node} 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1",
+        f"Cw_{prefix}_a0 {prefix}_a0 0 1f",
+        f"XM{prefix}s1p {prefix}_d1 {prefix}_a0 {supply} {supply} sg13_lv_pmos w=3u l=0.13u ng=1",
+        f"XM{prefix}s1n {prefix}_d1 {prefix}_a0 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1",
+        f"XR{prefix}1 {prefix}_d1 {prefix}_n1 0 rppd w=0.5u l=4u",
+        f"XM{prefix}n1b5 {prefix}_n1 {supply} {prefix}_m1b5 0 sg13_lv_nmos w=0.6u l=0.13u ng=1",
+        f"XM{prefix}p1b5 {prefix}_n1 0 {prefix}_m1b5 {supply} sg13_lv_pmos w=1.2u l=0.13u ng=1",
+        f"XM{prefix}c1b5 0 {prefix}_m1b5 0 0 sg13_lv_nmos w=0.74u l=0.5u ng=1",
+        f"XM{prefix}n1b4 {prefix}_n1 0 {prefix}_m1b4 0 sg13_lv_nmos w=0.6u l=0.13u ng=1",
+        f"XM{prefix}p1b4 {prefix}_n1 {supply} {prefix}_m1b4 {supply} sg13_lv_pmos w=1.2u l=0.13u ng=1",
+        f"XM{prefix}c1b4 0 {prefix}_m1b4 0 0 sg13_lv_nmos w=0.79u l=0.5u ng=1",
+        f"Cw_{prefix}_n1 {prefix}_n1 0 1f",
+        f"XM{prefix}s2p {prefix}_d2 {prefix}_n1 {supply} {supply} sg13_lv_pmos w=3u l=0.13u ng=1",
+        f"XM{prefix}s2n {prefix}_d2 {prefix}_n1 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1",
+        f"Cw_{prefix}_d2 {prefix}_d2 0 1f",
+    ])
+
+
 def stream():
     """Bits sent: the lane's preamble, which sets the latch, then the PRBS7 pattern."""
     return list(lane.PREAMBLE) + measure.prbs7(PATTERN_BITS, seed=PATTERN_SEED)
@@ -89,11 +115,12 @@ def deck(header, cells, scale, trim, bits):
         lane.code_sources("t", lane.trim_code(*trim)),
         "Xafe inp inn itrimp itrimn hyst_en nrz nrzb vdd_afe 0 rx_afe",
         "Xtrim t5 t4 t3 t2 t1 t0 itrimp itrimn vdd_rx 0 rx_trim_dac",
-        "* rx_delay's input inverter stands in for the whole delay cell, whose 342 devices would",
-        "* cost three quarters of the run.",
-        "XMloadp next nrz vdd_rx vdd_rx sg13_lv_pmos w=1u l=0.13u ng=1",
-        "XMloadn next nrz 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1",
-        "Cw_next next 0 2f",
+        "Cw_itrimp itrimp 0 2f",
+        "Cw_itrimn itrimn 0 2f",
+        "* LOAD",
+        "* The head of rx_delay at the lane's data code stands in for the whole delay cell, whose",
+        "* 342 devices would cost three quarters of the run.",
+        delay_head("nrz", "vdd_rx"),
         "Cw_nrz nrz 0 5f",
         "Cw_nrzb nrzb 0 2f",
         "* As in the offset bench, a 1 Tohm shunt on every node lets the operating point start at -40 C.",
@@ -149,14 +176,10 @@ def compare_bits(sent, first, time, output, vdd, start, most_latency):
         return {"errors": len(counted), "bits": len(counted), "latency": None}
     times = start + phase + UI / 2 + UI * np.arange(len(sent) + most_latency)
     inside = times[times <= time[-1]]
-    received = measure.sample(time, output, inside, vdd / 2) if inside.size else []
-    best = None
-    for latency in range(most_latency + 1):
-        window = received[first + latency:first + latency + len(counted)]
-        errors = sum(int(a != b) for a, b in zip(window, counted)) + len(counted) - len(window)
-        if best is None or errors < best["errors"]:
-            best = {"errors": errors, "bits": len(counted), "latency": latency}
-    return best
+    if inside.size <= first:
+        return {"errors": len(counted), "bits": len(counted), "latency": None}
+    received = measure.sample(time, output, inside, vdd / 2)
+    return measure.compare(counted, received[first:], 1, most_latency)
 
 
 def mean_current_ma(time, current, start, stop):

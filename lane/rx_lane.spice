@@ -5,4 +5,6 @@ xtrim t5 t4 t3 t2 t1 t0 itrimp itrimn vdd vss rx_trim_dac
 xdelay nrz d5 d4 d3 d2 d1 d0 out outb vdd vss rx_delay
 Cw_nrz nrz vss 5f ; latch to delay cell, about 30 um
 Cw_nrzb nrzb vss 2f ; unused complement, short stub
+Cw_itrimp itrimp vss 2f ; trim DAC to front end
+Cw_itrimn itrimn vss 2f ; trim DAC to front end
 .ends rx_lane

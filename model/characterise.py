@@ -38,9 +38,13 @@ EDGE = 30e-12               # bench data edge at the buffer input
 AMPLITUDES = (0.3, 0.5, 0.7, 0.85, 1.0, 1.15, 1.3)
 PAIR_GAPS = (200e-12, 300e-12, 400e-12, 500e-12)
 SLOT = 1.5e-9               # room for a pulse and its trailing lobe
+REPLAY_TOLERANCE = 2e-5     # replay points dropped where the curvature is below this share of the peak
+REPLAY_LOBE_LIMIT = 0.05    # replayed lobe against the pulse bench's, largest relative difference
 PULSE_SPAN = (-0.1e-9, 1.6e-9)  # part of the received pulse replayed, from its data edge
-SWEEP_MV = 60.0             # dc sweeps of the thresholds, each way
+SWEEP_MV = 60.0             # threshold sweeps and ramp, each way
 SWEEP_STEP_MV = 0.25
+RAMP_MV_NS = 0.1            # hysteresis ramp, reads a threshold about 0.05 mV late at 0.5 ns of latch delay
+RAMP_START = 20e-9          # the ramp first falls to -SWEEP_MV, so the latch starts reset
 WINDOW_OFFSETS = (-44e-12, 44e-12)
 WINDOW_STEP = 4e-12
 WINDOW_PERIOD = 1e-9
@@ -88,6 +92,8 @@ def front_end(hyst, code, prefix="t"):
         code_sources(prefix, code),
         "Xafe inp inn itrimp itrimn hyst out outb vdd 0 rx_afe",
         f"Xdac {prefix}5 {prefix}4 {prefix}3 {prefix}2 {prefix}1 {prefix}0 itrimp itrimn vdd 0 rx_trim_dac",
+        "Cw_itrimp itrimp 0 2f",
+        "Cw_itrimn itrimn 0 2f",
         "Xload outl out vdd 0 sg13g2_inv_1",
         "Cw_out out 0 5f",
         "Cw_outb outb 0 2f",
@@ -119,21 +125,34 @@ def pulse_deck(header, cells):
         f".tran 2p {PULSE_STOP:.3e}",
         ".control", "run",
         "let vin = v(inp) - v(inn)",
-        "wrdata pulse.txt i(vsense) vin v(d) v(out)",
+        "wrdata pulse.txt i(vsense) vin v(d) v(out) i(l.xcoil.ltd)",
         ".endc", ".end",
     ])
 
 
+def ramp_points():
+    """Source points of the hysteresis ramp: down to -SWEEP_MV, up to +SWEEP_MV and back."""
+    limit = SWEEP_MV * 1e-3
+    span = 2 * SWEEP_MV / RAMP_MV_NS * 1e-9
+    return [(0.0, 0.0), (RAMP_START, -limit), (RAMP_START + span, limit), (RAMP_START + 2 * span, -limit)]
+
+
 def threshold_deck(header, cells):
-    """The front end's trip point with hysteresis off at three trim codes, and its two
-    thresholds with hysteresis on, from dc sweeps of a source across its input."""
+    """The front end's trip point with hysteresis off at three trim codes, from dc sweeps of
+    a source across its input, and its two thresholds with hysteresis on, from a slow ramp.
+
+    A dc sweep of the latch with hysteresis on can settle in either state wherever both
+    are solutions, and it read the thresholds with their signs swapped once the gain
+    pairs were drawn as fingers. The ramp carries the latch state from point to point."""
     magnitude = TRIM_PROBE
     codes = (0, magnitude, (1 << 5) | magnitude)
     limit = SWEEP_MV * 1e-3
+    points = ramp_points()
     lines = ["model characterisation, front end thresholds and trim step",
              header, cells, f".include {STDCELLS}",
              "Vdd vdd 0 {vdd}",
-             "Vin inp inn dc 0",
+             "Vin inp inm dc 0",
+             f"Vramp inm inn PWL({pwl_points(points)})",
              front_end(False, 0),
              ".control",
              "set wr_singlescale",
@@ -146,20 +165,55 @@ def threshold_deck(header, cells):
     for bit in range(CODE_BITS):
         lines.append(f"alter vt{bit} dc = 0")
     lines += ["alter vhyst dc = $&supply",
-              f"dc Vin {-limit} {limit} {SWEEP_STEP_MV}m", "wrdata rising.txt v(out)", "destroy",
-              f"dc Vin {limit} {-limit} -{SWEEP_STEP_MV}m", "wrdata falling.txt v(out)", "destroy",
+              f"tran 0.1n {points[-1][0]:.4e} 0 0.2n",
+              "let vin = v(inp) - v(inn)",
+              "wrdata ramp.txt vin v(out)", "destroy",
               ".endc", ".end"]
     deck = "\n".join(lines)
     return deck.replace(".control", ".csparam supply={vdd}\n.control", 1)
 
 
+def replay_coil(path=COILS):
+    """coil_pair with the transmit coil cut down to its main inductor, whose current the replay forces.
+
+    Forced at the coil's terminal, the current is shared with the transmit coil's
+    capacitance to substrate, which swings otherwise than behind the driver's series
+    capacitors, and the received lobe came out 9% large at tt."""
+    text = Path(path).read_text()
+    match = re.search(r"^\.subckt coil_pair\b.*?^\.ends coil_pair\s*$", text, re.S | re.M)
+    if not match:
+        raise CharacterisationError(f"{path}: no coil_pair")
+    lines = match.group(0).splitlines()
+    kept, inductor = [], None
+    for line in lines[1:-1]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        name = fields[0].lower()
+        if name == "ltd":
+            inductor = f"Ltd tp tn {fields[3]}"
+        elif name.startswith("k") or "rd" in name:
+            kept.append(line)
+    couplings = [line for line in kept if line.lower().startswith("k")]
+    if inductor is None or len(couplings) != 1 or "ltd" not in couplings[0].lower():
+        raise CharacterisationError(f"{path}: coil_pair has no transmit inductor Ltd coupled to the receive coil alone")
+    return "\n".join([".subckt coil_pair_replay tp tn rp rn sub", inductor, *kept, ".ends coil_pair_replay"])
+
+
 def replay_deck(header, cells, replay):
-    """The received pulse replayed across the front end's input at known amplitudes."""
+    """The transmit coil current replayed at known amplitudes, so that the front end takes
+    its input from the receive coil as in the lane."""
     return "\n".join([
         "model characterisation, front end pulse response and blanking",
         header, cells, f".include {STDCELLS}",
         "Vdd vdd 0 {vdd}",
-        f"Vin inp inn PWL({pwl_points(replay)})",
+        replay_coil(),
+        "* The transmit inductor carries the pulse bench's own current, so the receive coil's",
+        "* inductance, resistance and capacitance stay the front end's source impedance. The",
+        "* open transmit loop leaves out a reflected impedance of about 0.1 ohm.",
+        f"Itx tn tp PWL({pwl_points(replay)})",
+        "Rtx tn 0 1k",
+        "Xcoil tp tn inp inn 0 coil_pair_replay",
         front_end(True, 0),
         f".tran 2p {replay[-1][0]:.4e} 0 4p",
         ".control", "run",
@@ -381,7 +435,7 @@ def digital_edges(time, value, vdd):
 
 
 def read_pulse(folder, vdd):
-    waves = measure.read_wrdata(Path(folder) / "pulse.txt", ["i(vsense)", "vin", "v(d)", "v(out)"])
+    waves = measure.read_wrdata(Path(folder) / "pulse.txt", ["i(vsense)", "vin", "v(d)", "v(out)", "i(l.xcoil.ltd)"])
     time = waves["i(vsense)"][0]
     found = {name: value for name, (_, value) in waves.items()}
     data = digital_edges(time, found["v(d)"], vdd)
@@ -500,6 +554,35 @@ def sweep_crossing(path, vdd, rising_input):
     return 1e3 * float(times[0]), int(directions[0])
 
 
+def ramp_sweeps(folder):
+    """rising.txt and falling.txt, as dc sweep files, from the two slopes of ramp.txt.
+
+    Each slope keeps only the points where the input moves on, so a repeated time point
+    does not break the sweep's order."""
+    folder = Path(folder)
+    lines = (folder / "ramp.txt").read_text().split("\n")
+    if len(lines) < 3 or lines[0].split() != ["time", "vin", "v(out)"]:
+        raise CharacterisationError(f"{folder / 'ramp.txt'}: not a ramp of vin and v(out)")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise CharacterisationError(f"{folder / 'ramp.txt'}: a line that is not three numbers") from None
+    if data.ndim != 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise CharacterisationError(f"{folder / 'ramp.txt'}: expected three columns of numbers")
+    points = ramp_points()
+    for name, (start, stop), rising in (("rising.txt", (points[1][0], points[2][0]), True),
+                                        ("falling.txt", (points[2][0], points[3][0]), False)):
+        part = data[(data[:, 0] >= start) & (data[:, 0] <= stop)]
+        kept, last = [], None
+        for _, vin, out in part:
+            if last is None or (vin > last if rising else vin < last):
+                kept.append((vin, out))
+                last = vin
+        if len(kept) < 10 or abs(kept[-1][0] - kept[0][0]) < SWEEP_MV * 1e-3:
+            raise CharacterisationError(f"{folder / 'ramp.txt'}: the ramp does not cover its {name[:-4]} slope")
+        (folder / name).write_text("\n".join([" vin v(out)"] + [f" {vin:.8e} {out:.8e}" for vin, out in kept]) + "\n")
+
+
 def fit_thresholds(folder, vdd):
     """Offset, trim step of each sign, and both thresholds, input-referred in mV.
 
@@ -532,7 +615,7 @@ def fit_thresholds(folder, vdd):
 def replay_plan(pulse_time, pulse_value):
     """Source points and the (time, amplitude) of each pulse of the replay bench.
 
-    pulse_value is the received pulse of a rising data edge, pulse_time from that edge."""
+    pulse_value is the transmit coil current of a rising data edge, pulse_time from that edge."""
     events = [(SLOT, -1.0)]
     moment = 2 * SLOT
     for amplitude in AMPLITUDES:
@@ -545,9 +628,36 @@ def replay_plan(pulse_time, pulse_value):
     value = np.zeros_like(grid)
     for start, amplitude in events:
         value += amplitude * np.interp(grid - start, pulse_time, pulse_value, left=0.0, right=0.0)
-    keep = np.concatenate([[True], np.abs(np.diff(value, 2)) > 1e-6, [True]])
+    tolerance = REPLAY_TOLERANCE * float(np.max(np.abs(pulse_value)))
+    keep = np.concatenate([[True], np.abs(np.diff(value, 2)) > tolerance, [True]])
     keep[::10] = True
     return list(zip(grid[keep].tolist(), value[keep].tolist())), events
+
+
+def replay_lobe_ratio(time, vin, events, pulse_time, pulse_vin, first, span=0.5e-9):
+    """Leading lobe of the replay's unit positive pulse over that of the pulse bench's first edge.
+
+    The replay drives the coil pair with the pulse bench's own current, so the two lobes
+    differ only by the transmit loop left open. A ratio off by more than REPLAY_LOBE_LIMIT
+    means the replay does not stand for the received pulse."""
+    starts = [start for start, amplitude in events if amplitude == 1.0]
+    if not starts:
+        raise CharacterisationError("the replay plan has no pulse of unit amplitude")
+    start = starts[0]
+    inside = (time > start) & (time < start + span)
+    before = (pulse_time > first) & (pulse_time < first + span)
+    if not inside.any() or not before.any():
+        raise CharacterisationError("no samples of the unit pulse in the replay or the pulse bench")
+    settled = np.interp(start, time, vin)
+    replayed = float(np.max(vin[inside])) - settled
+    measured = float(np.max(pulse_vin[before])) - float(np.median(pulse_vin[pulse_time < first]))
+    if not measured > 0:
+        raise CharacterisationError(f"the pulse bench's first lobe is {measured * 1e3:.3g} mV")
+    ratio = replayed / measured
+    if abs(ratio - 1.0) > REPLAY_LOBE_LIMIT:
+        raise CharacterisationError(f"the replayed lobe is {replayed * 1e3:.2f} mV against {measured * 1e3:.2f} mV "
+                                    "in the pulse bench")
+    return ratio
 
 
 def fit_front_end(time, vin, out, vdd, thresholds):
@@ -713,16 +823,19 @@ def characterise(header, cells, folder, corner_name):
 
     # Front end thresholds and trim
     ngspice.run(threshold_deck(header, cells), folder / "threshold", "threshold")
+    ramp_sweeps(folder / "threshold")
     afe = fit_thresholds(folder / "threshold", vdd)
 
     # Front end pulse response and blanking
     first = data[0][0]
     inside = (time >= first + PULSE_SPAN[0]) & (time <= first + PULSE_SPAN[1])
     pulse_time = time[inside] - first
-    pulse_value = waves["vin"][inside] - np.median(waves["vin"][time < first])
-    replay, _ = replay_plan(pulse_time, pulse_value)
+    current = waves["i(l.xcoil.ltd)"][inside] - np.median(waves["i(l.xcoil.ltd)"][time < first])
+    replay, events = replay_plan(pulse_time, current)
     ngspice.run(replay_deck(header, cells, replay), folder / "replay", "replay")
     replayed = measure.read_wrdata(folder / "replay" / "replay.txt", ["vin", "v(out)"])
+    afe["replay_lobe_ratio"] = replay_lobe_ratio(replayed["vin"][0], replayed["vin"][1], events,
+                                                 time, waves["vin"], first)
     afe.update(fit_front_end(replayed["vin"][0], replayed["vin"][1], replayed["v(out)"][1], vdd, afe))
 
     # Front end noise

@@ -240,6 +240,77 @@ def test_compare_bad_input_fails(received, min_bits):
         measure.compare(measure.prbs7(300), received, min_bits)
 
 
+# COMPARE WITHIN A LONGER STREAM
+
+def test_compare_within_finds_the_sent_bits_after_leading_bits():
+    sent = measure.prbs7(127)
+    received = [1, 1, 0, 1, 0] + sent + [0, 1, 1]
+    assert measure.compare(sent, received, 1, 8) == {"errors": 0, "bits": 127, "latency": 5}
+
+
+def test_compare_within_counts_planted_errors():
+    sent = measure.prbs7(127)
+    received = [0, 0] + sent + [1] * 4
+    for index in (2, 60, 128):
+        received[index] ^= 1
+    assert measure.compare(sent, received, 1, 6) == {"errors": 3, "bits": 127, "latency": 2}
+
+
+@pytest.mark.parametrize("early_flips, late_flips, latency", [
+    ((3, 40, 90), (50,), 130),
+    ((50,), (3, 40, 90), 3),
+])
+def test_compare_within_takes_the_alignment_with_fewer_errors(early_flips, late_flips, latency):
+    sent = measure.prbs7(127)
+    received = [0, 1, 1] + sent + sent + [0] * 3
+    for index in early_flips:
+        received[3 + index] ^= 1
+    for index in late_flips:
+        received[3 + 127 + index] ^= 1
+    found = measure.compare(sent, received, 1, 140)
+    assert found["latency"] == latency
+    assert found["errors"] == min(len(early_flips), len(late_flips))
+
+
+def test_compare_within_takes_the_earliest_on_a_tie():
+    sent = measure.prbs7(127)
+    received = [1] + sent + sent
+    assert measure.compare(sent, received, 1, 200)["latency"] == 1
+
+
+def test_compare_within_counts_bits_past_the_end():
+    sent = measure.prbs7(127)
+    received = [0, 1] + sent[:-10]
+    assert measure.compare(sent, received, 1, 4) == {"errors": 10, "bits": 127, "latency": 2}
+
+
+def test_compare_within_ignores_bits_beyond_the_latency():
+    sent = measure.prbs7(127)
+    received = [0] * 9 + sent
+    found = measure.compare(sent, received, 1, 4)
+    assert found["errors"] > 30 and found["latency"] <= 4
+
+
+def test_compare_within_counts_inverted_polarity_as_errors():
+    sent = measure.prbs7(127)
+    received = [1 - bit for bit in sent] + [0, 0]
+    assert measure.compare(sent, received, 1, 0)["errors"] == 127
+
+
+@pytest.mark.parametrize("received, min_bits, most_latency", [
+    ([0, 1] * 100, 1, -1),
+    ([0, 1] * 100, 1, 1.5),
+    ([0, 1] * 100, 1, True),
+    ([0, 1] * 100, 1, "2"),
+    ([0, 1, 2] * 60, 1, 4),
+    ([], 1, 4),
+    ([0, 1] * 10, 30, 4),
+])
+def test_compare_within_bad_input_fails(received, min_bits, most_latency):
+    with pytest.raises(ValueError):
+        measure.compare(measure.prbs7(127), received, min_bits, most_latency)
+
+
 def test_compare_on_sampled_waveform():
     sent = measure.prbs7(160)
     time, value = nrz(sent)

@@ -145,6 +145,58 @@ def test_sweep_that_never_trips_fails(tmp_path):
         characterise.fit_thresholds(tmp_path, VDD)
 
 
+def write_ramp(path, set_v, reset_v):
+    """A ramp file as the threshold deck writes it, from an output that rises where the
+    rising input passes set_v and falls where the falling input passes reset_v."""
+    points = characterise.ramp_points()
+    time = np.linspace(0.0, points[-1][0], 24001)
+    vin = np.interp(time, [point[0] for point in points], [point[1] for point in points])
+    rising = time <= points[2][0]
+    out = VDD * np.where(rising, vin > set_v, vin > reset_v) * (time >= points[1][0])
+    lines = [" time vin v(out)"] + [f" {a:.8e} {b:.8e} {c:.8e}" for a, b, c in zip(time, vin, out)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def test_ramp_gives_the_latch_thresholds(tmp_path):
+    threshold_folder(tmp_path)
+    write_ramp(tmp_path / "ramp.txt", 5.4e-3, -5.6e-3)
+    characterise.ramp_sweeps(tmp_path)
+    found = characterise.fit_thresholds(tmp_path, VDD)
+    assert found["set_trip_mv"] == pytest.approx(5.4, abs=0.05)
+    assert found["reset_trip_mv"] == pytest.approx(-5.6, abs=0.05)
+    assert found["set_mv"] == pytest.approx(5.0, abs=0.15)
+    assert found["reset_mv"] == pytest.approx(6.0, abs=0.15)
+
+
+def test_ramp_of_a_latch_with_swapped_thresholds_fails(tmp_path):
+    threshold_folder(tmp_path)
+    write_ramp(tmp_path / "ramp.txt", -4.1e-3, 4.4e-3)
+    characterise.ramp_sweeps(tmp_path)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.fit_thresholds(tmp_path, VDD)
+
+
+def test_ramp_repeated_points_keep_the_sweep_in_order(tmp_path):
+    threshold_folder(tmp_path)
+    write_ramp(tmp_path / "ramp.txt", 5.4e-3, -5.6e-3)
+    lines = (tmp_path / "ramp.txt").read_text().splitlines()
+    (tmp_path / "ramp.txt").write_text("\n".join(lines[:5000] + lines[4999:]) + "\n")
+    characterise.ramp_sweeps(tmp_path)
+    assert characterise.fit_thresholds(tmp_path, VDD)["set_trip_mv"] == pytest.approx(5.4, abs=0.05)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time vin\n 0 0\n 1 1\n",
+    " time vin v(out)\n 0 0 0\n 1e-9 garbage 0\n",
+    " time vin v(out)\n" + "".join(f" {k * 1e-9:.3e} 0 0\n" for k in range(100)),
+])
+def test_ramp_missing_garbled_or_short_fails(tmp_path, text):
+    (tmp_path / "ramp.txt").write_text(text)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.ramp_sweeps(tmp_path)
+
+
 # FRONT END PULSE RESPONSE
 
 def test_latch_blanks_the_other_sign_until_after_the_detection():
@@ -181,6 +233,60 @@ def test_front_end_fit_recovers_known_shaping_and_delay():
     assert found["mismatch"] < 0.5
     with pytest.raises(characterise.CharacterisationError):
         characterise.fit_front_end(grid, value, VDD - out, VDD, thresholds)
+
+
+def unit_pulse_replay(gain):
+    """Replay and pulse bench waveforms whose unit positive pulse lobes differ by gain."""
+    pulse_time = np.arange(-0.1e-9, 1.6e-9, 1e-12)
+    lobe = 0.05 * np.exp(-((pulse_time - 0.1e-9) / 30e-12) ** 2)
+    replay, events = characterise.replay_plan(pulse_time, lobe)
+    time = np.array([point[0] for point in replay])
+    vin = gain * np.array([point[1] for point in replay])
+    bench_time = np.arange(0.0, 3e-9, 1e-12)
+    bench_vin = 0.05 * np.exp(-((bench_time - 1.1e-9) / 30e-12) ** 2)
+    return time, vin, events, bench_time, bench_vin, 1.0e-9
+
+
+def test_replay_lobe_ratio_of_a_faithful_replay():
+    assert characterise.replay_lobe_ratio(*unit_pulse_replay(1.0)) == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("gain", [0.5, 1.09, 2.0, -1.0])
+def test_replay_lobe_ratio_rejects_a_replay_off_its_pulse(gain):
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.replay_lobe_ratio(*unit_pulse_replay(gain))
+
+
+def test_replay_lobe_ratio_rejects_a_plan_without_a_unit_pulse():
+    time, vin, events, bench_time, bench_vin, first = unit_pulse_replay(1.0)
+    events = [(start, amplitude) for start, amplitude in events if amplitude != 1.0]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.replay_lobe_ratio(time, vin, events, bench_time, bench_vin, first)
+
+
+def test_replay_coil_keeps_the_receive_coil_and_the_facing_coupling():
+    text = characterise.replay_coil()
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert names[0] == "Ltd" and text.splitlines()[1].split()[1:3] == ["tp", "tn"]
+    assert sorted(name for name in names if name.startswith("K")) == ["Ktd_rd"]
+    assert {"Lrd", "Rrddc", "Rrdskin", "Lrdskin", "Crdp", "Crdn", "Crdw"} <= set(names)
+    assert not any(name.startswith(("Rtd", "Ctd", "Ltdskin")) for name in names)
+
+
+def test_replay_coil_rejects_a_pair_without_its_coupling(tmp_path):
+    text = (characterise.COILS).read_text()
+    (tmp_path / "coils.spice").write_text("\n".join(line for line in text.splitlines() if not line.startswith("Ktd_rd")))
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.replay_coil(tmp_path / "coils.spice")
+
+
+def test_replay_deck_has_no_voltage_source_at_the_front_end_input():
+    deck = characterise.replay_deck("* header", "* cells", [(0.0, 0.0), (1e-9, 0.01)])
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "VvEeBb":
+            assert not {"inp", "inn"} & set(fields[1:3]), line
+    assert any(line.startswith("Xcoil tp tn inp inn") for line in deck.splitlines())
 
 
 def test_edge_mismatch_counts_a_missing_edge():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from akesil import measure, sense
+from akesil import measure, ngspice, sense
 
 UI = sense.UI
 VDD = 1.2
@@ -217,3 +217,81 @@ def test_refinements_between_each_end_and_its_failure():
     assert middles == pytest.approx([(0.026 * 0.032) ** 0.5, (0.052 * 0.073) ** 0.5])
     assert sense.refinements({0.040: 0}, (0.040, 0.040)) == []
     assert sense.refinements(runs, None) == []
+
+
+# LOAD
+
+def wire_load(node, prefix):
+    return f"Cw_{prefix} {node} 0 1f"
+
+
+def double_inverter(node, prefix):
+    return "\n".join([
+        f"XM{prefix}p {prefix}_a0 {node} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
+        f"XM{prefix}n {prefix}_a0 {node} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1",
+        f"Cw_{prefix}_a0 {prefix}_a0 0 2f",
+    ])
+
+
+# The bench's load, and two that must fail the comparison: a wire alone and the input
+# inverter at twice its width
+LOADS = {
+    "head": lambda node, prefix: sense.delay_head(node, "vdd", prefix),
+    "wire": wire_load,
+    "double": double_inverter,
+}
+
+
+def load_deck(loads):
+    """The front end's output stage driving the whole rx_delay at code 32, and a copy of the
+    stage for each stand-in; a 0 V source in front of each load reads its charge."""
+    header, cells = ngspice.context("tt")
+    lines = ["sense bench load against the whole delay cell", header, cells,
+             "Vdd vdd 0 {vdd}",
+             "Vqb qb 0 PWL(0 {vdd} 1n {vdd} 1.03n 0 3n 0 3.03n {vdd})",
+             "Vc5 c5 0 {vdd}", "Vc0 c0 0 0",
+             "Xdelay in_cell c5 c0 c0 c0 c0 c0 out_cell outb_cell vdd 0 rx_delay",
+             "Cw_out out_cell 0 10f", "Cw_outb outb_cell 0 10f"]
+    for name in ["cell"] + list(loads):
+        lines += [f"XM{name}p nrz_{name} qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
+                  f"XM{name}n nrz_{name} qb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1",
+                  f"Vm_{name} nrz_{name} in_{name} 0"]
+        if name != "cell":
+            lines.append(loads[name](f"in_{name}", f"load_{name}"))
+        lines += [f".meas tran charge_rise_{name} integ i(vm_{name}) from=1n to=2.5n",
+                  f".meas tran charge_fall_{name} integ i(vm_{name}) from=3n to=4.5n",
+                  f".meas tran edge_rise_{name} trig v(nrz_{name}) val={{0.2*vdd}} rise=1 "
+                  f"targ v(nrz_{name}) val={{0.8*vdd}} rise=1",
+                  f".meas tran edge_fall_{name} trig v(nrz_{name}) val={{0.8*vdd}} fall=1 "
+                  f"targ v(nrz_{name}) val={{0.2*vdd}} fall=1"]
+    lines += [".option rshunt=1e12", ".tran 2p 5n 0 5p", ".end"]
+    return "\n".join(lines)
+
+
+def ratios(found, name):
+    return {figure: found[f"{figure}_{name}"] / found[f"{figure}_cell"]
+            for figure in ("charge_rise", "charge_fall", "edge_rise", "edge_fall")}
+
+
+@pytest.fixture(scope="module")
+def load_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("load")
+    return ngspice.figures(ngspice.run(load_deck(LOADS), folder, "load"))
+
+
+def test_delay_head_loads_the_front_end_as_the_whole_delay_cell(load_run):
+    found = ratios(load_run, "head")
+    assert found == {name: pytest.approx(1.0, abs=0.1) for name in found}
+    assert load_run["charge_rise_cell"] == pytest.approx(-load_run["charge_fall_cell"], rel=0.1)
+    assert 1e-15 < load_run["charge_rise_cell"] < 10e-15
+
+
+@pytest.mark.parametrize("wrong", ["wire", "double"])
+def test_load_comparison_fails_a_wrong_load(load_run, wrong):
+    found = ratios(load_run, wrong)
+    assert any(abs(ratio - 1.0) > 0.1 for ratio in found.values())
+
+
+def test_load_comparison_fails_a_missing_figure(load_run):
+    with pytest.raises(KeyError):
+        ratios({name: value for name, value in load_run.items() if name != "edge_fall_head"}, "head")
