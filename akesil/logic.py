@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ["tx_seq", "prbs7_gen", "tx_gearbox", "tx_top",
        "rx_gearbox", "prbs7_check", "regs", "sequencer", "offset_cal", "delay_search", "rx_top"]
 TOPS = ["tx_top", "rx_top"]
+HARNESS = "benches/common/lane_harness.sv"
 BENCH = "benches/logic/tb_logic.sv"
 MODEL = "model/lane_model.sv"
 MODEL_PARAMETERS = "tests/cases/model_params_tt.svh"
@@ -146,7 +147,7 @@ def sources():
     files = [ROOT / "rtl" / f"{name}.sv" for name in RTL]
     files += sorted((ROOT / "model").glob("*.sv"))
     needed = [ROOT / MODEL, ROOT / MODEL_PARAMETERS]
-    files.append(ROOT / BENCH)
+    files += [ROOT / HARNESS, ROOT / BENCH]
     for path in files + needed:
         if not path.is_file():
             raise BenchError(f"missing {path.relative_to(ROOT)}")

@@ -39,7 +39,7 @@ def sources():
     if missing:
         raise BenchError(f"rtl/{', rtl/'.join(missing)} missing")
     models = sorted((ROOT / "model").glob("*.sv"))
-    return rtl + models + [ROOT / "benches/model/model_tb.sv"]
+    return rtl + models + [ROOT / "benches/common/lane_harness.sv", ROOT / "benches/model/model_tb.sv"]
 
 
 def simulate(folder, params_file, run_words=RUN_WORDS, seed=1, timeout=900, plusargs=()):

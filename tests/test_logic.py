@@ -137,6 +137,19 @@ def test_synthesis_log_without_statistics_fails():
         logic.synthesis_figures("ERROR: read_slang failed\n")
 
 
+# SOURCES
+
+def test_sources_hold_the_harness_and_the_bench():
+    files = {path.relative_to(logic.ROOT).as_posix() for path in logic.sources()}
+    assert {logic.HARNESS, logic.BENCH} <= files
+
+
+def test_missing_harness_fails(monkeypatch):
+    monkeypatch.setattr(logic, "HARNESS", "benches/common/missing.sv")
+    with pytest.raises(logic.BenchError, match="missing"):
+        logic.sources()
+
+
 # TOOLS
 
 def test_missing_tool_exits_non_zero(monkeypatch, tmp_path, capsys):

@@ -13,36 +13,14 @@ module tb_logic;
     localparam real TRIM_STEP_SIGN0_MV = `AFE_TRIM_STEP_SIGN0_MV;
     localparam real TRIM_STEP_SIGN1_MV = `AFE_TRIM_STEP_SIGN1_MV;
 
-    // CLOCKS AND RESET
-    // Both reference clocks come from one source, so the 125 MHz edges keep a
-    // fixed phase to the 1 GHz clock, as they do in the stack.
-    logic clk_1g = 1'b0;
-    logic ref_clk = 1'b0;
-    logic rst_n;
-
-    // Reset falls from unknown at time zero, so that every asynchronous reset sees its edge
-    initial rst_n = 1'b0;
-
-    always #500 clk_1g = ~clk_1g;
-    initial begin
-        #1250;
-        forever #4000 ref_clk = ~ref_clk;
-    end
-
-    // DIES AND LANE
-    logic [7:0]  ser_word;
-    logic        en_clk, en_data;
-    logic        ck250t, ck125t, ck250r, ck125r;
-    logic        latch_dat, latch_clk;
-    logic [7:0]  deser_word;
+    // RESET AND REGISTER PORT
+    logic        rst_n;
     logic        reg_write = 1'b0, reg_read = 1'b0;
     logic [3:0]  reg_addr = 4'd0;
     logic [31:0] reg_wdata = 32'd0;
-    logic [31:0] reg_rdata;
-    logic [5:0]  trim_dat, trim_clk, delay_clk, delay_dat;
-    logic        hyst_en, rst_rx, done, fail;
-    logic [2:0]  fail_cause;
-    logic [3:0]  state;
+
+    // Reset falls from unknown at time zero, so that every asynchronous reset sees its edge
+    initial rst_n = 1'b0;
 
     // NARROW CLOSURE
     // The lane's edges spread over several delay steps, so a closure narrower than one
@@ -53,11 +31,11 @@ module tb_logic;
     localparam int SLIP_PHASE = 12;
 
     bit          narrow_closure = 1'b0;
-    logic [5:0]  lane_delay_clk;
-    logic [7:0]  rx_deser_word;
+    logic [5:0]  delay_clk, lane_delay_clk;
+    logic [7:0]  deser_word, rx_deser_word;
     logic [23:0] recovered_bits = '0;    // oldest bit at the bottom
 
-    always @(negedge ck250r) recovered_bits <= {deser_word, recovered_bits[23:8]};
+    always @(negedge harness.ck250r) recovered_bits <= {deser_word, recovered_bits[23:8]};
 
     always_comb begin
         int slip;
@@ -66,12 +44,7 @@ module tb_logic;
         rx_deser_word  = narrow_closure ? recovered_bits[16 - slip +: 8] : deser_word;
     end
 
-    tx_top tx (
-        .ck125t(ck125t), .ck250t(ck250t), .rst_n(rst_n),
-        .ser_word(ser_word), .en_clk(en_clk), .en_data(en_data)
-    );
-
-    lane_model #(
+    lane_harness #(
         .STUCK_DAT(STUCK_DAT), .SKEW_PS(SKEW_PS)
 `ifdef LANE_OFFSET_DAT_MV
         , .OFFSET_DAT_MV(OFFSET_DAT_MV)
@@ -79,23 +52,10 @@ module tb_logic;
 `ifdef LANE_OFFSET_CLK_MV
         , .OFFSET_CLK_MV(OFFSET_CLK_MV)
 `endif
-    ) lane (
-        .clk_1g(clk_1g), .rst_tx(~rst_n), .ser_word(ser_word),
-        .en_clk(en_clk), .en_data(en_data), .hyst_en(hyst_en),
-        .trim_dat(trim_dat), .trim_clk(trim_clk), .delay_dat(delay_dat), .delay_clk(lane_delay_clk),
-        .rst_rx(rst_rx),
-        .ck250t(ck250t), .ck125t(ck125t), .latch_dat(latch_dat), .latch_clk(latch_clk),
-        .ck250r(ck250r), .ck125r(ck125r), .deser_word(deser_word)
-    );
-
-    rx_top rx (
-        .ref_clk(ref_clk), .rst_n(rst_n), .ck250r(ck250r), .ck125r(ck125r),
-        .deser_word(rx_deser_word), .latch_dat(latch_dat), .latch_clk(latch_clk),
-        .reg_write(reg_write), .reg_read(reg_read), .reg_addr(reg_addr),
-        .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-        .trim_dat(trim_dat), .trim_clk(trim_clk), .delay_clk(delay_clk), .delay_dat(delay_dat),
-        .hyst_en(hyst_en), .rst_rx(rst_rx),
-        .done(done), .fail(fail), .fail_cause(fail_cause), .state(state)
+    ) harness (
+        .rst_n(rst_n), .reg_write(reg_write), .reg_read(reg_read), .reg_addr(reg_addr),
+        .reg_wdata(reg_wdata), .lane_delay_clk(lane_delay_clk), .rx_deser_word(rx_deser_word),
+        .delay_clk(delay_clk), .deser_word(deser_word)
     );
 
     // STATES AND CAUSES
@@ -119,21 +79,21 @@ module tb_logic;
 
     // REGISTER ACCESS
     task automatic write_reg(input logic [3:0] address, input logic [31:0] value);
-        @(negedge ref_clk);
+        @(negedge harness.ref_clk);
         reg_addr = address;
         reg_wdata = value;
         reg_write = 1'b1;
-        @(negedge ref_clk);
+        @(negedge harness.ref_clk);
         reg_write = 1'b0;
     endtask
 
     task automatic read_reg(input logic [3:0] address, output logic [31:0] value);
-        @(negedge ref_clk);
+        @(negedge harness.ref_clk);
         reg_addr = address;
         reg_read = 1'b1;
-        @(negedge ref_clk);
+        @(negedge harness.ref_clk);
         reg_read = 1'b0;
-        value = reg_rdata;
+        value = harness.reg_rdata;
     endtask
 
     // RESET TEST
@@ -141,8 +101,9 @@ module tb_logic;
 
     task automatic count_unknown();
         logic [76:0] outputs;
-        outputs = {ser_word, en_clk, en_data, reg_rdata, trim_dat, trim_clk, delay_clk, delay_dat,
-                   hyst_en, rst_rx, done, fail, fail_cause, state};
+        outputs = {harness.ser_word, harness.en_clk, harness.en_data, harness.reg_rdata,
+                   harness.trim_dat, harness.trim_clk, delay_clk, harness.delay_dat, harness.hyst_en,
+                   harness.rst_rx, harness.done, harness.fail, harness.fail_cause, harness.state};
         unknown_outputs = 0;
         for (int i = 0; i < $bits(outputs); i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)
@@ -155,9 +116,9 @@ module tb_logic;
     int code_errors[64];
     int codes_seen = 0;
 
-    always @(posedge ref_clk)
-        if (rst_n && rx.search.code_checked) begin
-            code_errors[rx.search.code] = rx.search.code_errors;
+    always @(posedge harness.ref_clk)
+        if (rst_n && harness.rx.search.code_checked) begin
+            code_errors[harness.rx.search.code] = harness.rx.search.code_errors;
             codes_seen++;
         end
 
@@ -217,10 +178,10 @@ module tb_logic;
     int         word_bit_errors = 0;
     int         words_checked = 0;
 
-    always @(posedge ck125r) begin
+    always @(posedge harness.ck125r) begin
         logic [15:0] word;
         logic [6:0]  history;
-        word = rx.word;
+        word = harness.rx.word;
         if (counting) begin
             history = reference_history;
             for (int i = 0; i < 16; i++) begin
@@ -243,8 +204,8 @@ module tb_logic;
 
     task automatic wait_for_end(input int limit_clocks);
         int clocks = 0;
-        while (!done && !fail && clocks < limit_clocks) begin
-            @(posedge ref_clk);
+        while (!harness.done && !harness.fail && clocks < limit_clocks) begin
+            @(posedge harness.ref_clk);
             clocks++;
         end
         train_clocks = clocks;
@@ -253,7 +214,7 @@ module tb_logic;
     task automatic expect_failure(input logic [2:0] cause, input logic [3:0] where);
         logic [31:0] status;
         read_reg(STATUS, status);
-        check("fails", status[5] === 1'b1 && fail === 1'b1 && done === 1'b0,
+        check("fails", status[5] === 1'b1 && harness.fail === 1'b1 && harness.done === 1'b0,
               $sformatf("status %h", status));
         check("cause", status[8:6] === cause, $sformatf("cause %0d, expected %0d", status[8:6], cause));
         check("state", status[12:9] === where, $sformatf("failed in state %0d, expected %0d", status[12:9], where));
@@ -288,11 +249,11 @@ module tb_logic;
         $display("TRIM %s data %0d residual %.2f mV, clock %0d residual %.2f mV", case_name,
                  code_dat[5:0], residual_mv(offset_dat_mv, code_dat[5:0]),
                  code_clk[5:0], residual_mv(offset_clk_mv, code_clk[5:0]));
-        check("trim_data", code_dat[5:0] == want_dat && code_dat[5:0] == trim_dat
+        check("trim_data", code_dat[5:0] == want_dat && code_dat[5:0] == harness.trim_dat
               && residual_mv(offset_dat_mv, code_dat[5:0]) < step_mv
               && residual_mv(offset_dat_mv, code_dat[5:0]) > -step_mv,
               $sformatf("code %0d, expected %0d", code_dat[5:0], want_dat));
-        check("trim_clock", code_clk[5:0] == want_clk && code_clk[5:0] == trim_clk
+        check("trim_clock", code_clk[5:0] == want_clk && code_clk[5:0] == harness.trim_clk
               && residual_mv(offset_clk_mv, code_clk[5:0]) < step_mv
               && residual_mv(offset_clk_mv, code_clk[5:0]) > -step_mv,
               $sformatf("code %0d, expected %0d", code_clk[5:0], want_clk));
@@ -302,7 +263,7 @@ module tb_logic;
         logic [31:0] status, delay, errors;
         int found, left, right, centre;
         read_reg(STATUS, status);
-        check("trains", done === 1'b1 && fail === 1'b0 && status[3:0] == RUN,
+        check("trains", harness.done === 1'b1 && harness.fail === 1'b0 && status[3:0] == RUN,
               $sformatf("status %h after %0d reference clocks", status, train_clocks));
         check("all_codes", codes_seen == 64, $sformatf("%0d codes checked", codes_seen));
         expected_eye(found, left, right, centre);
@@ -319,15 +280,15 @@ module tb_logic;
                   "a clean run reaches the end of the range and is passed over");
 
         // Error-free PRBS through both gearboxes
-        if (!done) begin
+        if (!harness.done) begin
             check("prbs_bench", 1'b0, "not trained");
             return;
         end
-        repeat (8) @(posedge ck125r);
+        repeat (8) @(posedge harness.ck125r);
         counting = 1;
-        repeat (words_limit) @(posedge ck125r);
+        repeat (words_limit) @(posedge harness.ck125r);
         counting = 0;
-        repeat (24) @(posedge ref_clk);
+        repeat (24) @(posedge harness.ref_clk);
         read_reg(ERRORS, errors);
         check("prbs_bench", words_checked >= words_limit && word_bit_errors == 0,
               $sformatf("%0d bit errors in %0d words", word_bit_errors, words_checked));
@@ -353,13 +314,13 @@ module tb_logic;
 
         // Transmitter faults of the cases, forced at the driver enables
         if (name == "early_tx") begin
-            force en_clk = 1'b1;
-            force en_data = 1'b1;
+            force harness.en_clk = 1'b1;
+            force harness.en_data = 1'b1;
         end else if (name == "timeout_clk_detect") begin
-            force en_clk = 1'b0;
-            force en_data = 1'b0;
+            force harness.en_clk = 1'b0;
+            force harness.en_data = 1'b0;
         end else if (name == "timeout_dat_detect") begin
-            force en_data = 1'b0;
+            force harness.en_data = 1'b0;
         end
         if (!$value$plusargs("words=%d", words_limit))
             words_limit = 256;
@@ -372,7 +333,7 @@ module tb_logic;
         check("known_in_reset", unknown_outputs == 0, $sformatf("%0d unknown", unknown_outputs));
         #80000;
         rst_n = 1'b1;
-        repeat (8) @(posedge ref_clk);
+        repeat (8) @(posedge harness.ref_clk);
         count_unknown();
         $display("RESET unknown_outputs %0d", unknown_outputs);
 
@@ -398,10 +359,10 @@ module tb_logic;
         end else if (name == "stuck_data_late") begin
             // The latch sticks after the trims: no data is detected, and every
             // recovered word, having no transition, is counted as an error.
-            wait (state == CLK_DETECT);
-            force latch_dat = 1'b0;
+            wait (harness.state == CLK_DETECT);
+            force harness.latch_dat = 1'b0;
             force deser_word = 8'h00;
-            wait (state == DAT_DETECT);
+            wait (harness.state == DAT_DETECT);
             write_reg(TIMEOUT_REG, 32'd600);
             wait_for_end(8000);
             read_reg(ERRORS, value);
@@ -412,7 +373,7 @@ module tb_logic;
             wait_for_end(4000);
             expect_failure(TIMEOUT, TRIM_CLK);
         end else if (name == "timeout_trim_dat") begin
-            wait (state == TRIM_DAT);
+            wait (harness.state == TRIM_DAT);
             write_reg(TIMEOUT_REG, 32'd100);
             wait_for_end(4000);
             expect_failure(TIMEOUT, TRIM_DAT);
@@ -421,12 +382,12 @@ module tb_logic;
             wait_for_end(4000);
             expect_failure(TIMEOUT, CLK_DETECT);
         end else if (name == "timeout_dat_detect") begin
-            wait (state == DAT_DETECT);
+            wait (harness.state == DAT_DETECT);
             write_reg(TIMEOUT_REG, 32'd600);
             wait_for_end(4000);
             expect_failure(TIMEOUT, DAT_DETECT);
         end else if (name == "timeout_search") begin
-            wait (state == SEARCH);
+            wait (harness.state == SEARCH);
             write_reg(TIMEOUT_REG, 32'd300);
             wait_for_end(8000);
             expect_failure(TIMEOUT, SEARCH);

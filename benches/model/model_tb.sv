@@ -6,55 +6,18 @@ module model_tb;
     parameter integer RUN_WORDS   = 160;    // 16-bit words of the PRBS run
     parameter integer SEED        = 1;
 
-    // CLOCKS AND RESET
-    // Both reference clocks come from one source, as they do in the stack.
-    logic clk_1g = 1'b0;
-    logic ref_clk = 1'b0;
-    logic rst_n = 1'b1;
-
-    always #500 clk_1g = ~clk_1g;
-    initial begin
-        #1250;
-        forever #4000 ref_clk = ~ref_clk;
-    end
-
-    // DIES AND LANE
-    logic [7:0]  ser_word;
-    logic        en_clk, en_data;
-    logic        ck250t, ck125t, ck250r, ck125r;
-    logic        latch_dat, latch_clk;
-    logic [7:0]  deser_word;
+    // RESET AND REGISTER PORT
+    logic        rst_n = 1'b1;
     logic        reg_write = 1'b0, reg_read = 1'b0;
     logic [3:0]  reg_addr = 4'd0;
     logic [31:0] reg_wdata = 32'd0;
-    logic [31:0] reg_rdata;
-    logic [5:0]  trim_dat, trim_clk, delay_clk, delay_dat;
-    logic        hyst_en, rst_rx, done, fail;
-    logic [2:0]  fail_cause;
-    logic [3:0]  state;
+    logic [5:0]  delay_clk;
+    logic [7:0]  deser_word;
 
-    tx_top tx (
-        .ck125t(ck125t), .ck250t(ck250t), .rst_n(rst_n),
-        .ser_word(ser_word), .en_clk(en_clk), .en_data(en_data)
-    );
-
-    lane_model #(.SEED(SEED)) lane (
-        .clk_1g(clk_1g), .rst_tx(~rst_n), .ser_word(ser_word),
-        .en_clk(en_clk), .en_data(en_data), .hyst_en(hyst_en),
-        .trim_dat(trim_dat), .trim_clk(trim_clk), .delay_dat(delay_dat), .delay_clk(delay_clk),
-        .rst_rx(rst_rx),
-        .ck250t(ck250t), .ck125t(ck125t), .latch_dat(latch_dat), .latch_clk(latch_clk),
-        .ck250r(ck250r), .ck125r(ck125r), .deser_word(deser_word)
-    );
-
-    rx_top rx (
-        .ref_clk(ref_clk), .rst_n(rst_n), .ck250r(ck250r), .ck125r(ck125r),
-        .deser_word(deser_word), .latch_dat(latch_dat), .latch_clk(latch_clk),
-        .reg_write(reg_write), .reg_read(reg_read), .reg_addr(reg_addr),
-        .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-        .trim_dat(trim_dat), .trim_clk(trim_clk), .delay_clk(delay_clk), .delay_dat(delay_dat),
-        .hyst_en(hyst_en), .rst_rx(rst_rx),
-        .done(done), .fail(fail), .fail_cause(fail_cause), .state(state)
+    lane_harness #(.SEED(SEED)) harness (
+        .rst_n(rst_n), .reg_write(reg_write), .reg_read(reg_read), .reg_addr(reg_addr),
+        .reg_wdata(reg_wdata), .lane_delay_clk(delay_clk), .rx_deser_word(deser_word),
+        .delay_clk(delay_clk), .deser_word(deser_word)
     );
 
     // PRBS RUN RECORDS
@@ -65,28 +28,28 @@ module model_tb;
     real pulse_start = 0.0, pulse_peak = 0.0, least_pulse_mv = 1e9;
     integer pulse_sign = 0;
 
-    always @(posedge ck250r)
+    always @(posedge harness.ck250r)
         if (logging) #2000 $fdisplay(words_file, "%b", deser_word);
 
-    always @(lane.dat)
+    always @(harness.lane.dat)
         if (logging) $fdisplay(edges_file, "data %.3f", $realtime);
 
-    always @(lane.ckr)
+    always @(harness.lane.ckr)
         if (logging) $fdisplay(edges_file, "clock %.3f", $realtime);
 
     // Leading lobe of each data transition, looked for from the driver's delay to 400 ps
     // after it, as the lane bench looks at the transistor lane.
-    always @(lane.serial_data) begin
+    always @(harness.lane.serial_data) begin
         if (logging && pulse_sign != 0 && pulse_peak < least_pulse_mv) least_pulse_mv = pulse_peak;
-        pulse_sign = lane.serial_data ? 1 : -1;
+        pulse_sign = harness.lane.serial_data ? 1 : -1;
         pulse_start = $realtime + `DRIVER_DELAY_PS;
         pulse_peak = 0.0;
     end
 
-    always @(lane.tick_front)
+    always @(harness.lane.tick_front)
         if (pulse_sign != 0 && $realtime >= pulse_start && $realtime <= pulse_start + 400.0
-            && 1e3 * pulse_sign * lane.received_dat > pulse_peak)
-            pulse_peak = 1e3 * pulse_sign * lane.received_dat;
+            && 1e3 * pulse_sign * harness.lane.received_dat > pulse_peak)
+            pulse_peak = 1e3 * pulse_sign * harness.lane.received_dat;
 
     // BRING-UP TRACE
     // With +trace=FILE, one line a reference clock after reset and one a checked delay code.
@@ -100,27 +63,28 @@ module model_tb;
             if (trace_file == 0) $display("error: cannot open the trace file %s", trace_name);
         end
 
-    always @(negedge ref_clk)
+    always @(negedge harness.ref_clk)
         if (trace_file != 0 && rst_n) begin
             trace_clocks = trace_clocks + 1;
-            $fdisplay(trace_file, "clock %0d %0d %0d %0d %0d %0d %0d %0d", trace_clocks, state,
-                      rx.trim_clock_lane, rx.trim_busy, rx.trim_code, trim_clk, trim_dat, delay_clk);
+            $fdisplay(trace_file, "clock %0d %0d %0d %0d %0d %0d %0d %0d", trace_clocks, harness.state,
+                      harness.rx.trim_clock_lane, harness.rx.trim_busy, harness.rx.trim_code,
+                      harness.trim_clk, harness.trim_dat, delay_clk);
         end
 
     // Read on the rising edge, before the search moves to the next code
-    always @(posedge ref_clk)
-        if (trace_file != 0 && rx.search.code_checked)
-            $fdisplay(trace_file, "code %0d %0d", rx.search.code, rx.search.code_errors);
+    always @(posedge harness.ref_clk)
+        if (trace_file != 0 && harness.rx.search.code_checked)
+            $fdisplay(trace_file, "code %0d %0d", harness.rx.search.code, harness.rx.search.code_errors);
 
     // REGISTER READ
     task automatic read_register(input logic [3:0] address, output logic [31:0] value);
-        @(negedge ref_clk);
+        @(negedge harness.ref_clk);
         reg_addr = address;
         reg_read = 1'b1;
-        @(negedge ref_clk);
+        @(negedge harness.ref_clk);
         reg_read = 1'b0;
-        @(negedge ref_clk);
-        value = reg_rdata;
+        @(negedge harness.ref_clk);
+        value = harness.reg_rdata;
     endtask
 
     // BRING-UP, TRAINING AND RUN
@@ -134,43 +98,43 @@ module model_tb;
         #1000;
         rst_n = 1'b0;
         #19000;
-        @(negedge ref_clk);
+        @(negedge harness.ref_clk);
         rst_n = 1'b1;
 
         clocks = 0;
-        while (!done && !fail && clocks < TRAIN_LIMIT) begin
-            @(posedge ref_clk);
+        while (!harness.done && !harness.fail && clocks < TRAIN_LIMIT) begin
+            @(posedge harness.ref_clk);
             clocks = clocks + 1;
         end
         $display("train_clocks = %0d", clocks);
-        $display("trained = %0d", done);
-        $display("failed = %0d", fail);
-        $display("fail_cause = %0d", fail_cause);
-        $display("state = %0d", state);
-        $display("trim_dat = %0d", trim_dat);
-        $display("trim_clk = %0d", trim_clk);
+        $display("trained = %0d", harness.done);
+        $display("failed = %0d", harness.fail);
+        $display("fail_cause = %0d", harness.fail_cause);
+        $display("state = %0d", harness.state);
+        $display("trim_dat = %0d", harness.trim_dat);
+        $display("trim_clk = %0d", harness.trim_clk);
         $display("delay_clk = %0d", delay_clk);
-        $display("delay_dat = %0d", delay_dat);
+        $display("delay_dat = %0d", harness.delay_dat);
         if (trace_file != 0)
-            $fdisplay(trace_file, "search %0d %0d %0d %0d %0d", done, rx.search.no_eye,
-                      rx.search.left_edge, rx.search.right_edge, delay_clk);
+            $fdisplay(trace_file, "search %0d %0d %0d %0d %0d", harness.done, harness.rx.search.no_eye,
+                      harness.rx.search.left_edge, harness.rx.search.right_edge, delay_clk);
 
-        if (done) begin
+        if (harness.done) begin
             read_register(4'd5, errors_before);
-            lane.afe_dat.least_overdrive_mv = 1e9;
-            lane.afe_clk.least_overdrive_mv = 1e9;
-            lane.afe_dat.least_slope_mv_ps = 1e9;
-            lane.afe_clk.least_slope_mv_ps = 1e9;
+            harness.lane.afe_dat.least_overdrive_mv = 1e9;
+            harness.lane.afe_clk.least_overdrive_mv = 1e9;
+            harness.lane.afe_dat.least_slope_mv_ps = 1e9;
+            harness.lane.afe_clk.least_slope_mv_ps = 1e9;
             logging = 1'b1;
-            repeat (RUN_WORDS) @(posedge ref_clk);
+            repeat (RUN_WORDS) @(posedge harness.ref_clk);
             logging = 1'b0;
             read_register(4'd5, errors_after);
             $display("checker_errors = %0d", errors_after[15:0] - errors_before[15:0]);
             $display("pulse_mv = %.4f", least_pulse_mv);
-            $display("overdrive_dat_mv = %.4f", lane.afe_dat.least_overdrive_mv);
-            $display("overdrive_clk_mv = %.4f", lane.afe_clk.least_overdrive_mv);
-            $display("slope_dat_mv_ps = %.5f", lane.afe_dat.least_slope_mv_ps);
-            $display("slope_clk_mv_ps = %.5f", lane.afe_clk.least_slope_mv_ps);
+            $display("overdrive_dat_mv = %.4f", harness.lane.afe_dat.least_overdrive_mv);
+            $display("overdrive_clk_mv = %.4f", harness.lane.afe_clk.least_overdrive_mv);
+            $display("slope_dat_mv_ps = %.5f", harness.lane.afe_dat.least_slope_mv_ps);
+            $display("slope_clk_mv_ps = %.5f", harness.lane.afe_clk.least_slope_mv_ps);
         end
         $fclose(words_file);
         $fclose(edges_file);
