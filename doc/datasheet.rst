@@ -10,9 +10,10 @@ bring-up logic puts the forwarded clock in the middle of the bit for double-edge
 flops.
 
 This datasheet describes the IP as built and measured. Every figure says whether it comes from
-the real-number model, the schematic or an extracted layout, and names its run. No layout is
-drawn yet, so no figure is extracted. The IP is not yet signed off: the receiver front end
-works at the typical corner only, and the rows it holds are listed as unmet below.
+the real-number model, the schematic or an extracted layout, and names its run. The receiver
+front end is drawn and passes DRC and LVS, but its extraction does not yet carry data, so every
+lane figure is from the schematic. The IP is not yet signed off: the receiver front end works
+at the typical corner only, and the rows it holds are listed as unmet below.
 
 Block diagram
 -------------
@@ -300,8 +301,9 @@ The lane takes 13.73 pJ a bit at tt for the data bit with its whole clock path, 
 transmitting die and 3.15 pJ on the receiving die (lane bench, schematic). The coil driver takes
 7.09 pJ a transition, of which 5.76 pJ is the series capacitor's 2 C VDD^2. rx_afe draws
 1.53 mA at tt (sense bench). The logic routed by the stock flow takes 4,119 um2 on the logic die
-(tx_top, 181 cells) and 43,809 um2 on the memory die (rx_top, 2,467 cells). The analog blocks
-are not drawn, so their area is not known yet.
+(tx_top, 181 cells) and 43,809 um2 on the memory die (rx_top, 2,467 cells). The drawn receiver
+front end, rx_afe, is 47.2 x 60.9 um (2,872 um2, extracted layout, ``signoff run
+signoff/rx_afe.toml``); the other analog blocks are not drawn, so their area is not known yet.
 
 Unmet rows
 ----------
@@ -337,6 +339,6 @@ Plots
 - ``doc/training_trace.png``: offset trim and delay search on the model at tt.
 - ``doc/model_eye.png``: data eye at the retiming flop on the model at tt.
 - ``doc/flow_rx_top.png``: the memory die's logic routed by the stock OpenROAD flow.
+- ``doc/rx_afe_layout.png``: the drawn receiver front end.
 
-A margin scan over the corners and a picture of the drawn receiver wait for the front end that
-works at every corner and for its layout.
+A margin scan over the corners waits for the front end that works at every corner.

@@ -263,7 +263,9 @@ Model's clock lane slope
 Receiver trim at the fast corners
    At ff_hot 3 of 10 mismatch samples and at ff_cold 2 of 10 end at trim code +31 with the
    trip point unmoved, worst 25.6 mV. A later stage on one side sits at a rail with that
-   mismatch, past the first-stage trim node, so the trim cannot reach the latch.
+   mismatch, past the first-stage trim node, so the trim cannot reach the latch. With the
+   pairs drawn in two fingers the mismatch draws changed, and one sample at ff_hot still ends
+   at code +31 (6.21 mV trimmed, offset bench, schematic, design runs of the drawn sizes).
 
 Trim one step off at tt
    The lane at tt carries PRBS7 without error at the trained trim codes, but with the data
@@ -272,3 +274,49 @@ Trim one step off at tt
    the front end's window there is narrower than one trim step of offset, which the
    thresholds of +-5.3 mV and the window of 0.85 to 1.15 times the lane's lobe already showed.
 
+
+Guard ring implant and well ties in the drawn front end
+   The first drawing of rx_afe failed the kit's DRC deck four ways: the p+ implant of the input
+   pair's guard ring had no enclosure on its inner edge (pSD.c1), the n-well ties sat 0.2 um
+   from the well edge against 0.24 um (NW.e), and short Metal3 tracks and Metal2 stubs were
+   under the minimum area (M3.d, M2.d). The implant is now drawn around each ring side with
+   0.03 um to spare, the ties sit 0.4 um inside the row, and every track and stub has its
+   minimum length.
+
+Gain pairs drawn in fingers moved the chain's common mode
+   Splitting the gain and detector pairs into two fingers for common-centroid drawing lowered
+   the chain's output common mode from 0.679 to 0.611 V at tt. The 8u single fingers had sat
+   off the replica's 4u fingers through narrow-width effects, and now match it as intended.
+   The detector tails then run with their drain at 54 mV, in triode, the untrimmed offset
+   spread changed (worst 6.21 mV trimmed at ff_hot, all five corners met), and the lane at tt
+   still carries 280 bits without error. The schematic now carries the fingers.
+
+Hysteresis read by a dc sweep
+   The model's characterisation read the latch's two thresholds from dc sweeps. A bistable
+   latch in a dc sweep can settle in either state once both detectors are quiet, and with the
+   pairs in fingers it lost its state at -4.1 mV, so the thresholds came out with their signs
+   swapped. A slow transient ramp of 0.1 mV a nanosecond now reads them (+4.83 / -4.84 mV at
+   tt, schematic), about 20 s more a corner.
+
+Drawn front end on its extraction
+   On its extraction (227 fF of wiring, against 1 to 4 fF estimated on a few nets) rx_afe
+   recovers no leading lobe error-free at tt from 25.7 to 88.9 mV in the sense bench. 40-bit
+   design runs at 53.7 mV found the cause in the wiring of the detector-to-latch nets (po 8.3,
+   no 9.0, p1 8.7, n2 8.6, br 9.5, resetb 11.2, qb 10.8 fF), which the rows of the layout run
+   across the 47 um block: with all wiring 32 errors of 32, with the gain chain's wiring
+   removed 32, with the detector and restoring nets' wiring removed 1, with all
+   detector-to-latch wiring removed 0. Lone pulses are missed, and the blanking that a reset
+   starts ends 544 ps after its detection against 401 ps on the schematic. Not mended: the
+   models configuration keeps the schematic of rx_afe.
+
+Front end re-timed for the drawn loads
+   A redesign for the drawn loads gave the detector tails a bias of their own, skewed the
+   second gain pair to lift the detectors' common mode to 0.74 V, made a local copy of the
+   positive detection beside the reset source, pulled the blanking nodes down by nmos stacks
+   on the same conditions as their nands, and widened the latch. On its own extraction
+   (3187 um2, 244 fF) the sense bench at tt recovered 45.5 to 52.5 mV error-free, which holds
+   the lane's 49.3 mV, but above about 53 mV the trailing lobe of a lone edge was detected
+   about 150 ps after its blanking ended, the model's characterisation at tt missed 16 of its
+   24 replayed edges, and on the schematic it failed from 52.5 mV. It was not adopted. The
+   next step is the layout: each detector with its restoring stages, nand, blanking node and
+   the latch in one cluster, so that those nets are local wires of 1 to 2 fF.

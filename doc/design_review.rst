@@ -173,3 +173,47 @@ Findings of the review of the revised receiver plan
      - The txdrv bench's energy a transition at tt (7.09 pJ, over the 6.8 pJ allotment, pending
        with its reason and three attempts), rx_afe's supply current in the sense bench, and the
        lane's energy row at tt.
+
+Drawn receiver front end against its schematic
+----------------------------------------------
+
+Drawing rx_afe split every gain stage and both detector pairs into two fingers a half (the
+detector tails into four), and its extraction replaced the estimated wire capacitors. The
+figures below are sense, offset and model benches at tt, each run once outside CI on the drawn
+sizes (schematic) and on the extraction of layout/rx_afe.py; each that moved by more than 10% is
+given with its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+     - Cause
+   * - Leading lobes recovered error-free, sense bench
+     - 52.5 to 62.2 mV
+     - none from 25.7 to 88.9 mV
+     - 4 to 11 fF of wiring on each detector, restoring, blanking and latch net, where the
+       schematic assumed 0 to 1 fF; lone pulses no longer set the latch in time
+   * - Model characterisation and training, model bench
+     - trims and clock code found, 0.478 / 0.404 UI
+     - stops: the front end gives one edge in the pulse replay
+     - the same wiring
+   * - rx_afe supply current, sense bench
+     - 1.21 mA
+     - 1.16 mA
+     - under 10%
+   * - Worst trimmed offset of 10 samples, offset bench
+     - -2.93 mV
+     - -2.70 mV
+     - under one trim step
+   * - Nominal offset, offset bench without mismatch (tt, ss_cold, ff_hot)
+     - -1.05, -21.68, -0.35 mV
+     - -1.05, -21.76, -0.43 mV
+     - within 0.08 mV
+
+The finger split itself moved the schematic: the chain's output common mode fell from 0.679 to
+0.611 V (now the replica's, as intended), the front end's current from 1.53 to 1.21 mA, and the
+sense window at tt from 45.5 to 62.2 mV to 52.5 to 62.2 mV. The models configuration keeps the
+schematic of rx_afe until a layout works on its extraction (pending row layout).

@@ -17,7 +17,7 @@ Akesil is a 2 Gb/s inductive die-to-die link IP on IHP SG13G2 1.2 V CMOS. A data
 | tx_mux2 | half-rate 2:1 mux, both inputs retimed on the falling edge, d1 through a latch | d0 d1 ck ckb q vdd vss |
 | clk_div2 | divide-by-2 with reset, toggling on the rising edge | ck rst q qb vdd vss |
 | tx_driver | tapered predriver, H-bridge, series rppd, 2 pF in series as 4 pF cap_cmim at each coil end, enable | d en coilp coiln vdd vss |
-| rx_afe | termination, self-biased inverter gain stages, pulse detectors, blanking and NRZ latch, hysteresis enable | inp inn itrimp itrimn hyst_en out outb vdd vss |
+| rx_afe | termination, self-biased inverter gain stages, pulse detectors, blanking and NRZ latch, hysteresis enable; drawn in `layout/rx_afe.py` | inp inn itrimp itrimn hyst_en out outb vdd vss |
 | rx_trim_dac | sign and 5-bit magnitude current DAC into the first stage | code5..code0 itrimp itrimn vdd vss |
 | rx_delay | inverter chain with switched MOS-capacitor loads, 6-bit code | in code5..code0 out outb vdd vss |
 | rx_flop | sense-amplifier retiming flop | d ck q qb vdd vss |
@@ -56,6 +56,32 @@ either, although the last of them held its thresholds within +-13% over the corn
 runs of the candidate netlists, schematic, not kept in the project). Each attempt and its
 figures are in `doc/design_failures.rst`, and the rows that depend on the front end are open in
 `signoff/pending`.
+
+## Layout of the receiver front end
+
+rx_afe is drawn by `layout/rx_afe.py`, a klayout.db script that places the kit's PCells
+(SG13_dev nmos, pmos, rppd, cmim) and draws the wires between them (`make layout` writes
+`build/gds/rx_afe.gds`, which is built and never committed; `make layout_png` renders
+`doc/rx_afe_layout.png`). Each nmos row faces a pmos row, with a substrate tie rail and an
+n-well tie rail along every row. Every gain stage and both detector pairs are drawn
+common-centroid (ABBA) in two fingers a half, with shorted dummies at the ends, and the two
+halves of the input pair have guard rings. Metal3 tracks run over the rows, Metal4 spines link
+the rows and carry the supplies, and every port is labelled in the top cell. The trim DAC stays
+schematic.
+
+`signoff run signoff/rx_afe.toml`, a configuration of kind analog that holds rx_afe alone,
+passes (SIGNOFF PASS, run on the working tree before CI): zero DRC errors in the kit's KLayout deck, an LVS match, and the offset bench on the
+extraction with the schematic trim DAC as its fixture (worst trimmed offset -4.26 mV at ss_cold
+of 10 samples at tt, ss_cold and ff_hot). The block is 47.2 x 60.9 um (2872 um2) with 227 fF of
+extracted wiring. The layout fault (the last gain stage's pmos drawn at half width) fails its LVS.
+
+The drawn block is not yet back in the models configuration, which still simulates the
+schematic of rx_afe. On its extraction the sense bench at tt recovers no leading lobe
+error-free from 25.7 to 88.9 mV (design runs outside CI), because the detector-to-latch nets
+carry 4 to 11 fF of wiring where the schematic assumed 0 to 1 fF, and lone pulses no longer
+set the latch in time. A re-timed front end recovered 45.5 to 52.5 mV on its own extraction,
+too narrow for the model's characterisation (`doc/design_failures.rst`). The next layout places
+each detector with its restoring stages, nand, blanking node and the latch in one cluster.
 
 ## Bring-up logic and model
 
@@ -101,32 +127,35 @@ The flow's `make lvs` fails as installed and is not run.
 
 The lane carries PRBS7 without error at tt at the codes that the logic found on the model. Its
 receiver front end works at tt only, so the lane rows at the other corners are open
-in `signoff/pending`. Figures marked schematic are ngspice runs of the transistor netlists (no
-layout is drawn yet), and figures marked model come from the real-number model. Unless a row
-says otherwise, every figure comes from the whole sign-off run of `.ci/run` on a clean clone of
-commit 75c46f2 (`signoff run signoff/akesil.toml`, SIGNOFF OPEN, 36 minutes on 8 cores); a
-corner left blank is one at which that bench does not run, and "design run" marks a run of the
-bench's own module outside the sign-off, made once after the cell was last changed.
+in `signoff/pending`. Figures marked schematic are ngspice runs of the transistor netlists
+(the drawn receiver's extraction does not carry data yet, so the lane runs its schematic), and
+figures marked model come from the real-number model. Figures marked (d) come from
+`signoff sim signoff/akesil.toml BENCH --corner C` runs made outside CI on the present sizes of
+rx_afe, whose pairs are drawn in two fingers. The others come from the whole sign-off run of
+`.ci/run` on a clean clone of commit 75c46f2 (`signoff run signoff/akesil.toml`, SIGNOFF OPEN, 36
+minutes on 8 cores), before that split. A corner left blank is one at which that bench does not
+run, and "design run" marks a run of the bench's own module outside the sign-off, made once after
+the cell was last changed.
 
 | Figure | Source, bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | schematic, lane | 0 of 280 | no codes (model not characterised) | no codes | no codes | no codes (training found no eye) | 0, at least 254 |
-| trim codes, clock delay code (data at 32) | model, lane | 0, 0, 19 | | | | | |
-| nearest data transition before / after the sampling edge (UI) | schematic, lane | 0.33 / 0.32 | | | | | at least 0.2 at ss |
-| energy, data bit with its whole clock path (pJ/bit) | schematic, lane | 13.73 (10.59 transmit, 3.15 receive) | | | | | at most 15 |
-| received leading lobe, smallest (mV) | schematic, lane | 49.3 | | | | | |
-| pulse, model over transistors | model and schematic, lane | 1.02 | | | | | 0.8 to 1.2 |
-| retiming margin, model over transistors | model and schematic, lane | 1.32 (0.420 / 0.317 UI) | | | | | 0.8 to 1.2 |
-| training time (word clocks) | model, model | 3843 | stops | stops | stops | 3836, no eye | at most 4096 (stretch) |
+| PRBS7 bit errors, bits compared | schematic, lane | 0 of 280 (d) | no codes (model not characterised) | no codes | no codes | no codes (training found no eye) | 0, at least 254 |
+| trim codes, clock delay code (data at 32) | model, lane | 32, 32, 20 (d) | | | | | |
+| nearest data transition before / after the sampling edge (UI) | schematic, lane | 0.39 / 0.28 (d) | | | | | at least 0.2 at ss |
+| energy, data bit with its whole clock path (pJ/bit) | schematic, lane | 13.36 (10.59 transmit, 2.78 receive) (d) | | | | | at most 15 |
+| received leading lobe, smallest (mV) | schematic, lane | 49.3 (d) | | | | | |
+| pulse, model over transistors | model and schematic, lane | 1.02 (d) | | | | | 0.8 to 1.2 |
+| retiming margin, model over transistors | model and schematic, lane | 1.46 (0.404 / 0.277 UI) (d) | | | | | 0.8 to 1.2 |
+| training time (word clocks) | model, model | 3852 (d) | stops | stops | stops | 3836, no eye | at most 4096 (stretch) |
 | trained margin before / after the edge (UI) | model, model | 0.439 / 0.420 | stops | stops | stops | 0 / 0 (no eye) | at least 0.2 at ss |
 | error-rate estimate (log10), noise, jitter, over 2552 bits | model, model | -51.4 at 0.152 mV and 1.73 ps rms | | | | | at most -12 (stretch) |
 | logic bench failures, cases, unknown outputs | model, logic | 0, 12, 0 | | | | | 0, at least 4, 0 |
 | routing violations, setup slack at slow, hold slack at fast (ns), both logic tops | stock OpenROAD flow, flow | 0, 0.652, 0.105 | | | | | 0, at least 0, at least 0 |
-| trimmed / untrimmed offset, worst of 10 samples (mV) | schematic, offset | 2.70 / 8.16 | 1.76 / 8.32 | -3.40 / -25.4 | 25.59 / 25.66 | 7.23 / 8.40 | within 10 |
-| trim step (mV) | schematic, offset | 2.58 to 2.97 | 1.99 to 2.34 | 3.48 to 4.49 | 0 to 2.23 | 0 to 4.53 | at most 4 (design) |
-| 40 mV sensitivity run, errors of 127 bits | schematic, sense | 38 | 127 | 127 | 127 | 64 | 0 at ss |
-| recovered leading lobe, smallest to largest (mV) | schematic, sense | 45.5 to 62.2 | none | none | none | 25.7 | at most 32 at ss, at least 73 at ff |
-| rx_afe supply current (mA) | schematic, sense | 1.53 | 0.89 | 0.26 | 4.30 | 3.02 | |
+| trimmed / untrimmed offset, worst of 10 samples (mV) | schematic, offset | -2.93 / -11.37 (d) | -2.30 / -11.45 (d) | -4.80 / -45.35 (d) | 6.21 / -13.48 (d) | 3.40 / -12.31 (d) | within 10 |
+| trim step (mV) | schematic, offset | 2.81 to 3.28 (d) | 2.23 to 2.66 (d) | 3.95 to 5.39 (d) | 0.08 to 3.52 (d) | 3.44 to 4.06 (d) | at most 4 (design) |
+| 40 mV sensitivity run, errors of 127 bits | schematic, sense | 38 (d) | 127 | 127 | 127 | 64 | 0 at ss |
+| recovered leading lobe, smallest to largest (mV) | schematic, sense | 52.5 to 62.2 (d) | none | none | none | 25.7 | at most 32 at ss, at least 73 at ff |
+| rx_afe supply current (mA) | schematic, sense | 1.21 (d) | 0.89 | 0.26 | 4.30 | 3.02 | |
 | coil self-resonance (GHz) | channel model, coil | 7.10 | 7.09 | 7.11 | 7.09 | 7.11 | at least 4 |
 | peak coil current (mA) | schematic, txdrv | 19.76 | 15.49 | 16.85 | 21.87 | | at least 6 at ss |
 | driver supply current, data static (uA) | schematic, txdrv | 0.040 | 0.17 | 0.020 | 4.43 | | at most 20 at ff_hot |
@@ -175,11 +204,11 @@ make lane      # runs the whole lane at the typical corner and prints its figure
 make test      # unit tests of the channel model, the measurements, the benches' arithmetic and the logic runner
 ```
 
-`make lane CORNER=ss_hot` runs another corner. `make signoff` runs every bench at every corner. `make crossed` runs the block benches at the crossed corners, `make offset_drift` trims the receiver at 1.26 V and -40 C and reads its offset at 1.14 V and 125 C, and `make plots` remakes the plots in `doc/`. Icarus Verilog and Yosys (with read_slang) are needed for the logic and the model.
+`make lane CORNER=ss_hot` runs another corner. `make layout` draws the receiver front end, and `make signoff` draws it and runs both sign-off configurations. `make crossed` runs the block benches at the crossed corners, `make offset_drift` trims the receiver at 1.26 V and -40 C and reads its offset at 1.14 V and 125 C, and `make plots` remakes the plots in `doc/`. Icarus Verilog and Yosys (with read_slang) are needed for the logic and the model, and KLayout, Magic and Netgen for the layout.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `signoff run signoff/akesil.toml` runs every bench of the specification at the typical, slow and fast corners and holds each figure to the locked limits in `signoff/akesil.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason and best figure. CI (`.ci/run`) installs what the project uses, runs `make test`, then the whole sign-off, and prints `signoff/pending`.
+The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `signoff run signoff/akesil.toml` runs every bench of the specification at the typical, slow and fast corners and holds each figure to the locked limits in `signoff/akesil.limits.toml`. `signoff run signoff/rx_afe.toml` judges the drawn receiver front end alone: DRC, LVS, extraction and the offset row on the extracted netlist. Each run's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason and best figure. CI (`.ci/run`) installs what the project uses, runs `make test` and `make layout`, then both sign-off configurations whole, and prints `signoff/pending`.
 
 ## Documents
 
@@ -189,4 +218,5 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 - `doc/crossed_corners.rst`: the block benches at the crossed corners.
 - `doc/channel_loss.png`: transfer and pulse response of the channel model.
 - `doc/training_trace.png`, `doc/model_eye.png`: bring-up and data eye on the model at tt.
+- `doc/rx_afe_layout.png`: the drawn receiver front end (`make layout_png`).
 - `doc/flow_rx_top.png`: the memory die's logic routed by the stock OpenROAD flow (`python3 -m akesil.flow`).
