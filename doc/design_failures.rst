@@ -320,3 +320,19 @@ Front end re-timed for the drawn loads
    24 replayed edges, and on the schematic it failed from 52.5 mV. It was not adopted. The
    next step is the layout: each detector with its restoring stages, nand, blanking node and
    the latch in one cluster, so that those nets are local wires of 1 to 2 fF.
+
+Detector cluster drawn for short nets
+   A third attempt kept the re-timed front end with its detector mirror lowered to 0.675 of
+   the diode (Mpm, Mnm 2.7u; Mpe, Mne 2.4u, so the mirror with hysteresis off stays 1.3:1) and
+   re-placed the pass gates, the local inverter and the latch over the restoring stages. It
+   passed DRC, LVS and the offset row (3217 um2, 240 fF), but the detector-to-latch nets still
+   carry 7 to 13 fF, mostly the device-level Metal1 and Metal2 of the tall fingers and their pin
+   columns (po alone couples 2.6 fF to the tail node through the pair's drain strips). On its
+   extraction the sense bench at tt recovered 52.5 to 62.2 mV, missed 45.5 mV, and the model's
+   characterisation missed 6 of 23 replayed edges: a pulse of 0.85 times the lane's is missed
+   and one of 1.3 times it gives a false edge about 1 ns later. Not adopted. After the chain the
+   trailing tail is about 0.47 of the leading lobe, and one detection threshold covers lobes
+   within a ratio of about 1.2 to 1.3 only; a blanking that stretches with the detection also
+   blocks the opposite pulse one bit later on alternating data. A wider window needs a blanking
+   that covers the whole tail whatever the pulse's size without stretching, or a threshold
+   that follows the pulse, not a resized layout.
