@@ -79,9 +79,12 @@ The drawn block is not yet back in the models configuration, which still simulat
 schematic of rx_afe. On its extraction the sense bench at tt recovers no leading lobe
 error-free from 25.7 to 88.9 mV (design runs outside CI), because the detector-to-latch nets
 carry 4 to 11 fF of wiring where the schematic assumed 0 to 1 fF, and lone pulses no longer
-set the latch in time. A re-timed front end recovered 45.5 to 52.5 mV on its own extraction,
-too narrow for the model's characterisation (`doc/design_failures.rst`). The next layout places
-each detector with its restoring stages, nand, blanking node and the latch in one cluster.
+set the latch in time. A front end re-timed for the drawn loads recovered 45.5 to 52.5 mV on
+its own extraction, and the same with a lower detector mirror and the detector and latch
+re-placed 52.5 to 62.2 mV, both too narrow for the model's characterisation
+(`doc/design_failures.rst`). One detection threshold after the chain covers lobes within a ratio
+of about 1.2 to 1.3 only, and its blanking stretches with the detection, so a wider window needs
+a blanking or a threshold that follows the pulse rather than a resized layout.
 
 ## Bring-up logic and model
 
