@@ -171,8 +171,13 @@ the cell was last changed.
 | delay step, largest, from the bit weights (ps) | schematic, delay | | 24.9 | 25.9 | 20.3 | 17.2 | at most 30 at ss |
 | delay range, code 0 to 63 (ps) | schematic, delay | | 1550 | 1606 | 1154 | 1094 | at least 1000 at ff |
 
-The sign-off's fault runs caught both planted slips: the logic fault fails logic_bench, and
-the delay cell's unit capacitors at a quarter of their width fail delay_range.
+The sign-off's fault runs plant four slips in copies of the project: the logic fault fails
+logic_bench, the delay cell's unit capacitors at a quarter of their width fail delay_range, the
+deserialiser flop's keeper drawn ten times wider fails deserialiser_errors (88 errors of 184 bits
+at every corner, design runs), and the last gain stage's pmos drawn at half width fails the LVS of
+signoff/rx_afe.toml. A fifth, the retiming flop's tail drawn ten times longer, moves the window
+centre to 67.6 ps at tt but leaves ss_hot unmeasured, so the sign-off does not count it as caught
+and it is listed in `signoff/pending`.
 
 The lane's PRBS transient (173.8 ns) took 1424 s of one core at tt in the CI run above, about
 8.2 s a simulated nanosecond against the 4 s that the CPU budget allows, and the whole lane
