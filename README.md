@@ -31,15 +31,20 @@ The received pulse is a doublet, a leading lobe of the transition's sign followe
 trailing lobe of equal area, so every linear front end leaves an opposite excursion of about a
 third of its peak. rx_afe therefore keeps its state in logic rather than in an analog latch.
 
-| Stage | Circuit | Figure at tt (design run, schematic) |
+| Stage | Circuit | Figure at tt (schematic) |
 |---|---|---|
 | termination | 2 x 100 ohm rppd to a replica of the gain inverters | input common mode at their trip point |
-| gain | two pairs of a transconductance inverter (4u/8u) into an inverter with a 2.4 kohm rppd feedback resistor | gain 10 at 3 GHz |
-| detectors | one mirror-loaded comparator for each sign, mirror 0.61:1 | thresholds +-5.3 mV input-referred (DC) |
-| blanking | an accepted detection of one sign blocks the other for the trailing lobe | about 250 ps |
+| gain | two pairs of a transconductance inverter (4u/8u) into an inverter with a 2.4 kohm rppd feedback resistor | gain 10 at 3 GHz (1) |
+| detectors | one mirror-loaded comparator for each sign, mirror 0.61:1 | thresholds +4.83 / -4.84 mV input-referred (2) |
+| blanking | an accepted detection of one sign blocks the other for the trailing lobe | ends 401 ps after the detection (3) |
 | latch | NAND latch set by the positive and reset by the negative detector | |
-| trim | reset from the complement of the positive detection, mirror 1.3:1 | trip 0.3 mV from the thresholds' centre |
-| rx_trim_dac | sign and five binary bits of 0.3u x 1.3u sinks biased from a quarter-size replica of the first inverter | step 2.6 to 3.0 mV (2.0 to 4.5 mV over the five corners and ten mismatch samples, offset bench in CI) |
+| trim | reset from the complement of the positive detection, mirror 1.3:1 | trip 0.3 mV from the thresholds' centre (1) |
+| rx_trim_dac | sign and five binary bits of 0.3u x 1.3u sinks biased from a quarter-size replica of the first inverter | step 2.81 to 3.28 mV over ten mismatch samples (4) |
+
+1. Design run before the pairs were drawn in fingers, not repeated since.
+2. Slow transient ramp of 0.1 mV/ns in the model's characterisation (`model/characterise.py`), design run with the pairs in fingers.
+3. Design runs with the pairs in fingers. The model fits 425 ps, counted from the end of the detection, at tt.
+4. Offset bench, `signoff sim signoff/akesil.toml offset --corner C` outside CI with the pairs in fingers. Over the five corners the step is 2.23 to 5.39 mV, largest at ss_cold, leaving aside one ff_hot sample whose trim ends at full scale.
 
 With hyst_en low the receiver compares without hysteresis, which the offset search uses. The
 plan disables hysteresis by switching extra diode loads across a cross-coupled pair. rx_afe
@@ -70,10 +75,13 @@ the rows and carry the supplies, and every port is labelled in the top cell. The
 schematic.
 
 `signoff run signoff/rx_afe.toml`, a configuration of kind analog that holds rx_afe alone,
-passes (SIGNOFF PASS, run on the working tree before CI): zero DRC errors in the kit's KLayout deck, an LVS match, and the offset bench on the
-extraction with the schematic trim DAC as its fixture (worst trimmed offset -4.26 mV at ss_cold
-of 10 samples at tt, ss_cold and ff_hot). The block is 47.2 x 60.9 um (2872 um2) with 227 fF of
-extracted wiring. The layout fault (the last gain stage's pmos drawn at half width) fails its LVS.
+ended SIGNOFF PASS in the CI run of commit ff6a2a6: zero DRC errors in the kit's KLayout deck,
+an LVS match, and the offset bench on the extraction with the schematic trim DAC as its fixture
+(worst trimmed offset -4.26 mV at ss_cold of 10 samples at tt, ss_cold and ff_hot, in a run on
+the working tree before CI). Note that this configuration holds the offset row only. No data,
+sensitivity or timing row is judged on the extraction, and the extraction does not carry data
+(below). The block is 47.2 x 60.9 um (2872 um2) with 227 fF of extracted wiring. The layout
+fault (the last gain stage's pmos drawn at half width) fails its LVS.
 
 The drawn block is not yet back in the models configuration, which still simulates the
 schematic of rx_afe. On its extraction the sense bench at tt recovers no leading lobe
@@ -134,7 +142,9 @@ in `signoff/pending`. Figures marked schematic are ngspice runs of the transisto
 (the drawn receiver's extraction does not carry data yet, so the lane runs its schematic), and
 figures marked model come from the real-number model. Figures marked (d) come from
 `signoff sim signoff/akesil.toml BENCH --corner C` runs made outside CI on the present sizes of
-rx_afe, whose pairs are drawn in two fingers. The others come from the whole sign-off run of
+rx_afe, whose pairs are drawn in two fingers. Figures marked (f) come from the CI run of commit
+ff6a2a6 on the same sizes (`.ci/run` on a clean clone, SIGNOFF OPEN with 21 of 33 spec items
+passed and 3 of 4 faults caught). The others come from the whole sign-off run of
 `.ci/run` on a clean clone of commit 75c46f2 (`signoff run signoff/akesil.toml`, SIGNOFF OPEN, 36
 minutes on 8 cores), before that split. A corner left blank is one at which that bench does not
 run, and "design run" marks a run of the bench's own module outside the sign-off, made once after
@@ -142,19 +152,19 @@ the cell was last changed.
 
 | Figure | Source, bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | schematic, lane | 0 of 280 (d) | no codes (model not characterised) | no codes | no codes | no codes (training found no eye) | 0, at least 254 |
+| PRBS7 bit errors, bits compared | schematic, lane | 0 of 280 (d) | no codes (model not characterised) | no codes (model not characterised) | no codes (training found no eye) (f) | no codes (training found no eye) | 0, at least 254 |
 | trim codes, clock delay code (data at 32) | model, lane | 32, 32, 20 (d) | | | | | |
 | nearest data transition before / after the sampling edge (UI) | schematic, lane | 0.39 / 0.28 (d) | | | | | at least 0.2 at ss |
 | energy, data bit with its whole clock path (pJ/bit) | schematic, lane | 13.36 (10.59 transmit, 2.78 receive) (d) | | | | | at most 15 |
 | received leading lobe, smallest (mV) | schematic, lane | 49.3 (d) | | | | | |
 | pulse, model over transistors | model and schematic, lane | 1.02 (d) | | | | | 0.8 to 1.2 |
 | retiming margin, model over transistors | model and schematic, lane | 1.46 (0.404 / 0.277 UI) (d) | | | | | 0.8 to 1.2 |
-| training time (word clocks) | model, model | 3852 (d) | stops | stops | stops | 3836, no eye | at most 4096 (stretch) |
-| trained margin before / after the edge (UI) | model, model | 0.439 / 0.420 | stops | stops | stops | 0 / 0 (no eye) | at least 0.2 at ss |
+| training time (word clocks) | model, model | 3852 (d) | stops | stops | no eye (f) | 3836, no eye | at most 4096 (stretch) |
+| trained margin before / after the edge (UI) | model, model | 0.439 / 0.420 | stops | stops | no eye (f) | 0 / 0 (no eye) | at least 0.2 at ss |
 | error-rate estimate (log10), noise, jitter, over 2552 bits | model, model | -51.4 at 0.152 mV and 1.73 ps rms | | | | | at most -12 (stretch) |
 | logic bench failures, cases, unknown outputs | model, logic | 0, 12, 0 | | | | | 0, at least 4, 0 |
 | routing violations, setup slack at slow, hold slack at fast (ns), both logic tops | stock OpenROAD flow, flow | 0, 0.652, 0.105 | | | | | 0, at least 0, at least 0 |
-| trimmed / untrimmed offset, worst of 10 samples (mV) | schematic, offset | -2.93 / -11.37 (d) | -2.30 / -11.45 (d) | -4.80 / -45.35 (d) | 6.21 / -13.48 (d) | 3.40 / -12.31 (d) | within 10 |
+| trimmed / untrimmed offset, worst of 10 samples (mV) | schematic, offset | -2.93 / -11.37 (d) | -2.30 / -11.45 (d) | -4.80 / -45.35 (d) | 6.21 / -13.48 (d) | 3.40 / -12.31 (d) | within 10, met at every corner (f) |
 | trim step (mV) | schematic, offset | 2.81 to 3.28 (d) | 2.23 to 2.66 (d) | 3.95 to 5.39 (d) | 0.08 to 3.52 (d) | 3.44 to 4.06 (d) | at most 4 (design) |
 | 40 mV sensitivity run, errors of 127 bits | schematic, sense | 38 (d) | 127 | 127 | 127 | 64 | 0 at ss |
 | recovered leading lobe, smallest to largest (mV) | schematic, sense | 52.5 to 62.2 (d) | none | none | none | 25.7 | at most 32 at ss, at least 73 at ff |
@@ -177,10 +187,12 @@ deserialiser flop's keeper drawn ten times wider fails deserialiser_errors (88 e
 at every corner, design runs), and the last gain stage's pmos drawn at half width fails the LVS of
 signoff/rx_afe.toml. A fifth, the retiming flop's tail drawn ten times longer, moves the window
 centre to 67.6 ps at tt but leaves ss_hot unmeasured, so the sign-off does not count it as caught
-and it is listed in `signoff/pending`.
+and it is listed in `signoff/pending`. No circuit fault moves a row of the model yet, although
+the specification asks that one of them does, because each of the model's rows is missed or
+has no figure at some corner where it is held (pending row fault_circuit_pulse).
 
-The lane's PRBS transient (173.8 ns) took 1424 s of one core at tt in the CI run above, about
-8.2 s a simulated nanosecond against the 4 s that the CPU budget allows, and the whole lane
+The lane's PRBS transient (173.8 ns) took 1424 s of one core at tt in the CI run of commit
+75c46f2, about 8.2 s a simulated nanosecond against the 4 s that the CPU budget allows, and the whole lane
 bench at tt, with the model's characterisation and training before it, took 32 minutes. Design runs of 36 ns at tt measured 12.95 s/ns with the former settings and 7.09 s/ns with the
 KLU solver, the supplies ramped from zero, behavioural word and aggressor sources and saved
 probes, with crossings within 3.5 ps. Device evaluation is 90% of the time, and rx_delay's
@@ -194,14 +206,18 @@ of 0.039 (128 pH) to the facing coil, -0.0045 to the coplanar neighbour and -0.0
 
 `python3 budget/link_budget.py` prints the link budget from the coil current through the
 coupling, the receive coil and the front end's shaping to the latch margin and the energy per
-bit at tt, ss_hot and ff_cold, each figure marked model or schematic with its source. Its
-pulse and energy lie within 5% of the lane at tt. Its retiming margin (0.43 UI) is 35% above the
-lane's 0.317 UI, because the model's front end has neither the later rising edges nor the
-clock lane's duty-cycle error of the transistors, and the test that holds it to the lane stays
-in as a listed miss.
+bit at tt, ss_hot and ff_cold, each figure marked model or schematic with its source. At tt
+its leading lobe is 50.1 mV against the lane's 49.3 mV, and its energy 14.19 pJ/bit against the
+lane's 13.73 pJ/bit (both lane figures from the CI run of commit 75c46f2).
+`tests/test_link_budget.py` holds the lobe and the energy within 20% of those lane figures. Its
+retiming margin (0.43 UI) is 35% above the lane's 0.317 UI, because the model's front end has
+neither the later rising edges nor the clock lane's duty-cycle error of the transistors, and the
+test that holds it to the lane stays in as a listed miss.
 
 Outside the locked corners, every block's shortest bench ran at six crossings of process,
-supply, temperature and passives (`make crossed`, `doc/crossed_corners.rst`).
+supply, temperature and passives (`make crossed`, `doc/crossed_corners.rst`). Every block but the
+receiver front end met the rows of its nearest locked corner there. The front end fails at five
+of the six crossings.
 
 ## Using it
 
