@@ -9,6 +9,13 @@ transition, the receiver recovers NRZ from the induced pulses, and a delay train
 bring-up logic puts the forwarded clock in the middle of the bit for double-edge retiming
 flops.
 
+Until this datasheet is regenerated, its results come from the CI run of commit 75c46f2
+(``.ci/run`` on a clean clone, ``signoff run signoff/akesil.toml``) on the schematic netlists of
+that commit, in which the gain and detector pairs of rx_afe are single devices. Since then the
+pairs are drawn in two fingers. Where this datasheet gives a figure of the fingered schematic,
+it names the CI run of commit ff6a2a6 or the ``signoff sim`` run outside CI that made it. The
+drawn block's area is from its extracted layout.
+
 This datasheet describes the IP as built and measured. Every figure says whether it comes from
 the real-number model, the schematic or an extracted layout, and names its run. The receiver
 front end is drawn and passes DRC and LVS, but its extraction does not yet carry data, so every
@@ -154,7 +161,7 @@ Results
 
 All transistor figures below are from the schematic, in the sign-off run of ``.ci/run`` on a
 clean clone of commit 75c46f2 (``signoff run signoff/akesil.toml``); model figures are from the
-same run. A short transient proves no low error rate: the bit counts are those simulated.
+same run, except the one marked (1). A short transient proves no low error rate: the bit counts are those simulated.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +267,7 @@ same run. A short transient proves no low error rate: the bit counts are those s
      - 3843
      - stops
      - stops
-     - stops
+     - no eye (1)
      - 3836, no eye
      - at most 4096
    * - logic bench failures, cases, unknown outputs
@@ -280,10 +287,18 @@ same run. A short transient proves no low error rate: the bit counts are those s
      -
      - 0, at least 0, at least 0
 
-"Not run" means that the lane bench stops before its PRBS run at that corner: the model cannot
-be characterised at ss_hot, ss_cold and ff_hot, where the front end detects none of its
-corner's pulses or does not hold with hysteresis, and training finds no eye at ff_cold. The
-README carries the block figures (serialiser, delay cell, flops, deserialiser) at every corner.
+"Not run" means that the lane bench stops before its PRBS run at that corner. The model cannot
+be characterised at ss_hot and ss_cold, where the front end detects none of its corner's
+pulses. At ff_cold training on the model finds no eye. At ff_hot the model could not be
+characterised in this run, because the latch did not hold with hysteresis on. With the pairs in
+fingers it is characterised there, and training finds no eye, as at ff_cold (1).
+
+(1) CI run of commit ff6a2a6, model bench, model characterised on the fingered schematic.
+
+On the fingered schematic the trimmed offset is within 10 mV at every corner (worst 6.21 mV at
+ff_hot of 10 samples, offset bench, ``signoff sim`` outside CI), and the CI run of commit ff6a2a6
+holds offset_trimmed met at all five corners. The README carries the figures of the fingered
+schematic and the block figures (serialiser, delay cell, flops, deserialiser) at every corner.
 
 Error-rate estimate
 -------------------
@@ -300,7 +315,8 @@ Energy and area
 The lane takes 13.73 pJ a bit at tt for the data bit with its whole clock path, 10.59 pJ on the
 transmitting die and 3.15 pJ on the receiving die (lane bench, schematic). The coil driver takes
 7.09 pJ a transition, of which 5.76 pJ is the series capacitor's 2 C VDD^2. rx_afe draws
-1.53 mA at tt (sense bench). The logic routed by the stock flow takes 4,119 um2 on the logic die
+1.53 mA at tt (sense bench), and 1.21 mA with its pairs in fingers (sense bench, CI run of
+commit ff6a2a6). The logic routed by the stock flow takes 4,119 um2 on the logic die
 (tx_top, 181 cells) and 43,809 um2 on the memory die (rx_top, 2,467 cells). The drawn receiver
 front end, rx_afe, is 47.2 x 60.9 um (2,872 um2, extracted layout, ``signoff run
 signoff/rx_afe.toml``); the other analog blocks are not drawn, so their area is not known yet.
@@ -318,15 +334,13 @@ Unmet rows
        corners
    * - sensitivity, 40 mV at ss
      - 127 errors in 127 bits at ss_hot and ss_cold
-   * - trimmed offset within 10 mV
-     - met at tt, ss_hot and ss_cold; 25.6 mV at ff_hot and 7.2 mV at ff_cold, with the trim at
-       full scale in 3 and 2 of 10 samples
    * - model against transistors, pulse and margin
-     - 1.02 and 1.32 at tt; not run at the other corners
+     - 1.02 and 1.32 at tt (1.46 on the fingered schematic, ``signoff sim`` outside CI); not run at
+       the other corners
    * - smallest recovered lobe at ss, largest at ff (project rows)
      - none at ss; 25.7 mV at ff_cold, none at ff_hot
    * - trained margin on the model at ss (project rows)
-     - 0.439 / 0.420 UI at tt; the model stops at ss
+     - 0.439 / 0.420 UI at tt; the model cannot be characterised at ss
    * - driver energy a transition at tt (project row)
      - 7.09 pJ against 6.8 pJ
 
