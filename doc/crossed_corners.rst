@@ -144,8 +144,9 @@ coil model         coil         ff_cold_wcs  srf_ghz           7.105 GHz   coil_
 Findings
 --------
 
-Every block worked at every crossing, and every figure met the row of its nearest locked
-corner. No cell was changed for these runs.
+Every block in the table above worked at every crossing, and every figure met the row of its
+nearest locked corner where that corner carries one. The receiver front end, whose benches ran
+afterwards, fails at five of the six crossings (below). No cell was changed for these runs.
 
 - The delay step is closest to its bar: 28.8 ps at ss_cold_bcs and 27.1 ps at ss_hot_bcs,
   against at most 30 ps. Both crossings have slow devices with best-case resistors and
@@ -169,20 +170,19 @@ NAME``) ran its 40 mV run and its search over the coupling, 127 bits of PRBS7 a 
 schematic design runs of the committed benches, with the cells as at commit 6514548, in
 ``build/sim/crossed_afe/``.
 
-===========  ==========  ==========  =====  ========  ===============  ==================  ========
-Crossing     Untrimmed   Trimmed     Code   Step      40 mV run        Error-free lobes    rx_afe
-             (mV)        (mV)               (mV)      (errors of 127)  (mV)                (mA)
-===========  ==========  ==========  =====  ========  ===============  ==================  ========
+===========  ==========  ==========  =====  ========  ===============  ===================  ========
+Crossing     Untrimmed   Trimmed     Code   Step      40 mV run        Error-free lobes     rx_afe
+             (mV)        (mV)               (mV)      (errors of 127)  (mV)                 (mA)
+===========  ==========  ==========  =====  ========  ===============  ===================  ========
 ss_cold_hv   -0.43       -0.43       0      3.16      127              none (25.7 to 88.9)  0.75
-ff_hot_lv    0.98        0.98        0      2.19      0                35.3 to 81.0        2.87
+ff_hot_lv    0.98        0.98        0      2.19      0                35.3 to 81.0         2.87
 ss_hot_bcs   -1.68       -1.68       0      2.30      127              none (25.7 to 88.9)  0.87
 ss_cold_bcs  -23.32      -3.63       -5     3.71      127              none (25.7 to 88.9)  0.27
 ff_hot_wcs   5.20        4.10        31     -0.16     127              none (25.7 to 88.9)  4.29
-ff_cold_wcs  0.82        0.82        0      3.36      56               25.7 only           3.18
-===========  ==========  ==========  =====  ========  ===============  ==================  ========
+ff_cold_wcs  0.82        0.82        0      3.36      56               25.7 only            3.18
+===========  ==========  ==========  =====  ========  ===============  ===================  ========
 
-The front end fails at five of the six crossings, as it fails at ss_hot, ss_cold and ff_cold
-of the locked corners. The sensitivity row (0 errors at 40 mV) and the window rows (at most
+The front end fails at five of the six crossings, as it fails at every locked corner but tt. The sensitivity row (0 errors at 40 mV) and the window rows (at most
 32 mV at ss, at least 73 mV at ff) are missed wherever it fails, and met only at ff_hot_lv,
 where fast devices at 1.14 V and 125 C give a window of 35.3 to 81.0 mV (+-39% of its
 centre) at 2.87 mA. The failures add two cases to the locked corners' own:
@@ -192,7 +192,9 @@ centre) at 2.87 mA. The failures add two cases to the locked corners' own:
   brings it to -3.6 mV with code -5.
 - At ff_hot_wcs the trim does not work: a higher code moves the trip point by -0.16 mV, the
   search ends at full scale with the sign unchanged, and every run of the sense bench gives
-  127 errors. ff_hot of the locked corners trims and recovers 32.5 to 70.3 mV.
+  127 errors. At ff_hot of the locked corners a design run with the trim at code 0 recovered
+  32.5 to 70.3 mV, but the sense bench at its trimmed code recovers nothing there (CI run of
+  commit 75c46f2).
 
 At ff_cold_wcs the output is the inverted data one bit late from 52.5 mV up, as at ff_cold.
 Every failing case is a row of ``signoff/pending`` under the receiver front end
