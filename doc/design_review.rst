@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and worked concrete
-cases by reading and arithmetic. A second reading of the plan against the specification added
-three cases. Each case below is a fault shown in the plan, with what we changed and the test or
-run that covers it. A row whose test is not written yet says so.
+These tables hold the findings of the reviews of the plan as the project received them, each
+with its failing case, its severity, the fix we took and the test or run that covers it. Three
+cases of a second reading of the plan against the specification came with the first findings.
+Where the covering row is not met yet, or its bench is not built, the table says that it is open
+in ``signoff/pending`` and does not count it as covered.
 
 Findings of the first review
 ----------------------------
@@ -21,19 +22,25 @@ Findings of the first review
      - blocks the lane
      - 2 pF decoupling capacitor, a transmit loop of about 90 ohm, about 200 ohm termination and at
        most 100 fF across the receive input.
-     - ``rx_pulse_mv`` and ``rx_trail_mv`` of the txdrv bench at ss_hot, ss_cold and ff_hot in the
-       sign-off (schematic), and ``pulse_mv`` of the lane bench once the lane runs. The test that
-       holds the link budget script to the simulated pulse is not written yet, because the budget
-       script is not built.
+     - ``test_received_pulse_within_20_percent_of_lane`` in ``tests/test_link_budget.py`` holds
+       the leading lobe of ``budget/link_budget.py`` (50.1 mV at tt, model) within 20% of the
+       lane's 49.3 mV (CI run of commit 75c46f2, schematic). The lane prints the lobe as
+       received_pulse, a stretch row with no limit, and model_pulse holds the model against it
+       (1.02 at tt, open in ``signoff/pending`` at the other corners, where the lane does not
+       run). The txdrv bench prints ``rx_pulse_mv`` and ``rx_trail_mv`` at tt, ss_hot, ss_cold
+       and ff_hot, but no row holds them.
    * - 2. The latch threshold sits inside the trailing lobe plus offset, so a run of ones reads as zeros.
      - blocks the lane
      - Threshold 30 mV +-5 mV input-referred, trim step at most 4 mV at the lowest-gain corner.
      - The lane at tt (errors), the sense bench (the 40 mV pulse at ss_hot and ss_cold, the
        smallest and largest recovered leading lobe) and the offset bench (trimmed offset over ten
-       mismatch samples at every corner), both in the sign-off. Recorded lane runs at tt with the
-       data lane's trim one step off the trained code fail in both directions (115 errors in
-       277 bits at +1, the preamble lost at -1), so the front end's window at tt is narrower
-       than one trim step (pending); the runs at ff_cold wait for training there. The measured
+       mismatch samples at every corner), both in the sign-off. offset_trimmed is met at every
+       corner in the CI run of commit ff6a2a6, and the sense bench's rows are open in
+       ``signoff/pending`` (sensitivity, sensitivity_smallest, sensitivity_largest). Recorded
+       lane runs at tt with the data lane's trim one step off the trained code fail in both
+       directions (115 errors in 277 bits at +1, the preamble lost at -1), so the front end's
+       window at tt is narrower than one trim step, open in ``signoff/pending``
+       (trim_off_by_one). The runs at ff_cold wait for training there. The measured
        trailing lobe is larger than planned (0.44 of the leading lobe), which the design failures
        note records.
    * - 3. Bridge on-resistance spreads 1.8 times over corners, so one sizing cannot damp the loop
@@ -41,8 +48,12 @@ Findings of the first review
      - blocks the lane at ss or ff
      - A series rppd resistor sets the loop resistance, the bridge adds at most 20 ohm at tt and
        the predriver gives edges of at most 50 ps at the slow corner.
-     - The txdrv bench (peak current, loop damping, open-circuit pulse) at ss_hot, ss_cold and
-       ff_cold, recorded in the datasheet; coil_current and driver_static rows in CI.
+     - coil_current at ss_hot and ss_cold (15.49 and 16.85 mA) and driver_static at ff_hot
+       (4.43 uA) of the txdrv bench in the sign-off (schematic, CI run of commit 75c46f2). The
+       sign-off runs txdrv at tt, ss_hot, ss_cold and ff_hot, never at ff_cold, where only a
+       design run exists. The bench prints the loop damping and the open-circuit pulse, but no
+       row holds them and the datasheet does not give them. ``budget/link_budget.py`` prints the
+       damping of txdrv design runs (1.07 at tt, 1.22 at ss_hot, 0.91 at ff_cold).
    * - 4. The receiving die cannot turn the transmitter off during trim.
      - blocks trim in a real stack
      - tx_seq holds the drivers off for 1,024 word clocks after reset; offset_cal first checks
@@ -58,7 +69,8 @@ Findings of the first review
      - blocks at ss
      - Every tx_mux2 retimes both inputs on its own clock, the late one through a latch.
      - The serialiser bench ``ser`` (bit order and narrowest bit at the driver input) at tt,
-       ss_hot, ss_cold and ff_cold in the sign-off: no errors, narrowest bit 479.5 ps.
+       ss_hot, ss_cold and ff_cold in the sign-off: no errors, narrowest bit 479.6 ps at ss_hot
+       (CI run of commit 75c46f2, schematic).
    * - 7. A kit flop samples about 100 ps before its edge.
      - blocks retime_hold
      - rx_flop is a sense-amplifier flop with its window within +-25 ps of its edge.
@@ -101,7 +113,8 @@ Cases of the second reading
      - The lane netlist carries the data-path delay cell, and the lane runs with the clock code
        that delay_search found on the model at the same corner. The drift run (train at one end of
        supply and temperature, sample at the other) is not built, because the model cannot be
-       characterised at the slow corners with the present receiver front end.
+       characterised at the slow corners with the present receiver front end, and is open in
+       ``signoff/pending`` (drift_run).
    * - 2. A closure narrower than a delay step can fall between codes, so the longest clean run
        merges two eyes and its centre lands on a transition.
      - training reports done with no margin
@@ -117,9 +130,12 @@ Cases of the second reading
      - The trim step is at most 4 mV input-referred at the lowest-gain corner, and the offset
        search of the benches keeps offset_cal's rule.
      - The offset bench finds its code by offset_cal's rule over ten mismatch samples at every
-       corner and prints the step (2.0 to 4.5 mV over the corners in the CI run of commit 75c46f2, schematic). With an
-       operating point the last decision between the two neighbouring codes always keeps the
-       search's code, so the trim ends within one step, not half (pending, with its figures).
+       corner and prints the step (2.0 to 4.5 mV over the corners in the CI run of commit
+       75c46f2, and 2.23 to 5.39 mV with the pairs in fingers in ``signoff sim`` runs outside CI,
+       schematic). The step exceeds 4 mV at ss_cold, open in ``signoff/pending`` (trim_ff). With
+       an operating point the last decision between the two neighbouring codes always keeps the
+       search's code, so the trim ends within one step, not half, open in ``signoff/pending``
+       (trim_half_step).
 
 Findings of the review of the revised receiver plan
 ---------------------------------------------------
@@ -148,17 +164,26 @@ Findings of the review of the revised receiver plan
    * - 11. Blanking of 250 ps at ff_cold overruns the UI at ss_hot.
      - blocks the lane
      - Blanking starts from an accepted detection and ends when a node charged by a weak pmos
-       recovers, about 250 ps at tt.
-     - The lane at tt (errors and bits, where a stopped clock reads as errors, unit test of the bit
-       comparison). The blanking time at ff_cold and ss_hot is not measured yet, and the lane at
-       ss_hot and ss_cold fails with the receiver as it is.
-   * - 12. The trained clock sits half a UI of unmatched delay from the data.
+       recovers, about 400 ps after the detection at tt (401 ps, design runs on the schematic).
+       The plan's bound of 200 ps at ff_cold was replaced by 280 to 420 ps at every corner
+       (finding 16).
+     - The lane's bit count is the bits sent less the latency, so a stopped clock reads as errors
+       (``test_stopped_recovered_clock_reads_as_errors`` in ``tests/test_lane.py``). The lane at
+       ss_hot and ss_cold and the blanking at every corner are open in ``signoff/pending``
+       (prbs7_corners, blanking_time).
+   * - 12. Trained at one end of supply and temperature, the clock edge moves about 88 ps at the
+       other, because half a UI of its delay cells is not matched by the data chain, and 0.3 UI
+       of margin falls to 0.12 UI. The trim drifts the same way when the step does not follow
+       gm1.
      - degrades margin
-     - The trim DAC is biased from a quarter-size replica of the first inverter, so the step
-       follows the first stage's transconductance (2.3 to 3.8 mV over corners in design runs of the nominal cell, schematic).
-     - The offset bench's drift case (`python3 -m akesil.offset --drift ss --seed 1`, outside CI)
-       trimmed at 1.26 V and -40 C to -1.60 mV and read +1.76 mV at 1.14 V and 125 C with the same
-       code. The drift bench of the lane is not built (second reading, case 1).
+     - A drift run trains at one end and runs PRBS7 at the other, and prints the margin that is
+       left. The timing budget carries up to 90 ps of drift. The trim DAC is biased from a
+       quarter-size replica of the first inverter, so its step follows gm1. Locking the half-UI
+       delay to the recovered clock's period is beyond the specification.
+     - The drift run of the lane is not built and is open in ``signoff/pending`` (drift_run). The
+       offset bench's drift case (``make offset_drift``, outside CI, schematic, at commit 6514548
+       before the pairs were drawn in fingers) trimmed at 1.26 V and -40 C to -1.60 mV and read
+       +1.76 mV at 1.14 V and 125 C with the same code.
    * - 13. The CPU budget covered one configuration.
      - degrades CI time
      - The deserialiser's sixteen kit flops are replaced by rx_dff, the lane takes its codes from
@@ -173,6 +198,103 @@ Findings of the review of the revised receiver plan
      - The txdrv bench's energy a transition at tt (7.09 pJ, over the 6.8 pJ allotment, pending
        with its reason and three attempts), rx_afe's supply current in the sense bench, and the
        lane's energy row at tt.
+
+Findings of the review of the receiver over corners
+---------------------------------------------------
+
+Findings 15 and 16 come from a window study of the first front end's failures: each corner's
+measured doublets superposed for 254 bits of PRBS7 with both aggressors, through ideal chains
+into an ideal detector with blanking. Findings 17 to 20 come from a review of the revised
+receiver plan worked through the same study. They are covered by the afe bench
+(``akesil/afe.py``) and its rows at all five corners: afe_pole (dominant pole at most 80 ps),
+afe_pole_ratio (second pole at least three times faster), afe_pulse_gain (within +-20% of its tt
+value), afe_threshold_pos and afe_threshold_neg (13 to 23 mV input-referred), and afe_blank_set
+and afe_blank_reset (280 to 420 ps). None of these rows has been met in a sign-off run yet, so
+each is given below as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15. Two free-running inverter pairs of gain 2 have poles of 29 ps at ff_hot and 103 ps at
+       ss_cold. With 250 to 350 ps of blanking the thresholds good at all five corners are 20 to
+       30 mV at best, and the first front end's thresholds of about 5 mV lie below them, so the
+       slow tail fires the other detector at ff_cold and the pulse gain falls below one at
+       ss_cold.
+     - blocks every corner but tt
+     - One dominant pole between the coil and the decision, held over corners, with its bias set
+       for ss_cold (a current-limited rail from a reference, forward bias of the pmos wells), and
+       thresholds near 18 mV input-referred.
+     - afe_pulse_gain, afe_pole, afe_pole_ratio, afe_threshold_pos and afe_threshold_neg at every
+       corner. The sense bench's sensitivity, sensitivity_bits and sensitivity_level at ss_hot and
+       ss_cold, sensitivity_smallest at ss_hot and ss_cold, and sensitivity_largest at ff_hot and
+       ff_cold. Open in ``signoff/pending`` (receiver_corners, sensitivity,
+       sensitivity_smallest, sensitivity_largest).
+   * - 16. In the study 500 ps of blanking, counted from the end of the detection, fails at every
+       corner for every chain. The clock lane sends a pulse of the other sign 500 ps after each
+       one, so the recovered clock stops. The first front end blanks for about 400 ps at tt
+       (401 ps, design runs on the schematic), with inverter delays that grow at the slow corners.
+     - blocks the slow corners
+     - Blanking of 280 to 420 ps after the detection ends, at every corner.
+     - afe_blank_set and afe_blank_reset at every corner, and the lane at ss_hot and ss_cold,
+       where a stopped clock reads as errors (``tests/test_lane.py``). Open in
+       ``signoff/pending`` (blanking_time, prbs7_corners).
+   * - 17. A constant-gm reference holds transconductance, not current. A blanking delay
+       C dV / I of 350 ps at 25 C becomes 443 ps at -40 C and 268 ps at 125 C in weak inversion,
+       and 497 and 236 ps in strong inversion. At 497 ps the clock lane at ss_cold stops, and at
+       236 ps PRBS7 at ff_hot has 34 to 36 errors in 254 bits. A threshold made from that current
+       moves the same 1.7 to 2.1 times.
+     - blocks the slow and fast corners
+     - The blanking time is set by an rppd and cap_cmim time constant with its trip at a fixed
+       fraction of the supply (0.80 to 1.24 times over the kit's spread, centred near 345 ps).
+       The thresholds are ratios that track the chain's gain, and the constant-gm reference sets
+       the stages' speed only.
+     - afe_blank_set, afe_blank_reset, afe_threshold_pos and afe_threshold_neg at ss_hot,
+       ss_cold, ff_hot and ff_cold, as at tt. Open in ``signoff/pending`` (blanking_time,
+       receiver_corners).
+   * - 18. Behind a coupling capacitor neither the trim current at the first stage's output nor a
+       DC voltage at the coil reaches the detector. offset_cal then ends at full scale with the
+       sign unchanged and reports a failure at every corner, the offset bench finds no trip
+       point, and the model, which has a DC offset, trims normally and disagrees.
+     - blocks the offset row
+     - A detector made of inverters on the stages' rail stays DC-coupled. A detector behind a
+       coupling capacitor takes the trim current on its own side of it, and its offset is
+       measured with pulses, as half the difference of the two input-referred thresholds.
+     - The offset bench with ten samples at every corner: offset_trimmed (met at every corner by
+       the present DC-coupled front end, CI run of commit ff6a2a6), the trim step of at most
+       4 mV at ss_cold and the trim within half a step (both open in ``signoff/pending``,
+       trim_ff and trim_half_step). The logic bench's trim cases run on the model's committed tt
+       parameter set (``tests/cases/model_params_tt.svh``), which must be refitted whenever the
+       front end changes.
+   * - 19. The first revision's current-limited rail (ideal 100 uA reference, 2.1 to 2.6 GHz)
+       gives a gain-2 stage a pole of 121 to 150 ps. With 280 ps of blanking and a 13 mV
+       threshold, both inside the first rules, PRBS7 has 61 to 65 errors in 254 bits at tt and
+       126 to 127 at ff_hot and ff_cold. A threshold fixed for 18 mV at tt reads 21 mV at
+       ss_cold, and 24 mV with 3 mV of trimmed offset.
+     - blocks every corner
+     - The dominant pole is at most 80 ps at every corner (a unity-gain frequency of at least
+       4 GHz for a stage gain of 2), any other pole is three times faster, and each threshold is
+       measured input-referred at every corner, tracking the gain or with the gain held within
+       +-10%.
+     - afe_pole, afe_pole_ratio, afe_pulse_gain, afe_threshold_pos and afe_threshold_neg at every
+       corner, and the sense bench. Open in ``signoff/pending`` (receiver_corners).
+   * - 20. The plan's model had no blanking. Without it, at the nominal victim and no aggressors,
+       an 18 mV threshold fails at ff_cold for any pole from 60 to 150 ps (57 to 127 errors in
+       254 bits), so training finds no clean run there and the model's margin cannot match the
+       transistors within 20%.
+     - degrades the model rows
+     - The model carries the chain's pole, both thresholds and a blanking time counted from the
+       end of each detection, each fitted at the corner (``model/afe_model.sv``,
+       ``model/characterise.py``). Its pole has unity gain and its thresholds are input-referred,
+       so the pulse gain has no parameter of its own. The committed tt set fits a 395 ps pole and
+       425 ps of blanking.
+     - model_pulse and model_margin at every corner: 1.02 and 1.46 at tt (``signoff sim``
+       outside CI, pairs in fingers), with model_margin missed and no figure at the other
+       corners. Open in ``signoff/pending`` (akesil:spec:model_pulse, akesil:spec:model_margin).
 
 Drawn receiver front end against its schematic
 ----------------------------------------------
