@@ -164,7 +164,8 @@ Findings of the review of the revised receiver plan
    * - 11. Blanking of 250 ps at ff_cold overruns the UI at ss_hot.
      - blocks the lane
      - Blanking starts from an accepted detection and ends when a node charged by a weak pmos
-       recovers, about 400 ps after the detection at tt (401 ps, design runs on the schematic).
+       recovers, about 400 ps after the detection at tt (401 ps after a reset, design runs on the
+       schematic).
        The plan's bound of 200 ps at ff_cold was replaced by 280 to 420 ps at every corner
        (finding 16).
      - The lane's bit count is the bits sent less the latency, so a stopped clock reads as errors
@@ -237,7 +238,7 @@ each is given below as open.
    * - 16. In the study 500 ps of blanking, counted from the end of the detection, fails at every
        corner for every chain. The clock lane sends a pulse of the other sign 500 ps after each
        one, so the recovered clock stops. The first front end blanks for about 400 ps at tt
-       (401 ps, design runs on the schematic), with inverter delays that grow at the slow corners.
+       (401 ps after a reset, design runs on the schematic), with inverter delays that grow at the slow corners.
      - blocks the slow corners
      - Blanking of 280 to 420 ps after the detection ends, at every corner.
      - afe_blank_set and afe_blank_reset at every corner, and the lane at ss_hot and ss_cold,

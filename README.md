@@ -36,7 +36,7 @@ third of its peak. rx_afe therefore keeps its state in logic rather than in an a
 | termination | 2 x 100 ohm rppd to a replica of the gain inverters | input common mode at their trip point |
 | gain | two pairs of a transconductance inverter (4u/8u) into an inverter with a 2.4 kohm rppd feedback resistor | gain 10 at 3 GHz (1) |
 | detectors | one mirror-loaded comparator for each sign, mirror 0.61:1 | thresholds +4.83 / -4.84 mV input-referred (2) |
-| blanking | an accepted detection of one sign blocks the other for the trailing lobe | ends 401 ps after the detection (3) |
+| blanking | an accepted detection of one sign blocks the other for the trailing lobe | blanking started by a reset ends 401 ps after its detection (3) |
 | latch | NAND latch set by the positive and reset by the negative detector | |
 | trim | reset from the complement of the positive detection, mirror 1.3:1 | trip 0.3 mV from the thresholds' centre (1) |
 | rx_trim_dac | sign and five binary bits of 0.3u x 1.3u sinks biased from a quarter-size replica of the first inverter | step 2.81 to 3.28 mV over ten mismatch samples (4) |
