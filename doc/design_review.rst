@@ -266,9 +266,9 @@ each is given below as open.
        coupling capacitor takes the trim current on its own side of it, and its offset is
        measured with pulses, as half the difference of the two input-referred thresholds.
      - The offset bench with ten samples at every corner: offset_trimmed (met at every corner by
-       the present DC-coupled front end, CI run of commit ff6a2a6), the trim step of at most
-       4 mV at ss_cold and the trim within half a step (both open in ``signoff/pending``,
-       trim_ff and trim_half_step). The logic bench's trim cases run on the model's committed tt
+       the present DC-coupled front end, CI run of commit ff6a2a6), trim_step (at most 4 mV at
+       ss_cold) and trim_half_step (the trim within half a step), both open in
+       ``signoff/pending`` (trim_ff, trim_half_step). The logic bench's trim cases run on the model's committed tt
        parameter set (``tests/cases/model_params_tt.svh``), which must be refitted whenever the
        front end changes.
    * - 19. The first revision's current-limited rail (ideal 100 uA reference, 2.1 to 2.6 GHz)
