@@ -120,7 +120,8 @@ Receiver front end
    gain-bandwidth of the diode-loaded stages at the same current. A mirror-loaded detector for
    each sign compares the two sides, with its threshold set by the mirror ratio (0.61), and a
    NAND latch is set and reset by the detectors, so no analog node has to be pulled out of a
-   deep state. An accepted detection blanks the detector of the other sign for about 250 ps.
+   deep state. An accepted detection blanks the detector of the other sign, for 401 ps after a reset at tt
+   (design run, schematic).
    The first restoring inverter behind each detector has a strong nmos, so a short detection
    still reaches a rail. At tt this recovers 127 bits without error for leading lobes of 0.85
    to 1.15 times the lane's. The window misses the plan's +-20% at tt, and the design fails at
