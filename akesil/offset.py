@@ -350,8 +350,15 @@ def corner_vdd(header):
 
 
 def report(result):
-    return {"untrimmed_mv": 1e3 * result["untrimmed"], "trimmed_mv": 1e3 * result["trimmed"],
-            "trim_code": result["code"], "step_mv": 1e3 * result["step"]}
+    """Figures in mV, and the trimmed offset in steps where the step has the right sign.
+
+    A step that is not positive leaves half_steps out, so its row reads as not measured and
+    fails, and calibrate's notes give the cause."""
+    figures = {"untrimmed_mv": 1e3 * result["untrimmed"], "trimmed_mv": 1e3 * result["trimmed"],
+               "trim_code": result["code"], "step_mv": 1e3 * result["step"]}
+    if result["step"] > 0:
+        figures["half_steps"] = abs(result["trimmed"]) / result["step"]
+    return figures
 
 
 def figures(corner=None, folder=None):

@@ -110,6 +110,31 @@ def test_calibrate_working_dac_has_no_notes():
     assert offset.calibrate(decide, lambda c: bisected(trip(c)))["notes"] == []
 
 
+@pytest.mark.parametrize("trimmed, half_steps", [(1.2, 0.4), (-1.2, 0.4), (2.4, 0.8), (-3.3, 1.1)])
+def test_report_trimmed_offset_in_steps(trimmed, half_steps):
+    found = offset.report({"untrimmed": 9 * MV, "trimmed": trimmed * MV, "code": 3, "step": 3 * MV})
+    assert found["half_steps"] == pytest.approx(half_steps)
+    assert found["step_mv"] == pytest.approx(3.0)
+    assert found["trimmed_mv"] == pytest.approx(trimmed)
+
+
+@pytest.mark.parametrize("step", [0.0, -2.5 * MV])
+def test_report_step_of_the_wrong_sign_has_no_half_steps(step):
+    found = offset.report({"untrimmed": 9 * MV, "trimmed": 1 * MV, "code": 31, "step": step})
+    assert "half_steps" not in found and found["trimmed_mv"] == pytest.approx(1.0)
+
+
+def test_report_missing_figure_raises():
+    with pytest.raises(KeyError):
+        offset.report({"untrimmed": 9 * MV, "trimmed": 1 * MV, "code": 3})
+
+
+def test_calibrated_receiver_in_steps_within_one():
+    decide, trip = receiver(7.3 * MV, 2.5 * MV)
+    found = offset.report(offset.calibrate(decide, lambda c: bisected(trip(c))))
+    assert found["half_steps"] == pytest.approx(abs(7.3 - 2 * 2.5) / 2.5, abs=0.05)
+
+
 def test_last_decision_counts_both_codes():
     assert offset.last_decision(2, 8, 0) == "here"
     assert offset.last_decision(2, 8, 1) == "further"
