@@ -35,7 +35,8 @@ BAND_DROP = 30.0           # the fit runs up to where the gain has fallen this f
 FIT_TOLERANCE = 0.002      # rms relative misfit that the lowest sufficient order must reach
 MOST_POLES = 6
 FIT_ITERATIONS = 12
-DOUBLET = 0.1              # a pole with a zero this close, relatively, is a doublet and no pole of the chain
+DOUBLET = 0.3              # a pole with a zero this close, relatively, is a doublet and no pole of the chain
+OUT_OF_BAND = 10.0         # roots this far above the band's top are the fit's own and are dropped
 
 
 class AfeError(RuntimeError):
@@ -193,8 +194,9 @@ def chain_poles(frequency, response):
 
     The response is fitted as a ratio of real polynomials with one zero fewer than poles,
     from its lowest frequency up to where its gain has fallen BAND_DROP below that
-    frequency's. The lowest order that fits within FIT_TOLERANCE is taken. A pole with a
-    zero within DOUBLET of it cancels and is dropped, and each pole's time constant is
+    frequency's. The lowest order that fits within FIT_TOLERANCE is taken. Roots more than
+    OUT_OF_BAND above the band's top are dropped, a pole with a zero within DOUBLET of it
+    cancels and is dropped too, and each pole's time constant is
     one over its magnitude, so a complex pair reads as two equal time constants. Returns
     the time constants and that of the band's top frequency."""
     frequency = np.asarray(frequency, float)
@@ -222,13 +224,16 @@ def chain_poles(frequency, response):
     else:
         raise ValueError(f"no fit of up to {MOST_POLES} poles comes within {FIT_TOLERANCE:.0%} "
                          f"(best misfit {misfit:.1%})")
+    top = omega[-1]
+    pole_roots = pole_roots[np.abs(pole_roots) <= OUT_OF_BAND * top]
+    zero_roots = zero_roots[np.abs(zero_roots) <= OUT_OF_BAND * top]
     if np.any(pole_roots.real >= 0):
         raise ValueError(f"the fit has a pole in the right half plane: {pole_roots}")
     kept = [pole for pole in pole_roots
             if not any(abs(zero - pole) < DOUBLET * abs(pole) for zero in zero_roots)]
     if not kept:
-        raise ValueError("every pole of the fit cancels with a zero")
-    return sorted(1.0 / abs(pole) for pole in kept)[::-1], 1.0 / omega[-1]
+        raise ValueError("the fit leaves no pole in the band that a zero does not cancel")
+    return sorted(1.0 / abs(pole) for pole in kept)[::-1], 1.0 / top
 
 
 def pole_figures(frequency, response):
@@ -247,10 +252,17 @@ def thresholds(folder, vdd):
     The positive one is the input that sets the latch, the negative one the magnitude of
     the input that resets it, each with the trimmed offset left in."""
     characterise.ramp_sweeps(folder)
-    rising, direction = characterise.sweep_crossing(Path(folder) / "rising.txt", vdd, True)
+    span = f"+-{characterise.SWEEP_MV:g} mV"
+    try:
+        rising, direction = characterise.sweep_crossing(Path(folder) / "rising.txt", vdd, True)
+    except characterise.CharacterisationError as error:
+        raise AfeError(f"the latch does not set once on the rising ramp within {span}: {error}") from None
     if direction != 1:
         raise AfeError("the latch output falls as the input rises")
-    falling, direction = characterise.sweep_crossing(Path(folder) / "falling.txt", vdd, False)
+    try:
+        falling, direction = characterise.sweep_crossing(Path(folder) / "falling.txt", vdd, False)
+    except characterise.CharacterisationError as error:
+        raise AfeError(f"the latch does not reset once on the falling ramp within {span}: {error}") from None
     if direction != 1:
         raise AfeError("the latch output rises as the input falls")
     if not rising > falling:
@@ -333,15 +345,22 @@ def blanking(time, data, detection, blanked, sign, vdd, window=EDGE_GAP - 0.2e-9
 
 
 def pulse_figures(time, waves, vdd):
-    data = waves["v(d)"]
-    vin = waves["v(inp)"] - waves["v(inn)"]
+    """Figures of the pulse run, and the reason for each that could not be measured."""
+    data, vin = waves["v(d)"], waves["v(inp)"] - waves["v(inn)"]
     chain = waves["v(xafe.ca)"] - waves["v(xafe.cb)"]
-    return {
-        "pulse_gain": pulse_gain(time, data, vin, chain, vdd),
-        "blank_set_ps": 1e12 * blanking(time, data, waves["v(xafe.detp)"], waves["v(xafe.blkn)"], 1, vdd),
-        "blank_reset_ps": 1e12 * blanking(time, data, waves["v(xafe.detn)"], waves["v(xafe.blkp)"], -1, vdd),
-        "afe_ma": sense.mean_current_ma(time, -waves["i(vafe)"], SETTLE, time[-1]),
-    }
+    detp, detn, blkp, blkn = (waves[f"v(xafe.{node})"] for node in ("detp", "detn", "blkp", "blkn"))
+    current = -waves["i(vafe)"]
+    result, failures = {}, []
+    for name, measurement in (
+            ("pulse_gain", lambda: pulse_gain(time, data, vin, chain, vdd)),
+            ("blank_set_ps", lambda: 1e12 * blanking(time, data, detp, blkn, 1, vdd)),
+            ("blank_reset_ps", lambda: 1e12 * blanking(time, data, detn, blkp, -1, vdd)),
+            ("afe_ma", lambda: sense.mean_current_ma(time, current, SETTLE, time[-1]))):
+        try:
+            result[name] = measurement()
+        except (AfeError, ValueError) as error:
+            failures.append(f"{name}: {error}")
+    return result, failures
 
 
 # BENCH
@@ -362,20 +381,28 @@ def figures(corner=None, folder=None):
     vdd = offset.corner_vdd(header)
     code = trim(header, cells, folder / "trim")["code"]
     result = {"trim_code": code}
+    failures = []
 
     # Poles and thresholds
+    # A measurement that fails is reported and the others are still printed; the bench
+    # then exits non-zero, so no row reads a missing figure as a pass.
     small = folder / "small"
     ngspice.run(small_signal_deck(header, cells, code), small, "small")
-    result.update(pole_figures(*read_response(small / "response.txt")))
-    result.update(thresholds(small, vdd))
+    for name, measurement in (("poles", lambda: pole_figures(*read_response(small / "response.txt"))),
+                              ("thresholds", lambda: thresholds(small, vdd))):
+        try:
+            result.update(measurement())
+        except (AfeError, ValueError, characterise.CharacterisationError) as error:
+            failures.append(f"{name}: {error}")
 
     # Pulse gain, blanking and current
     pulse = folder / "pulse"
     ngspice.run(pulse_deck(header, cells, code), pulse, "pulse")
     waves = measure.read_wrdata(pulse / "waves.txt", PULSE_PROBES)
     time = waves[PULSE_PROBES[0]][0]
-    result.update(pulse_figures(time, {probe: value for probe, (_, value) in waves.items()}, vdd))
-    return result
+    found, missed = pulse_figures(time, {probe: value for probe, (_, value) in waves.items()}, vdd)
+    result.update(found)
+    return result, failures + missed
 
 
 def main(argv=None):
@@ -383,10 +410,12 @@ def main(argv=None):
     parser.add_argument("--corner", default=None, help="design run outside signoff")
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
-    result = figures(args.corner, args.out)
+    result, failures = figures(args.corner, args.out)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    for failure in failures:
+        print(failure, file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -117,6 +117,14 @@ def test_poles_doublet_is_no_dominant_pole():
     assert found["pole2_ps"] == pytest.approx(12, rel=0.03)
 
 
+def test_poles_slow_doublet_is_dropped_and_a_far_zero_is_not():
+    found = afe.pole_figures(FREQUENCY, response(FREQUENCY, (575e-12, 60e-12, 15e-12), zeros=(454e-12,)))
+    assert found["pole_ps"] == pytest.approx(60, rel=0.03)
+    found = afe.pole_figures(FREQUENCY, response(FREQUENCY, (120e-12, 15e-12), zeros=(50e-12,)))
+    assert found["pole_ps"] == pytest.approx(120, rel=0.03)
+    assert found["pole2_ps"] == pytest.approx(15, rel=0.03)
+
+
 def test_poles_complex_pair_reads_ratio_one():
     found = afe.pole_figures(FREQUENCY, response(FREQUENCY, (), pairs=[(40e-12, 0.4)]))
     assert found["pole_ps"] == pytest.approx(40, rel=0.02)
@@ -331,3 +339,9 @@ def test_pulse_figures_missing_probe_raises():
     waves = {"v(d)": driver_data(time), "v(inp)": doublet(time, [0.05] * 4), "v(inn)": np.zeros_like(time)}
     with pytest.raises(KeyError):
         afe.pulse_figures(time, waves, VDD)
+
+
+def test_thresholds_beyond_the_ramp_raise(tmp_path):
+    write_ramp(tmp_path, 75.0, -15.0)
+    with pytest.raises(afe.AfeError, match="does not set"):
+        afe.thresholds(tmp_path, VDD)
