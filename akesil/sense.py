@@ -19,15 +19,15 @@ LEVEL = 40e-3             # sensitivity level, largest leading lobe of the run
 LEVEL_RUNS = 3            # runs allowed to bring the largest leading lobe to LEVEL or just under it
 LEVEL_AIM = 0.985         # the short run reads the largest lobe up to 1.5% low against the whole pattern
 LEVEL_FLOOR = 0.975       # a sensitivity run below this share of LEVEL is run again
-LADDER_SPARE = 0.99       # search levels are aimed this much beyond their rung
+LADDER_SPARE = 0.98       # search levels are aimed this much beyond their rung, the coarser step's lower lobes too
 FIRST_SCALE = 0.75        # coupling scale of the short run that finds the lobe a unit of scale
-CALIBRATION_BITS = 16
 MAX_STEP = 5e-12          # the lane's 20 ps ceiling reads the lobes 4% low against 2 ps, 5 ps 0.7%
+SEARCH_STEP = 10e-12      # search runs: 1.2% lower lobes than 5 ps, the same errors, edges within 4 ps
 MIN_EDGES = 8             # fewer output edges than this is a stopped output
 PROBES = ["v(d)", "v(inp)", "v(inn)", "v(nrz)", "i(vafe)"]
-# Levels of the search, as leading lobes at the receiver input. The rows' own levels are among
-# them, so a row is decided by a run at its level and never by a step of the ladder.
-LADDER = (26e-3, 32e-3, 40e-3, 52e-3, 73e-3, 88e-3)
+# Levels of the search, as leading lobes at the receiver input: the rows' own levels and the
+# lane's lobe at tt. A row is decided by a run at its level and never by a step of the ladder.
+LADDER = (32e-3, 40e-3, 52e-3, 73e-3)
 
 
 class SenseError(RuntimeError):
@@ -87,13 +87,13 @@ def stream():
     return list(lane.PREAMBLE) + measure.prbs7(PATTERN_BITS, seed=PATTERN_SEED)
 
 
-def stop_time(bits):
-    return START + len(bits) * UI + TAIL
+def stop_time(bits, tail=TAIL):
+    return START + len(bits) * UI + tail
 
 
-def deck(header, cells, scale, trim, bits):
+def deck(header, cells, scale, trim, bits, step=MAX_STEP, tail=TAIL):
     changes = [(START + index * UI, bit) for index, bit in enumerate(bits)]
-    stop = stop_time(bits)
+    stop = stop_time(bits, tail)
     return "\n".join([
         "akesil receiver sensitivity",
         header,
@@ -125,7 +125,7 @@ def deck(header, cells, scale, trim, bits):
         "Cw_nrzb nrzb 0 2f",
         "* As in the offset bench, a 1 Tohm shunt on every node lets the operating point start at -40 C.",
         ".option rshunt=1e12",
-        f".tran {lane.STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
+        f".tran {lane.STEP:.1e} {stop:.4e} 0 {step:.1e}",
         ".control", "run", f"wrdata waves.txt {' '.join(PROBES)}", ".endc",
         ".end",
     ])
@@ -268,20 +268,6 @@ def levels(runs):
     return {run["pulse_mv"] * 1e-3: run["errors"] for run in runs}
 
 
-def refinements(runs, found):
-    """One level between each end of the recovered range and the failing run next to it."""
-    if found is None:
-        return []
-    middles = []
-    failing_below = [level for level, errors in runs.items() if errors and level < found[0]]
-    failing_above = [level for level, errors in runs.items() if errors and level > found[1]]
-    if failing_below:
-        middles.append((found[0] * max(failing_below)) ** 0.5)
-    if failing_above:
-        middles.append((found[1] * min(failing_above)) ** 0.5)
-    return middles
-
-
 class Bench:
     def __init__(self, header, cells, folder):
         self.header, self.cells = header, cells
@@ -289,7 +275,7 @@ class Bench:
         self.vdd = offset.corner_vdd(header)
         self.bits = stream()
         self.runs = []
-        self.per_scale = None
+        self.per_scale = {}      # lobe a unit of coupling scale, for each step ceiling
         self.trim_code = None
 
     def trim(self):
@@ -302,26 +288,38 @@ class Bench:
         self.trim_code = (int(result["code"] < 0), abs(result["code"]))
         return result
 
-    def run(self, scale, bits=None, name=None):
-        bits = bits or self.bits
-        folder = self.folder / (name or f"run{len(self.runs)}")
-        ngspice.run(deck(self.header, self.cells, scale, self.trim_code, bits), folder, "sense")
+    def run(self, scale, step=MAX_STEP):
+        folder = self.folder / f"run{len(self.runs)}"
+        ngspice.run(deck(self.header, self.cells, scale, self.trim_code, self.bits, step), folder, "sense")
         waves = measure.read_wrdata(folder / "waves.txt", PROBES)
         time = waves[PROBES[0]][0]
-        result = evaluate(time, {probe: value for probe, (_, value) in waves.items()}, bits, self.vdd)
+        result = evaluate(time, {probe: value for probe, (_, value) in waves.items()}, self.bits, self.vdd)
         if result["pulse_mv"] <= 0:
             raise SenseError(f"no leading lobe of the edge's sign at scale {scale:g}")
-        result["scale"] = scale
-        self.per_scale = result["pulse_mv"] / scale
+        result.update(scale=scale, step_ps=step * 1e12)
+        self.per_scale[step] = result["pulse_mv"] / scale
         return result
 
     def calibrate_scale(self):
-        """Lobe a unit of coupling scale from a short run of the preamble and a few bits."""
-        self.run(FIRST_SCALE, self.bits[:CALIBRATION_BITS], "scale")
+        """Lobe a unit of coupling scale from the preamble alone, read up to its last lobe.
 
-    def at_level(self, level, aim):
+        The preamble alternates, so each trailing lobe adds to the next leading one, and its
+        lobes are the largest of the pattern (within 0.01% at tt)."""
+        folder = self.folder / "scale"
+        bits = self.bits[:len(lane.PREAMBLE)]
+        ngspice.run(deck(self.header, self.cells, FIRST_SCALE, self.trim_code, bits, tail=LOBE_WINDOW),
+                    folder, "sense")
+        waves = measure.read_wrdata(folder / "waves.txt", PROBES)
+        time = waves[PROBES[0]][0]
+        lobes = leading_lobes(time, waves["v(d)"][1], waves["v(inp)"][1] - waves["v(inn)"][1], self.vdd)
+        if not lobes.max() > 0:
+            raise SenseError(f"no leading lobe of the edge's sign at scale {FIRST_SCALE:g}")
+        self.per_scale[MAX_STEP] = 1e3 * float(lobes.max()) / FIRST_SCALE
+
+    def at_level(self, level, aim, step=MAX_STEP):
         """One run of the whole pattern with its largest leading lobe aimed at aim times level."""
-        result = self.run(level * 1e3 * aim / self.per_scale)
+        per_scale = self.per_scale.get(step, self.per_scale[MAX_STEP])
+        result = self.run(level * 1e3 * aim / per_scale, step)
         self.runs.append(result)
         return result
 
@@ -350,17 +348,16 @@ def figures(corner=None, folder=None, search=True):
 
     # Recovered range over the coupling scale
     # Levels below the sensitivity level are aimed a little under, those above a little over,
-    # so each row's level is reached by a run that really holds it.
+    # so each row's level is reached by a run that really holds it. The search runs take the
+    # coarser step, and each reads its own level at that step.
     if search:
         def passed(level):
             if level == LEVEL:
                 return sensitivity["errors"] == 0
-            return bench.at_level(level, 1 / LADDER_SPARE if level > LEVEL else LADDER_SPARE)["errors"] == 0
+            aim = 1 / LADDER_SPARE if level > LEVEL else LADDER_SPARE
+            return bench.at_level(level, aim, SEARCH_STEP)["errors"] == 0
 
         ladder_plan(passed)
-        found = recovered_range(levels(bench.runs))
-        for middle in refinements(levels(bench.runs), found):
-            bench.at_level(middle, 1.0)
         found = recovered_range(levels(bench.runs))
         if found is None:
             print("no run recovered every bit: " + ", ".join(f"{run['pulse_mv']:.1f} mV {run['errors']} errors"
@@ -370,8 +367,8 @@ def figures(corner=None, folder=None, search=True):
             result.update(smallest_mv=1e3 * found[0], largest_mv=1e3 * found[1])
     for run in sorted(bench.runs, key=lambda r: r["pulse_mv"]):
         inverted = ", the inverted data error-free" if run["errors"] and not run["inverted_errors"] else ""
-        print(f"run at {run['pulse_mv']:.2f} mV (scale {run['scale']:.4f}): {run['errors']} errors in {run['bits']} bits"
-              f"{inverted}", file=sys.stderr)
+        print(f"run at {run['pulse_mv']:.2f} mV (scale {run['scale']:.4f}, step {run['step_ps']:g} ps): "
+              f"{run['errors']} errors in {run['bits']} bits{inverted}", file=sys.stderr)
     result["runs"] = len(bench.runs) + 1
     return result
 

@@ -198,25 +198,28 @@ def test_ladder_walks_out_from_the_level_and_stops_at_failures():
         return 0.030 <= level <= 0.060
 
     results = sense.ladder_plan(passes)
-    assert visited == [0.040, 0.052, 0.073, 0.032, 0.026]
-    assert results == {0.040: True, 0.052: True, 0.073: False, 0.032: True, 0.026: False}
+    assert visited == [0.040, 0.052, 0.073, 0.032]
+    assert results == {0.040: True, 0.052: True, 0.073: False, 0.032: True}
+    visited.clear()
+    sense.ladder_plan(lambda level: visited.append(level) or 0.035 <= level <= 0.045)
+    assert visited == [0.040, 0.052, 0.032]
 
 
 def test_ladder_failing_level_searches_upward_then_downward():
     visited = []
     sense.ladder_plan(lambda level: visited.append(level) or 0.045 <= level <= 0.080)
-    assert visited == [0.040, 0.052, 0.073, 0.088]
+    assert visited == [0.040, 0.052, 0.073]
     visited.clear()
-    sense.ladder_plan(lambda level: visited.append(level) or level <= 0.030)
-    assert visited == [0.040, 0.052, 0.073, 0.088, 0.032, 0.026]
+    sense.ladder_plan(lambda level: visited.append(level) or level <= 0.034)
+    assert visited == [0.040, 0.052, 0.073, 0.032]
+    visited.clear()
+    sense.ladder_plan(lambda level: visited.append(level) or 0.060 <= level <= 0.080)
+    assert visited == [0.040, 0.052, 0.073]
 
 
-def test_refinements_between_each_end_and_its_failure():
-    runs = {0.026: 5, 0.032: 0, 0.040: 0, 0.052: 0, 0.073: 3}
-    middles = sense.refinements(runs, (0.032, 0.052))
-    assert middles == pytest.approx([(0.026 * 0.032) ** 0.5, (0.052 * 0.073) ** 0.5])
-    assert sense.refinements({0.040: 0}, (0.040, 0.040)) == []
-    assert sense.refinements(runs, None) == []
+def test_ladder_holds_every_row_level():
+    assert {0.032, 0.040, 0.073} <= set(sense.LADDER)
+    assert list(sense.LADDER) == sorted(sense.LADDER)
 
 
 # LOAD
@@ -295,3 +298,35 @@ def test_load_comparison_fails_a_wrong_load(load_run, wrong):
 def test_load_comparison_fails_a_missing_figure(load_run):
     with pytest.raises(KeyError):
         ratios({name: value for name, value in load_run.items() if name != "edge_fall_head"}, "head")
+
+
+# AIMING
+
+def stub_bench(per_scale):
+    bench = sense.Bench.__new__(sense.Bench)
+    bench.per_scale, bench.runs = dict(per_scale), []
+    calls = []
+
+    def run(scale, step):
+        calls.append((scale, step))
+        return {"pulse_mv": 1.0, "errors": 0}
+
+    bench.run = run
+    return bench, calls
+
+
+def test_at_level_aims_with_its_own_step_once_known():
+    bench, calls = stub_bench({sense.MAX_STEP: 50.0})
+    bench.at_level(0.040, 1.0, sense.SEARCH_STEP)
+    bench.per_scale[sense.SEARCH_STEP] = 40.0
+    bench.at_level(0.032, 1.0, sense.SEARCH_STEP)
+    bench.at_level(0.040, 0.5)
+    assert calls == [(pytest.approx(0.8), sense.SEARCH_STEP), (pytest.approx(0.8), sense.SEARCH_STEP),
+                     (pytest.approx(0.4), sense.MAX_STEP)]
+    assert len(bench.runs) == 3
+
+
+def test_at_level_without_calibration_raises():
+    bench, _ = stub_bench({})
+    with pytest.raises(KeyError):
+        bench.at_level(0.040, 1.0)
