@@ -345,3 +345,14 @@ def test_thresholds_beyond_the_ramp_raise(tmp_path):
     write_ramp(tmp_path, 75.0, -15.0)
     with pytest.raises(afe.AfeError, match="does not set"):
         afe.thresholds(tmp_path, VDD)
+
+
+# DECKS
+
+@pytest.mark.parametrize("code, levels", [(5, "000101"), (-5, "100101"), (-31, "111111"), (0, "000000")])
+def test_decks_set_the_trimmed_code_and_hysteresis(code, levels):
+    for deck in (afe.small_signal_deck("* tt", "", code), afe.pulse_deck("* tt", "", code)):
+        for bit, level in zip(range(5, -1, -1), levels):
+            assert f"Vt{bit} t{bit}_src 0 {'{vdd}' if level == '1' else '0'}" in deck
+        assert "Vhyst hyst_src 0 {vdd}" in deck
+        assert "Xafe inp inn itrimp itrimn hyst_en out outb vdd_afe 0 rx_afe" in deck
