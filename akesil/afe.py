@@ -369,7 +369,7 @@ def trim(header, cells, folder):
     """The offset bench's search, hysteresis off, as the sense bench does it."""
     session = offset.Session(offset.deck(header, cells), folder)
     try:
-        return offset.Receiver(session, offset.corner_vdd(header)).calibrate()
+        return offset.Receiver(session, offset.corner_vdd(header)).trim()
     finally:
         session.close()
 
@@ -379,8 +379,9 @@ def figures(corner=None, folder=None):
     check_nodes(cells)
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/sim/afe" / (corner or "tt"))
     vdd = offset.corner_vdd(header)
-    code = trim(header, cells, folder / "trim")["code"]
-    result = {"trim_code": code}
+    trimmed = trim(header, cells, folder / "trim")
+    code = trimmed["code"]
+    result = {"trim_code": code, "trimmed_mv": 1e3 * trimmed["trimmed"]}
     failures = []
 
     # Poles and thresholds

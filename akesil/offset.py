@@ -128,6 +128,22 @@ def dac_step(trips):
     return (trips[codes[0]] - trips[codes[-1]]) / (codes[-1] - codes[0])
 
 
+def search_code(decide):
+    """offset_cal's code on decide(code) alone: the successive approximation, then its last
+    step between the searched code and the one further out. Returns the code, the searched
+    code, the neighbour further out (None at full scale) and the decisions."""
+    searched, decisions = successive_approximation(decide)
+    high = decisions[0][1]
+    further = next_code_out(searched, high)
+    code = searched
+    if further is not None:
+        same_here = LAST_DECISIONS * (bool(decide(searched)) == high)
+        same_further = LAST_DECISIONS * (bool(decide(further)) == high)
+        if last_decision(searched, same_here, same_further, LAST_DECISIONS) == "further":
+            code = further
+    return code, searched, further, decisions
+
+
 def calibrate(decide, trip_at):
     """The whole bench on two measurements: decide(code) and trip_at(code).
 
@@ -142,15 +158,8 @@ def calibrate(decide, trip_at):
             trips[code] = trip_at(code)
         return trips[code]
 
-    searched, decisions = successive_approximation(decide)
+    code, searched, further, decisions = search_code(decide)
     high = decisions[0][1]
-    further = next_code_out(searched, high)
-    code = searched
-    if further is not None:
-        same_here = LAST_DECISIONS * (bool(decide(searched)) == high)
-        same_further = LAST_DECISIONS * (bool(decide(further)) == high)
-        if last_decision(searched, same_here, same_further, LAST_DECISIONS) == "further":
-            code = further
     around = {neighbour: trip(neighbour) for neighbour in (code - 1, code + 1) if abs(neighbour) <= FULL_SCALE}
     if len(around) < 2:
         around[code] = trip(code)
@@ -340,6 +349,11 @@ class Receiver:
 
     def offset(self, code):
         return trip_point(lambda vin: self.high(code, vin))
+
+    def trim(self):
+        """The searched code and its offset alone, without the untrimmed offset and the step."""
+        code = search_code(lambda code: self.high(code, 0.0))[0]
+        return {"code": code, "trimmed": self.offset(code)}
 
 
 def corner_vdd(header):

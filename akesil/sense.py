@@ -282,7 +282,7 @@ class Bench:
         """The receiver's own code by the offset bench's search, hysteresis off."""
         session = offset.Session(offset.deck(self.header, self.cells), self.folder / "trim")
         try:
-            result = offset.Receiver(session, self.vdd).calibrate()
+            result = offset.Receiver(session, self.vdd).trim()
         finally:
             session.close()
         self.trim_code = (int(result["code"] < 0), abs(result["code"]))

@@ -199,6 +199,54 @@ def test_receiver_output_off_the_rails_raises(out, outb):
         offset.Receiver(FakeSession(out, outb), 1.2).high(3, 1e-3)
 
 
+class ModelSession:
+    """A receiver whose trip point moves down by step for each code, driven by the bench's alters."""
+
+    def __init__(self, untrimmed, step, vdd=1.2):
+        self.untrimmed, self.step, self.vdd = untrimmed, step, vdd
+        self.levels, self.vin, self.ops = {}, 0.0, 0
+
+    def command(self, *lines):
+        for line in lines:
+            name, value = line.replace("alter ", "").split(" dc=")
+            if name == "vin":
+                self.vin = float(value)
+            else:
+                self.levels[int(name[len("vcode"):])] = float(value) > self.vdd / 2
+        return []
+
+    def code(self):
+        magnitude = sum(1 << bit for bit in range(5) if self.levels.get(bit))
+        return -magnitude if self.levels.get(5) else magnitude
+
+    def op(self, probe):
+        self.ops += 1
+        return self.value(probe)
+
+    def value(self, probe):
+        high = self.vin > self.untrimmed - self.code() * self.step
+        return self.vdd * (high if probe == "v(out)" else not high)
+
+
+@pytest.mark.parametrize("untrimmed, step", [(7.3, 2.5), (-7.3, 2.5), (1.6, 2.8), (-60.9, 2.0), (62.0, 2.0)])
+def test_receiver_trim_matches_the_whole_calibration(untrimmed, step):
+    whole = offset.Receiver(ModelSession(untrimmed * MV, step * MV), 1.2).calibrate()
+    session = ModelSession(untrimmed * MV, step * MV)
+    trimmed = offset.Receiver(session, 1.2).trim()
+    assert trimmed["code"] == whole["code"]
+    assert trimmed["trimmed"] == pytest.approx(whole["trimmed"], abs=1e-12)
+    assert trimmed["trimmed"] == pytest.approx(untrimmed * MV - whole["code"] * step * MV, abs=offset.RESOLUTION)
+    assert session.ops < 25
+
+
+@pytest.mark.parametrize("untrimmed, step, code", [(7.3, 2.5, 2), (-5.5, 2.5, -2), (0.4, 2.8, 0), (100, 2.5, 31)])
+def test_search_code_alone(untrimmed, step, code):
+    decide, _ = receiver(untrimmed * MV, step * MV)
+    found, searched, further, decisions = offset.search_code(decide)
+    assert found == code and decisions[0][0] == 0
+    assert further == (None if abs(searched) == offset.FULL_SCALE else searched + (1 if searched >= 0 and untrimmed > 0 else -1))
+
+
 # NGSPICE SESSION
 
 def test_session_reads_an_operating_point(tmp_path):
