@@ -17,7 +17,7 @@ TAIL = 2e-9               # after the last bit, longer than the receiver's laten
 LOBE_WINDOW = 400e-12     # leading lobe looked for after each driver input edge, as in the lane
 LEVEL = 40e-3             # sensitivity level, largest leading lobe of the run
 LEVEL_RUNS = 3            # runs allowed to bring the largest leading lobe to LEVEL or just under it
-LEVEL_AIM = 0.985         # the short run reads the largest lobe up to 1.5% low against the whole pattern
+LEVEL_AIM = 0.985         # the preamble reads the largest lobe up to 1.5% low against the whole pattern
 LEVEL_FLOOR = 0.975       # a sensitivity run below this share of LEVEL is run again
 LADDER_SPARE = 0.98       # search levels are aimed this much beyond their rung, the coarser step's lower lobes too
 FIRST_SCALE = 0.75        # coupling scale of the short run that finds the lobe a unit of scale
@@ -303,8 +303,8 @@ class Bench:
     def calibrate_scale(self):
         """Lobe a unit of coupling scale from the preamble alone, read up to its last lobe.
 
-        The preamble alternates, so each trailing lobe adds to the next leading one, and its
-        lobes are the largest of the pattern (within 0.01% at tt)."""
+        The preamble's largest lobe lies within LEVEL_AIM of the whole pattern's (0.01% below
+        it at tt, 1.4% at ss_cold), so the sensitivity run still lands just under its level."""
         folder = self.folder / "scale"
         bits = self.bits[:len(lane.PREAMBLE)]
         ngspice.run(deck(self.header, self.cells, FIRST_SCALE, self.trim_code, bits, tail=LOBE_WINDOW),
