@@ -128,6 +128,22 @@ def dac_step(trips):
     return (trips[codes[0]] - trips[codes[-1]]) / (codes[-1] - codes[0])
 
 
+def search_code(decide):
+    """offset_cal's code on decide(code) alone: the successive approximation, then its last
+    step between the searched code and the one further out. Returns the code, the searched
+    code, the neighbour further out (None at full scale) and the decisions."""
+    searched, decisions = successive_approximation(decide)
+    high = decisions[0][1]
+    further = next_code_out(searched, high)
+    code = searched
+    if further is not None:
+        same_here = LAST_DECISIONS * (bool(decide(searched)) == high)
+        same_further = LAST_DECISIONS * (bool(decide(further)) == high)
+        if last_decision(searched, same_here, same_further, LAST_DECISIONS) == "further":
+            code = further
+    return code, searched, further, decisions
+
+
 def calibrate(decide, trip_at):
     """The whole bench on two measurements: decide(code) and trip_at(code).
 
@@ -142,15 +158,8 @@ def calibrate(decide, trip_at):
             trips[code] = trip_at(code)
         return trips[code]
 
-    searched, decisions = successive_approximation(decide)
+    code, searched, further, decisions = search_code(decide)
     high = decisions[0][1]
-    further = next_code_out(searched, high)
-    code = searched
-    if further is not None:
-        same_here = LAST_DECISIONS * (bool(decide(searched)) == high)
-        same_further = LAST_DECISIONS * (bool(decide(further)) == high)
-        if last_decision(searched, same_here, same_further, LAST_DECISIONS) == "further":
-            code = further
     around = {neighbour: trip(neighbour) for neighbour in (code - 1, code + 1) if abs(neighbour) <= FULL_SCALE}
     if len(around) < 2:
         around[code] = trip(code)
@@ -341,6 +350,11 @@ class Receiver:
     def offset(self, code):
         return trip_point(lambda vin: self.high(code, vin))
 
+    def trim(self):
+        """The searched code and its offset alone, without the untrimmed offset and the step."""
+        code = search_code(lambda code: self.high(code, 0.0))[0]
+        return {"code": code, "trimmed": self.offset(code)}
+
 
 def corner_vdd(header):
     match = re.search(r"^\.param vdd=([0-9.eE+-]+)", header, re.M)
@@ -350,8 +364,15 @@ def corner_vdd(header):
 
 
 def report(result):
-    return {"untrimmed_mv": 1e3 * result["untrimmed"], "trimmed_mv": 1e3 * result["trimmed"],
-            "trim_code": result["code"], "step_mv": 1e3 * result["step"]}
+    """Figures in mV, and the trimmed offset in steps where the step has the right sign.
+
+    A step that is not positive leaves half_steps out, so its row reads as not measured and
+    fails, and calibrate's notes give the cause."""
+    figures = {"untrimmed_mv": 1e3 * result["untrimmed"], "trimmed_mv": 1e3 * result["trimmed"],
+               "trim_code": result["code"], "step_mv": 1e3 * result["step"]}
+    if result["step"] > 0:
+        figures["half_steps"] = abs(result["trimmed"]) / result["step"]
+    return figures
 
 
 def figures(corner=None, folder=None):

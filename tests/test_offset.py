@@ -110,6 +110,31 @@ def test_calibrate_working_dac_has_no_notes():
     assert offset.calibrate(decide, lambda c: bisected(trip(c)))["notes"] == []
 
 
+@pytest.mark.parametrize("trimmed, half_steps", [(1.2, 0.4), (-1.2, 0.4), (2.4, 0.8), (-3.3, 1.1)])
+def test_report_trimmed_offset_in_steps(trimmed, half_steps):
+    found = offset.report({"untrimmed": 9 * MV, "trimmed": trimmed * MV, "code": 3, "step": 3 * MV})
+    assert found["half_steps"] == pytest.approx(half_steps)
+    assert found["step_mv"] == pytest.approx(3.0)
+    assert found["trimmed_mv"] == pytest.approx(trimmed)
+
+
+@pytest.mark.parametrize("step", [0.0, -2.5 * MV])
+def test_report_step_of_the_wrong_sign_has_no_half_steps(step):
+    found = offset.report({"untrimmed": 9 * MV, "trimmed": 1 * MV, "code": 31, "step": step})
+    assert "half_steps" not in found and found["trimmed_mv"] == pytest.approx(1.0)
+
+
+def test_report_missing_figure_raises():
+    with pytest.raises(KeyError):
+        offset.report({"untrimmed": 9 * MV, "trimmed": 1 * MV, "code": 3})
+
+
+def test_calibrated_receiver_in_steps_within_one():
+    decide, trip = receiver(7.3 * MV, 2.5 * MV)
+    found = offset.report(offset.calibrate(decide, lambda c: bisected(trip(c))))
+    assert found["half_steps"] == pytest.approx(abs(7.3 - 2 * 2.5) / 2.5, abs=0.05)
+
+
 def test_last_decision_counts_both_codes():
     assert offset.last_decision(2, 8, 0) == "here"
     assert offset.last_decision(2, 8, 1) == "further"
@@ -172,6 +197,54 @@ def test_receiver_reads_the_output_pair():
 def test_receiver_output_off_the_rails_raises(out, outb):
     with pytest.raises(offset.OffsetError, match="rail"):
         offset.Receiver(FakeSession(out, outb), 1.2).high(3, 1e-3)
+
+
+class ModelSession:
+    """A receiver whose trip point moves down by step for each code, driven by the bench's alters."""
+
+    def __init__(self, untrimmed, step, vdd=1.2):
+        self.untrimmed, self.step, self.vdd = untrimmed, step, vdd
+        self.levels, self.vin, self.ops = {}, 0.0, 0
+
+    def command(self, *lines):
+        for line in lines:
+            name, value = line.replace("alter ", "").split(" dc=")
+            if name == "vin":
+                self.vin = float(value)
+            else:
+                self.levels[int(name[len("vcode"):])] = float(value) > self.vdd / 2
+        return []
+
+    def code(self):
+        magnitude = sum(1 << bit for bit in range(5) if self.levels.get(bit))
+        return -magnitude if self.levels.get(5) else magnitude
+
+    def op(self, probe):
+        self.ops += 1
+        return self.value(probe)
+
+    def value(self, probe):
+        high = self.vin > self.untrimmed - self.code() * self.step
+        return self.vdd * (high if probe == "v(out)" else not high)
+
+
+@pytest.mark.parametrize("untrimmed, step", [(7.3, 2.5), (-7.3, 2.5), (1.6, 2.8), (-60.9, 2.0), (62.0, 2.0)])
+def test_receiver_trim_matches_the_whole_calibration(untrimmed, step):
+    whole = offset.Receiver(ModelSession(untrimmed * MV, step * MV), 1.2).calibrate()
+    session = ModelSession(untrimmed * MV, step * MV)
+    trimmed = offset.Receiver(session, 1.2).trim()
+    assert trimmed["code"] == whole["code"]
+    assert trimmed["trimmed"] == pytest.approx(whole["trimmed"], abs=1e-12)
+    assert trimmed["trimmed"] == pytest.approx(untrimmed * MV - whole["code"] * step * MV, abs=offset.RESOLUTION)
+    assert session.ops < 25
+
+
+@pytest.mark.parametrize("untrimmed, step, code", [(7.3, 2.5, 2), (-5.5, 2.5, -2), (0.4, 2.8, 0), (100, 2.5, 31)])
+def test_search_code_alone(untrimmed, step, code):
+    decide, _ = receiver(untrimmed * MV, step * MV)
+    found, searched, further, decisions = offset.search_code(decide)
+    assert found == code and decisions[0][0] == 0
+    assert further == (None if abs(searched) == offset.FULL_SCALE else searched + (1 if searched >= 0 and untrimmed > 0 else -1))
 
 
 # NGSPICE SESSION
