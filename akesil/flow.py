@@ -72,15 +72,22 @@ def parse_metrics(text, name, keys):
     return {key: metric(metrics, key, name) for key in keys}
 
 
+SLACKS = ["setup_slack_ns", "hold_slack_ns", "setup_slack_fast_ns", "hold_slack_slow_ns"]
+
+
 def combine(results):
-    """Bench figures from the figures of each top: violations summed, slacks at their worst."""
+    """Bench figures from the figures of each top: violations summed, each slack at its worst.
+
+    setup_slack_ns and hold_slack_ns are setup at the slow corner and hold at the fast
+    one; setup_slack_fast_ns and hold_slack_slow_ns are the other two."""
     if sorted(results) != sorted(TOPS):
         raise FlowError("figures missing for " + ", ".join(sorted(set(TOPS) - set(results))))
-    figures = {
-        "violations": sum(results[top]["violations"] for top in TOPS),
-        "setup_slack_ns": min(results[top]["setup_slack_ns"] for top in TOPS),
-        "hold_slack_ns": min(results[top]["hold_slack_ns"] for top in TOPS),
-    }
+    figures = {"violations": sum(results[top]["violations"] for top in TOPS)}
+    for name in SLACKS:
+        for top in TOPS:
+            if name not in results[top]:
+                raise FlowError(f"no {name} for {top}")
+        figures[name] = min(results[top][name] for top in TOPS)
     for top in TOPS:
         for key, value in results[top].items():
             figures[f"{top}_{key}"] = value

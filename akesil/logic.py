@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import os
 import re
 import shutil
@@ -6,6 +7,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from akesil import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["tx_seq", "prbs7_gen", "tx_gearbox", "tx_top",
@@ -15,22 +18,29 @@ HARNESS = "benches/common/lane_harness.sv"
 BENCH = "benches/logic/tb_logic.sv"
 MODEL = "model/lane_model.sv"
 MODEL_PARAMETERS = "tests/cases/model_params_tt.svh"
+REGENERATE = "python3 model/characterise.py --corner tt --out tests/cases/model_params_tt.svh"
+DIGEST = re.compile(r"^// Cells sha256 ([0-9a-f]{64})$", re.M)
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 TOOLS = ["iverilog", "vvp", "yosys"]
 WORKERS = 3
 RUN_SECONDS = 600
 
 # CASES
-# Each case is one run of the bench: the lane's compile-time settings, whether the
-# lane's flop window is overridden, and the case name that the bench takes as a plusarg.
+# Each case is one run of the bench: the lane's compile-time settings and the case
+# name that the bench takes as a plusarg. Trip points are in trim codes (the bench's
+# TRIP_DAT and TRIP_CLK); 45 codes lies beyond the range whatever the step.
 CASES = {
-    "bringup": {"OFFSET_DAT_MV": 6.0, "OFFSET_CLK_MV": -8.5},
-    "offset_range": {"OFFSET_DAT_MV": 100.0},
+    "bringup": {"TRIP_DAT": 2.25, "TRIP_CLK": -3.0},
+    "offset_range": {"TRIP_DAT": 45.0},
     "early_tx": {},
     "stuck_data": {"STUCK_DAT": 1},
     "stuck_data_late": {},
     "eye_end": {"SKEW_PS": 340.0},
     "narrow_closure": {},
+    "no_eye": {},
+    "restart_search": {},
+    "trim_codes": {"TRIP_DAT": 5.0, "TRIP_CLK": -31.0},
+    "trim_select": {"TRIP_DAT": 4.0, "TRIP_CLK": -4.25},
     "timeout_trim_clk": {},
     "timeout_trim_dat": {},
     "timeout_clk_detect": {},
@@ -42,7 +52,7 @@ CHECK = re.compile(r"^CHECK (\w+) (\w+) (PASS|FAIL)\b(.*)$")
 CASE = re.compile(r"^CASE (\w+) checks (\d+) failed (\d+)$")
 RESET = re.compile(r"^RESET unknown_outputs (\d+)$")
 TRAIN = re.compile(r"^TRAIN (\w+) clocks (\d+)$")
-TRIM = re.compile(r"^TRIM (\w+) data (\d+) residual (\S+) mV, clock (\d+) residual (\S+) mV$")
+TRIM = re.compile(r"^TRIM (\w+) (\w+) (\d+) residual (-?\d+\.\d+) mV$")
 TABLE = re.compile(r"^TABLE (\w+) ([.#?0-9]{64})$")
 ASSERTION = re.compile(r"^ERROR:|ASSERT ")
 KEYWORDS = ("CHECK", "CASE", "RESET", "TRAIN", "TABLE", "TRIM")
@@ -143,6 +153,17 @@ def require_tools():
         raise BenchError("missing tools: " + ", ".join(missing))
 
 
+def check_parameters(text, cells):
+    """The parameter set must carry the digest of the cells in the tree."""
+    match = DIGEST.search(text)
+    if not match:
+        raise BenchError(f"{MODEL_PARAMETERS} carries no digest of its cells; regenerate it with: {REGENERATE}")
+    digest = hashlib.sha256(cells.encode()).hexdigest()
+    if match.group(1) != digest:
+        raise BenchError(f"{MODEL_PARAMETERS} was fitted on other cells than those in cells/ "
+                         f"(digest {match.group(1)[:12]}, cells {digest[:12]}); regenerate it with: {REGENERATE}")
+
+
 def sources():
     files = [ROOT / "rtl" / f"{name}.sv" for name in RTL]
     files += sorted((ROOT / "model").glob("*.sv"))
@@ -212,6 +233,7 @@ def figures(folder, names=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     files = sources()
+    check_parameters((ROOT / MODEL_PARAMETERS).read_text(), ngspice.cells_netlist())
     shutil.copyfile(ROOT / MODEL_PARAMETERS, folder / "model_params.svh")
     names = names or list(CASES)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

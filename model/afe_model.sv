@@ -10,7 +10,10 @@ module afe_model #(
   parameter real BLANK_PS = 250.0,
   parameter real DELAY_PS = 200.0,
   parameter bit  STUCK = 1'b0,
-  parameter real STEP_PS = 10.0
+  parameter real STEP_PS = 10.0,
+  parameter real TRIM_OFFSET_STEPS = 0.0,  // DAC output at magnitude 0, in steps of its sign
+  parameter real NOISE_MV = 0.0,           // comparator noise rms, hysteresis off
+  parameter integer SEED = 1
 ) (
   input  logic       tick,
   input  real        now_ps,         // time of this tick
@@ -44,7 +47,7 @@ module afe_model #(
     end
     shaped = 0.0;
     previous_in = 0.0;
-    offset_total = OFFSET_MV;
+    offset_total = OFFSET_MV + trim_mv(6'd0);
     previous_decision = 0.0;
     blocked_set = -1.0;
     blocked_reset = -1.0;
@@ -71,8 +74,28 @@ module afe_model #(
   endtask
 
   function automatic real trim_mv(input logic [5:0] code);
-    trim_mv = (code[5] ? TRIM_STEP_SIGN1_MV : TRIM_STEP_SIGN0_MV) * code[4:0];
+    trim_mv = (code[5] ? TRIM_STEP_SIGN1_MV : TRIM_STEP_SIGN0_MV) * (code[4:0] + TRIM_OFFSET_STEPS);
   endfunction
+
+  // COMPARATOR NOISE
+  // Only the comparator with hysteresis off sees it, where it decides the trim; against
+  // the thresholds it is negligible. A fresh sample every two shaping time constants is
+  // close to independent of the last one.
+  localparam real NOISE_PS = 2.0 * TAU_PS;
+  integer noise_seed = SEED;
+  real noise_mv = 0.0;
+  event noise_drawn;
+
+  initial if (NOISE_MV > 0.0) forever begin
+    if (hyst_en === 1'b1) begin
+      noise_mv = 0.0;
+      @(hyst_en);
+    end else begin
+      #(NOISE_PS);
+      noise_mv = NOISE_MV * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+      -> noise_drawn;
+    end
+  end
 
   // DECISION
   // The latch compares the shaped input plus offset and trim, in mV.
@@ -97,7 +120,7 @@ module afe_model #(
     shaped = a * shaped + b * (previous_in + received);
     previous_in = received;
     if (received == 0.0 && shaped * shaped < 1e-14) shaped = 0.0;
-    value = 1e3 * shaped + offset_total;
+    value = 1e3 * shaped + offset_total + noise_mv;
 
     // A quiet input with nothing pending is skipped.
     if (shaped == 0.0 && received == 0.0 && value == previous_decision && !setting && !resetting
@@ -154,10 +177,10 @@ module afe_model #(
 
   // With the drivers off the lane may stop its tick, so trim and hysteresis changes
   // are decided here too.
-  always @(trim or hyst_en) begin : static_decision
+  always @(trim or hyst_en or noise_drawn) begin : static_decision
     real value;
     #0;
-    value = 1e3 * shaped + offset_total;
+    value = 1e3 * shaped + offset_total + noise_mv;
     if (hyst_en !== 1'b1 && (value > 0.0) != state)
       drive_out(value > 0.0, $realtime);
     previous_decision = value;

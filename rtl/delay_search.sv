@@ -6,6 +6,7 @@ module delay_search #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        stop,           // abandon a search in progress
     output logic        busy,
     output logic        done,
     output logic        no_eye,
@@ -89,9 +90,13 @@ module delay_search #(
                 ask <= 1'b1;
             end
 
-            case (phase)
+            if (stop && phase != IDLE) begin
+                // A failure elsewhere ends the search; the read-out in flight completes.
+                phase <= IDLE;
+                busy  <= 1'b0;
+            end else case (phase)
                 IDLE: begin
-                    if (start) begin
+                    if (start && !stop) begin
                         phase        <= FIRST_SETTLE;
                         busy         <= 1'b1;
                         done         <= 1'b0;

@@ -6,7 +6,10 @@ module offset_cal #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
-    input  logic       latch,          // front end latch, asynchronous
+    input  logic       stop,           // abandon a trim in progress
+    input  logic       clock_lane,     // lane to trim, taken at start
+    input  logic       latch_clk,      // front end latches, asynchronous
+    input  logic       latch_dat,
     output logic       hyst_en,
     output logic [5:0] code,           // sign in bit 5, magnitude below
     output logic       busy,
@@ -15,49 +18,30 @@ module offset_cal #(
     output logic       out_of_range
 );
 
-    // LATCH SYNCHRONISER AND EDGE CATCHERS
-    // A latch toggling at a multiple of the reference rate reads the same on every
-    // synchronised sample, so the quiet check also catches edges on the latch itself.
-    logic [1:0] latch_sync;
+    // LATCH SYNCHRONISERS
+    // Both latches are synchronised before any edge is looked for, and the lane is
+    // chosen after the synchronisers, so no select sits in a clock or data path of an
+    // asynchronous signal. The quiet check watches both lanes: a latch pulsing in lock
+    // with the reference reads the same on every sample and is seen only through the
+    // other lane or a failed trim.
+    logic [2:0] clk_sync;
+    logic [2:0] dat_sync;
+    logic       lane;
     logic       decision;
-    logic       catch_clear;
-    logic       rise_seen;
-    logic       fall_seen;
-    logic [1:0] rise_sync;
-    logic [1:0] fall_sync;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            latch_sync <= 2'b00;
-        else
-            latch_sync <= {latch_sync[0], latch};
-    end
-
-    assign decision = latch_sync[1];
-
-    always_ff @(posedge latch or posedge catch_clear) begin
-        if (catch_clear)
-            rise_seen <= 1'b0;
-        else
-            rise_seen <= 1'b1;
-    end
-
-    always_ff @(negedge latch or posedge catch_clear) begin
-        if (catch_clear)
-            fall_seen <= 1'b0;
-        else
-            fall_seen <= 1'b1;
-    end
+    logic       moved;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            rise_sync <= 2'b00;
-            fall_sync <= 2'b00;
+            clk_sync <= 3'b000;
+            dat_sync <= 3'b000;
         end else begin
-            rise_sync <= {rise_sync[0], rise_seen};
-            fall_sync <= {fall_sync[0], fall_seen};
+            clk_sync <= {clk_sync[1:0], latch_clk};
+            dat_sync <= {dat_sync[1:0], latch_dat};
         end
     end
+
+    assign decision = lane ? clk_sync[1] : dat_sync[1];
+    assign moved    = (clk_sync[2] != clk_sync[1]) || (dat_sync[2] != dat_sync[1]);
 
     // SEARCH
     typedef enum logic [2:0] {IDLE, QUIET_SETTLE, QUIET, SETTLE_STEP, DECIDE, FINISH} phase_t;
@@ -73,6 +57,7 @@ module offset_cal #(
     logic       quiet_level;
     logic       last_neighbour;   // the last decision is on magnitude plus one
     logic [3:0] first_same;       // same-sign decisions at the lower neighbour
+    logic       sign_left;        // a step has gone against the sign
 
     localparam logic [2:0] SIGN_STEP = 3'd5;
     localparam logic [2:0] LAST_STEP = 3'd7;
@@ -81,10 +66,12 @@ module offset_cal #(
     logic [4:0] total;
     logic       high;
     logic [4:0] kept;
+    logic [4:0] same;             // same-sign decisions of the last step so far
 
     assign total = votes + {4'd0, decision};
     assign high  = total > 5'd8;
     assign kept  = (high == sign) ? trial : magnitude;
+    assign same  = sign ? total : 5'd8 - total;
 
     assign trial = magnitude | (5'd1 << step);
 
@@ -100,21 +87,27 @@ module offset_cal #(
             quiet_level    <= 1'b0;
             last_neighbour <= 1'b0;
             first_same     <= '0;
+            sign_left      <= 1'b0;
+            lane           <= 1'b1;
             hyst_en        <= 1'b1;
             code           <= 6'd0;
             busy           <= 1'b0;
             done           <= 1'b0;
             not_quiet      <= 1'b0;
             out_of_range   <= 1'b0;
-            catch_clear    <= 1'b1;
+        end else if (stop && phase != IDLE) begin
+            // A failure elsewhere ends the trim where it stands, hysteresis back on.
+            phase   <= IDLE;
+            hyst_en <= 1'b1;
+            busy    <= 1'b0;
         end else begin
             case (phase)
                 IDLE: begin
-                    hyst_en     <= 1'b1;
-                    catch_clear <= 1'b1;
-                    if (start) begin
+                    hyst_en <= 1'b1;
+                    if (start && !stop) begin
                         phase        <= QUIET_SETTLE;
                         timer        <= '0;
+                        lane         <= clock_lane;
                         code         <= 6'd0;
                         busy         <= 1'b1;
                         done         <= 1'b0;
@@ -122,6 +115,7 @@ module offset_cal #(
                         out_of_range <= 1'b0;
                         sign         <= 1'b0;
                         magnitude    <= '0;
+                        sign_left    <= 1'b0;
                     end
                 end
 
@@ -129,7 +123,6 @@ module offset_cal #(
                 QUIET_SETTLE: begin
                     timer <= timer + 1'b1;
                     if (timer == 6'(SETTLE)) begin
-                        catch_clear <= 1'b0;
                         quiet_level <= decision;
                         timer       <= '0;
                         phase       <= QUIET;
@@ -138,16 +131,15 @@ module offset_cal #(
 
                 QUIET: begin
                     timer <= timer + 1'b1;
-                    if (decision != quiet_level || rise_sync[1] || fall_sync[1]) begin
+                    if (decision != quiet_level || moved) begin
                         not_quiet <= 1'b1;
                         phase     <= FINISH;
                     end else if (timer == 6'(QUIET_CLOCKS - 1)) begin
-                        hyst_en     <= 1'b0;
-                        catch_clear <= 1'b1;
-                        step        <= SIGN_STEP;
-                        code        <= 6'd0;
-                        timer       <= '0;
-                        phase       <= SETTLE_STEP;
+                        hyst_en <= 1'b0;
+                        step    <= SIGN_STEP;
+                        code    <= 6'd0;
+                        timer   <= '0;
+                        phase   <= SETTLE_STEP;
                     end
                 end
 
@@ -166,14 +158,23 @@ module offset_cal #(
                     if (step == LAST_STEP && taken == 4'd7) begin
                         timer <= '0;
                         if (!last_neighbour) begin
-                            first_same     <= sign ? total[3:0] : 4'(5'd8 - total);
+                            first_same     <= same[3:0];
                             last_neighbour <= 1'b1;
                             code           <= {sign, magnitude + 5'd1};
                             phase          <= SETTLE_STEP;
+                        end else if (magnitude == 5'd31) begin
+                            // Full scale is out of range only if these decisions keep the
+                            // sign too, because a trip point within the noise of code 31
+                            // splits the step's majority.
+                            if (same == 5'd8)
+                                out_of_range <= 1'b1;
+                            else
+                                sign_left <= 1'b1;
+                            phase <= FINISH;
                         end else begin
                             // Same-sign decisions at both neighbours: more than half puts
                             // the trip point nearer the upper one.
-                            if ({1'b0, first_same} + (sign ? total : 5'd8 - total) > 5'd8)
+                            if ({1'b0, first_same} + same > 5'd8)
                                 magnitude <= magnitude + 5'd1;
                             phase <= FINISH;
                         end
@@ -186,15 +187,12 @@ module offset_cal #(
                             code <= {high, 5'b10000};
                         end else begin
                             magnitude <= kept;
+                            if (high != sign)
+                                sign_left <= 1'b1;
                             if (step == 3'd0) begin
-                                if (kept == 5'd31) begin
-                                    out_of_range <= 1'b1;
-                                    phase        <= FINISH;
-                                end else begin
-                                    step           <= LAST_STEP;
-                                    last_neighbour <= 1'b0;
-                                    code           <= {sign, kept};
-                                end
+                                step           <= LAST_STEP;
+                                last_neighbour <= kept == 5'd31;
+                                code           <= {sign, kept};
                             end else begin
                                 step <= step - 1'b1;
                                 code <= {sign, kept | (5'd1 << (step - 1'b1))};
@@ -204,12 +202,11 @@ module offset_cal #(
                 end
 
                 FINISH: begin
-                    phase       <= IDLE;
-                    hyst_en     <= 1'b1;
-                    catch_clear <= 1'b1;
-                    busy        <= 1'b0;
-                    done        <= 1'b1;
-                    code        <= {sign, magnitude};
+                    phase   <= IDLE;
+                    hyst_en <= 1'b1;
+                    busy    <= 1'b0;
+                    done    <= 1'b1;
+                    code    <= {sign, magnitude};
                 end
 
                 default: phase <= IDLE;
@@ -219,10 +216,16 @@ module offset_cal #(
 
 `ifndef SYNTHESIS
     always @(posedge clk) begin
-        if (rst_n && done && !not_quiet && !out_of_range)
-            assert (code[4:0] != 5'd31) else $error("ASSERT offset_cal: trim ended at full scale without a failure");
+        if (rst_n && phase == FINISH && !not_quiet) begin
+            assert (out_of_range || sign_left)
+                else $error("ASSERT offset_cal: trim ended without the sign changing and without a failure");
+            assert (!out_of_range || magnitude == 5'd31)
+                else $error("ASSERT offset_cal: out of range reported at magnitude %0d", magnitude);
+        end
         if (rst_n && phase == DECIDE)
             assert (!hyst_en) else $error("ASSERT offset_cal: decision taken with hysteresis on");
+        if (rst_n)
+            assert (hyst_en || busy) else $error("ASSERT offset_cal: hysteresis off with no trim running");
     end
 `endif
 

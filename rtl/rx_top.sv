@@ -92,6 +92,7 @@ module rx_top (
     logic [5:0]  manual_delay;
     logic [3:0]  fail_state;
     logic        trim_start;
+    logic        trim_stop;
     logic        trim_clock_lane;
     logic        trim_busy;
     logic        trim_done;
@@ -102,6 +103,7 @@ module rx_top (
     logic [5:0]  trained_trim_dat;
     logic [5:0]  trained_trim_clk;
     logic        search_start;
+    logic        search_stop;
     logic        search_busy;
     logic        search_done;
     logic        search_no_eye;
@@ -147,6 +149,7 @@ module rx_top (
         .manual           (manual),
         .timeout          (timeout),
         .trim_start       (trim_start),
+        .trim_stop        (trim_stop),
         .trim_clock_lane  (trim_clock_lane),
         .trim_busy        (trim_busy),
         .trim_done        (trim_done),
@@ -158,6 +161,7 @@ module rx_top (
         .beat             (beat),
         .latch_dat        (latch_dat),
         .search_start     (search_start),
+        .search_stop      (search_stop),
         .search_busy      (search_busy),
         .search_done      (search_done),
         .search_no_eye    (search_no_eye),
@@ -173,7 +177,10 @@ module rx_top (
         .clk         (ref_clk),
         .rst_n       (ref_reset[1]),
         .start       (trim_start),
-        .latch       (trim_clock_lane ? latch_clk : latch_dat),
+        .stop        (trim_stop),
+        .clock_lane  (trim_clock_lane),
+        .latch_clk   (latch_clk),
+        .latch_dat   (latch_dat),
         .hyst_en     (trim_hyst_en),
         .code        (trim_code),
         .busy        (trim_busy),
@@ -186,6 +193,7 @@ module rx_top (
         .clk         (ref_clk),
         .rst_n       (ref_reset[1]),
         .start       (search_start),
+        .stop        (search_stop),
         .busy        (search_busy),
         .done        (search_done),
         .no_eye      (search_no_eye),
@@ -208,5 +216,19 @@ module rx_top (
     assign delay_clk = in_manual ? manual_delay : search_code;
     assign delay_dat = 6'd32;
     assign hyst_en   = trim_hyst_en;
+
+`ifndef SYNTHESIS
+    // Hysteresis is off only in a trim state, or on the clock after a failure left one.
+    logic trimming, was_trimming;
+
+    assign trimming = state == 4'd1 || state == 4'd2;
+
+    always @(posedge ref_clk) begin
+        was_trimming <= trimming;
+        if (ref_reset[1])
+            assert (trim_hyst_en || trimming || was_trimming)
+                else $error("ASSERT rx_top: hysteresis off outside the trims in state %0d", state);
+    end
+`endif
 
 endmodule

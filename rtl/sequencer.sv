@@ -11,6 +11,7 @@ module sequencer #(
     input  logic [15:0] timeout,        // word clocks in any waiting state
     // trim
     output logic        trim_start,
+    output logic        trim_stop,
     output logic        trim_clock_lane,
     input  logic        trim_busy,
     input  logic        trim_done,
@@ -24,6 +25,7 @@ module sequencer #(
     input  logic        latch_dat,      // asynchronous
     // delay search
     output logic        search_start,
+    output logic        search_stop,
     input  logic        search_busy,
     input  logic        search_done,
     input  logic        search_no_eye,
@@ -73,12 +75,20 @@ module sequencer #(
     logic        waiting_state;
     logic        timed_out;
     logic        changed;       // edge of the lane being detected
+    logic        trim_failed;   // a trim failed; held until reset
+    logic        idle;          // neither trim nor search running
 
     assign changed = (state == CLK_DETECT) ? (beat_sync[2] != beat_sync[1]) : (data_sync[2] != data_sync[1]);
 
     assign waiting_state = state == TRIM_CLK || state == TRIM_DAT || state == CLK_DETECT
                         || state == DAT_DETECT || state == SEARCH;
     assign timed_out     = waiting_state && timer >= timeout;
+
+    // Trim and search run only in their own states, so a failure or a change of
+    // state stops them, and a start waits until both have stopped.
+    assign trim_stop   = state != TRIM_CLK && state != TRIM_DAT;
+    assign search_stop = state != SEARCH;
+    assign idle        = !trim_busy && !search_busy;
 
     // STATES
     always_ff @(posedge clk or negedge rst_n) begin
@@ -97,6 +107,7 @@ module sequencer #(
             done            <= 1'b0;
             fail            <= 1'b0;
             fail_cause      <= CAUSE_NONE;
+            trim_failed     <= 1'b0;
         end else begin
             trim_start   <= 1'b0;
             search_start <= 1'b0;
@@ -109,6 +120,8 @@ module sequencer #(
                 fail_cause <= CAUSE_TIMEOUT;
                 fail       <= 1'b1;
                 state      <= FAILED;
+                if (state == TRIM_CLK || state == TRIM_DAT)
+                    trim_failed <= 1'b1;
             end else begin
                 case (state)
                     RESET: begin
@@ -124,16 +137,17 @@ module sequencer #(
                     end
 
                     TRIM_CLK, TRIM_DAT: begin
-                        if (trim_clock_lane)
+                        if (state == TRIM_CLK)
                             trim_clk <= trim_code;
                         else
                             trim_dat <= trim_code;
                         if (trim_done && !trim_busy && !trim_start) begin
                             if (trim_not_quiet || trim_out_of_range) begin
-                                fail_state <= state;
-                                fail_cause <= trim_not_quiet ? CAUSE_NOT_QUIET : CAUSE_OUT_OF_RANGE;
-                                fail       <= 1'b1;
-                                state      <= FAILED;
+                                fail_state  <= state;
+                                fail_cause  <= trim_not_quiet ? CAUSE_NOT_QUIET : CAUSE_OUT_OF_RANGE;
+                                fail        <= 1'b1;
+                                state       <= FAILED;
+                                trim_failed <= 1'b1;
                             end else if (state == TRIM_CLK) begin
                                 state           <= TRIM_DAT;
                                 timer           <= '0;
@@ -147,10 +161,11 @@ module sequencer #(
                             end
                         end else if (since_reset >= 11'(QUIET_CLOCKS)) begin
                             // The transmitter is on from here, so a trim still running is void.
-                            fail_state <= state;
-                            fail_cause <= CAUSE_TIMEOUT;
-                            fail       <= 1'b1;
-                            state      <= FAILED;
+                            fail_state  <= state;
+                            fail_cause  <= CAUSE_TIMEOUT;
+                            fail        <= 1'b1;
+                            state       <= FAILED;
+                            trim_failed <= 1'b1;
                         end
                     end
 
@@ -185,17 +200,20 @@ module sequencer #(
                         end
                     end
 
+                    // The quiet window follows power-on reset only, so a trim failure
+                    // holds until reset and a start retrains the delay only.
                     RUN, FAILED: begin
                         if (manual) begin
                             state <= MANUAL;
-                        end else if (restart) begin
-                            state  <= CLK_DETECT;
-                            timer  <= '0;
-                            edges  <= '0;
-                            rst_rx <= 1'b1;
-                            done   <= 1'b0;
-                            fail   <= 1'b0;
+                        end else if (restart && idle && !trim_failed) begin
+                            state      <= CLK_DETECT;
+                            timer      <= '0;
+                            edges      <= '0;
+                            rst_rx     <= 1'b1;
+                            done       <= 1'b0;
+                            fail       <= 1'b0;
                             fail_cause <= CAUSE_NONE;
+                            fail_state <= RESET;
                         end
                     end
 
@@ -203,12 +221,18 @@ module sequencer #(
                         rst_rx <= 1'b0;
                         done   <= 1'b0;
                         fail   <= 1'b0;
-                        if (!manual && restart) begin
-                            state      <= CLK_DETECT;
-                            timer      <= '0;
-                            edges      <= '0;
-                            rst_rx     <= 1'b1;
-                            fail_cause <= CAUSE_NONE;
+                        if (!manual && restart && idle) begin
+                            if (trim_failed) begin
+                                state <= FAILED;
+                                fail  <= 1'b1;
+                            end else begin
+                                state      <= CLK_DETECT;
+                                timer      <= '0;
+                                edges      <= '0;
+                                rst_rx     <= 1'b1;
+                                fail_cause <= CAUSE_NONE;
+                                fail_state <= RESET;
+                            end
                         end
                     end
 
@@ -221,8 +245,11 @@ module sequencer #(
 `ifndef SYNTHESIS
     always @(posedge clk) begin
         if (rst_n) begin
-            assert (!(state == TRIM_CLK || state == TRIM_DAT) || since_reset <= 11'(QUIET_CLOCKS))
-                else $error("ASSERT sequencer: trim outside the quiet window");
+            // A failure stops the trim on the next clock, and the trim drops busy on the one after.
+            assert (!trim_busy || since_reset <= 11'(QUIET_CLOCKS + 2))
+                else $error("ASSERT sequencer: trim running outside the quiet window");
+            assert (!(trim_failed && (done || state == CLK_DETECT || state == DAT_DETECT || state == SEARCH)))
+                else $error("ASSERT sequencer: lane trained after a trim failure");
             assert (!waiting_state || timer <= timeout)
                 else $error("ASSERT sequencer: state %0d ran past its time-out", state);
             assert (!(done && fail)) else $error("ASSERT sequencer: done and fail together");

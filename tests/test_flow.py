@@ -14,8 +14,9 @@ def metrics(**values):
     return json.dumps(values)
 
 
-def top_figures(violations=0, setup=1.0, hold=0.2):
+def top_figures(violations=0, setup=1.0, hold=0.2, setup_fast=3.0, hold_slow=0.4):
     return {"violations": violations, "setup_slack_ns": setup, "hold_slack_ns": hold,
+            "setup_slack_fast_ns": setup_fast, "hold_slack_slow_ns": hold_slow,
             "cells": 100, "area_um2": 1000.0}
 
 
@@ -99,6 +100,27 @@ def test_worst_hold_taken_in_both_orders(first, second):
     assert figures["hold_slack_ns"] == 0.05
 
 
+@pytest.mark.parametrize("first, second", [(1.5, -0.2), (-0.2, 1.5)])
+def test_worst_setup_at_the_fast_corner_taken_in_both_orders(first, second):
+    figures = flow.combine({"tx_top": top_figures(setup_fast=first), "rx_top": top_figures(setup_fast=second)})
+    assert figures["setup_slack_fast_ns"] == -0.2
+    assert figures["setup_slack_ns"] == 1.0
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.04), (-0.04, 0.3)])
+def test_worst_hold_at_the_slow_corner_taken_in_both_orders(first, second):
+    figures = flow.combine({"tx_top": top_figures(hold_slow=first), "rx_top": top_figures(hold_slow=second)})
+    assert figures["hold_slack_slow_ns"] == -0.04
+    assert figures["hold_slack_ns"] == 0.2
+
+
+def test_missing_corner_slack_fails():
+    partial = top_figures()
+    del partial["hold_slack_slow_ns"]
+    with pytest.raises(flow.FlowError, match="hold_slack_slow_ns"):
+        flow.combine({"tx_top": top_figures(), "rx_top": partial})
+
+
 def test_missing_top_fails():
     with pytest.raises(flow.FlowError, match="rx_top"):
         flow.combine({"tx_top": top_figures()})
@@ -120,4 +142,6 @@ def test_figures_from_reports(tmp_path):
     assert figures["violations"] == 4
     assert figures["setup_slack_ns"] == 1.5
     assert figures["hold_slack_ns"] == 0.1
+    assert figures["setup_slack_fast_ns"] == 2.5
+    assert figures["hold_slack_slow_ns"] == 0.4
     assert figures["cells"] == 512

@@ -1,3 +1,5 @@
+import hashlib
+
 import pytest
 
 from akesil import logic
@@ -27,7 +29,7 @@ def test_clean_case():
 
 
 def test_trim_line_read():
-    text = case_output(extra="TRIM bringup data 34 residual 1.60 mV, clock 4 residual -0.70 mV")
+    text = case_output(extra="TRIM bringup trim_data 34 residual -0.60 mV")
     assert logic.parse_case(text, "bringup")["failures"] == 0
 
 
@@ -61,7 +63,7 @@ def test_missing_reset_line_fails():
 def test_garbled_lines_fail():
     for garbled in ["CHECK bringup centre MAYBE", "CASE bringup checks three failed 0",
                     "RESET unknown_outputs x", "TABLE bringup ..", "TRAIN bringup clocks",
-                    "TRIM bringup data 34"]:
+                    "TRIM bringup trim_data 34", "TRIM bringup trim_data 34 residual 1,6 mV"]:
         with pytest.raises(logic.BenchError):
             logic.parse_case(case_output(extra=garbled), "bringup")
 
@@ -135,6 +137,40 @@ def test_synthesis_error_counted():
 def test_synthesis_log_without_statistics_fails():
     with pytest.raises(logic.BenchError):
         logic.synthesis_figures("ERROR: read_slang failed\n")
+
+
+# PARAMETER SET AND CELLS
+
+CELLS = ".subckt rx_afe inp inn out vdd vss\n.ends\n"
+
+
+def parameter_text(cells=CELLS):
+    digest = hashlib.sha256(cells.encode()).hexdigest()
+    return f"// Corner tt, from the schematic.\n// Cells sha256 {digest}\n`define AFE_NOISE_MV 0.15\n"
+
+
+def test_matching_digest_accepted():
+    logic.check_parameters(parameter_text(), CELLS)
+
+
+def test_changed_cells_refused_with_the_command():
+    with pytest.raises(logic.BenchError, match="characterise.py --corner tt --out tests/cases/model_params_tt.svh"):
+        logic.check_parameters(parameter_text(), CELLS.replace("out", "outb"))
+
+
+def test_missing_digest_refused():
+    text = "\n".join(line for line in parameter_text().splitlines() if "sha256" not in line)
+    with pytest.raises(logic.BenchError, match="no digest"):
+        logic.check_parameters(text, CELLS)
+
+
+def test_garbled_digest_refused():
+    with pytest.raises(logic.BenchError):
+        logic.check_parameters(parameter_text().replace("sha256 ", "sha256 zz"), CELLS)
+
+
+def test_committed_parameters_match_the_cells():
+    logic.check_parameters((logic.ROOT / logic.MODEL_PARAMETERS).read_text(), logic.ngspice.cells_netlist())
 
 
 # SOURCES

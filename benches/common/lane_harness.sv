@@ -6,6 +6,7 @@ module lane_harness #(
     parameter real    OFFSET_CLK_MV = `AFE_OFFSET_MV,
     parameter bit     STUCK_DAT     = 1'b0,
     parameter real    SKEW_PS       = 0.0,
+    parameter real    STEP_PS       = 10.0,
     parameter integer SEED          = 1
 ) (
     input  logic        rst_n,
@@ -49,7 +50,7 @@ module lane_harness #(
 
     lane_model #(
         .OFFSET_DAT_MV(OFFSET_DAT_MV), .OFFSET_CLK_MV(OFFSET_CLK_MV),
-        .STUCK_DAT(STUCK_DAT), .SKEW_PS(SKEW_PS), .SEED(SEED)
+        .STUCK_DAT(STUCK_DAT), .SKEW_PS(SKEW_PS), .STEP_PS(STEP_PS), .SEED(SEED)
     ) lane (
         .clk_1g(clk_1g), .rst_tx(~rst_n), .ser_word(ser_word),
         .en_clk(en_clk), .en_data(en_data), .hyst_en(hyst_en),

@@ -3,15 +3,33 @@
 module tb_logic;
 
     // Lane settings of the case, set at compile time; each reaches the lane only
-    // with its LANE_ macro defined, so the lane keeps its own value otherwise.
-    parameter real OFFSET_DAT_MV = 0.0;
-    parameter real OFFSET_CLK_MV = 0.0;
-    parameter bit  STUCK_DAT     = 1'b0;
-    parameter real SKEW_PS       = 0.0;
+    // with its LANE_ macro defined, so the lane keeps its own value otherwise. A trip
+    // point is the offset in trim codes of the DAC half that takes it out, positive for
+    // the sign-high half, so every case keeps its place in the range whatever the step.
+    parameter real TRIP_DAT  = 1.0;
+    parameter real TRIP_CLK  = -1.0;
+    parameter bit  STUCK_DAT = 1'b0;
+    parameter real SKEW_PS   = 0.0;
+    parameter real STEP_PS   = 20.0;     // model step, closures within a code of a 10 ps step
 
 `include "model_params.svh"
     localparam real TRIM_STEP_SIGN0_MV = `AFE_TRIM_STEP_SIGN0_MV;
     localparam real TRIM_STEP_SIGN1_MV = `AFE_TRIM_STEP_SIGN1_MV;
+    localparam real HALF_STEP = 0.5;     // DAC output at magnitude 0, in steps
+    localparam real OFFSET_DAT_MV = TRIP_DAT > 0.0 ? -TRIM_STEP_SIGN1_MV * (TRIP_DAT + HALF_STEP)
+                                                   : TRIM_STEP_SIGN0_MV * (TRIP_DAT - HALF_STEP);
+    localparam real OFFSET_CLK_MV = TRIP_CLK > 0.0 ? -TRIM_STEP_SIGN1_MV * (TRIP_CLK + HALF_STEP)
+                                                   : TRIM_STEP_SIGN0_MV * (TRIP_CLK - HALF_STEP);
+
+    // FRONT END DAC AND NOISE
+    // The DAC with its half-step offset, and the comparator noise that .noise gives, each
+    // front end with a seed of its own.
+    defparam harness.lane.afe_dat.TRIM_OFFSET_STEPS = HALF_STEP;
+    defparam harness.lane.afe_clk.TRIM_OFFSET_STEPS = HALF_STEP;
+    defparam harness.lane.afe_dat.NOISE_MV = `AFE_NOISE_MV;
+    defparam harness.lane.afe_clk.NOISE_MV = `AFE_NOISE_MV;
+    defparam harness.lane.afe_dat.SEED = 101;
+    defparam harness.lane.afe_clk.SEED = 202;
 
     // RESET AND REGISTER PORT
     logic        rst_n;
@@ -31,6 +49,7 @@ module tb_logic;
     localparam int SLIP_PHASE = 12;
 
     bit          narrow_closure = 1'b0;
+    bit          inverted = 1'b0;       // every recovered bit inverted, so every code errs
     logic [5:0]  delay_clk, lane_delay_clk;
     logic [7:0]  deser_word, rx_deser_word;
     logic [23:0] recovered_bits = '0;    // oldest bit at the bottom
@@ -42,14 +61,16 @@ module tb_logic;
         slip = (delay_clk + SLIP_PHASE) / CODES_A_BIT;
         lane_delay_clk = narrow_closure ? 6'(HOLD_CODE) : delay_clk;
         rx_deser_word  = narrow_closure ? recovered_bits[16 - slip +: 8] : deser_word;
+        if (inverted)
+            rx_deser_word = ~deser_word;
     end
 
     lane_harness #(
-        .STUCK_DAT(STUCK_DAT), .SKEW_PS(SKEW_PS)
-`ifdef LANE_OFFSET_DAT_MV
+        .STUCK_DAT(STUCK_DAT), .SKEW_PS(SKEW_PS), .STEP_PS(STEP_PS)
+`ifdef LANE_TRIP_DAT
         , .OFFSET_DAT_MV(OFFSET_DAT_MV)
 `endif
-`ifdef LANE_OFFSET_CLK_MV
+`ifdef LANE_TRIP_CLK
         , .OFFSET_CLK_MV(OFFSET_CLK_MV)
 `endif
     ) harness (
@@ -99,22 +120,79 @@ module tb_logic;
     // RESET TEST
     int unknown_outputs = 0;
 
-    task automatic count_unknown();
+    function automatic int count_unknown();
         logic [76:0] outputs;
+        int count = 0;
         outputs = {harness.ser_word, harness.en_clk, harness.en_data, harness.reg_rdata,
                    harness.trim_dat, harness.trim_clk, delay_clk, harness.delay_dat, harness.hyst_en,
                    harness.rst_rx, harness.done, harness.fail, harness.fail_cause, harness.state};
-        unknown_outputs = 0;
         for (int i = 0; i < $bits(outputs); i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)
-                unknown_outputs++;
+                count++;
+        return count;
+    endfunction
+
+    // Reset is held for about 100 ns and every output is read at each reference clock
+    // in it and for 64 clocks after its release, while the case goes on; the worst
+    // reading counts.
+    localparam int RELEASE_CLOCKS = 64;
+    int release_clocks_read = 0;
+
+    task automatic read_outputs();
+        @(negedge harness.ref_clk);
+        if (count_unknown() > unknown_outputs)
+            unknown_outputs = count_unknown();
     endtask
+
+    task automatic reset_dies();
+        rst_n = 1'b0;
+        repeat (12) read_outputs();
+        @(posedge harness.ref_clk);
+        #1000;
+        rst_n = 1'b1;
+        fork
+            repeat (RELEASE_CLOCKS) begin
+                read_outputs();
+                release_clocks_read++;
+            end
+        join_none
+    endtask
+
+    // HYSTERESIS AND QUIET WINDOW
+    // Hysteresis is off only in a trim state, or on the clock after leaving one, and
+    // never once the transmitter may be on.
+    localparam int QUIET_CLOCKS = 1024;
+    int  clocks_since_reset = 0;
+    bit  trimming_before = 1'b0;
+    int  hysteresis_faults = 0;
+    int  quiet_faults = 0;
+
+    always @(posedge harness.ref_clk) begin
+        bit trimming;
+        trimming = harness.state == TRIM_CLK || harness.state == TRIM_DAT;
+        if (!rst_n) begin
+            clocks_since_reset = 0;
+        end else begin
+            clocks_since_reset++;
+            if (harness.hyst_en !== 1'b1 && !trimming && !trimming_before)
+                hysteresis_faults++;
+            if (harness.hyst_en !== 1'b1 && clocks_since_reset > QUIET_CLOCKS)
+                quiet_faults++;
+        end
+        trimming_before = trimming;
+    end
 
     // SEARCH TABLE
     // Errors of each code as the search reports them; the bench finds its own
     // centre from them and holds the trained code to it.
     int code_errors[64];
     int codes_seen = 0;
+
+    task automatic clear_table();
+        for (int code = 0; code < 64; code++)
+            code_errors[code] = -1;
+        codes_seen = 0;
+    endtask
 
     always @(posedge harness.ref_clk)
         if (rst_n && harness.rx.search.code_checked) begin
@@ -220,43 +298,67 @@ module tb_logic;
         check("state", status[12:9] === where, $sformatf("failed in state %0d, expected %0d", status[12:9], where));
     endtask
 
-    // The code that a successive approximation on a clean sign must reach: the sign
-    // of the untrimmed latch, and the largest magnitude that leaves that sign.
-    function automatic logic [5:0] expected_trim(input real offset_mv);
+    // The code nearest the trip point: the sign of the untrimmed latch and the
+    // magnitude rounded. A trip point more than half a step past a code and more than
+    // about two noise rms short of the next ends on the lower code, so the cases keep
+    // their trip points out of that band.
+    function automatic logic [5:0] expected_trim(input real trip);
         logic sign;
-        int magnitude = 0;
-        real step_mv;
-        sign = offset_mv > 0.0;
-        step_mv = sign ? TRIM_STEP_SIGN1_MV : TRIM_STEP_SIGN0_MV;
-        while (magnitude < 31 && ((offset_mv + step_mv * (magnitude + 1)) > 0.0) == sign)
-            magnitude++;
-        return {sign, 5'(magnitude)};
+        real magnitude;
+        int nearest;
+        sign = trip > 0.0;
+        magnitude = sign ? trip : -trip;
+        nearest = $rtoi(magnitude + 0.5);
+        if (nearest > 31)
+            nearest = 31;
+        return {sign, 5'(nearest)};
+    endfunction
+
+    function automatic real step_of(input logic [5:0] code);
+        return code[5] ? TRIM_STEP_SIGN1_MV : TRIM_STEP_SIGN0_MV;
     endfunction
 
     function automatic real residual_mv(input real offset_mv, input logic [5:0] code);
-        return offset_mv + (code[5] ? TRIM_STEP_SIGN1_MV : TRIM_STEP_SIGN0_MV) * code[4:0];
+        return offset_mv + step_of(code) * (code[4:0] + HALF_STEP);
     endfunction
 
-    task automatic expect_trims(input real offset_dat_mv, input real offset_clk_mv);
+    task automatic expect_trim(input string name, input real trip, input real offset_mv,
+                               input logic [5:0] code, input logic [5:0] applied);
+        logic [5:0] want;
+        real residual, half;
+        want = expected_trim(trip);
+        residual = residual_mv(offset_mv, code);
+        half = (code[5] ? -TRIM_STEP_SIGN1_MV : TRIM_STEP_SIGN0_MV) / 2.0;
+        $display("TRIM %s %s %0d residual %.2f mV", case_name, name, code, residual);
+        check(name, code == want && code == applied && residual <= half && residual >= -half,
+              $sformatf("code %0d, expected %0d, residual %.2f mV against half a step of %.2f mV",
+                        code, want, residual, half));
+    endtask
+
+    task automatic expect_trims();
         logic [31:0] code_dat, code_clk;
-        logic [5:0] want_dat, want_clk;
-        real step_mv;
         read_reg(TRIM_DATA_REG, code_dat);
         read_reg(TRIM_CLK_REG, code_clk);
-        want_dat = expected_trim(offset_dat_mv);
-        want_clk = expected_trim(offset_clk_mv);
-        step_mv = TRIM_STEP_SIGN0_MV > -TRIM_STEP_SIGN1_MV ? TRIM_STEP_SIGN0_MV : -TRIM_STEP_SIGN1_MV;
-        $display("TRIM %s data %0d residual %.2f mV, clock %0d residual %.2f mV", case_name,
-                 code_dat[5:0], residual_mv(offset_dat_mv, code_dat[5:0]),
-                 code_clk[5:0], residual_mv(offset_clk_mv, code_clk[5:0]));
-        check("trim_data", code_dat[5:0] == want_dat && code_dat[5:0] == harness.trim_dat
-              && residual_mv(offset_dat_mv, code_dat[5:0]) < step_mv
-              && residual_mv(offset_dat_mv, code_dat[5:0]) > -step_mv,
-              $sformatf("code %0d, expected %0d", code_dat[5:0], want_dat));
-        check("trim_clock", code_clk[5:0] == want_clk && code_clk[5:0] == harness.trim_clk
-              && residual_mv(offset_clk_mv, code_clk[5:0]) < step_mv
-              && residual_mv(offset_clk_mv, code_clk[5:0]) > -step_mv,
-              $sformatf("code %0d, expected %0d", code_clk[5:0], want_clk));
+        expect_trim("trim_data", TRIP_DAT, OFFSET_DAT_MV, code_dat[5:0], harness.trim_dat);
+        expect_trim("trim_clock", TRIP_CLK, OFFSET_CLK_MV, code_clk[5:0], harness.trim_clk);
+    endtask
+
+    task automatic expect_hysteresis();
+        check("hysteresis", hysteresis_faults == 0 && quiet_faults == 0,
+              $sformatf("%0d clocks with hysteresis off outside a trim, %0d after the quiet window",
+                        hysteresis_faults, quiet_faults));
+    endtask
+
+    // Trims alone, ended once the sequencer leaves them
+    task automatic wait_for_trims();
+        int clocks = 0;
+        while ((harness.state == 4'd0 || harness.state == TRIM_CLK || harness.state == TRIM_DAT)
+               && clocks < 2000) begin
+            @(posedge harness.ref_clk);
+            clocks++;
+        end
+        check("trims_end", harness.state == CLK_DETECT,
+              $sformatf("state %0d after %0d reference clocks", harness.state, clocks));
     endtask
 
     task automatic expect_training(input bit end_clipped);
@@ -297,11 +399,33 @@ module tb_logic;
 
     // A case that hangs ends here with a failed check
     initial begin
-        #100us;
-        check("finishes", 1'b0, "still running at 100 us");
+        #150us;
+        check("finishes", 1'b0, "still running at 150 us");
         $display("CASE %s checks %0d failed %0d", case_name, checks, failed);
         $finish;
     end
+
+    // A failure that a start must not clear
+    task automatic expect_failure_holds(input logic [2:0] cause, input logic [3:0] where);
+        int left = 0;
+        write_reg(CTRL, 32'd1);
+        repeat (600) begin
+            @(posedge harness.ref_clk);
+            if (harness.state !== FAILED || harness.done !== 1'b0)
+                left++;
+        end
+        check("start_refused", left == 0, $sformatf("%0d clocks out of the failed state after a start", left));
+        expect_failure(cause, where);
+    endtask
+
+    // A trim or search left running after a failure
+    task automatic expect_stopped();
+        repeat (2) @(posedge harness.ref_clk);
+        check("stopped", harness.rx.trim_busy === 1'b0 && harness.rx.search_busy === 1'b0
+              && harness.hyst_en === 1'b1,
+              $sformatf("trim busy %b, search busy %b, hysteresis %b two clocks after the failure",
+                        harness.rx.trim_busy, harness.rx.search_busy, harness.hyst_en));
+    endtask
 
     initial begin
         logic [31:0] value;
@@ -311,6 +435,7 @@ module tb_logic;
         name = case_name;
 
         narrow_closure = name == "narrow_closure";
+        inverted = name == "no_eye";
 
         // Transmitter faults of the cases, forced at the driver enables
         if (name == "early_tx") begin
@@ -324,34 +449,69 @@ module tb_logic;
         end
         if (!$value$plusargs("words=%d", words_limit))
             words_limit = 256;
-        for (int code = 0; code < 64; code++)
-            code_errors[code] = -1;
+        clear_table();
 
         // Reset test: every output known during and after reset
         #20000;
-        count_unknown();
-        check("known_in_reset", unknown_outputs == 0, $sformatf("%0d unknown", unknown_outputs));
-        #80000;
-        rst_n = 1'b1;
-        repeat (8) @(posedge harness.ref_clk);
-        count_unknown();
-        $display("RESET unknown_outputs %0d", unknown_outputs);
+        reset_dies();
 
         if (name == "bringup" || name == "eye_end" || name == "narrow_closure") begin
             wait_for_end(8000);
             $display("TRAIN %s clocks %0d", name, train_clocks);
             expect_training(name == "eye_end");
-`ifdef LANE_OFFSET_DAT_MV
-`ifdef LANE_OFFSET_CLK_MV
-            expect_trims(OFFSET_DAT_MV, OFFSET_CLK_MV);
+`ifdef LANE_TRIP_DAT
+`ifdef LANE_TRIP_CLK
+            expect_trims();
 `endif
 `endif
+        end else if (name == "trim_codes") begin
+            // Trip points on a code and at full scale, trimmed after three resets, each
+            // with the noise drawn afresh
+            for (int round = 0; round < 3; round++) begin
+                if (round > 0)
+                    reset_dies();
+                wait_for_trims();
+                expect_trims();
+            end
+        end else if (name == "trim_select") begin
+            // The lane select switched to the data lane for most of the clock lane's
+            // search, with the two latches at different levels
+            wait (harness.state == TRIM_CLK && harness.rx.trim.phase == 3'd4);
+            check("levels_differ", harness.latch_dat !== harness.latch_clk,
+                  $sformatf("data latch %b, clock latch %b", harness.latch_dat, harness.latch_clk));
+            force harness.rx.trim_clock_lane = 1'b0;
+            repeat (100) @(posedge harness.ref_clk);
+            release harness.rx.trim_clock_lane;
+            wait_for_trims();
+            expect_trims();
+        end else if (name == "restart_search") begin
+            // A start after a search time-out, while the old search would still run
+            wait (harness.state == SEARCH);
+            write_reg(TIMEOUT_REG, 32'd300);
+            wait_for_end(8000);
+            expect_failure(TIMEOUT, SEARCH);
+            expect_stopped();
+            write_reg(TIMEOUT_REG, 32'd4096);
+            repeat (760) @(posedge harness.ref_clk);
+            clear_table();
+            write_reg(CTRL, 32'd1);
+            repeat (4) @(posedge harness.ref_clk);
+            wait_for_end(8000);
+            $display("TRAIN %s clocks %0d", name, train_clocks);
+            expect_training(1'b0);
+        end else if (name == "no_eye") begin
+            wait_for_end(8000);
+            check("all_codes", codes_seen == 64, $sformatf("%0d codes checked", codes_seen));
+            $display("TABLE %s %s", case_name, table_line());
+            expect_failure(NO_EYE, SEARCH);
         end else if (name == "offset_range") begin
             wait_for_end(4000);
             expect_failure(OUT_OF_RANGE, TRIM_DAT);
         end else if (name == "early_tx") begin
             wait_for_end(4000);
             expect_failure(NOT_QUIET, TRIM_CLK);
+            expect_stopped();
+            expect_failure_holds(NOT_QUIET, TRIM_CLK);
         end else if (name == "stuck_data") begin
             // A latch that never leaves low reads as an offset beyond the trim range
             wait_for_end(4000);
@@ -372,11 +532,14 @@ module tb_logic;
             write_reg(TIMEOUT_REG, 32'd100);
             wait_for_end(4000);
             expect_failure(TIMEOUT, TRIM_CLK);
+            expect_stopped();
+            expect_failure_holds(TIMEOUT, TRIM_CLK);
         end else if (name == "timeout_trim_dat") begin
             wait (harness.state == TRIM_DAT);
             write_reg(TIMEOUT_REG, 32'd100);
             wait_for_end(4000);
             expect_failure(TIMEOUT, TRIM_DAT);
+            expect_stopped();
         end else if (name == "timeout_clk_detect") begin
             write_reg(TIMEOUT_REG, 32'd1000);
             wait_for_end(4000);
@@ -391,10 +554,15 @@ module tb_logic;
             write_reg(TIMEOUT_REG, 32'd300);
             wait_for_end(8000);
             expect_failure(TIMEOUT, SEARCH);
+            expect_stopped();
         end else begin
             check("known_case", 1'b0, name);
         end
 
+        expect_hysteresis();
+        $display("RESET unknown_outputs %0d", unknown_outputs);
+        check("known_after_reset", unknown_outputs == 0 && release_clocks_read >= RELEASE_CLOCKS,
+              $sformatf("%0d unknown in %0d clocks after release", unknown_outputs, release_clocks_read));
         $display("CASE %s checks %0d failed %0d", name, checks, failed);
         $finish;
     end
