@@ -2,6 +2,7 @@ import argparse
 import hashlib
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -37,7 +38,6 @@ CASES = {
     "stuck_data_late": {},
     "eye_end": {"SKEW_PS": 340.0},
     "narrow_closure": {},
-    "no_eye": {},
     "restart_search": {},
     "trim_codes": {"TRIP_DAT": 5.0, "TRIP_CLK": -31.0},
     "trim_select": {"TRIP_DAT": 4.0, "TRIP_CLK": -4.25},
@@ -228,7 +228,13 @@ def synthesise(top, folder):
     return figures
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def figures(folder, names=None):
+    start = child_cpu_seconds()
     require_tools()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -244,6 +250,7 @@ def figures(folder, names=None):
         synthesis = synthesise(top, folder)
         result["failures"] += synthesis["errors"] + synthesis["latches"]
         result[f"cells_{top}"] = synthesis["cells"]
+    result["cpu_s"] = round(child_cpu_seconds() - start)
     return result
 
 

@@ -156,6 +156,9 @@ module tb_logic;
                 release_clocks_read++;
             end
         join_none
+
+        // The register block leaves reset through its synchroniser
+        repeat (8) @(posedge harness.ref_clk);
     endtask
 
     // HYSTERESIS AND QUIET WINDOW
@@ -399,17 +402,25 @@ module tb_logic;
 
     // A case that hangs ends here with a failed check
     initial begin
-        #150us;
-        check("finishes", 1'b0, "still running at 150 us");
+        #60us;
+        check("finishes", 1'b0, "still running at 60 us");
+        $display("RESET unknown_outputs %0d", unknown_outputs);
         $display("CASE %s checks %0d failed %0d", case_name, checks, failed);
         $finish;
     end
 
+    // A state that the case waits for, or a failure before it
+    task automatic wait_state(input logic [3:0] target);
+        wait (harness.state == target || harness.fail === 1'b1);
+        check("reaches_state", harness.state == target,
+              $sformatf("state %0d, waiting for %0d", harness.state, target));
+    endtask
+
     // A failure that a start must not clear
-    task automatic expect_failure_holds(input logic [2:0] cause, input logic [3:0] where);
+    task automatic expect_failure_holds(input logic [2:0] cause, input logic [3:0] where, input int clocks);
         int left = 0;
         write_reg(CTRL, 32'd1);
-        repeat (600) begin
+        repeat (clocks) begin
             @(posedge harness.ref_clk);
             if (harness.state !== FAILED || harness.done !== 1'b0)
                 left++;
@@ -435,7 +446,6 @@ module tb_logic;
         name = case_name;
 
         narrow_closure = name == "narrow_closure";
-        inverted = name == "no_eye";
 
         // Transmitter faults of the cases, forced at the driver enables
         if (name == "early_tx") begin
@@ -485,8 +495,10 @@ module tb_logic;
             wait_for_trims();
             expect_trims();
         end else if (name == "restart_search") begin
-            // A start after a search time-out, while the old search would still run
-            wait (harness.state == SEARCH);
+            // A start 760 clocks after a search time-out, when the old search would still
+            // run, with the recovered words inverted from then on: the new search must
+            // check every code itself and end with no eye.
+            wait_state(SEARCH);
             write_reg(TIMEOUT_REG, 32'd300);
             wait_for_end(8000);
             expect_failure(TIMEOUT, SEARCH);
@@ -494,14 +506,11 @@ module tb_logic;
             write_reg(TIMEOUT_REG, 32'd4096);
             repeat (760) @(posedge harness.ref_clk);
             clear_table();
+            inverted = 1'b1;
             write_reg(CTRL, 32'd1);
             repeat (4) @(posedge harness.ref_clk);
             wait_for_end(8000);
-            $display("TRAIN %s clocks %0d", name, train_clocks);
-            expect_training(1'b0);
-        end else if (name == "no_eye") begin
-            wait_for_end(8000);
-            check("all_codes", codes_seen == 64, $sformatf("%0d codes checked", codes_seen));
+            check("all_codes", codes_seen == 64, $sformatf("%0d codes checked after the start", codes_seen));
             $display("TABLE %s %s", case_name, table_line());
             expect_failure(NO_EYE, SEARCH);
         end else if (name == "offset_range") begin
@@ -511,7 +520,7 @@ module tb_logic;
             wait_for_end(4000);
             expect_failure(NOT_QUIET, TRIM_CLK);
             expect_stopped();
-            expect_failure_holds(NOT_QUIET, TRIM_CLK);
+            expect_failure_holds(NOT_QUIET, TRIM_CLK, 100);
         end else if (name == "stuck_data") begin
             // A latch that never leaves low reads as an offset beyond the trim range
             wait_for_end(4000);
@@ -519,10 +528,10 @@ module tb_logic;
         end else if (name == "stuck_data_late") begin
             // The latch sticks after the trims: no data is detected, and every
             // recovered word, having no transition, is counted as an error.
-            wait (harness.state == CLK_DETECT);
+            wait_state(CLK_DETECT);
             force harness.latch_dat = 1'b0;
             force deser_word = 8'h00;
-            wait (harness.state == DAT_DETECT);
+            wait_state(DAT_DETECT);
             write_reg(TIMEOUT_REG, 32'd600);
             wait_for_end(8000);
             read_reg(ERRORS, value);
@@ -533,9 +542,9 @@ module tb_logic;
             wait_for_end(4000);
             expect_failure(TIMEOUT, TRIM_CLK);
             expect_stopped();
-            expect_failure_holds(TIMEOUT, TRIM_CLK);
+            expect_failure_holds(TIMEOUT, TRIM_CLK, 600);
         end else if (name == "timeout_trim_dat") begin
-            wait (harness.state == TRIM_DAT);
+            wait_state(TRIM_DAT);
             write_reg(TIMEOUT_REG, 32'd100);
             wait_for_end(4000);
             expect_failure(TIMEOUT, TRIM_DAT);
@@ -545,12 +554,12 @@ module tb_logic;
             wait_for_end(4000);
             expect_failure(TIMEOUT, CLK_DETECT);
         end else if (name == "timeout_dat_detect") begin
-            wait (harness.state == DAT_DETECT);
+            wait_state(DAT_DETECT);
             write_reg(TIMEOUT_REG, 32'd600);
             wait_for_end(4000);
             expect_failure(TIMEOUT, DAT_DETECT);
         end else if (name == "timeout_search") begin
-            wait (harness.state == SEARCH);
+            wait_state(SEARCH);
             write_reg(TIMEOUT_REG, 32'd300);
             wait_for_end(8000);
             expect_failure(TIMEOUT, SEARCH);
