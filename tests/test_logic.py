@@ -1,4 +1,5 @@
 import hashlib
+import sys
 
 import pytest
 
@@ -167,6 +168,29 @@ def test_missing_digest_refused():
 def test_garbled_digest_refused():
     with pytest.raises(logic.BenchError):
         logic.check_parameters(parameter_text().replace("sha256 ", "sha256 zz"), CELLS)
+
+
+def test_written_digest_read_back(tmp_path):
+    sys.path.insert(0, str(logic.ROOT / "model"))
+    import characterise
+    params = {
+        "corner": "tt",
+        "driver": dict.fromkeys(["peak_ma", "damping", "natural_grad_s", "edge_ps", "delay_ps"], 1.0),
+        "channel": dict.fromkeys(["mutual_ph", "natural_grad_s", "damping", "neighbour_ratio", "xtalk_mv",
+                                  "model_peak_mv"], 1.0),
+        "afe": dict.fromkeys(["offset_mv", "trim_step_sign0_mv", "trim_step_sign1_mv", "set_mv", "reset_mv",
+                              "tau_ps", "blank_ps", "delay_ps", "noise_mv"], 1.0),
+        "delay": {"base_ps": 1.0, "weights_ps": [1.0] * 6},
+        "flop": dict.fromkeys(["centre_ps", "window_ps", "clk_q_ps"], 1.0),
+    }
+    text = characterise.svh_text(params, "test", CELLS)
+    logic.check_parameters(text, CELLS)
+    with pytest.raises(logic.BenchError, match="other cells"):
+        logic.check_parameters(text, CELLS + "* changed\n")
+
+
+def test_offset_range_lies_beyond_the_trim_range():
+    assert logic.CASES["offset_range"]["TRIP_DAT"] > 31.5
 
 
 def test_committed_parameters_match_the_cells():
