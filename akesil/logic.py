@@ -34,6 +34,7 @@ CASES = {
     "bringup": {"TRIP_DAT": 2.25, "TRIP_CLK": -3.0},
     "offset_range": {"TRIP_DAT": 45.0},
     "early_tx": {},
+    "early_clock": {},
     "stuck_data": {"STUCK_DAT": 1},
     "stuck_data_late": {},
     "eye_end": {"SKEW_PS": 340.0},

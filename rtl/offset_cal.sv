@@ -10,6 +10,8 @@ module offset_cal #(
     input  logic       clock_lane,     // lane to trim, taken at start
     input  logic       latch_clk,      // front end latches, asynchronous
     input  logic       latch_dat,
+    input  logic       beat,           // recovered word clock heartbeat, asynchronous
+    output logic       listening,      // quiet check under way
     output logic       hyst_en,
     output logic [5:0] code,           // sign in bit 5, magnitude below
     output logic       busy,
@@ -21,27 +23,31 @@ module offset_cal #(
     // LATCH SYNCHRONISERS
     // Both latches are synchronised before any edge is looked for, and the lane is
     // chosen after the synchronisers, so no select sits in a clock or data path of an
-    // asynchronous signal. The quiet check watches both lanes: a latch pulsing in lock
-    // with the reference reads the same on every sample and is seen only through the
-    // other lane or a failed trim.
+    // asynchronous signal. The quiet check watches both lanes and the heartbeat. A clock
+    // lane pulsing in lock with the reference reads the same on every latch sample, but
+    // the receive dividers, released during the check, turn it into heartbeat edges.
     logic [2:0] clk_sync;
     logic [2:0] dat_sync;
+    logic [2:0] beat_sync;
     logic       lane;
     logic       decision;
     logic       moved;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            clk_sync <= 3'b000;
-            dat_sync <= 3'b000;
+            clk_sync  <= 3'b000;
+            dat_sync  <= 3'b000;
+            beat_sync <= 3'b000;
         end else begin
-            clk_sync <= {clk_sync[1:0], latch_clk};
-            dat_sync <= {dat_sync[1:0], latch_dat};
+            clk_sync  <= {clk_sync[1:0], latch_clk};
+            dat_sync  <= {dat_sync[1:0], latch_dat};
+            beat_sync <= {beat_sync[1:0], beat};
         end
     end
 
     assign decision = lane ? clk_sync[1] : dat_sync[1];
-    assign moved    = (clk_sync[2] != clk_sync[1]) || (dat_sync[2] != dat_sync[1]);
+    assign moved    = (clk_sync[2] != clk_sync[1]) || (dat_sync[2] != dat_sync[1])
+                   || (beat_sync[2] != beat_sync[1]);
 
     // SEARCH
     typedef enum logic [2:0] {IDLE, QUIET_SETTLE, QUIET, SETTLE_STEP, DECIDE, FINISH} phase_t;
@@ -73,7 +79,8 @@ module offset_cal #(
     assign kept  = (high == sign) ? trial : magnitude;
     assign same  = sign ? total : 5'd8 - total;
 
-    assign trial = magnitude | (5'd1 << step);
+    assign trial     = magnitude | (5'd1 << step);
+    assign listening = phase == QUIET_SETTLE || phase == QUIET;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

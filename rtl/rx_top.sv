@@ -95,6 +95,7 @@ module rx_top (
     logic        trim_stop;
     logic        trim_clock_lane;
     logic        trim_busy;
+    logic        trim_listening;
     logic        trim_done;
     logic        trim_not_quiet;
     logic        trim_out_of_range;
@@ -152,6 +153,7 @@ module rx_top (
         .trim_stop        (trim_stop),
         .trim_clock_lane  (trim_clock_lane),
         .trim_busy        (trim_busy),
+        .trim_listening   (trim_listening),
         .trim_done        (trim_done),
         .trim_not_quiet   (trim_not_quiet),
         .trim_out_of_range(trim_out_of_range),
@@ -181,6 +183,8 @@ module rx_top (
         .clock_lane  (trim_clock_lane),
         .latch_clk   (latch_clk),
         .latch_dat   (latch_dat),
+        .beat        (beat),
+        .listening   (trim_listening),
         .hyst_en     (trim_hyst_en),
         .code        (trim_code),
         .busy        (trim_busy),

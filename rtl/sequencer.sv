@@ -14,6 +14,7 @@ module sequencer #(
     output logic        trim_stop,
     output logic        trim_clock_lane,
     input  logic        trim_busy,
+    input  logic        trim_listening,
     input  logic        trim_done,
     input  logic        trim_not_quiet,
     input  logic        trim_out_of_range,
@@ -136,7 +137,9 @@ module sequencer #(
                         end
                     end
 
+                    // The receive dividers run only while a quiet check listens for them.
                     TRIM_CLK, TRIM_DAT: begin
+                        rst_rx <= !trim_listening;
                         if (state == TRIM_CLK)
                             trim_clk <= trim_code;
                         else
@@ -157,7 +160,7 @@ module sequencer #(
                                 state  <= CLK_DETECT;
                                 timer  <= '0;
                                 edges  <= '0;
-                                rst_rx <= 1'b0;
+                                rst_rx <= 1'b1;
                             end
                         end else if (since_reset >= 11'(QUIET_CLOCKS)) begin
                             // The transmitter is on from here, so a trim still running is void.

@@ -451,6 +451,8 @@ module tb_logic;
         if (name == "early_tx") begin
             force harness.en_clk = 1'b1;
             force harness.en_data = 1'b1;
+        end else if (name == "early_clock") begin
+            force harness.en_clk = 1'b1;
         end else if (name == "timeout_clk_detect") begin
             force harness.en_clk = 1'b0;
             force harness.en_data = 1'b0;
@@ -521,6 +523,10 @@ module tb_logic;
             expect_failure(NOT_QUIET, TRIM_CLK);
             expect_stopped();
             expect_failure_holds(NOT_QUIET, TRIM_CLK, 100);
+        end else if (name == "early_clock") begin
+            // The clock lane alone pulsing, in lock with the reference
+            wait_for_end(4000);
+            expect_failure(NOT_QUIET, TRIM_CLK);
         end else if (name == "stuck_data") begin
             // A latch that never leaves low reads as an offset beyond the trim range
             wait_for_end(4000);
@@ -569,6 +575,7 @@ module tb_logic;
         end
 
         expect_hysteresis();
+        wait (release_clocks_read >= RELEASE_CLOCKS);
         $display("RESET unknown_outputs %0d", unknown_outputs);
         check("known_after_reset", unknown_outputs == 0 && release_clocks_read >= RELEASE_CLOCKS,
               $sformatf("%0d unknown in %0d clocks after release", unknown_outputs, release_clocks_read));
