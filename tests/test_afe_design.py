@@ -128,3 +128,24 @@ def test_ideal_latch_refuses_bad_input():
         ideal_window.ideal_latch(time[::-1], time, time, 1e-12)
     with pytest.raises(ValueError):
         ideal_window.ideal_latch(time, time, time, -1e-12)
+
+
+def test_first_order_step_reaches_63_percent_at_its_time_constant():
+    time = np.linspace(0, 1e-9, 1001)
+    step = (time >= 0.1e-9).astype(float)
+    grid, out = ideal_window.first_order(time, step, 50e-12)
+    assert out[np.searchsorted(grid, 0.15e-9)] == pytest.approx(1 - np.exp(-1), abs=0.02)
+    grid, out = ideal_window.first_order(time, step, 100e-12)
+    assert out[np.searchsorted(grid, 0.15e-9)] == pytest.approx(1 - np.exp(-0.5), abs=0.02)
+    grid, out = ideal_window.first_order(time, step, 0.0)
+    assert out[np.searchsorted(grid, 0.15e-9)] == 1.0
+
+
+def test_first_order_refuses_bad_input():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        ideal_window.first_order(time, time, -1e-12)
+    with pytest.raises(ValueError):
+        ideal_window.first_order(time, np.full(11, np.nan), 1e-12)
+    with pytest.raises(ValueError):
+        ideal_window.first_order(time[::-1], time, 1e-12)
