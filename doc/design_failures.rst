@@ -337,3 +337,44 @@ Detector cluster drawn for short nets
    blocks the opposite pulse one bit later on alternating data. A wider window needs a blanking
    that covers the whole tail whatever the pulse's size without stretching, or a threshold
    that follows the pulse, not a resized layout.
+
+Front end on a diode-loaded inverter stage
+   A redesign for the rules of the receiver window (one dominant pole of at most 80 ps, thresholds
+   of 13 to 23 mV that track the gain, blanking of 280 to 420 ps from an RC) kept the gain in one
+   pseudo-differential stage of 12u/6u inverters into diode-connected inverters of a third, with
+   the analog pmos wells 0.4 V below vdd from an rppd divider, and lifted the stage's output to the
+   detectors through compensated rppd and cap_cmim dividers whose tap ratios set the thresholds
+   (``design/rx_afe/rx_afe_route_a.spice``, design runs of ``python3 design/rx_afe/afe_runs.py``,
+   schematic). The chain met most rules: DC gain 1.68 to 1.87, dominant pole 11.6 ps (ff_hot) to
+   40.7 ps (ss_cold) with the next pole at least seven times faster, ramp thresholds 13.8 to
+   18.1 mV except 9.4 mV at ff_hot, 1.23 mA at tt. Its pulse gain fell 29% below tt at ss_cold, and
+   the blanking section alone ran 449 ps at ss_cold and 431 ps at ss_hot, because the kit's rppd
+   and cap_cmim corners alone spread the RC 0.81 to 1.21 times and the trip inverters add 5 to 10%.
+
+   No detector fired on the lane's lobe at tt, ss_cold or ss_hot, so the sense bench at tt gave
+   127 errors in 127 bits and ff_hot recovered nothing from 25.7 to 88.9 mV. The cause is the
+   detector's own gain against time. The chain's output rests about 28 mV below the threshold and
+   exceeds it by 3 to 50 mV for about 40 ps. Every linear stage behind the threshold keeps about
+   0.8 of the pulse against its DC gain while the rest offset grows by the whole DC gain, so two
+   resistor-loaded preamplifiers and a mirror comparator left the comparator's output 40 to 80 mV
+   short of the next inverter's trip. A regenerative pmos load rested 0.4 V deep and the lobe
+   moved it 60 mV. Replaying the chain's own output through an ideal detector with 345 ps of
+   blanking (``design/rx_afe/ideal_window.py``) was error-free at all five corners at 32, 40 and
+   73 mV with a detector pole of up to 30 ps, so the chain, thresholds and blanking carry the
+   window and the real detector does not. Not adopted, and cells/rx_afe.spice kept the front end
+   that works at tt.
+
+Detectors behind the diode-loaded stage
+   Four detectors were tried on the same chain (``design/rx_afe/route_c/``, design runs of
+   ``python3 -m design.rx_afe.route_c.probe`` at tt, schematic). A pair and mirror into an
+   inverter with an 8 kohm feedback resistor moved its output only from 0.686 to 0.598 V, because
+   the inverter's output and the mirror node give two poles near 3.5 GHz. An nmos follower clamp
+   from that inverter back to the mirror node needs its own gate-source voltage, so the inverter
+   rested at the rail. A 3.4 kohm load to a replica of the next inverter's trip held the comparator
+   output 70 mV below the trip at rest, but the lobe crossed it by 5 mV only, with a 53 ps pole on
+   the node. A feedback resistor opened by the detection regenerated, but through two inverters,
+   a switch and 7 fF, so it detected 282 to 388 ps after the peak, rang, fired the positive detector
+   on a negative pulse, and at ss_cold did not detect. A detector model on the chain's own
+   waveforms (``design/rx_afe/route_c/peaking_window.py``) was error-free in all twelve runs with a
+   peaking of about 3 after the thresholds at a DC gain of one, a 50 ps pole and 10 mV of needed
+   overdrive, and failed at 32 mV at every corner without the peaking. Not adopted.
