@@ -378,3 +378,32 @@ Detectors behind the diode-loaded stage
    waveforms (``design/rx_afe/route_c/peaking_window.py``) was error-free in all twelve runs with a
    peaking of about 3 after the thresholds at a DC gain of one, a 50 ps pole and 10 mV of needed
    overdrive, and failed at 32 mV at every corner without the peaking. Not adopted.
+
+Front end on a servo-held rail
+   A second redesign (``design/rx_afe/route_b/``, whose README gives every figure with its
+   command) kept the first stage's gain as a ratio of rppd resistors by a servo: the gain
+   inverters sit on a rail behind a wide pmos header, and a two-stage error amplifier sets the
+   header's gate until a half-size copy of the stage answers a step of vdd/30 with a fixed
+   fraction of vdd. A compensated divider lifted each detector gate to about 0.8 V, and an rppd
+   pull at the divider's midpoint set the thresholds as a fraction of vdd. Its chain met the rules
+   on pole and pulse gain (0.743 to 0.811, within 7% of tt, one pole of about 18 ps above the
+   divider's shelf), its thresholds lay within 15.8 to 21.4 mV at code 0, its trim step within 1.99
+   to 2.81 mV, and it drew 1.34 mA at tt. It detected no pulse at any corner (127 errors of 127
+   at 40 mV, and nothing up to 86 mV at tt), because each of the three degenerated nmos pairs
+   between the taps and the mirror comparator adds about 20 ps with a pulse gain near one while
+   passing the threshold at its DC gain, so the mirror saw 35 to 60 mV of overdrive for about
+   30 ps and needed about 100 ps to cross. A constant-gm reference mirrored into the rail had held
+   the first stage's transconductance only within 0.41 to 0.88 mS over the corners, because the
+   header ran in triode, the reference current moved 0.6 to 2.5 times and a long nmos reference
+   does not follow short inverters, so the servo replaced it. Its blanking timer ran 284 to 438 ps
+   (ss_cold above 420), its trip with hysteresis off lay 1.1 to 4.2 mV from the thresholds'
+   centre, and with the chain's gain of 0.8 ahead of the detectors each detector's own mismatch
+   reached the input whole (untrimmed sigma 21.8 mV at tt over ten samples), so the one trim left
+   the negative threshold at -12.0 mV at ss_hot. Not adopted.
+
+Blanking timer against the kit's spread
+   Both redesigns timed the blanking by an rppd charging a cap_cmim to an inverter's trip. The
+   kit's rppd and cap_cmim corners alone spread the time constant 0.81 to 1.21 times, a ratio of
+   1.46 to 1.49 against the 1.5 that the window of 280 to 420 ps leaves, and the trip inverter and
+   gate delays add 5 to 10% at ss_cold, so the timers ran 290 to 449 ps and 284 to 438 ps. A timer
+   within the window needs a trip or a delay that falls at the slow corners as the RC rises.
