@@ -1,4 +1,4 @@
-// Receiver front end: shaping pole, offset and trim, hysteresis latch with blanking.
+// Receiver front end: shaping pole, offset and trim, hysteresis latch with overdrive charge and blanking.
 `timescale 1ps/1fs
 module afe_model #(
   parameter real OFFSET_MV = 0.0,
@@ -7,6 +7,7 @@ module afe_model #(
   parameter real SET_MV = 5.0,
   parameter real RESET_MV = 5.0,
   parameter real TAU_PS = 60.0,
+  parameter real CHARGE_MV_PS = 0.0,       // overdrive times time that a detection needs
   parameter real BLANK_PS = 250.0,
   parameter real DELAY_PS = 200.0,
   parameter bit  STUCK = 1'b0,
@@ -32,6 +33,10 @@ module afe_model #(
   real previous_decision, blocked_set, blocked_reset;
   logic setting, resetting;
 
+  // Overdrive charge of a detection not yet accepted, in mV ps
+  logic set_pending, reset_pending;
+  real pending_from, pending_charge, pending_slope;
+
   // Figures of the error-rate estimate: the smallest overdrive of an accepted detection
   // past its threshold, in mV, and the slowest slope at a threshold crossing, in mV/ps.
   real stretch_peak, least_overdrive_mv, least_slope_mv_ps;
@@ -53,6 +58,9 @@ module afe_model #(
     blocked_reset = -1.0;
     setting = 1'b0;
     resetting = 1'b0;
+    set_pending = 1'b0;
+    reset_pending = 1'b0;
+    pending_charge = 0.0;
     state = 1'b0;
     out = 1'b0;
     stretch_peak = 0.0;
@@ -64,9 +72,8 @@ module afe_model #(
     magnitude = (value < 0.0) ? -value : value;
   endfunction
 
-  task automatic note_crossing(input real earlier, input real now_value);
-    if (magnitude(now_value - earlier) / STEP_PS < least_slope_mv_ps)
-      least_slope_mv_ps = magnitude(now_value - earlier) / STEP_PS;
+  task automatic note_slope(input real slope);
+    if (slope >= 0.0 && slope < least_slope_mv_ps) least_slope_mv_ps = slope;
   endtask
 
   task automatic note_end(input real overdrive);
@@ -115,8 +122,25 @@ module afe_model #(
     else crossing = now_ps - STEP_PS * (now_value - level) / (now_value - earlier);
   endfunction
 
+  // Overdrive past a threshold charges the latch from the moment blanking lets it,
+  // linear over each step. Returns the moment the charge reaches CHARGE_MV_PS, or -1
+  // while it falls short.
+  function automatic real charge_to(input real from_over, input real over, input real width);
+    real added;
+    added = 0.5 * (from_over + over) * width;
+    if (pending_charge + added < CHARGE_MV_PS) begin
+      pending_charge = pending_charge + added;
+      charge_to = -1.0;
+    end else if (added <= 0.0) begin
+      charge_to = now_ps - width;
+    end else begin
+      charge_to = now_ps - width * (pending_charge + added - CHARGE_MV_PS) / added;
+    end
+  endfunction
+
   always @(tick) begin : step_latch
     real value, moment;
+    logic crossed;
     shaped = a * shaped + b * (previous_in + received);
     previous_in = received;
     if (received == 0.0 && shaped * shaped < 1e-14) shaped = 0.0;
@@ -124,7 +148,8 @@ module afe_model #(
 
     // A quiet input with nothing pending is skipped.
     if (shaped == 0.0 && received == 0.0 && value == previous_decision && !setting && !resetting
-        && now_ps > blocked_set && now_ps > blocked_reset && hyst_en === 1'b1)
+        && !set_pending && !reset_pending && now_ps > blocked_set && now_ps > blocked_reset
+        && hyst_en === 1'b1)
       disable step_latch;
 
     if (hyst_en !== 1'b1) begin
@@ -133,43 +158,71 @@ module afe_model #(
         drive_out(value > 0.0, crossing(previous_decision, value, 0.0));
       setting = 1'b0;
       resetting = 1'b0;
+      set_pending = 1'b0;
+      reset_pending = 1'b0;
     end else begin
       // SET DETECTION
-      // A detection of one sign, once accepted, blocks the other sign until BLANK_PS
-      // after it ends.
+      // A detection is accepted once its overdrive charge reaches CHARGE_MV_PS, and it
+      // then blocks the other sign until BLANK_PS after it ends.
       if (value > SET_MV && now_ps >= blocked_set) begin
-        if (!setting) begin
-          moment = (previous_decision <= SET_MV) ? crossing(previous_decision, value, SET_MV) : now_ps;
-          if (moment < blocked_set) moment = blocked_set;
-          setting = 1'b1;
+        if (!setting && !set_pending) begin
+          crossed = (previous_decision <= SET_MV);
+          pending_from = crossed ? crossing(previous_decision, value, SET_MV) : now_ps;
+          if (pending_from < blocked_set) pending_from = blocked_set;
+          pending_slope = crossed ? magnitude(value - previous_decision) / STEP_PS : -1.0;
+          pending_charge = 0.0;
           stretch_peak = value;
-          if (previous_decision <= SET_MV) note_crossing(previous_decision, value);
+          set_pending = 1'b1;
+          moment = charge_to(crossed ? 0.0 : value - SET_MV, value - SET_MV, now_ps - pending_from);
+        end else if (set_pending) begin
+          moment = charge_to(previous_decision - SET_MV, value - SET_MV, STEP_PS);
+        end
+        if (set_pending && moment >= 0.0) begin
+          set_pending = 1'b0;
+          setting = 1'b1;
+          note_slope(pending_slope);
           if (!state) drive_out(1'b1, moment);
         end
         if (value > stretch_peak) stretch_peak = value;
-        blocked_reset = now_ps + BLANK_PS;
-      end else if (setting) begin
+        if (setting) blocked_reset = now_ps + BLANK_PS;
+      end else begin
+        if (setting) begin
+          note_end(stretch_peak - SET_MV);
+          blocked_reset = crossing(previous_decision, value, SET_MV) + BLANK_PS;
+        end
         setting = 1'b0;
-        note_end(stretch_peak - SET_MV);
-        blocked_reset = crossing(previous_decision, value, SET_MV) + BLANK_PS;
+        set_pending = 1'b0;
       end
 
       // RESET DETECTION
       if (value < -RESET_MV && now_ps >= blocked_reset) begin
-        if (!resetting) begin
-          moment = (previous_decision >= -RESET_MV) ? crossing(previous_decision, value, -RESET_MV) : now_ps;
-          if (moment < blocked_reset) moment = blocked_reset;
-          resetting = 1'b1;
+        if (!resetting && !reset_pending) begin
+          crossed = (previous_decision >= -RESET_MV);
+          pending_from = crossed ? crossing(previous_decision, value, -RESET_MV) : now_ps;
+          if (pending_from < blocked_reset) pending_from = blocked_reset;
+          pending_slope = crossed ? magnitude(value - previous_decision) / STEP_PS : -1.0;
+          pending_charge = 0.0;
           stretch_peak = value;
-          if (previous_decision >= -RESET_MV) note_crossing(previous_decision, value);
+          reset_pending = 1'b1;
+          moment = charge_to(crossed ? 0.0 : -value - RESET_MV, -value - RESET_MV, now_ps - pending_from);
+        end else if (reset_pending) begin
+          moment = charge_to(-previous_decision - RESET_MV, -value - RESET_MV, STEP_PS);
+        end
+        if (reset_pending && moment >= 0.0) begin
+          reset_pending = 1'b0;
+          resetting = 1'b1;
+          note_slope(pending_slope);
           if (state) drive_out(1'b0, moment);
         end
         if (value < stretch_peak) stretch_peak = value;
-        blocked_set = now_ps + BLANK_PS;
-      end else if (resetting) begin
+        if (resetting) blocked_set = now_ps + BLANK_PS;
+      end else begin
+        if (resetting) begin
+          note_end(-stretch_peak - RESET_MV);
+          blocked_set = crossing(previous_decision, value, -RESET_MV) + BLANK_PS;
+        end
         resetting = 1'b0;
-        note_end(-stretch_peak - RESET_MV);
-        blocked_set = crossing(previous_decision, value, -RESET_MV) + BLANK_PS;
+        reset_pending = 1'b0;
       end
     end
     previous_decision = value;

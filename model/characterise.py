@@ -23,6 +23,8 @@ DRIVER_FIT_LIMIT = 0.15     # rms misfit over the peak that a driver fit may lea
 CHANNEL_FIT_LIMIT = 0.25    # the same for the received pulse
 FRONT_END_MISFIT_EDGES = 2.5  # output edges the front end model may miss in the replay run
 FRONT_END_MISFIT_SHARE = 0.1  # or this share of them, whichever is more
+FRONT_END_REFINED = 5        # coarse fits of the front end refined in a finer grid
+CHARGES_MV_PS = (0.0, 25.0, 50.0, 100.0, 200.0, 400.0, 800.0, 1600.0, 3200.0, 6400.0)
 GRID = 2e-12                # uniform grid of the fits, the models' own step
 CODE_BITS = 6
 
@@ -400,27 +402,75 @@ def level_intervals(time, value, level, sign):
     return list(zip(moments[0::2], moments[1::2]))
 
 
-def latch_edges(time, shaped, set_mv, reset_mv, blank, delay_s, start_high):
-    """Output edges (time, direction) of the hysteresis latch on the shaped input in V.
+def overdrive_charge(time, shaped, level, sign):
+    """Running integral in V s of sign * shaped past level wherever it is past it, on a uniform grid."""
+    past = np.maximum(sign * np.asarray(shaped, dtype=float) - level, 0.0)
+    return np.concatenate([[0.0], np.cumsum(0.5 * (past[1:] + past[:-1]))]) * (time[1] - time[0])
 
-    Above set_mv the latch sets and below -reset_mv it resets. A detection of one sign,
-    once accepted, blocks the other sign until blank after it ends. Each output edge
-    follows its accepted detection by delay_s."""
-    stretches = [(start, end, 1) for start, end in level_intervals(time, shaped, set_mv * 1e-3, 1)]
-    stretches += [(start, end, -1) for start, end in level_intervals(time, shaped, -reset_mv * 1e-3, -1)]
-    stretches.sort()
+
+def charge_moment(time, charge, start, end, needed):
+    """First moment within (start, end) at which charge has grown by needed since start, else None."""
+    if needed <= 0:
+        return start
+    begin = float(np.interp(start, time, charge)) + needed
+    if float(np.interp(min(end, time[-1]), time, charge)) < begin:
+        return None
+    index = int(np.searchsorted(charge, begin))
+    if index == 0:
+        return start
+    before, after = charge[index - 1], charge[index]
+    return float(time[index - 1] + (time[index] - time[index - 1]) * (begin - before) / (after - before))
+
+
+def detections(time, shaped, set_mv, reset_mv, charge_mv_ps=0.0):
+    """Stretches (start, end, sign, moment) past either threshold, sorted, with a function
+    moment(from) of the first time after from that the stretch has charged the latch."""
+    needed = charge_mv_ps * 1e-15
+    found = []
+    for sign, level in ((1, set_mv * 1e-3), (-1, reset_mv * 1e-3)):
+        charge = overdrive_charge(time, shaped, level, sign) if needed > 0 else None
+        for start, end in level_intervals(time, shaped, sign * level, sign):
+            if charge is None:
+                moment = (lambda accepted, end: accepted)
+            else:
+                moment = (lambda accepted, end, charge=charge: charge_moment(time, charge, accepted, end, needed))
+            found.append((start, end, sign, moment))
+    found.sort(key=lambda stretch: stretch[:3])
+    return found
+
+
+def accepted_edges(stretches, blank, delay_s, start_high):
+    """Output edges of the latch on the stretches of detections, with blanking blank."""
     state = 1 if start_high else -1
     blocked_until = {1: -math.inf, -1: -math.inf}
     edges = []
-    for start, end, sign in stretches:
+    for start, end, sign, moment in stretches:
         accepted = max(start, blocked_until[sign])
         if accepted >= end:
+            continue
+        accepted = moment(accepted, end)
+        if accepted is None:
             continue
         blocked_until[-sign] = end + blank
         if sign != state:
             state = sign
             edges.append((accepted + delay_s, sign))
     return edges
+
+
+def latch_edges(time, shaped, set_mv, reset_mv, blank, delay_s, start_high, charge_mv_ps=0.0):
+    """Output edges (time, direction) of the hysteresis latch on the shaped input in V.
+
+    Above set_mv the latch sets and below -reset_mv it resets, once its overdrive past
+    the threshold, integrated from the moment blanking lets it, reaches charge_mv_ps.
+    An accepted detection blocks the other sign until blank after it ends. Each output
+    edge follows its acceptance by delay_s."""
+    return accepted_edges(detections(time, shaped, set_mv, reset_mv, charge_mv_ps), blank, delay_s, start_high)
+
+
+def ramp_lag_mv(charge_mv_ps):
+    """Overdrive at which the hysteresis ramp has given a detection its charge, in mV."""
+    return math.sqrt(2.0 * charge_mv_ps * RAMP_MV_NS * 1e-3)
 
 
 # WAVEFORM READING
@@ -662,8 +712,11 @@ def replay_lobe_ratio(time, vin, events, pulse_time, pulse_vin, first, span=0.5e
 
 
 def fit_front_end(time, vin, out, vdd, thresholds):
-    """Shaping pole, blanking time and propagation delay that make the model's latch edges
-    those of the front end for the same input."""
+    """Shaping pole, detection charge, blanking time and propagation delay that make the
+    model's latch edges those of the front end for the same input.
+
+    The thresholds of the model sit below those the ramp read by the overdrive at which
+    the ramp supplies the charge, so that the model on the same ramp reads them too."""
     grid, value = uniform(time, vin, 0.0, time[-1])
     measured = digital_edges(time, out, vdd)
     if len(measured) < 4:
@@ -671,28 +724,44 @@ def fit_front_end(time, vin, out, vdd, thresholds):
                                     f"does not detect its corner's pulse at up to {max(AMPLITUDES)} times its size")
     start_high = out[0] > vdd / 2
     offset = thresholds["offset_mv"] * 1e-3
-    def search(taus, blanks, best=None):
+
+    def search(taus, charges, blanks):
+        found = []
         for tau in taus:
             shaped = shaping(grid, value + offset, tau * 1e-12)
-            for blank in blanks:
-                edges = latch_edges(grid, shaped, thresholds["set_mv"], thresholds["reset_mv"],
-                                    blank * 1e-12, 0.0, start_high)
-                cost, delay_s = edge_mismatch(edges, measured)
-                key = (cost, tau, blank)
-                if best is None or key < best[0]:
-                    best = (key, tau, blank, delay_s)
-        return best
+            for charge in charges:
+                lag = ramp_lag_mv(charge)
+                set_mv, reset_mv = thresholds["set_mv"] - lag, thresholds["reset_mv"] - lag
+                if not (set_mv > 0 and reset_mv > 0):
+                    continue
+                stretches = detections(grid, shaped, set_mv, reset_mv, charge)
+                for blank in blanks:
+                    edges = accepted_edges(stretches, blank * 1e-12, 0.0, start_high)
+                    cost, delay_s = edge_mismatch(edges, measured)
+                    found.append(((cost, tau, charge, blank), tau, charge, blank, delay_s))
+        return sorted(found)
 
-    best = search(np.arange(0.0, 1000.1, 25.0), np.arange(0.0, 800.1, 25.0))
-    tau0, blank0 = best[1], best[2]
-    best = search(np.arange(max(tau0 - 25.0, 0.0), tau0 + 25.1, 5.0),
-                  np.arange(max(blank0 - 25.0, 0.0), blank0 + 25.1, 5.0), best)
-    (cost, _, _), tau, blank, delay_s = best
+    # The cost is sharp in the blanking time, so each of the best few coarse points is refined.
+    coarse = search(np.arange(0.0, 1000.1, 25.0), CHARGES_MV_PS, np.arange(0.0, 800.1, 25.0))
+    if not coarse:
+        raise CharacterisationError("no detection charge leaves both thresholds above zero")
+    best = coarse[0]
+    for _, tau0, charge0, blank0, _ in coarse[:FRONT_END_REFINED]:
+        charges = ({charge0 * 2 ** (step / 8) for step in range(-4, 5)} if charge0 > 0
+                   else {0.0, CHARGES_MV_PS[1] / 2})
+        refined = search(np.arange(max(tau0 - 25.0, 0.0), tau0 + 25.1, 5.0), sorted(charges),
+                         np.arange(max(blank0 - 25.0, 0.0), blank0 + 25.1, 5.0))
+        if refined and refined[0] < best:
+            best = refined[0]
+    (cost, _, _, _), tau, charge, blank, delay_s = best
     if cost > max(FRONT_END_MISFIT_EDGES, FRONT_END_MISFIT_SHARE * len(measured)):
         raise CharacterisationError(f"the front end model misses {cost:.1f} of the front end's {len(measured)} "
                                     "output edges in the replay run, so it cannot stand for it")
-    return {"tau_ps": float(tau), "blank_ps": float(blank), "delay_ps": 1e12 * delay_s,
-            "mismatch": cost, "edges": len(measured)}
+    lag = ramp_lag_mv(charge)
+    return {"tau_ps": float(tau), "charge_mv_ps": float(charge), "blank_ps": float(blank),
+            "delay_ps": 1e12 * delay_s, "set_mv": thresholds["set_mv"] - lag,
+            "reset_mv": thresholds["reset_mv"] - lag, "ramp_set_mv": thresholds["set_mv"],
+            "ramp_reset_mv": thresholds["reset_mv"], "mismatch": cost, "edges": len(measured)}
 
 
 def edge_mismatch(model, measured, tolerance=150e-12):
@@ -779,14 +848,20 @@ def svh_text(params, command, cells=None):
         ("AFE_OFFSET_MV", params["afe"]["offset_mv"], "input-referred offset, added to the input"),
         ("AFE_TRIM_STEP_SIGN0_MV", params["afe"]["trim_step_sign0_mv"], "input-referred change a code step, sign bit low"),
         ("AFE_TRIM_STEP_SIGN1_MV", params["afe"]["trim_step_sign1_mv"], "input-referred change a code step, sign bit high"),
-        ("AFE_SET_MV", params["afe"]["set_mv"], "shaped input above it sets the latch"),
-        ("AFE_RESET_MV", params["afe"]["reset_mv"], "shaped input below its negative resets the latch"),
+        ("AFE_SET_MV", params["afe"]["set_mv"], "shaped input above it charges a set detection"),
+        ("AFE_RESET_MV", params["afe"]["reset_mv"], "shaped input below its negative charges a reset detection"),
         ("AFE_TAU_PS", params["afe"]["tau_ps"], "shaping pole"),
         ("AFE_BLANK_PS", params["afe"]["blank_ps"], "a detection blocks the other sign this long"),
         ("AFE_DELAY_PS", params["afe"]["delay_ps"], "threshold crossing to latch output"),
         ("AFE_NOISE_MV", params["afe"]["noise_mv"], "input-referred rms noise within the shaping pole"),
         ("DELAY_BASE_PS", params["delay"]["base_ps"], "delay cell at code 0"),
     ]
+    # A parameter set without a detection charge is written without its line, so the lane
+    # model, which needs it, does not compile on it.
+    if "charge_mv_ps" in params["afe"]:
+        index = [row[0] for row in rows].index("AFE_BLANK_PS")
+        rows.insert(index, ("AFE_CHARGE_MV_PS", params["afe"]["charge_mv_ps"],
+                            "overdrive integrated over time that accepts a detection"))
     rows += [(f"DELAY_WEIGHT{bit}_PS", params["delay"]["weights_ps"][bit], f"bit {bit}") for bit in range(CODE_BITS)]
     rows += [
         ("FLOP_CENTRE_PS", params["flop"]["centre_ps"], "sampling window centre after the clock edge"),

@@ -141,12 +141,12 @@ module lane_model #(
   // FRONT ENDS
   afe_model #(.OFFSET_MV(OFFSET_DAT_MV), .TRIM_STEP_SIGN0_MV(`AFE_TRIM_STEP_SIGN0_MV),
               .TRIM_STEP_SIGN1_MV(`AFE_TRIM_STEP_SIGN1_MV), .SET_MV(`AFE_SET_MV), .RESET_MV(`AFE_RESET_MV),
-              .TAU_PS(`AFE_TAU_PS), .BLANK_PS(`AFE_BLANK_PS), .DELAY_PS(`AFE_DELAY_PS), .STUCK(STUCK_DAT),
+              .TAU_PS(`AFE_TAU_PS), .CHARGE_MV_PS(`AFE_CHARGE_MV_PS), .BLANK_PS(`AFE_BLANK_PS), .DELAY_PS(`AFE_DELAY_PS), .STUCK(STUCK_DAT),
               .STEP_PS(STEP_PS))
     afe_dat (.tick(tick_front), .now_ps(now_ps), .received(received_dat), .trim(trim_dat), .hyst_en(hyst_en), .out(latch_dat));
   afe_model #(.OFFSET_MV(OFFSET_CLK_MV), .TRIM_STEP_SIGN0_MV(`AFE_TRIM_STEP_SIGN0_MV),
               .TRIM_STEP_SIGN1_MV(`AFE_TRIM_STEP_SIGN1_MV), .SET_MV(`AFE_SET_MV), .RESET_MV(`AFE_RESET_MV),
-              .TAU_PS(`AFE_TAU_PS), .BLANK_PS(`AFE_BLANK_PS), .DELAY_PS(`AFE_DELAY_PS), .STUCK(1'b0),
+              .TAU_PS(`AFE_TAU_PS), .CHARGE_MV_PS(`AFE_CHARGE_MV_PS), .BLANK_PS(`AFE_BLANK_PS), .DELAY_PS(`AFE_DELAY_PS), .STUCK(1'b0),
               .STEP_PS(STEP_PS))
     afe_clk (.tick(tick_front), .now_ps(now_ps), .received(received_clk), .trim(trim_clk), .hyst_en(hyst_en), .out(latch_clk));
 

@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -214,6 +215,132 @@ def test_latch_blanks_the_other_sign_until_after_the_detection():
     assert edges[1][0] == pytest.approx(1.0e-9, abs=2e-12)
 
 
+def test_overdrive_charge_of_a_known_stretch():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    shaped = np.where((time >= 100e-12) & (time < 300e-12), 0.015, 0.0)
+    charge = characterise.overdrive_charge(time, shaped, 5e-3, 1)
+    assert charge[-1] == pytest.approx(2000e-15, rel=0.01)
+    assert characterise.overdrive_charge(time, -shaped, 5e-3, -1)[-1] == pytest.approx(2000e-15, rel=0.01)
+    assert characterise.overdrive_charge(time, shaped, 5e-3, -1)[-1] == 0.0
+
+
+def test_charge_moment_of_a_known_stretch():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    shaped = np.where((time >= 100e-12) & (time < 300e-12), 0.015, 0.0)
+    charge = characterise.overdrive_charge(time, shaped, 5e-3, 1)
+    assert characterise.charge_moment(time, charge, 100e-12, 300e-12, 1000e-15) == pytest.approx(200e-12, abs=2e-12)
+    assert characterise.charge_moment(time, charge, 200e-12, 300e-12, 500e-15) == pytest.approx(250e-12, abs=2e-12)
+    assert characterise.charge_moment(time, charge, 100e-12, 300e-12, 0.0) == 100e-12
+    assert characterise.charge_moment(time, charge, 100e-12, 300e-12, 3000e-15) is None
+
+
+def opposite_stretches(first_sign):
+    """10 mV past 5 mV thresholds: 200 ps of one sign from 0.5 ns, 300 ps of the other from 0.9 ns."""
+    time = np.arange(0.0, 3e-9, 1e-12)
+    shaped = np.zeros_like(time)
+    shaped[(time >= 0.5e-9) & (time < 0.7e-9)] = 0.015 * first_sign
+    shaped[(time >= 0.9e-9) & (time < 1.2e-9)] = -0.015 * first_sign
+    return time, shaped
+
+
+@pytest.mark.parametrize("first_sign", [1, -1])
+def test_latch_needs_its_charge_and_only_an_accepted_detection_blanks(first_sign):
+    time, shaped = opposite_stretches(first_sign)
+    start_high = first_sign < 0
+    edges = characterise.latch_edges(time, shaped, 5.0, 5.0, 600e-12, 100e-12, start_high, 500.0)
+    assert edges == [(pytest.approx(0.65e-9, abs=2e-12), first_sign)]
+    edges = characterise.latch_edges(time, shaped, 5.0, 5.0, 250e-12, 100e-12, start_high, 500.0)
+    assert edges[1] == (pytest.approx(1.1e-9, abs=2e-12), -first_sign)
+
+    # Too little charge in the first stretch, so it blanks nothing
+    edges = characterise.latch_edges(time, shaped, 5.0, 5.0, 600e-12, 100e-12, not start_high, 2500.0)
+    assert edges == [(pytest.approx(1.25e-9, abs=2e-12), -first_sign)]
+    assert characterise.latch_edges(time, shaped, 5.0, 5.0, 0.0, 0.0, start_high, 3500.0) == []
+
+
+def test_ramp_lag_makes_the_model_read_the_ramp_threshold():
+    assert characterise.ramp_lag_mv(500.0) == pytest.approx(math.sqrt(0.1), rel=1e-6)
+    assert characterise.ramp_lag_mv(0.0) == 0.0
+    time = np.arange(0.0, 100e-9, 2e-12)
+    ramp = 1e-3 * characterise.RAMP_MV_NS * time / 1e-9
+    for charge in (200.0, 2000.0):
+        lag = characterise.ramp_lag_mv(charge)
+        edges = characterise.latch_edges(time, ramp, 5.0 - lag, 5.0 - lag, 0.0, 0.0, False, charge)
+        assert edges[0][0] == pytest.approx(50e-9, abs=0.05e-9)
+
+
+AFE_BENCH = """`timescale 1ps/1fs
+module tb_afe;
+  logic tick = 1'b0;
+  real now_ps = 0.0, received = 0.0, value;
+  logic out;
+  integer file, count;
+  afe_model #(.SET_MV(5.0), .RESET_MV(5.0), .TAU_PS(0.0), .CHARGE_MV_PS(%(charge)s), .BLANK_PS(%(blank)s),
+              .DELAY_PS(100.0), .STEP_PS(2.0)) dut
+    (.tick(tick), .now_ps(now_ps), .received(received), .trim(6'd0), .hyst_en(1'b1), .out(out));
+  initial begin
+    file = $fopen("%(input)s", "r");
+    while (!$feof(file)) begin
+      count = $fscanf(file, "%%f\\n", value);
+      #2.0 now_ps = $realtime;
+      received = value;
+      tick = ~tick;
+    end
+    $finish;
+  end
+  always @(out) if (out !== 1'bx) $display("EDGE %%0.3f %%0d", $realtime, out);
+endmodule
+"""
+
+
+@pytest.mark.parametrize("charge, blank, sets", [(500.0, 250.0, 1), (500.0, 600.0, 0), (2500.0, 600.0, 1)])
+def test_front_end_model_follows_the_fit_equations(tmp_path, charge, blank, sets):
+    time, shaped = opposite_stretches(1)
+    time, shaped = time[::2], -shaped[::2]
+    (tmp_path / "input.txt").write_text("\n".join(f"{value:.6e}" for value in shaped[1:]) + "\n")
+    bench = AFE_BENCH % {"charge": charge, "blank": blank, "input": tmp_path / "input.txt"}
+    (tmp_path / "tb_afe.sv").write_text(bench)
+    root = Path(characterise.ROOT)
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "afe.vvp"), str(root / "model/afe_model.sv"),
+                    str(tmp_path / "tb_afe.sv")], check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "afe.vvp")], check=True, capture_output=True, text=True)
+    found = [(float(line.split()[1]) * 1e-12, 1 if line.split()[2] == "1" else -1)
+             for line in done.stdout.splitlines() if line.startswith("EDGE")]
+    expected = characterise.latch_edges(time, shaped, 5.0, 5.0, blank * 1e-12, 100e-12, False, charge)
+    assert found[0] == (pytest.approx(0.0), -1)
+    assert len(expected) == sets
+    assert [sign for _, sign in found[1:]] == [sign for _, sign in expected]
+    assert [moment for moment, _ in found[1:]] == pytest.approx([moment for moment, _ in expected], abs=4e-12)
+
+
+def synthetic_front_end(tau, charge, blank, delay_s):
+    pulse_time = np.arange(-0.1e-9, 1.6e-9, 1e-12)
+    pulse = 0.05 * np.exp(-((pulse_time - 0.1e-9) / 30e-12) ** 2) - 0.02 * np.exp(-((pulse_time - 0.25e-9) / 60e-12) ** 2)
+    replay, _ = characterise.replay_plan(pulse_time, pulse)
+    time = np.array([point[0] for point in replay])
+    vin = np.array([point[1] for point in replay])
+    grid, value = characterise.uniform(time, vin, 0.0, time[-1])
+    lag = characterise.ramp_lag_mv(charge)
+    shaped = characterise.shaping(grid, value, tau)
+    edges = characterise.latch_edges(grid, shaped, 5.0 - lag, 5.0 - lag, blank, delay_s, False, charge)
+    out = np.zeros_like(grid)
+    for moment, sign in edges:
+        out[grid >= moment] = VDD if sign > 0 else 0.0
+    return grid, value, out
+
+
+def test_front_end_fit_recovers_a_known_charge():
+    # A pole far faster than the pulse, so that the charge alone sets which pulses are seen
+    grid, value, out = synthetic_front_end(0.0, 800.0, 300e-12, 200e-12)
+    thresholds = {"offset_mv": 0.0, "set_mv": 5.0, "reset_mv": 5.0}
+    found = characterise.fit_front_end(grid, value, out, VDD, thresholds)
+    assert found["mismatch"] < 0.5
+    assert found["charge_mv_ps"] == pytest.approx(800.0, rel=0.35)
+    assert found["set_mv"] == pytest.approx(5.0 - characterise.ramp_lag_mv(found["charge_mv_ps"]))
+    assert found["ramp_set_mv"] == 5.0
+    assert found["delay_ps"] == pytest.approx(200.0, abs=20.0)
+
+
 def test_front_end_fit_recovers_known_shaping_and_delay():
     pulse_time = np.arange(-0.1e-9, 1.6e-9, 1e-12)
     pulse = 0.05 * np.exp(-((pulse_time - 0.1e-9) / 30e-12) ** 2) - 0.02 * np.exp(-((pulse_time - 0.25e-9) / 60e-12) ** 2)
@@ -336,6 +463,30 @@ def test_parameter_file_rejects_a_missing_figure():
     params = {"corner": "tt", "driver": {}, "channel": {}, "afe": {}, "delay": {}, "flop": {}}
     with pytest.raises(KeyError):
         characterise.svh_text(params, "test")
+
+
+def full_params():
+    return {
+        "corner": "tt",
+        "driver": dict.fromkeys(["peak_ma", "damping", "natural_grad_s", "edge_ps", "delay_ps"], 1.0),
+        "channel": dict.fromkeys(["mutual_ph", "natural_grad_s", "damping", "neighbour_ratio", "xtalk_mv",
+                                  "model_peak_mv"], 1.0),
+        "afe": dict.fromkeys(["offset_mv", "trim_step_sign0_mv", "trim_step_sign1_mv", "set_mv", "reset_mv",
+                              "tau_ps", "charge_mv_ps", "blank_ps", "delay_ps", "noise_mv"], 1.0),
+        "delay": {"base_ps": 1.0, "weights_ps": [1.0] * 6},
+        "flop": dict.fromkeys(["centre_ps", "window_ps", "clk_q_ps"], 1.0),
+    }
+
+
+def test_parameter_file_carries_the_detection_charge_only_when_fitted():
+    params = full_params()
+    params["afe"]["charge_mv_ps"] = 308.0
+    lines = characterise.svh_text(params, "test").splitlines()
+    names = [line.split()[1] for line in lines if line.startswith("`define AFE_")]
+    assert names.index("AFE_CHARGE_MV_PS") == names.index("AFE_BLANK_PS") - 1
+    assert "`define AFE_CHARGE_MV_PS 308 // overdrive integrated over time that accepts a detection" in lines
+    del params["afe"]["charge_mv_ps"]
+    assert "AFE_CHARGE_MV_PS" not in characterise.svh_text(params, "test")
 
 
 # MODEL BENCH

@@ -17,12 +17,13 @@
 `define AFE_OFFSET_MV 1.125 // input-referred offset, added to the input
 `define AFE_TRIM_STEP_SIGN0_MV 2.75 // input-referred change a code step, sign bit low
 `define AFE_TRIM_STEP_SIGN1_MV -3.0625 // input-referred change a code step, sign bit high
-`define AFE_SET_MV 5.58068 // shaped input above it sets the latch
-`define AFE_RESET_MV 3.3446 // shaped input below its negative resets the latch
-`define AFE_TAU_PS 525 // shaping pole
-`define AFE_BLANK_PS 420 // a detection blocks the other sign this long
-`define AFE_DELAY_PS 371.146 // threshold crossing to latch output
-`define AFE_NOISE_MV 0.140315 // input-referred rms noise within the shaping pole
+`define AFE_SET_MV 5.33231 // shaped input above it charges a set detection
+`define AFE_RESET_MV 3.09623 // shaped input below its negative charges a reset detection
+`define AFE_TAU_PS 240 // shaping pole
+`define AFE_CHARGE_MV_PS 308.442 // overdrive integrated over time that accepts a detection
+`define AFE_BLANK_PS 335 // a detection blocks the other sign this long
+`define AFE_DELAY_PS 326.382 // threshold crossing to latch output
+`define AFE_NOISE_MV 0.193964 // input-referred rms noise within the shaping pole
 `define DELAY_BASE_PS 2384.96 // delay cell at code 0
 `define DELAY_WEIGHT0_PS 20.157 // bit 0
 `define DELAY_WEIGHT1_PS 40.3274 // bit 1
