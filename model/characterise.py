@@ -851,17 +851,12 @@ def svh_text(params, command, cells=None):
         ("AFE_SET_MV", params["afe"]["set_mv"], "shaped input above it charges a set detection"),
         ("AFE_RESET_MV", params["afe"]["reset_mv"], "shaped input below its negative charges a reset detection"),
         ("AFE_TAU_PS", params["afe"]["tau_ps"], "shaping pole"),
+        ("AFE_CHARGE_MV_PS", params["afe"]["charge_mv_ps"], "overdrive integrated over time that accepts a detection"),
         ("AFE_BLANK_PS", params["afe"]["blank_ps"], "a detection blocks the other sign this long"),
         ("AFE_DELAY_PS", params["afe"]["delay_ps"], "threshold crossing to latch output"),
         ("AFE_NOISE_MV", params["afe"]["noise_mv"], "input-referred rms noise within the shaping pole"),
         ("DELAY_BASE_PS", params["delay"]["base_ps"], "delay cell at code 0"),
     ]
-    # A parameter set without a detection charge is written without its line, so the lane
-    # model, which needs it, does not compile on it.
-    if "charge_mv_ps" in params["afe"]:
-        index = [row[0] for row in rows].index("AFE_BLANK_PS")
-        rows.insert(index, ("AFE_CHARGE_MV_PS", params["afe"]["charge_mv_ps"],
-                            "overdrive integrated over time that accepts a detection"))
     rows += [(f"DELAY_WEIGHT{bit}_PS", params["delay"]["weights_ps"][bit], f"bit {bit}") for bit in range(CODE_BITS)]
     rows += [
         ("FLOP_CENTRE_PS", params["flop"]["centre_ps"], "sampling window centre after the clock edge"),

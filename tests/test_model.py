@@ -478,7 +478,7 @@ def full_params():
     }
 
 
-def test_parameter_file_carries_the_detection_charge_only_when_fitted():
+def test_parameter_file_carries_the_detection_charge():
     params = full_params()
     params["afe"]["charge_mv_ps"] = 308.0
     lines = characterise.svh_text(params, "test").splitlines()
@@ -486,7 +486,8 @@ def test_parameter_file_carries_the_detection_charge_only_when_fitted():
     assert names.index("AFE_CHARGE_MV_PS") == names.index("AFE_BLANK_PS") - 1
     assert "`define AFE_CHARGE_MV_PS 308 // overdrive integrated over time that accepts a detection" in lines
     del params["afe"]["charge_mv_ps"]
-    assert "AFE_CHARGE_MV_PS" not in characterise.svh_text(params, "test")
+    with pytest.raises(KeyError):
+        characterise.svh_text(params, "test")
 
 
 # MODEL BENCH
