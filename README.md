@@ -53,14 +53,34 @@ source instead.
 
 The front end works at tt only. A design run recovered 32.5 to 70.3 mV at ff_hot with the
 trim at code 0, but the sense bench, at the code that its trim search finds there, recovers
-nothing at ff_hot. A self-biased inverter is in weak inversion at
-ss_cold (19 uA for a 4u/8u inverter against 101 uA at tt, DC design runs, schematic), so the chain's pulse gain falls
-below one there, and at ff_cold the slow tail after each pulse fires both detectors. Four
-redesigns on constant-gm biased nmos stages recovered no bit at ss_hot, ss_cold or ff_cold
-either, although the last of them held its thresholds within +-13% over the corners (design
-runs of the candidate netlists, schematic, not kept in the project). Each attempt and its
-figures are in `doc/design_failures.rst`, and the rows that depend on the front end are open in
-`signoff/pending`.
+nothing at ff_hot. A self-biased inverter is in weak inversion at ss_cold (19 uA for a 4u/8u
+inverter against 101 uA at tt, DC design runs, schematic), so the chain's pulse gain falls below
+one there, and at ff_cold the slow tail after each pulse fires both detectors.
+
+The receiver window (one dominant pole of at most 80 ps between the coil and the decision,
+thresholds of 13 to 23 mV input-referred that track the chain's gain, blanking of 280 to 420 ps
+from an RC) is held by the afe bench (`python3 -m akesil.afe`), which prints the chain's pulse
+gain, its dominant and second pole from an ac fit, both thresholds from a slow ramp, the blanking
+after a detection of each sign and the supply current, all at the trimmed code. It probes the
+internal nodes `ca`, `cb`, `detp`, `detn`, `blkp` and `blkn`, which the present cell does not
+name, so its rows read as not measured in the sign-off. On a copy of the present cell with those
+names (design runs, schematic) it gave a complex pole pair of 43 ps at tt and 60 ps at ss_cold,
+thresholds of +-4.46 mV at tt and none within +-60 mV at ss_cold, a pulse gain of 3.73 at tt
+and 0.117 at ss_cold, and blanking of 278 and 312 ps at tt.
+
+Three redesigns for that window were built as design runs and none is adopted, because none
+detects the lane's pulse (`doc/design_failures.rst`, with the netlists and scripts in
+`design/rx_afe/`). One inverter stage into diode-connected inverters of a third, with forward
+well bias, met the pole and the thresholds at four corners (dominant pole 11.6 to 40.7 ps, ramp
+thresholds 13.8 to 18.1 mV, 9.4 mV at ff_hot), and a stage on a rail whose gain a servo holds to
+a ratio of rppd resistors held its pulse gain within 7% of tt and its thresholds within 15.8 to
+21.4 mV. Behind both, the detection decision has to turn 3 to 50 mV of overdrive lasting about
+40 ps into a logic edge, and every linear detector tried keeps about 0.8 of the pulse against
+its DC gain while multiplying the threshold at rest, and every regenerative one rested too deep.
+An ideal detector with 345 ps of blanking behind the first chain is error-free at all five
+corners at 32, 40 and 73 mV, and a detector model with a peaking of about three after the
+thresholds at a DC gain of one is error-free in all twelve runs, so that is the next step. The
+rows that depend on the front end are open in `signoff/pending`.
 
 ## Layout of the receiver front end
 
@@ -119,9 +139,41 @@ decisions a step. delay_search runs every code for 32 words, lets the checker's 
 across each code change so that a one-bit slip counts as a closure, and takes the centre of
 the longest clean run bounded by closures.
 
+A failure stops offset_cal and delay_search, and a start is taken only while both are idle, so a
+search that runs on after a time-out can never hand its result to a later start. A trim
+failure holds until reset. offset_cal reads both latches and the 125 MHz heartbeat of the receive
+dividers only through two-flop synchronisers on the reference clock, so no register is clocked
+by a latch, and a clock lane that pulses early in lock with the reference is still seen as not
+quiet. At full scale the code counts as out of range only when the last step's decisions also
+keep the sign.
+
+The logic bench (`python3 -m akesil.logic`) runs 16 cases around the model: bring-up through
+both gearboxes, an offset beyond the trim range, a transmitter and a clock lane that start
+early, the data latch stuck from the start and after the trims, an eye near the end of the code
+range, closures narrower than one step, a search restarted after its time-out that must end with
+no eye, trim codes on and near full scale, a lane select switched in the middle of a trim, and
+every time-out. The front end's model has seeded comparator noise of the rms that its .noise run
+gives and a DAC with a half-step offset, and the bench checks each trim to within half a step.
+Unknown outputs are read at every reference clock for 64 clocks after reset. The parameter set
+(`tests/cases/model_params_tt.svh`) carries the sha256 of the cells it was fitted on, and the
+bench refuses a set that does not match; `python3 model/characterise.py --corner tt --out
+tests/cases/model_params_tt.svh` makes it again. Each of three slips, applied as a patch to a copy
+of the RTL and run once (model, design runs), fails the bench:
+
+| Slip | Failing checks |
+|---|---|
+| the no-eye branch of delay_search deleted | restart_search: fails, cause, state, and three assertions of a clean run not bounded by closures (6) |
+| offset_cal's majority vote replaced by a single decision | trim_codes: trims_end and trim_data in two of three rounds, a false out-of-range on the clock lane (4) |
+| the last decision between neighbouring codes dropped | bringup: trim_clock two for three, then the clock lane not detected; trim_codes: trim_data and trim_clock in two rounds (11) |
+
 `model/` holds real-number SystemVerilog models of the driver, the coupled coils, the front
 end, the delay cell and the flop, and `lane_model` chains them as the lane does.
 `model/characterise.py` fits their parameters from short benches of the blocks at the corner.
+The front end's model is one shaping pole, the two thresholds, a detection charge and the
+blanking time: a detection is accepted once its overdrive past the threshold, integrated over
+time, reaches the charge, and blanks the other sign from its end. The charge lets the model miss
+small pulses as the transistors do without a pole so slow that it stretches every detection into
+the next bit (at tt: 240 ps pole, 308 mV ps, 335 ps of blanking, model fitted on the schematic).
 The model bench (`python3 -m akesil.model`) runs the real RTL around the model in Icarus
 through bring-up and a PRBS run, and the lane bench then runs the transistor lane at the codes
 that training found. `doc/training_trace.png` and `doc/model_eye.png` show the training and the
@@ -131,7 +183,8 @@ data eye on the model at tt (`python3 -m akesil.plots --out doc`, committed para
 The flow (`flow/`, `python3 -m akesil.flow`) takes tx_top and rx_top through the kit's stock
 OpenROAD flow from `rtl/`, synthesis reading the SystemVerilog with read_slang, each top with
 its own SDC, timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
-with a 5% derate. tx_top comes to 181 cells (4,119 um2), rx_top to 2,467 cells (43,809 um2).
+with a 5% derate, and holds setup and hold slack at both. tx_top comes to 181 cells (4,119 um2),
+rx_top to 2,540 cells (44,041 um2) (`python3 -m akesil.flow`, design run).
 The flow's `make lvs` fails as installed and is not run.
 
 ## Results
