@@ -144,15 +144,17 @@ XMnt nt db vss vss sg13_lv_nmos w=8u l=0.26u ng=4 ; as the positive detector
 XMnd nd nd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; as the positive detector
 XMnm no nd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; as the positive detector
 
-* TRIP REPLICA AND COMPARATOR LOADS
-* Each mirror output is loaded by an rppd to a copy of the first restoring inverter, so it
-* sits at that inverter's trip at the pair's balance. The copy also carries both loads' rest
-* currents, which moves vt by about a millivolt.
-XMvp vt vt vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ; four fingers of the first restoring inverter, so the same trip
-XMvn vt vt vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; four fingers of the first restoring inverter, so the same trip
-XCvt vt vss cap_cmim w=5u l=5u ; 38 fF, holds the copy against the loads' kicks
+* TRIP REPLICAS AND COMPARATOR LOADS
+* Each mirror output is loaded by an rppd to its own copy of the first restoring inverter, so
+* it sits at that inverter's trip at the pair's balance. The copies carry no cap and only their
+* own load's current, which is zero at the balance, so the threshold does not move with the
+* other sign's rest level.
+XMvp vt vt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; two fingers of the first restoring inverter, so the same trip
+XMvn vt vt vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; two fingers of the first restoring inverter, so the same trip
+XMwp wt wt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; as the positive side
+XMwn wt wt vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; as the positive side
 XRlp po vt vss rppd w=0.5u l=18.8u ; 10 kohm, DC gain about two from the last stage
-XRln no vt vss rppd w=0.5u l=18.8u ; as the positive side
+XRln no wt vss rppd w=0.5u l=18.8u ; as the positive side
 
 * RESTORING STAGES
 XMt1p q1 po vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; first inverter, n to p of one for a fast fall
@@ -183,7 +185,7 @@ XMq2n detn n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as the positive side
 XMbsn rs detp bsx vss sg13_lv_nmos w=2u l=0.13u ng=1 ; empties the RC node while the set is let through
 XMbsm bsx br vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; stacked, so a blanked detection does not restart the blanking
 XRbs vdd rs vss rppd w=0.5u l=24.75u ; 13 kohm recovery
-XCbs rs vss cap_cmim w=2u l=2u ; 6 fF, with the inverter gate and the rppd 270 to 400 ps to the trip
+XCbs rs vss cap_cmim w=2u l=2u ; 6 fF, with the inverter gate and the rppd 235 to 345 ps to the trip
 XMbrn rr detn brx vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as the set side
 XMbrm brx bs vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as the set side
 XRbr vdd rr vss rppd w=0.5u l=24.75u ; as the set side

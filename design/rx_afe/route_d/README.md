@@ -3,12 +3,12 @@
 These are the design runs of a detector for the route A chain (gain stage, tap dividers and
 thresholds unchanged). The netlist rx_afe.spice keeps the ports and probe nodes of the project's
 rx_afe and was not adopted. Every figure below is from the schematic at the named corner, with no
-mismatch, and was made by the command given with it. Lone lobes of both signs from 1.0 to 1.5
-times the corner's lobe set and reset the latch with the right sign at every corner, but the
-netlist does not recover data. The trailing lobe and the stages' own recovery are detected as
-the other sign, at tt and the fast corners they also give a second detection of the same sign,
-at ss_cold a lobe of 0.8 times is taken with the wrong sign, and the offset bench cannot trim
-it.
+mismatch, and was made by the command given with it. Lone lobes of both signs set and reset the
+latch with the right sign at every corner from 1.0 to 1.5 times the corner's lobe, and at the
+slow corners from 0.8 times, but the netlist does not recover data. Its response keeps a tail
+of the other sign for several hundred picoseconds after each lobe, which gives a second
+detection of the same sign at tt and the fast corners and, on data, merges with the next bit's
+lobe into detections about 500 ps long that the blanking cannot separate.
 
 ## Design
 
@@ -19,11 +19,14 @@ cap_cmim. The rppd holds each stage's DC gain near one, so the rest offset below
 degeneration is gone over the lobe and each stage gains about two there (gm times its 5 kohm
 load is 2.8). The first pair keeps route A's 2u, two-finger devices because the tap dividers
 are compensated for that gate load. A pair into a 1:1 mirror compares the last stage's outputs.
-Its output is loaded by 10 kohm to `vt`, a copy of the first restoring inverter, so it sits at
-that inverter's trip at the pair's balance. Three more inverters restore the detection.
+Each mirror output is loaded by 10 kohm to its own copy of the first restoring inverter (`vt`
+for the positive sign, `wt` for the negative), with no cap on the copy, so it sits at that
+inverter's trip at the pair's balance whatever the other sign does. Three more inverters
+restore the detection; the second has a strong pmos so that it trips on a partial fall of the
+first.
 
-The blanking keeps route A's RC nodes and trip inverters, but each RC node is now discharged by
-an nmos stack on the nand's own condition (`detp` and `br`, `detn` and `bs`) instead of by the
+The blanking keeps route A's RC nodes and trip inverters, but each RC node is discharged by an
+nmos stack on the nand's own condition (`detp` and `br`, `detn` and `bs`) instead of by the
 accepted set or reset, which starts the blanking two gate delays sooner. The stack on the
 negative side takes `detn` rather than the reset source, so its gate does not load `re`.
 The detection drivers and the reset source's pass gates are 2u.
@@ -33,57 +36,75 @@ The detection drivers and the reset source's pass gates are 2u.
 Lone lobes come from
 `python3 -m design.rx_afe.route_d.lobes --corner C --cell design/rx_afe/route_d/rx_afe.spice --scale S --out build/sim/route_d/lobe_C_S`.
 It reuses the lobe deck of design/rx_afe/afe_runs.py through route C's probe.py (a positive lobe
-from the driver edge at 1 ns, a negative one at 3 ns) and counts, in each lobe's window, the raw
-detections (`detp`, `detn` high), the accepted sets and resets (`setb`, `resetb` low) and the
-latch state at the window's end. The blanking is taken from the end of the first accepted set
-(or reset) to the release of `blkn` (or `blkp`). A run is right when each window holds one
+from the driver edge at 1 ns, a negative one from 3 ns) and counts, in each lobe's window, the
+raw detections (`detp`, `detn` high), the accepted sets and resets (`setb`, `resetb` low) and
+the latch state at the window's end. The blanking is taken from the end of the first accepted
+set (or reset) to the release of `blkn` (or `blkp`). A run is right when each window holds one
 accepted detection of its own sign and none of the other, whatever the raw detector does.
 
 | Corner, scale | lobe (mV) | raw detp / detn, lobe 1 | accepted set / reset, lobe 1 | raw detp / detn, lobe 2 | accepted set / reset, lobe 2 | blanking after set / reset (ps) | verdict |
 |---|---|---|---|---|---|---|---|
 | tt 0.8 | 43.0 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 272 / 239 | second same-sign detection |
 | tt 1.0 | 53.7 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 272 / 239 | second same-sign detection |
-| tt 1.5 | 80.6 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 264 / 236 | second same-sign detection |
-| ss_cold 0.8 | 39.8 | 0 / 1 | 0 / 1 | 1 / 0 | 1 / 0 | 345 / 296 | wrong sign on both lobes |
-| ss_cold 1.0 | 49.7 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 341 / 273 | right |
-| ss_cold 1.5 | 74.5 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 343 / 291 | right |
-| ss_hot 0.8 | 34.3 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 315 / 247 | right |
-| ss_hot 1.0 | 42.9 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 324 / 272 | right |
-| ss_hot 1.5 | 64.3 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 324 / 275 | right |
-| ff_cold 0.8 | 48.2 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 892 / 848 | second same-sign detection |
-| ff_cold 1.0 | 60.2 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 891 / 846 | second same-sign detection |
-| ff_cold 1.5 | 90.3 | 2 / 2 | 2 / 0 | 1 / 2 | 0 / 2 | 879 / 838 | second same-sign detection |
-| ff_hot 0.8 | 44.2 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 1094 / 1002 | second same-sign detection |
-| ff_hot 1.0 | 55.3 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 1087 / 1001 | second same-sign detection |
-| ff_hot 1.5 | 82.9 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 1064 / 993 | second same-sign detection |
+| tt 1.5 | 80.6 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 263 / 235 | second same-sign detection |
+| ss_cold 0.8 | 39.8 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 342 / 276 | right |
+| ss_cold 1.0 | 49.7 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 344 / 293 | right |
+| ss_cold 1.5 | 74.5 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 343 / 294 | right |
+| ss_hot 0.8 | 34.3 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 322 / 265 | right |
+| ss_hot 1.0 | 42.9 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 323 / 274 | right |
+| ss_hot 1.5 | 64.3 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 324 / 276 | right |
+| ff_cold 0.8 | 48.2 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 897 / 851 | second same-sign detection |
+| ff_cold 1.0 | 60.2 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 895 / 849 | second same-sign detection |
+| ff_cold 1.5 | 90.3 | 2 / 2 | 2 / 0 | 1 / 2 | 0 / 2 | 882 / 840 | second same-sign detection |
+| ff_hot 0.8 | 44.2 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 1100 / 1007 | second same-sign detection |
+| ff_hot 1.0 | 55.3 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 1092 / 1006 | second same-sign detection |
+| ff_hot 1.5 | 82.9 | 2 / 1 | 2 / 0 | 1 / 2 | 0 / 2 | 1067 / 997 | second same-sign detection |
 
-At the slow corners every lobe from 1.0 times up gives one accepted detection of its own sign,
-and the trailing lobe, detected as the other sign, is blanked. At tt and at the fast corners a
-second detection of the same sign follows about 500 ps after the first. It leaves the latch
-alone on a lone lobe, but at the fast corners it comes before the blanking releases and restarts
-it, so the other sign stays blanked for 840 to 1100 ps, which would block the next bit. After a
-single detection the blanking is 236 to 272 ps at tt, below the 280 ps rule, and 247 to 345 ps
-at the slow corners.
+At the slow corners every lobe from 0.8 times up gives one accepted detection of its own sign,
+and the trailing lobe, detected as the other sign, is blanked. A lobe of 32.8 mV at ss_cold
+(scale 0.66) is taken with the wrong sign on both lobes. At tt and at the fast corners a second
+detection of the same sign follows about 500 ps after the first. It leaves the latch alone on
+a lone lobe, but at the fast corners it comes before the blanking releases and restarts it, so
+the other sign stays blanked for 840 to 1100 ps. After a single detection the blanking is 235
+to 272 ps at tt, below the 280 ps rule, and 265 to 344 ps at the slow corners.
 
 Other figures of the same netlist:
 
-| Figure | tt | ss_cold | command |
-|---|---|---|---|
-| gain `ca - cb` to the last stage, 0.1 / 1 / 2 / 3 / 5 GHz | 1.47 / 14.1 / 17.7 / 14.3 / 8.2 | 1.46 / 14.3 / 14.9 / 11.2 / 6.0 | `python3 -m design.rx_afe.route_d.stage_gain --corner C --cell design/rx_afe/route_d/rx_afe.spice --out build/sim/route_d/gain_C 'v(xafe.p4n)-v(xafe.p4m):v(xafe.ca)-v(xafe.cb)'` |
-| first stage alone, 0.1 / 1 / 2 / 3 GHz | 1.16 / 1.90 / 2.00 / 1.88 | 1.20 / 1.80 / 1.80 / 1.66 | the same, `'v(xafe.p1n)-v(xafe.p1m):v(xafe.ca)-v(xafe.cb)'` |
-| comparator `po` over the last stage, 0.1 / 2 / 5 GHz | 2.53 / 1.93 / 1.03 | 2.50 / 1.87 / 0.97 | the same, `'v(xafe.po):v(xafe.p4n)-v(xafe.p4m)'` |
-| ramp thresholds, hysteresis on (mV) | +14.97 / -15.12 | +26.24 / -26.20 | `python3 -m design.rx_afe.afe_runs ramp --corner C --cell design/rx_afe/route_d/rx_afe.spice --out build/sim/route_d/ramp_C` |
-| ramp trip, hysteresis off (mV) | +3.09 / -3.17 | not run | `python3 -m design.rx_afe.afe_runs trip --corner tt --cell design/rx_afe/route_d/rx_afe.spice --out build/sim/route_d/trip_tt` |
-| rx_afe supply current (mA) | 2.06 | 1.12 | the lobe runs above, median before the lobe (1.54 ss_hot, 2.97 ff_cold, 3.81 ff_hot) |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ramp thresholds, hysteresis on (mV) | +13.81 / -13.80 | +21.12 / -21.29 | +14.60 / -14.58 | +12.39 / -12.21 | +4.32 / -4.33 |
+| ramp trip, hysteresis off (mV) | +2.91 / -2.78 | not run | not run | not run | not run |
+| rx_afe supply current (mA) | 2.06 | 1.12 | 1.54 | 2.97 | 3.81 |
+| gain `ca - cb` to the last stage, 0.1 / 1 / 2 / 3 / 5 GHz | 1.47 / 14.0 / 17.6 / 14.3 / 8.2 | 1.46 / 14.1 / 14.7 / 11.1 / 6.0 | not run | not run | not run |
+| first stage alone, 0.1 / 1 / 2 / 3 GHz | 1.16 / 1.90 / 2.00 / 1.88 | 1.20 / 1.80 / 1.80 / 1.66 | not run | not run | not run |
+| comparator `po` over the last stage, 0.1 / 2 / 5 GHz | 2.77 / 2.03 / 1.05 | 3.13 / 2.08 / 0.97 | not run | not run | not run |
+
+The thresholds come from
+`python3 -m design.rx_afe.afe_runs ramp --corner C --cell design/rx_afe/route_d/rx_afe.spice --out build/sim/route_d/ramp_C`
+and the trip from the same with `trip` at tt. The current is the median before the lobe in the
+lone-lobe runs. The gains come from
+`python3 -m design.rx_afe.route_d.stage_gain --corner C --cell design/rx_afe/route_d/rx_afe.spice --out build/sim/route_d/gain_C 'v(xafe.p4n)-v(xafe.p4m):v(xafe.ca)-v(xafe.cb)' 'v(xafe.p1n)-v(xafe.p1m):v(xafe.ca)-v(xafe.cb)' 'v(xafe.po):v(xafe.p4n)-v(xafe.p4m)'`.
+The
+ff_cold and ff_hot thresholds lie below the 13 mV rule (route A's chain gave 9.4 mV at ff_hot),
+and the hysteresis-off trip keeps a dead band of about 2.8 mV on each side.
+
+## Sense bench
 
 The sense bench was run in a scratch copy of the tree outside the worktree, with this netlist as
-cells/rx_afe.spice, by `python3 -m akesil.sense --corner tt --no-search --out build/sim/fe/tt`.
-It stops in the trim search: `output not at a rail at code -1, 0.00 mV: out 1.149 V, outb
-1.149 V`. The operating point with hysteresis off (design runs at tt, code -1, 0 mV) has `po`
-1.2 mV below `vt` and `no` 17 mV above it, and both `detp` and `detn` high, because the second
-restoring inverter (strong pmos) trips on a partial fall of `q1`, below the pair's balance. Both
-detections blank each other, neither set nor reset is let through, and the latch sits at its
-symmetric point (`q` = `qb` = 0.544 V). The window was not run.
+cells/rx_afe.spice, by `python3 -m akesil.sense --corner C --no-search --out build/sim/fe/C`.
+The trim search ends at code -1 at tt (trimmed -0.51 mV) and at code 2 at ss_cold (+0.90 mV).
+The 40 mV run gave 37 errors in 127 bits at tt (39.40 mV, 2.24 mA) and 127 in 127 at ss_cold
+(39.74 mV, 1.24 mA). The window was not run.
+
+`python3 -m design.rx_afe.route_d.stream --corner C --cell design/rx_afe/route_d/rx_afe.spice --scale S --code K --stop 9e-9 --out build/sim/route_d/stream_C`
+replays the same deck to 9 ns with the decision nodes probed (ss_cold: scale 0.7968, code 2; tt:
+scale 0.7253, code -1). On the alternating preamble at ss_cold, `po` lies above `vt` from 1.60
+to 1.76 ns on the first lobe, but then from 2.24 to 2.75 ns and in every later bit for about
+500 ps, because the negative lobe's tail in the positive detector runs into the next positive
+lobe. `detp` follows about 250 ps later (2.49 to 3.04 ns), `detn` fills the gaps (3.02 to
+3.50 ns), and each detection's blanking covers the start of the next, so no reset is accepted
+and the output never falls. At tt `po` lies above `vt` for 280 ps in each bit, `detp` and `detn`
+each last about 500 ps, and each reset is let through for only 60 to 80 ps.
 
 ## Failed attempts
 
@@ -104,10 +125,10 @@ change named; they are not kept.
    6 kohm the sources still followed 0.40 of the input at 3 GHz against 0.50 at DC, so the
    degeneration stays over the lobe. The first stage's tails sit at 54 mV at ss_cold and 94 mV
    at tt, in triode. Raising the cap to 50 fF and then 97 fF gave 1.6 to 2.1 over 1 to 3 GHz.
-4. The comparator loaded by 3.4 kohm to the trip copy: `po` crossed `vt` by 53 mV at tt and the
-   first inverter fell only to 0.91 V. With three stages and 50 fF, `po` crossed by 150 mV at
-   ss_cold but the first inverter fell only to 0.94 V. At ss_cold that inverter's trip (0.48 to
-   0.56 V) lies close to the nmos threshold, and with `po` above it for about 140 ps, by up to
+4. The comparator loaded by 3.4 kohm to a shared trip copy: `po` crossed `vt` by 53 mV at tt and
+   the first inverter fell only to 0.91 V. With three stages and 50 fF, `po` crossed by 150 mV
+   at ss_cold but the first inverter fell only to 0.94 V. At ss_cold that inverter's trip (0.48
+   to 0.56 V) lies close to the nmos threshold, and with `po` above it for about 140 ps, by up to
    190 mV, it fell only to 0.49 to 0.83 V whatever its sizes (pmos/nmos 1u/0.5u, 1u/1u, 2u/2u,
    2u/0.5u, 0.5u/1u, and a 10 kohm comparator load).
 5. A fourth stage made ss_cold detect (`detp` 1.19 V, about 400 ps after the `ca - cb` peak), at
@@ -124,31 +145,35 @@ change named; they are not kept.
    150, 97, 50 and 24 fF from the first stage to the last, with 24 fF in the last alone, or
    with 50 fF in the last two, ss_cold takes the wrong sign at 1.0, and ff_hot (the last two)
    still detects twice.
-8. Second restoring inverter of the first's ratio (0.5u/0.5u), so the chain trips at the
-   balance. The offset bench then trims (code -1 at tt, 0 at ss_hot, trimmed -0.04 and -0.12 mV)
-   and the sense bench's 40 mV run (`python3 -m akesil.sense --corner C --no-search`, scratch
-   copy) gave 38 errors in 127 bits at tt (39.40 mV, 2.23 mA) and 62 in 127 at ss_hot (39.49 mV,
-   1.65 mA). Lone lobes took the wrong sign at ss_cold 1.0 and ss_hot 0.8, tt and the ff corners
-   still detected twice, and a 14 kohm comparator load or a 0.7u pmos in that inverter did no
-   better at ss_cold.
-9. 390 fF in every stage (zero near 2.3 ns) to lower the recovery: both signs were accepted in
-   each lobe at tt and ss_cold.
-10. Two peaking stages and two stages of flat gain (1.5 or 3 kohm between the sources, no cap)
+8. One trip copy of four fingers with 38 fF, shared by both signs (committed before the copies
+   were split). Both loads' rest currents pulled the copy down, so the ramp thresholds were
+   +14.97 / -15.12 mV at tt and +26.24 / -26.20 mV at ss_cold, and ss_cold took 0.8 times the
+   lobe with the wrong sign. The sense bench stopped in the trim search at tt (`output not at a
+   rail at code -1`): with hysteresis off both detections were high at the operating point,
+   blanked each other, and the latch sat at its symmetric point (`q` = `qb` = 0.544 V).
+9. Second restoring inverter of the first's ratio (0.5u/0.5u) with the shared copy, so the chain
+   trips at the balance. The trim then ran (code -1 at tt, 0 at ss_hot), and the 40 mV run gave
+   38 errors in 127 bits at tt (39.40 mV, 2.23 mA) and 62 in 127 at ss_hot (39.49 mV, 1.65 mA).
+   Lone lobes took the wrong sign at ss_cold 1.0 and ss_hot 0.8, and a 14 kohm comparator load
+   or a 0.7u pmos in that inverter did no better at ss_cold.
+10. 390 fF in every stage (zero near 2.3 ns) to lower the recovery: both signs were accepted in
+    each lobe at tt and ss_cold.
+11. Two peaking stages and two stages of flat gain (1.5 or 3 kohm between the sources, no cap)
     with a 5 kohm comparator load: at tt the second lobe's reset was accepted but the latch did
     not flip, and ss_cold detected nothing.
 
 ## Cause and next step
 
-Four stages of about two over the lobe and one at DC make a response of about 14 at 1 to 2 GHz
-against 1.5 at 100 MHz. After a lobe the stages return their own area with a tail of the other
-sign, of about (14 - 1) times the lobe's area over the stages' 300 ps recovery, which is several
-times the 28 mV rest offset, so the other sign's detector fires on it about 150 ps after the
-lobe's detection, and at the fast corners and at tt the first detector fires again about 500 ps
-after its first detection, which restarts the other sign's blanking. When the lobe is near the detection limit (ss_cold 0.8, and ss_hot 0.8 once the second
-restoring inverter is matched) that tail crosses first and the latch takes the wrong sign. The
-route C peaking model asked for a peaking of about three with an ideal blanking that starts at
-the detection; with a peaking of about three here the restoring inverters need more overdrive
-than the comparator gives at ss_cold (attempt 4). The next step is a decision that needs less
-overdrive at ss_cold (the restoring inverters sit near the nmos threshold there), so that a
-peaking of about three is enough, and a blanking that starts within one gate of the detection.
-The supply current (2.06 mA at tt) is also above the 1.9 mA allowed for one rx_afe.
+Four stages of about two over the lobe and one at DC give about 14 at 1 to 2 GHz against 1.5 at
+100 MHz. After a lobe the stages return its area as a tail of the other sign, about (14 - 1)
+times the lobe's area over the stages' 300 ps recovery, which is several times the 28 mV rest
+offset. The other sign's detector fires on that tail about 150 ps after the lobe's detection,
+the first detector fires again about 500 ps after its first detection at tt and the fast
+corners, and on data the tail runs into the next bit's lobe, so the detections grow to about
+500 ps and the 280 to 420 ps blanking after each one covers the next. The route C peaking model
+asked for a peaking of about three with an ideal blanking that starts at the detection; with a
+peaking of about three here the restoring inverters need more overdrive than the comparator
+gives at ss_cold (attempt 4). The next step is a decision that needs less overdrive at ss_cold,
+where the restoring inverters sit near the nmos threshold, so that a peaking of about three is
+enough and the tail stays below the rest offset. The supply current (2.06 mA at tt, 3.81 mA at
+ff_hot from the resistor-set tails) is also above the 1.9 mA allowed for one rx_afe at tt.
