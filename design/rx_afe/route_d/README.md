@@ -161,6 +161,12 @@ change named; they are not kept.
 11. Two peaking stages and two stages of flat gain (1.5 or 3 kohm between the sources, no cap)
     with a 5 kohm comparator load: at tt the second lobe's reset was accepted but the latch did
     not flip, and ss_cold detected nothing.
+12. With the split trip copies, 38 fF or 50 fF in all four stages in place of 97 fF: tt is clean
+    with 38 fF (one accepted detection of each sign) and still detects twice with 50 fF, ss_cold
+    detects nothing at 0.8 and 1.0 with 38 fF and takes the wrong sign at 1.0 with 50 fF, and
+    ff_hot detects twice with both, its blanking stretched to 870 to 960 ps. The fast corners'
+    double detection comes with their gain (tails about twice tt's current from the resistor-set
+    reference), not with the cap alone.
 
 ## Cause and next step
 
