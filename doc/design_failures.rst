@@ -407,3 +407,21 @@ Blanking timer against the kit's spread
    1.46 to 1.49 against the 1.5 that the window of 280 to 420 ps leaves, and the trip inverter and
    gate delays add 5 to 10% at ss_cold, so the timers ran 290 to 449 ps and 284 to 438 ps. A timer
    within the window needs a trip or a delay that falls at the slow corners as the RC rises.
+
+Peaking detector behind the diode-loaded stage
+   A fourth attempt kept the diode-loaded chain and its taps and gave each sign four nmos pairs
+   in cascade, each with 6 kohm of rppd between its sources bypassed by 97 fF of cap_cmim and
+   5 kohm loads, so its DC gain stays near one and the rest offset below the threshold does not
+   grow, while the four together gain about 14 over the lobe (``design/rx_afe/route_d/``, whose
+   README gives every figure with its command; schematic). Lone lobes of both signs then set and
+   reset the latch with the right sign at every corner from 1.0 to 1.5 times the corner's lobe,
+   and at the slow corners from 0.8 times, with ramp thresholds of 13.8 to 21.2 mV at tt, ss_hot
+   and ss_cold. It does not recover data: the 40 mV run gave 37 errors of 127 at tt and 127 at
+   ss_cold. The cascade returns each lobe's area as a tail of the other sign several times the
+   rest offset, so at tt and the fast corners the first detector fires again about 500 ps later
+   and restarts the blanking (840 to 1100 ps at ff), and on data at ss_cold the tail merges with
+   the next bit's lobe into detections about 500 ps long that the blanking cannot separate. Its
+   thresholds fall to 12.3 mV at ff_cold and 4.3 mV at ff_hot, where the resistor-set tails give
+   the most gain, and it draws 2.06 mA at tt. Not adopted. The next attempt needs a decision that
+   resolves less overdrive at ss_cold, so that a peaking of about three suffices and its tail
+   stays below the rest offset, with the peaking stages' gain held by a constant-gm bias.

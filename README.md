@@ -68,8 +68,8 @@ names (design runs, schematic) it gave a complex pole pair of 43 ps at tt and 60
 thresholds of +-4.46 mV at tt and none within +-60 mV at ss_cold, a pulse gain of 3.73 at tt
 and 0.117 at ss_cold, and blanking of 278 and 312 ps at tt.
 
-Three redesigns for that window were built as design runs and none is adopted, because none
-detects the lane's pulse (`doc/design_failures.rst`, with the netlists and scripts in
+Three redesigns and a fourth detector for that window were built as design runs and none is
+adopted, because none recovers the lane's data (`doc/design_failures.rst`, with the netlists and scripts in
 `design/rx_afe/`). One inverter stage into diode-connected inverters of a third, with forward
 well bias, met the pole and the thresholds at four corners (dominant pole 11.6 to 40.7 ps, ramp
 thresholds 13.8 to 18.1 mV, 9.4 mV at ff_hot), and a stage on a rail whose gain a servo holds to
@@ -79,8 +79,10 @@ a ratio of rppd resistors held its pulse gain within 7% of tt and its thresholds
 its DC gain while multiplying the threshold at rest, and every regenerative one rested too deep.
 An ideal detector with 345 ps of blanking behind the first chain is error-free at all five
 corners at 32, 40 and 73 mV, and a detector model with a peaking of about three after the
-thresholds at a DC gain of one is error-free in all twelve runs, so that is the next step. The
-rows that depend on the front end are open in `signoff/pending`.
+thresholds at a DC gain of one is error-free in all twelve runs. Four such peaking stages on
+transistors fired on lone lobes of both signs at every corner, but returned each lobe's area as
+a tail that fires the detector again about 500 ps later, so they recovered no data (37 errors of
+127 at tt in the 40 mV run). The rows that depend on the front end are open in `signoff/pending`.
 
 ## Layout of the receiver front end
 
