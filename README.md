@@ -199,7 +199,10 @@ figures marked model come from the real-number model. Figures marked (d) come fr
 `signoff sim signoff/akesil.toml BENCH --corner C` runs made outside CI on the present sizes of
 rx_afe, whose pairs are drawn in two fingers. Figures marked (f) come from the CI run of commit
 ff6a2a6 on the same sizes (`.ci/run` on a clean clone, SIGNOFF OPEN with 21 of 33 spec items
-passed and 3 of 4 faults caught). The others come from the whole sign-off run of
+passed and 3 of 4 faults caught). Figures marked (s) come from a whole `signoff run
+signoff/akesil.toml` on a clone of commit 00471e7 outside CI, with the logic of this release and
+the model before its detection charge (SIGNOFF FAIL: 22 of 44 spec items passed, the logic bench
+failing on that model and the afe rows not measured). The others come from the whole sign-off run of
 `.ci/run` on a clean clone of commit 75c46f2 (`signoff run signoff/akesil.toml`, SIGNOFF OPEN, 36
 minutes on 8 cores), before that split. A corner left blank is one at which that bench does not
 run, and "design run" marks a run of the bench's own module outside the sign-off, made once after
@@ -213,17 +216,19 @@ the cell was last changed.
 | energy, data bit with its whole clock path (pJ/bit) | schematic, lane | 13.36 (10.59 transmit, 2.78 receive) (d) | | | | | at most 15 |
 | received leading lobe, smallest (mV) | schematic, lane | 49.3 (d) | | | | | |
 | pulse, model over transistors | model and schematic, lane | 1.02 (d) | | | | | 0.8 to 1.2 |
-| retiming margin, model over transistors | model and schematic, lane | 1.46 (0.404 / 0.277 UI) (d) | | | | | 0.8 to 1.2 |
-| training time (word clocks) | model, model | 3852 (d) | stops | stops | no eye (f) | 3836, no eye | at most 4096 (stretch) |
-| trained margin before / after the edge (UI) | model, model | 0.439 / 0.420 | stops | stops | no eye (f) | 0 / 0 (no eye) | at least 0.2 at ss |
-| error-rate estimate (log10), noise, jitter, over 2552 bits | model, model | -51.4 at 0.152 mV and 1.73 ps rms | | | | | at most -12 (stretch) |
-| logic bench failures, cases, unknown outputs | model, logic | 0, 12, 0 | | | | | 0, at least 4, 0 |
-| routing violations, setup slack at slow, hold slack at fast (ns), both logic tops | stock OpenROAD flow, flow | 0, 0.652, 0.105 | | | | | 0, at least 0, at least 0 |
+| retiming margin, model over transistors | model and schematic, lane | 1.65 (0.457 / 0.277 UI) (d) | | | | | 0.8 to 1.2 |
+| training time (word clocks) | model, model | 3852 (d) | stops | stops | 3837, no eye (s) | 3837, no eye (s) | at most 4096 (stretch) |
+| trained margin before / after the edge (UI) | model, model | 0.492 / 0.457 (d) | stops | stops | 0 / 0, no eye (s) | 0 / 0, no eye (s) | at least 0.2 at ss |
+| error-rate estimate (log10), noise, jitter, over 2552 bits | model, model | -300, the estimate's floor of 1e-300, at 0.194 mV and 1.96 ps rms (d) | | | | | at most -12 (stretch) |
+| logic bench failures, cases, unknown outputs | model, logic | 0, 16, 0 (design run of `python3 -m akesil.logic`) | | | | | 0, at least 4, 0 |
+| routing violations; setup slack at slow and fast; hold slack at fast and slow (ns), both logic tops | stock OpenROAD flow, flow | 0; 0.652, 1.446; 0.105, 0.262 (design run of `python3 -m akesil.flow`) | | | | | 0, at least 0, at least 0 |
 | trimmed / untrimmed offset, worst of 10 samples (mV) | schematic, offset | -2.93 / -11.37 (d) | -2.30 / -11.45 (d) | -4.80 / -45.35 (d) | 6.21 / -13.48 (d) | 3.40 / -12.31 (d) | within 10, met at every corner (f) |
 | trim step (mV) | schematic, offset | 2.81 to 3.28 (d) | 2.23 to 2.66 (d) | 3.95 to 5.39 (d) | 0.08 to 3.52 (d) | 3.44 to 4.06 (d) | at most 4 (design) |
-| 40 mV sensitivity run, errors of 127 bits | schematic, sense | 38 (d) | 127 | 127 | 127 | 64 | 0 at ss |
-| recovered leading lobe, smallest to largest (mV) | schematic, sense | 52.5 to 62.2 (d) | none | none | none | 25.7 | at most 32 at ss, at least 73 at ff |
-| rx_afe supply current (mA) | schematic, sense | 1.21 (d) | 0.89 | 0.26 | 4.30 | 3.02 | |
+| trimmed offset over the trim step, worst of 10 samples | schematic, offset | 0.99 (s) | 0.89 (s) | 0.96 (s) | 79.5, the sample at full scale (s) | 0.95 (s) | at most 0.5 |
+| chain pole, pulse gain, thresholds, blanking | schematic, afe | not measured: the present cell has no probe nodes (s) | | | | | afe rows |
+| 40 mV sensitivity run, errors of 127 bits | schematic, sense | 38 (s) | 127 (s) | 127 (s) | 64, inverted data error-free (s) | 64, inverted data error-free (s) | 0 at ss |
+| recovered leading lobe, smallest to largest (mV) | schematic, sense | 52.4 only, of 39.4, 52.4 and 74.5 (s) | none from 31.4 to 74.5 (s) | none from 31.4 to 74.5 (s) | none from 31.4 to 74.5 (s) | none from 31.3 to 74.7 (s) | at most 32 at ss, at least 73 at ff |
+| rx_afe supply current (mA) | schematic, sense | 1.21 (s) | 0.75 (s) | 0.22 (s) | 3.46 (s) | 2.25 (s) | |
 | coil self-resonance (GHz) | channel model, coil | 7.10 | 7.09 | 7.11 | 7.09 | 7.11 | at least 4 |
 | peak coil current (mA) | schematic, txdrv | 19.76 | 15.49 | 16.85 | 21.87 | | at least 6 at ss |
 | driver supply current, data static (uA) | schematic, txdrv | 0.040 | 0.17 | 0.020 | 4.43 | | at most 20 at ff_hot |
