@@ -425,3 +425,52 @@ Peaking detector behind the diode-loaded stage
    the most gain, and it draws 2.06 mA at tt. Not adopted. The next attempt needs a decision that
    resolves less overdrive at ss_cold, so that a peaking of about three suffices and its tail
    stays below the rest offset, with the peaking stages' gain held by a constant-gm bias.
+
+Start taken while the search ran on
+   After a time-out of the delay search the search kept running, and a start 760 clocks later
+   passed through clock and data detect into the search, where the new search start was ignored
+   because the old search was busy; the sequencer then took the old search's result and reported
+   a trained lane with a wrong code. A failure now stops offset_cal and delay_search, and a start
+   is taken only while both are idle (logic bench case restart_search, model).
+
+Start after a failed trim
+   A start after a trim failure cleared the failure and trained a lane with both trims at code 0.
+   The quiet window follows power-on reset only, so a trim failure now holds until reset (cases
+   early_tx and timeout_trim_clk).
+
+Logic bench blind to three slips
+   The bench still passed with the no-eye branch of the search deleted, the trim's majority vote
+   replaced by one decision, and the last decision between neighbouring codes dropped, because
+   the model was noiseless, no case ended with no eye and the trim check allowed a whole step. The
+   front end's model now has seeded comparator noise and a half-step DAC offset, and the cases
+   restart_search and trim_codes fail on each slip.
+
+Latch edges caught in the latch's own domain
+   offset_cal's edge catchers were clocked by the front end's latch through the lane select, so
+   the flow found unclocked register pins and a switch of the select could clock a catcher once.
+   Both latches now pass two-flop synchronisers on the reference clock before the lane is chosen.
+   A first version missed a clock lane started early, whose 1 GHz pulses lock to the reference so
+   that every sample reads the same level; the receive dividers now run while the quiet check
+   listens, and their heartbeat is watched too (case early_clock).
+
+Model parameters fitted on other cells
+   The logic bench closed its loops on a parameter set fitted before rx_afe's pairs were drawn in
+   fingers. The set now carries the sha256 of the cells it was fitted on, and the bench refuses
+   one that does not match.
+
+Front end model with one pole only
+   Fitted on the present cells, the single-pole front end model took a 525 ps pole and 420 ps of
+   blanking to miss the replayed pulses of 0.3 to 0.85 times the corner's amplitude that the
+   transistors miss, and that pole stretched each detection, so blanking counted from its end
+   dropped the opposite pulse one bit later and the logic bench failed 31 checks in 8 cases. A
+   detection now needs a fitted overdrive charge, integrated over time past the threshold, which
+   lets the pole fall to 240 ps and the blanking to 335 ps at tt with the replay still matched
+   within 2.0 of 19 edges; the logic bench passes on it (model, design run).
+
+Pole fit of the afe bench
+   With a 1% tolerance a known three-pole case read 73.1 ps instead of 75 ps, and at ss_cold a
+   six-pole fit put a right-half-plane root at 0.6 ps, far above the fitted band, and stopped the
+   bench. The fit now takes the lowest order within 0.2%, drops roots more than ten times above
+   the band, and treats a pole with a zero within 30% of it as a cancelling pair, so that the
+   slow pole-zero pairs of the present cell (118 ps against a 101 ps zero at tt) are not read as
+   the dominant pole.
