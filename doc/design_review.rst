@@ -291,10 +291,11 @@ each is given below as open.
      - The model carries the chain's pole, both thresholds and a blanking time counted from the
        end of each detection, each fitted at the corner (``model/afe_model.sv``,
        ``model/characterise.py``). Its pole has unity gain and its thresholds are input-referred,
-       so the pulse gain has no parameter of its own. The committed tt set fits a 395 ps pole and
-       425 ps of blanking.
-     - model_pulse and model_margin at every corner: 1.02 and 1.46 at tt (``signoff sim``
-       outside CI, pairs in fingers), with model_margin missed and no figure at the other
+       so the pulse gain has no parameter of its own; a detection charge (overdrive integrated
+       past the threshold) stands for the detector's need of overdrive. The committed tt set fits
+       a 240 ps pole, 308 mV ps and 335 ps of blanking.
+     - model_pulse and model_margin at every corner: 1.02 and 1.65 at tt (``signoff sim``
+       outside CI, with the detection charge), with model_margin missed and no figure at the other
        corners. Open in ``signoff/pending`` (akesil:spec:model_pulse, akesil:spec:model_margin).
 
 Drawn receiver front end against its schematic
