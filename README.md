@@ -300,6 +300,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 - `doc/design_review.rst`: the faults found in the plan, with their fixes and the tests that cover them.
 - `doc/design_failures.rst`: the design failures met on the way, with cause and fix.
 - `doc/crossed_corners.rst`: the block benches at the crossed corners.
+- `design/rx_afe/`: design runs of the front end redesigns that were not adopted, each with its netlist, scripts and, where it has one, a README with every figure and its command.
 - `doc/channel_loss.png`: transfer and pulse response of the channel model.
 - `doc/training_trace.png`, `doc/model_eye.png`: bring-up and data eye on the model at tt.
 - `doc/rx_afe_layout.png`: the drawn receiver front end (`make layout_png`).
