@@ -91,14 +91,9 @@ def stop_time(bits, tail=TAIL):
     return START + len(bits) * UI + tail
 
 
-def deck(header, cells, scale, trim, bits, step=MAX_STEP, tail=TAIL):
-    changes = [(START + index * UI, bit) for index, bit in enumerate(bits)]
-    stop = stop_time(bits, tail)
-    return "\n".join([
-        "akesil receiver sensitivity",
-        header,
-        cells,
-        f".include {lane.STDCELLS}",
+def transmitter(scale, changes):
+    """Supplies, the data source, tx_driver and the scaled coil pair up to rx_afe's input."""
+    return [
         coil_pair(scale),
         "* SUPPLIES",
         "* rx_afe has its own source so that its current is read alone.",
@@ -110,6 +105,18 @@ def deck(header, cells, scale, trim, bits, step=MAX_STEP, tail=TAIL):
         lane.static_source("enable", "enable", 1),
         "Xdrv d enable coilp coiln vdd_tx 0 tx_driver",
         "Xcoil coilp coiln inp inn 0 coil_pair_sense",
+    ]
+
+
+def deck(header, cells, scale, trim, bits, step=MAX_STEP, tail=TAIL):
+    changes = [(START + index * UI, bit) for index, bit in enumerate(bits)]
+    stop = stop_time(bits, tail)
+    return "\n".join([
+        "akesil receiver sensitivity",
+        header,
+        cells,
+        f".include {lane.STDCELLS}",
+        *transmitter(scale, changes),
         "* RECEIVE CHAIN",
         lane.static_source("hyst", "hyst_en", 1),
         lane.code_sources("t", lane.trim_code(*trim)),
