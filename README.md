@@ -64,7 +64,8 @@ gain, its dominant and second pole from an ac fit, both thresholds from a slow r
 after a detection of each sign and the supply current, all at the trimmed code. It probes the
 internal nodes `ca`, `cb`, `detp`, `detn`, `blkp` and `blkn`, which the present cell does not
 name, so its rows read as not measured in the sign-off. On a copy of the present cell with those
-names (design runs, schematic) it gave a complex pole pair of 43 ps at tt and 60 ps at ss_cold,
+names (design runs of `python3 -m akesil.afe` with `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` set to the
+corner's header and the copy, schematic) it gave a complex pole pair of 43 ps at tt and 60 ps at ss_cold,
 thresholds of +-4.46 mV at tt and none within +-60 mV at ss_cold, a pulse gain of 3.73 at tt
 and 0.117 at ss_cold, and blanking of 278 and 312 ps at tt.
 
@@ -175,7 +176,8 @@ The front end's model is one shaping pole, the two thresholds, a detection charg
 blanking time: a detection is accepted once its overdrive past the threshold, integrated over
 time, reaches the charge, and blanks the other sign from its end. The charge lets the model miss
 small pulses as the transistors do without a pole so slow that it stretches every detection into
-the next bit (at tt: 240 ps pole, 308 mV ps, 335 ps of blanking, model fitted on the schematic).
+the next bit (at tt: 240 ps pole, 308 mV ps, 335 ps of blanking, model fitted on the schematic by
+`python3 model/characterise.py --corner tt`, the committed parameter set).
 The model bench (`python3 -m akesil.model`) runs the real RTL around the model in Icarus
 through bring-up and a PRBS run, and the lane bench then runs the transistor lane at the codes
 that training found. `doc/training_trace.png` and `doc/model_eye.png` show the training and the
