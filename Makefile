@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CORNER ?= tt
+REPORT ?= build/signoff
 
-.PHONY: setup test lane channel plots signoff crossed offset_drift layout layout_png clean
+.PHONY: setup test lane channel plots signoff datasheet crossed offset_drift layout layout_png clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -18,6 +19,10 @@ channel:
 plots: setup
 	$(PYTHON) channel/coils.py --turns 2 --width-um 10 --spacing-um 5 --gap-um 325 --plot doc/channel_loss.png
 	$(PYTHON) -m akesil.plots --out doc
+
+# RUN names the sign-off run whose reports are in REPORT, for example RUN="CI run of commit 332abb0"
+datasheet:
+	$(PYTHON) -m akesil.datasheet --run "$(RUN)" --report $(REPORT)
 
 crossed: setup channel
 	$(PYTHON) -m akesil.crossed
