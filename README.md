@@ -194,54 +194,72 @@ The flow's `make lvs` fails as installed and is not run.
 ## Results
 
 The lane carries PRBS7 without error at tt at the codes that the logic found on the model. Its
-receiver front end works at tt only, so the lane rows at the other corners are open
-in `signoff/pending`. Figures marked schematic are ngspice runs of the transistor netlists
-(the drawn receiver's extraction does not carry data yet, so the lane runs its schematic), and
-figures marked model come from the real-number model. Figures marked (d) come from
-`signoff sim signoff/akesil.toml BENCH --corner C` runs made outside CI on the present sizes of
-rx_afe, whose pairs are drawn in two fingers. Figures marked (f) come from the CI run of commit
-ff6a2a6 on the same sizes (`.ci/run` on a clean clone, SIGNOFF OPEN with 21 of 33 spec items
-passed and 3 of 4 faults caught). Figures marked (s) come from a whole `signoff run
-signoff/akesil.toml` on a clone of commit 00471e7 outside CI, with the logic of this release and
-the model before its detection charge (SIGNOFF FAIL: 22 of 44 spec items passed, the logic bench
-failing on that model and the afe rows not measured). The others come from the whole sign-off run of
-`.ci/run` on a clean clone of commit 75c46f2 (`signoff run signoff/akesil.toml`, SIGNOFF OPEN, 36
-minutes on 8 cores), before that split. A corner left blank is one at which that bench does not
-run, and "design run" marks a run of the bench's own module outside the sign-off, made once after
-the cell was last changed.
+receiver front end works at tt only, so the lane rows at the other corners are open in
+`signoff/pending`, each with its best figure and reason, and the datasheet lists them too. The
+table below holds every row of both sign-off configurations at every corner, as the reports of
+one sign-off run give them. `make datasheet RUN="CI run of commit X"` writes it again, with the
+datasheet, from the reports in `build/signoff`.
 
-| Figure | Source, bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
-|---|---|---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | schematic, lane | 0 of 280 (d) | no codes (model not characterised) | no codes (model not characterised) | no codes (training found no eye) (f) | no codes (training found no eye) | 0, at least 254 |
-| trim codes, clock delay code (data at 32) | model, lane | 32, 32, 20 (d) | | | | | |
-| nearest data transition before / after the sampling edge (UI) | schematic, lane | 0.39 / 0.28 (d) | | | | | at least 0.2 at ss |
-| energy, data bit with its whole clock path (pJ/bit) | schematic, lane | 13.36 (10.59 transmit, 2.78 receive) (d) | | | | | at most 15 |
-| received leading lobe, smallest (mV) | schematic, lane | 49.3 (d) | | | | | |
-| pulse, model over transistors | model and schematic, lane | 1.02 (d) | | | | | 0.8 to 1.2 |
-| retiming margin, model over transistors | model and schematic, lane | 1.65 (0.457 / 0.277 UI) (d) | | | | | 0.8 to 1.2 |
-| training time (word clocks) | model, model | 3852 (d) | stops | stops | 3837, no eye (s) | 3837, no eye (s) | at most 4096 (stretch) |
-| trained margin before / after the edge (UI) | model, model | 0.492 / 0.457 (d) | stops | stops | 0 / 0, no eye (s) | 0 / 0, no eye (s) | at least 0.2 at ss |
-| error-rate estimate (log10), noise, jitter, over 2552 bits | model, model | -300, the estimate's floor of 1e-300, at 0.194 mV and 1.96 ps rms (d) | | | | | at most -12 (stretch) |
-| logic bench failures, cases, unknown outputs | model, logic | 0, 16, 0 (design run of `python3 -m akesil.logic`) | | | | | 0, at least 4, 0 |
-| routing violations; setup slack at slow and fast; hold slack at fast and slow (ns), both logic tops | stock OpenROAD flow, flow | 0; 0.652, 1.446; 0.105, 0.262 (design run of `python3 -m akesil.flow`) | | | | | 0, at least 0, at least 0 |
-| trimmed / untrimmed offset, worst of 10 samples (mV) | schematic, offset | -2.93 / -11.37 (d) | -2.30 / -11.45 (d) | -4.80 / -45.35 (d) | 6.21 / -13.48 (d) | 3.40 / -12.31 (d) | within 10, met at every corner (f) |
-| trim step (mV) | schematic, offset | 2.81 to 3.28 (d) | 2.23 to 2.66 (d) | 3.95 to 5.39 (d) | 0.08 to 3.52 (d) | 3.44 to 4.06 (d) | at most 4 (design) |
-| trimmed offset over the trim step, worst of 10 samples | schematic, offset | 0.99 (s) | 0.89 (s) | 0.96 (s) | 79.5, the sample at full scale (s) | 0.95 (s) | at most 0.5 |
-| chain pole, pulse gain, thresholds, blanking | schematic, afe | not measured: the present cell has no probe nodes (s) | | | | | afe rows |
-| 40 mV sensitivity run, errors of 127 bits | schematic, sense | 38 (s) | 127 (s) | 127 (s) | 64, inverted data error-free (s) | 64, inverted data error-free (s) | 0 at ss |
-| recovered leading lobe, smallest to largest (mV) | schematic, sense | 52.4 only, of 39.4, 52.4 and 74.5 (s) | none from 31.4 to 74.5 (s) | none from 31.4 to 74.5 (s) | none from 31.4 to 74.5 (s) | none from 31.3 to 74.7 (s) | at most 32 at ss, at least 73 at ff |
-| rx_afe supply current (mA) | schematic, sense | 1.21 (s) | 0.75 (s) | 0.22 (s) | 3.46 (s) | 2.25 (s) | |
-| coil self-resonance (GHz) | channel model, coil | 7.10 | 7.09 | 7.11 | 7.09 | 7.11 | at least 4 |
-| peak coil current (mA) | schematic, txdrv | 19.76 | 15.49 | 16.85 | 21.87 | | at least 6 at ss |
-| driver supply current, data static (uA) | schematic, txdrv | 0.040 | 0.17 | 0.020 | 4.43 | | at most 20 at ff_hot |
-| driver energy a transition (pJ) | schematic, txdrv | 7.09 (5.76 loop, 1.33 overhead) | 6.89 | 6.87 | 7.44 | 7.26 (design run) | at most 6.8 at tt |
-| leading / trailing lobe at the receive coil, 200 ohm and 100 fF (mV) | schematic, txdrv | 54.2 / 24.9 | 42.6 / 19.4 | 46.9 / 22.7 | 57.7 / 27.1 | 61.9 / 29.7 (design run) | |
-| serialiser bit errors, 128 bits | schematic, ser | 0 | 0 | 0 | | 0 | 0 |
-| narrowest bit at the driver input (ps) | schematic, ser | 480.4 | 479.6 | 479.8 | | 486.2 | at least 400 |
-| deserialiser bit errors (rx_dff), 184 bits | schematic, dff_chain | 0 | 0 | 0 | 0 | 0 | 0 |
-| rx_flop window centre against its edge (ps) | schematic, flop_window | -5.0 | -7.8 | -3.8 | | | within 25 |
-| delay step, largest, from the bit weights (ps) | schematic, delay | | 24.9 | 25.9 | 20.3 | 17.2 | at most 30 at ss |
-| delay range, code 0 to 63 (ps) | schematic, delay | | 1550 | 1606 | 1154 | 1094 | at least 1000 at ff |
+<!-- results: generated by python3 -m akesil.datasheet, do not edit -->
+Generated by `python3 -m akesil.datasheet --run "CI run of commit 332abb0" --report /tmp/ci/main/build/signoff` from the sign-off reports of the CI run of commit 332abb0 (SIGNOFF OPEN for akesil, SIGNOFF PASS for rx_afe).
+
+Each figure is marked by its source: the schematic or the extracted netlist, the real-number model, the channel model or the routed logic. A range gives the least and the greatest value of a mismatch run. "no value" marks a corner at which the row is held but the report gives no value, and a blank marks a corner at which the row is not held. A count after "of" is the number of bits compared. The status is the report's own.
+
+| Row | Description | Source | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| `prbs7_typical` (bits) | PRBS7 bit errors at 2 Gb/s, typical corner (transistors) | schematic | 0 of 280 |  |  |  |  | at most 0 | met on the schematic |
+| `prbs7_typical_bits` (bits) | PRBS7 bits compared, typical corner (transistors) | schematic | 280 |  |  |  |  | at least 254 | met on the schematic |
+| `prbs7_corners` (bits) | PRBS7 bit errors at 2 Gb/s, extracted receiver (transistors) |  | no value | no value | no value | no value | no value | at most 0 | not measured |
+| `prbs7_corners_bits` (bits) | PRBS7 bits compared (transistors) |  | no value | no value | no value | no value | no value | at least 254 | not measured |
+| `retime_setup` (UI) | after training, nearest data transition before the sampling edge (transistors) |  |  | no value | no value |  |  | at least 0.2 | not measured |
+| `retime_hold` (UI) | after training, nearest data transition after the sampling edge (transistors) |  |  | no value | no value |  |  | at least 0.2 | not measured |
+| `energy` (pJ/bit) | energy of the data bit with its whole clock path (transistors) | schematic | 13.36 |  |  |  |  | at most 15 | met on the schematic |
+| `received_pulse` (mV) | received differential pulse peak at the receiver input (transistors) |  | no value | no value | no value | no value | no value | no limit | not measured (stretch) |
+| `model_pulse` | received pulse peak, model over transistors |  | no value | no value | no value | no value | no value | at least 0.8, at most 1.2 | not measured |
+| `model_margin` | retiming margin, model over transistors |  | no value | no value | no value | no value | no value | at least 0.8, at most 1.2 | not measured |
+| `offset_trimmed` (mV) | input-referred receiver offset after trim, worst of the mismatch run (transistors) | schematic | -2.93 to 2.773 (10 samples) | -2.305 to 1.133 (10 samples) | -4.805 to 2.852 (10 samples) | -1.133 to 6.211 (10 samples) | -2.773 to 3.398 (10 samples) | at least -10, at most 10 | met on the schematic |
+| `offset_untrimmed` (mV) | input-referred receiver offset before trim, mismatch run (transistors) | schematic | -11.37 to 2.773 (10 samples) | -11.45 to 1.133 (10 samples) | -45.35 to 6.68 (10 samples) | -13.48 to 8.242 (10 samples) | -12.3 to 3.398 (10 samples) | no limit | measured on the schematic (stretch) |
+| `sensitivity` (bits) | bit errors recovering 40 mV differential pulses at 2 Gb/s, extracted receiver (transistors) | schematic |  | 127 of 127 | 127 of 127 |  |  | at most 0 | missed on the schematic |
+| `sensitivity_bits` (bits) | bits compared in the sensitivity run (transistors) | schematic |  | 127 | 127 |  |  | at least 127 | met on the schematic |
+| `sensitivity_level` (mV) | largest differential input pulse of the sensitivity run | schematic |  | 39.41 | 39.87 |  |  | at most 40 | met on the schematic |
+| `coil_current` (mA) | transmitter peak coil current, smallest pulse (transistors) | schematic |  | 15.49 | 16.85 |  |  | at least 6 | met on the schematic |
+| `driver_static` (uA) | driver-stage supply current with data held static (transistors) | schematic |  |  |  | 4.427 |  | at most 20 | met on the schematic |
+| `coil_resonance` (GHz) | self-resonance of the coil model | channel model | 7.101 | 7.093 | 7.105 | 7.093 | 7.105 | at least 4 | met |
+| `training_time` (word clocks) | offset and delay training time (model) |  | no value | no value | no value | no value | no value | at most 4096 | not measured (stretch) |
+| `ber_estimate` | log10 of the estimated bit-error rate (model) |  | no value | no value | no value | no value | no value | at most -12 | not measured (stretch) |
+| `ber_noise` (mV) | input-referred rms noise that the error-rate estimate assumes |  | no value | no value | no value | no value | no value | no limit | not measured (stretch) |
+| `ber_jitter` (ps) | rms sampling jitter that the error-rate estimate assumes |  | no value | no value | no value | no value | no value | no limit | not measured (stretch) |
+| `logic_bench` | failed checks of the self-checking logic bench around the model | model | 0 |  |  |  |  | at most 0 | met |
+| `logic_cases` | cases run by the logic bench, a calibration that cannot succeed among them | model | 16 |  |  |  |  | at least 4 | met |
+| `logic_reset` | outputs unknown after reset in Icarus | model | 0 |  |  |  |  | at most 0 | met |
+| `flow_drc` | routing violations of the logic in the stock OpenROAD flow | routed logic | 0 |  |  |  |  | at most 0 | met |
+| `flow_setup` (ns) | worst setup slack of the logic at the slow corner with a 5% derate | routed logic | 0.6521 |  |  |  |  | at least 0 | met |
+| `flow_hold` (ns) | worst hold slack of the logic at the fast corner with a 5% derate | routed logic | 0.1047 |  |  |  |  | at least 0 | met |
+| `serialiser_order` (bits) | bits out of order or wrong at the data driver input (transistors) | schematic | 0 | 0 | 0 |  | 0 | at most 0 | met on the schematic |
+| `serialiser_narrowest` (ps) | narrowest bit at the data driver input (transistors) | schematic | 480.4 | 479.6 | 479.8 |  | 486.2 | at least 400 | met on the schematic |
+| `flop_window_centre` (ps) | centre of the retiming flop's sampling window against its clock edge (transistors) | schematic | -5.01 | -7.764 | -3.78 |  |  | at least -25, at most 25 | met on the schematic |
+| `delay_step` (ps) | largest step between neighbouring delay codes, predicted from the bit weights, worse edge (transistors) | schematic |  | 24.87 | 25.94 |  |  | at most 30 | met on the schematic |
+| `delay_range` (ps) | delay at code 63 less delay at code 0, worse edge (transistors) | schematic |  |  |  | 1,154 | 1,094 | at least 1000 | met on the schematic |
+| `txdrv_energy` (pJ) | coil driver supply energy a transition, whole driver with its 2 pF loop (transistors) | schematic | 7.094 |  |  |  |  | at most 6.8 | missed on the schematic |
+| `sensitivity_smallest` (mV) | smallest leading lobe at the receiver input recovered without error, every run from it to the largest error-free (transistors) |  |  | no value | no value |  |  | at most 32 | not measured |
+| `sensitivity_largest` (mV) | largest leading lobe at the receiver input recovered without error, every run from it to the smallest error-free (transistors) |  |  |  |  | no value | no value | at least 73 | not measured |
+| `afe_current` (mA) | rx_afe supply current averaged over the 40 mV sensitivity run, trim current included (transistors) | schematic | 1.211 |  |  |  |  | no limit | measured on the schematic (stretch) |
+| `model_trained_setup` (UI) | after training on the model, nearest data transition before the sampling edge (model) |  |  | no value | no value |  |  | at least 0.2 | not measured |
+| `model_trained_hold` (UI) | after training on the model, nearest data transition after the sampling edge (model) |  |  | no value | no value |  |  | at least 0.2 | not measured |
+| `deserialiser_errors` (bits) | bit errors of the rx_dff shift registers and parallel capture, 184 PRBS7 bits at 2 Gb/s, a word never captured counted in full (transistors) | schematic | 0 | 0 | 0 | 0 | 0 | at most 0 | met on the schematic |
+| `flow_setup_fast` (ns) | worst setup slack of the logic at the fast corner with a 5% derate | routed logic | 1.446 |  |  |  |  | at least 0 | met |
+| `flow_hold_slow` (ns) | worst hold slack of the logic at the slow corner with a 5% derate | routed logic | 0.2622 |  |  |  |  | at least 0 | met |
+| `afe_pole` (ps) | time constant of the dominant pole of the chain from the coil to the detection decision, fitted to the ac response at the trimmed code (transistors) |  | no value | no value | no value | no value | no value | at most 80 | not measured |
+| `afe_pole_ratio` | dominant pole's time constant over the next one's, same fit (transistors) |  | no value | no value | no value | no value | no value | at least 3 | not measured |
+| `afe_pulse_gain` | peak of the chain's output less its quiescent value over the leading lobe at the input, the corner's own pulse, smaller sign (transistors) |  | no value | no value | no value | no value | no value | at least 2.98, at most 4.48 | not measured |
+| `afe_threshold_pos` (mV) | input that sets the latch on a slow ramp, hysteresis on, trimmed offset included (transistors) |  | no value | no value | no value | no value | no value | at least 13, at most 23 | not measured |
+| `afe_threshold_neg` (mV) | magnitude of the input that resets the latch on a slow ramp, hysteresis on, trimmed offset included (transistors) |  | no value | no value | no value | no value | no value | at least 13, at most 23 | not measured |
+| `afe_blank_set` (ps) | from the end of a positive detection to the end of the negative detector's blanking, lone pulses of the corner (transistors) |  | no value | no value | no value | no value | no value | at least 280, at most 420 | not measured |
+| `afe_blank_reset` (ps) | from the end of a negative detection to the end of the positive detector's blanking, lone pulses of the corner (transistors) |  | no value | no value | no value | no value | no value | at least 280, at most 420 | not measured |
+| `trim_step` (mV) | input-referred trim step around the trimmed code (transistors) | schematic |  |  | 4.453 |  |  | at most 4 | missed on the schematic |
+| `trim_half_step` (steps) | trimmed offset over the trim step, worst of the mismatch run (transistors) | schematic | 0.0122 to 0.9868 (10 samples) |  |  |  |  | at most 0.5 | missed on the schematic |
+| `offset_trimmed (rx_afe)` (mV) | input-referred receiver offset after trim, worst of the mismatch run, extracted front end (transistors) | extracted | -2.695 to 1.914 (10 samples) |  | -4.258 to 3.633 (10 samples) | -2.617 to 3.242 (10 samples) |  | at least -10, at most 10 | met |
+<!-- end of results -->
 
 The sign-off's fault runs plant four slips in copies of the project: the logic fault fails
 logic_bench, the delay cell's unit capacitors at a quarter of their width fail delay_range, the
@@ -298,7 +316,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 
 ## Documents
 
-- `doc/datasheet.rst`: the IP as an integrator reads it: pins, bring-up, registers, results, unmet rows.
+- `doc/datasheet.rst`: the IP as an integrator reads it: pins, bring-up, registers, results, unmet rows. `make datasheet` writes it from `doc/datasheet.src.rst` and a sign-off run's reports.
 - `doc/design_review.rst`: the faults found in the plan, with their fixes and the tests that cover them.
 - `doc/design_failures.rst`: the design failures met on the way, with cause and fix.
 - `doc/crossed_corners.rst`: the block benches at the crossed corners.
