@@ -1,6 +1,6 @@
 rx_flop sampling window against its clock edge
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param rstart=-200p fstart=-200p step=5p
+.param rstart=-200p fstart=-200p step=7.5p
 .csparam supply={vdd}
 .csparam half={vdd/2}
 
@@ -34,6 +34,8 @@ Cwqb qb 0 1f ; estimated wire
 * each setup edge across the wider window. Each sweep writes every toggle's offset, skew
 * and q level, and akesil.window works out the window from them. It also checks that
 * the fine sweep lies where the coarse one puts it.
+* The coarse sweep runs from 200 ps before the clock edge to 400 ps after it, so that a
+* flop deciding well after its edge still shows a hold edge.
 * The working vectors live in the const plot, so they survive the transient plots.
 * Files of an earlier run are removed first, so that none stands in for a sweep that
 * did not run.
@@ -43,7 +45,7 @@ set wr_vecnames
 setplot const
 let cycles = 82
 let start = vector(2)*0 - 200e-12
-let step = 5e-12
+let step = 7.5e-12
 let clock_edge = vector(2)
 let q_edge = vector(2)
 
@@ -60,7 +62,7 @@ foreach sweep 1 2
   alterparam fstart = $&falling_start
   alterparam step = $&step
   reset
-  tran 2p 83.2n
+  tran 2p 83.6n
   set transient = $curplot
   setplot const
 
@@ -75,7 +77,10 @@ foreach sweep 1 2
     setplot $transient
     meas tran tck when v(ck)=$&half rise=$&edge > /dev/null
     meas tran tdat when v(d)=$&half cross=$&crossing > /dev/null
-    let check = tck + 0.5e-9
+    * q is read 0.9 ns after the edge, just before the next one. A slow flop's clock-to-q
+    * can pass half a period (460 ps at ss_hot with a tail ten times too long), and a q
+    * read in mid-swing would count as unresolved.
+    let check = tck + 0.9e-9
     meas tran qv find v(q) at=$&check > /dev/null
     let data_skew[m] = tdat - tck
     let q_level[m] = qv/supply

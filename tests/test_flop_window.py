@@ -1,11 +1,28 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from akesil import window
 
 PS = 1e-12
-CYCLES = 82
 PATH_DELAY = 7 * PS
+DECK = Path(__file__).resolve().parent.parent / "benches/flop_window.sp"
+
+
+# PLAN OF THE BENCH
+
+def deck_value(pattern):
+    found = re.findall(pattern, DECK.read_text(), re.M)
+    assert len(found) == 1, f"{pattern} found {len(found)} times in the deck"
+    return found[0]
+
+
+CYCLES = int(deck_value(r"^let cycles = (\d+)$"))
+START = -float(deck_value(r"^let start = vector\(2\)\*0 - ([0-9.e-]+)$"))
+STEP = float(deck_value(r"^let step = ([0-9.e-]+)$"))
+Q_READ = float(deck_value(r"let check = tck \+ ([0-9.e-]+)$"))
 
 
 # SYNTHETIC FLOP
@@ -37,7 +54,7 @@ def sweep(level, start_falling, start_rising, step):
 
 def run_deck(level):
     """Samples of both sweeps as the flop_window deck takes them."""
-    coarse = sweep(level, -200 * PS, -200 * PS, 5 * PS)
+    coarse = sweep(level, START, START, STEP)
     plan = window.fine_plan(coarse[0], coarse[1], coarse[3], CYCLES)
     fine = sweep(level, *plan)
     return coarse, fine
@@ -149,7 +166,26 @@ def test_window_uses_the_measured_skew_not_the_nominal_offset():
     assert result["window_centre_ps"] == pytest.approx(80, abs=10)
 
 
-@pytest.mark.parametrize("at", [-300, 300])
+def test_the_first_run_takes_the_plan_of_the_control_section():
+    rising, falling, step = deck_value(r"^\.param rstart=(\S+)p fstart=(\S+)p step=(\S+)p$")
+    assert float(rising) * PS == pytest.approx(START, abs=1e-18)
+    assert float(falling) * PS == pytest.approx(START, abs=1e-18)
+    assert float(step) * PS == pytest.approx(STEP, abs=1e-18)
+
+
+@pytest.mark.parametrize("at", [-150, 115, 350])
+def test_a_late_or_early_flop_lies_inside_the_sweep(at):
+    assert figures(sharp(at * PS))["window_centre_ps"] == pytest.approx(at, abs=1)
+
+
+def test_q_is_read_after_a_slow_decision_and_before_the_next_edge():
+    # The flop with a tail ten times too long crosses half the supply 460 ps after its
+    # edge at ss_hot and is still short of the rail at 500 ps. The next clock edge starts
+    # to rise 20 ps before its crossing at 1 ns.
+    assert 460 * PS + 300 * PS < Q_READ < 980 * PS
+
+
+@pytest.mark.parametrize("at", [-300, 500])
 def test_a_window_outside_the_sweep_fails(at):
     with pytest.raises(window.WindowError):
         run_deck(sharp(at * PS))
