@@ -20,7 +20,7 @@ xrxc rc_p rc_n hyst_en tclk5 tclk4 tclk3 tclk2 tclk1 tclk0 dclk5 dclk4 dclk3 dcl
 + nrz_clk ckr ckrb vdd_rx vss rx_lane
 Cw_dat dat vss 10f ; delay cell to both flops, about 60 um
 Cw_ckr ckr vss 20f ; clock to flop and the eight shift-register stages
-Cw_ckrb ckrb vss 10f ; clock to flop and divider
+Cw_ckrb ckrb vss 12f ; clock to flop, divider and the five dummy stages beside it
 
 * RETIMING
 xfe dat ckr qe qeb vdd_rx vss rx_flop
@@ -57,4 +57,15 @@ xw4 se1 ck250r w4 vdd_rx vss rx_dff
 xw5 so1 ck250r w5 vdd_rx vss rx_dff
 xw6 se0 ck250r w6 vdd_rx vss rx_dff
 xw7 so0 ck250r w7 vdd_rx vss rx_dff
+
+* DUMMY CLOCK LOADS
+* Five rx_dff clock inputs on ckrb, with the divider, make up for the shift registers on
+* ckr, so that ckrb rises as ckr falls. Seven, the count that matches the gate area, with
+* the wire of ckr make ckrb rise 8 ps late at tt. The input is held high, which keeps
+* every internal node still.
+xdm0 vdd_rx ckrb dm0 vdd_rx vss rx_dff
+xdm1 vdd_rx ckrb dm1 vdd_rx vss rx_dff
+xdm2 vdd_rx ckrb dm2 vdd_rx vss rx_dff
+xdm3 vdd_rx ckrb dm3 vdd_rx vss rx_dff
+xdm4 vdd_rx ckrb dm4 vdd_rx vss rx_dff
 .ends lane
