@@ -44,6 +44,16 @@ would centre the rising edge and push the falling one further late at ss_cold, s
 was set to keep the rising edge close and both within 9 ps. At tt the skew does not depend on
 the code (-3.6 and -3.7 ps rising, +4.2 ps falling at codes 0 and 63, with `--corner tt --code 0` and `--code 63`).
 
+## In the lane
+
+`signoff sim signoff/akesil.toml lane --corner tt` (schematic, codes trained on the model:
+clock delay 20, data delay 32, both trims 32) received 280 PRBS7 bits without error. In that
+run ckrb rose 2.9 to 4.2 ps before ckr fell and fell 2.0 to 3.8 ps after ckr rose. The setup
+margin went from 0.39 to 0.421 UI, because the odd flop, whose setup was the worse, now samples
+about 14 ps later. Hold stayed at 0.278 UI, which the even flop sets (the odd flop's hold is
+0.384 UI). The lane's energy went from 13.36 to 13.37 pJ/bit. The figures before the change are
+those of the CI run of commit 688a911.
+
 ## Deck
 
 skew.py cuts everything from the lane's retiming section to its end out of the lane netlist,
