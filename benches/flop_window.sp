@@ -77,9 +77,10 @@ foreach sweep 1 2
     setplot $transient
     meas tran tck when v(ck)=$&half rise=$&edge > /dev/null
     meas tran tdat when v(d)=$&half cross=$&crossing > /dev/null
-    * q is read 0.9 ns after the edge, just before the next one. A slow flop's clock-to-q
-    * can pass half a period (460 ps at ss_hot with a tail ten times too long), and a q
-    * read in mid-swing would count as unresolved.
+    * q is read 0.9 ns after the edge, just before the next one, so the window is that of
+    * the decision and a slow output shows in the clock-to-q instead. A flop that decides
+    * late can pass half a period (460 ps at ss_hot with a tail ten times too long), and a
+    * q read in mid-swing would count as unresolved at every offset.
     let check = tck + 0.9e-9
     meas tran qv find v(q) at=$&check > /dev/null
     let data_skew[m] = tdat - tck
