@@ -168,9 +168,13 @@ def lane_instance():
         "Xlane p0 p1 p2 p3 p4 p5 p6 p7 ck rst en_data en_clk rst_rx hyst_en",
         "+ tdat5 tdat4 tdat3 tdat2 tdat1 tdat0 tclk5 tclk4 tclk3 tclk2 tclk1 tclk0",
         "+ ddat5 ddat4 ddat3 ddat2 ddat1 ddat0 dclk5 dclk4 dclk3 dclk2 dclk1 dclk0",
-        "+ w0 w1 w2 w3 w4 w5 w6 w7 ck250r ck125r",
+        "+ w0 w1 w2 w3 w4 w5 w6 w7 ck250r ck125r ck250 ck125 nrz_dat nrz_clk",
         "+ ta_p ta_n tb_p tb_n ra_p ra_n rb_p rb_n vdd_tx vdd_rx 0 lane",
         "Cw_words w0 0 5f",
+        "Cw_ck250 ck250 0 10f",
+        "Cw_ck125 ck125 0 10f",
+        "Cw_nrz_dat nrz_dat 0 5f",
+        "Cw_nrz_clk nrz_clk 0 5f",
     ])
 
 

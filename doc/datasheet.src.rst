@@ -87,6 +87,14 @@ The analog lane (``lane`` in the lane netlists) has these pins.
      - memory
      - out
      - recovered 250 MHz and 125 MHz clocks
+   * - ck250, ck125
+     - logic
+     - out
+     - transmit word clocks of 250 MHz and 125 MHz, which clock tx_top
+   * - nrz_dat, nrz_clk
+     - memory
+     - out
+     - front-end latch outputs of the data and clock chains, to rx_top's latch_dat and latch_clk for the offset trim
    * - ra_p, ra_n, rb_p, rb_n
      - memory
      - analog
@@ -103,11 +111,6 @@ The analog lane (``lane`` in the lane netlists) has these pins.
      - both
      - ground
      -
-
-Two sets of nets stay inside the lane netlist and must be brought out when the lane is placed
-with its logic. The transmit dividers' 250 MHz and 125 MHz clocks (``ck250`` and ``ck125`` of
-tx_lane) clock tx_top, and the front-end latch outputs (``nrz`` of each rx_lane) feed rx_top's
-``latch_dat`` and ``latch_clk`` for the offset trim.
 
 The logic tops have these ports.
 
