@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from akesil import lane, measure, ngspice, offset, sense
-from model import characterise
+from model import fit_afe
 
 ROOT = ngspice.ROOT
 NODES = ("ca", "cb", "detp", "detn", "blkp", "blkn")
@@ -91,7 +91,7 @@ def small_signal_deck(header, cells, code):
 
     The source sits in series with the coil's resistance, as in the offset bench, and the
     ramp is the model characterisation's own."""
-    points = characterise.ramp_points()
+    points = fit_afe.ramp_points()
     return "\n".join([
         "akesil front end response and thresholds",
         header,
@@ -100,7 +100,7 @@ def small_signal_deck(header, cells, code):
         "Vrx vdd_rx 0 {vdd}",
         "* INPUT",
         "Vac src_p mid dc 0 ac 1",
-        f"Vramp mid src_n PWL({characterise.pwl_points(points)})",
+        f"Vramp mid src_n PWL({fit_afe.pwl_points(points)})",
         f"Rcoil_p src_p inp {COIL_OHMS}",
         f"Rcoil_n inn src_n {COIL_OHMS}",
         "* RECEIVER",
@@ -242,17 +242,17 @@ def thresholds(folder, vdd):
 
     The positive one is the input that sets the latch, the negative one the magnitude of
     the input that resets it, each with the trimmed offset left in."""
-    characterise.ramp_sweeps(folder)
-    span = f"+-{characterise.SWEEP_MV:g} mV"
+    fit_afe.ramp_sweeps(folder)
+    span = f"+-{fit_afe.SWEEP_MV:g} mV"
     try:
-        rising, direction = characterise.sweep_crossing(Path(folder) / "rising.txt", vdd, True)
-    except characterise.CharacterisationError as error:
+        rising, direction = fit_afe.sweep_crossing(Path(folder) / "rising.txt", vdd, True)
+    except fit_afe.CharacterisationError as error:
         raise AfeError(f"the latch does not set once on the rising ramp within {span}: {error}") from None
     if direction != 1:
         raise AfeError("the latch output falls as the input rises")
     try:
-        falling, direction = characterise.sweep_crossing(Path(folder) / "falling.txt", vdd, False)
-    except characterise.CharacterisationError as error:
+        falling, direction = fit_afe.sweep_crossing(Path(folder) / "falling.txt", vdd, False)
+    except fit_afe.CharacterisationError as error:
         raise AfeError(f"the latch does not reset once on the falling ramp within {span}: {error}") from None
     if direction != 1:
         raise AfeError("the latch output rises as the input falls")
@@ -384,7 +384,7 @@ def figures(corner=None, folder=None):
                               ("thresholds", lambda: thresholds(small, vdd))):
         try:
             result.update(measurement())
-        except (AfeError, ValueError, characterise.CharacterisationError) as error:
+        except (AfeError, ValueError, fit_afe.CharacterisationError) as error:
             failures.append(f"{name}: {error}")
 
     # Pulse gain, blanking and current

@@ -161,8 +161,7 @@ def sampling_jitter_ps(noise_mv, slopes_mv_ps):
 def figures(corner=None, folder=None, params_file=None):
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/sim/model" / (corner or "tt"))
     folder.mkdir(parents=True, exist_ok=True)
-    sys.path.insert(0, str(ROOT / "model"))
-    import characterise
+    from model import characterise
 
     if params_file is None:
         header, cells = ngspice.context(corner)

@@ -181,7 +181,7 @@ def test_read_response_garbled_file_raises(tmp_path):
 
 def write_ramp(folder, set_mv, reset_mv, inverted=False):
     """ramp.txt of a latch that sets at set_mv on the way up and resets at reset_mv on the way down."""
-    points = afe.characterise.ramp_points()
+    points = afe.fit_afe.ramp_points()
     time = np.arange(0.0, points[-1][0], 0.1e-9)
     vin = np.interp(time, [t for t, _ in points], [v for _, v in points])
     state, out = 0, []
@@ -219,7 +219,7 @@ def test_thresholds_missing_or_garbled_ramp_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
         afe.thresholds(tmp_path, VDD)
     (tmp_path / "ramp.txt").write_text(" time vin v(out)\n 0 0 x\n")
-    with pytest.raises(afe.characterise.CharacterisationError):
+    with pytest.raises(afe.fit_afe.CharacterisationError):
         afe.thresholds(tmp_path, VDD)
 
 
