@@ -94,39 +94,55 @@ def prbs_violations(bits):
 
 
 def read_edges(path):
-    """Times in s of the data and clock edges at the delay cells' outputs."""
-    found = {"data": [], "clock": []}
+    """Times in s of the edges at the delay cells' outputs, of the data, of the even flops'
+    clock ckr and of the odd flops' clock ckrb, and under NAME_level the level each edge
+    goes to."""
+    records = {"data": [], "clock": [], "clockb": []}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
-        if len(fields) != 2 or fields[0] not in found:
+        if len(fields) != 3 or fields[0] not in records or fields[2] not in ("0", "1"):
             raise BenchError(f"{path}:{number}: not an edge record: {line[:40]}")
-        found[fields[0]].append(float(fields[1]) * 1e-12)
-    for name, times in found.items():
-        if len(times) < 8:
-            raise BenchError(f"{path}: only {len(times)} {name} edges")
-    return {name: np.asarray(times) for name, times in found.items()}
+        records[fields[0]].append((float(fields[1]) * 1e-12, int(fields[2])))
+    found = {}
+    for name, edges in records.items():
+        if len(edges) < 8:
+            raise BenchError(f"{path}: only {len(edges)} {name} edges")
+        levels = [level for _, level in edges]
+        if any(first == second for first, second in zip(levels, levels[1:])):
+            raise BenchError(f"{path}: two {name} edges in a row to the same level")
+        found[name] = np.array([time for time, _ in edges])
+        found[f"{name}_level"] = np.array(levels)
+    return found
 
 
-def square_wave(edges, ramp=1e-12):
+def sampling_edges(edges):
+    """Rising edges of ckr and of ckrb, on which the two retiming flops sample, in time order."""
+    rising = [edges[name][edges[f"{name}_level"] == 1] for name in ("clock", "clockb")]
+    return np.sort(np.concatenate(rising))
+
+
+def waveform(times, levels, ramp=1e-12):
     """A 0-to-1 waveform with a short linear ramp centred on each edge."""
-    time = [edges[0] - 1e-9]
-    value = [0.0]
-    level = 0.0
-    for edge in edges:
+    time = [times[0] - 1e-9]
+    value = [1.0 - levels[0]]
+    for edge, level in zip(times, levels):
         time += [edge - ramp / 2, edge + ramp / 2]
-        value += [level, 1.0 - level]
-        level = 1.0 - level
-    time.append(edges[-1] + 1e-9)
-    value.append(level)
+        value += [1.0 - level, float(level)]
+    time.append(times[-1] + 1e-9)
+    value.append(float(levels[-1]))
     return np.asarray(time), np.asarray(value)
 
 
 def eye_margins(edges):
-    """Setup and hold in UI of the clock edges against the data edges, as the lane bench
-    measures the transistor lane."""
-    data_time, data_value = square_wave(edges["data"])
-    clock_time, clock_value = square_wave(edges["clock"])
-    return measure.margins(data_time, data_value, clock_time, clock_value, 0.5, UI, edges="both")
+    """Worse setup and worse hold in UI of the two retiming flops, each on the rising
+    edges of its own clock, as the lane bench measures the transistor lane."""
+    data_time, data_value = waveform(edges["data"], edges["data_level"])
+    found = []
+    for name in ("clock", "clockb"):
+        clock_time, clock_value = waveform(edges[name], edges[f"{name}_level"])
+        found.append(measure.margins(data_time, data_value, clock_time, clock_value, 0.5, UI, edges="rising"))
+    return {"setup_ui": min(margin["setup_ui"] for margin in found),
+            "hold_ui": min(margin["hold_ui"] for margin in found)}
 
 
 # ERROR-RATE ESTIMATE

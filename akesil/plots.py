@@ -214,7 +214,7 @@ def eye_figure(path, edges, params_file):
 
     ui_ps = model.UI * 1e12
     margin = model.eye_margins(edges)
-    sampling, setup, hold = fold(edges["data"], edges["clock"])
+    sampling, setup, hold = fold(edges["data"], model.sampling_edges(edges))
     setup_ps, hold_ps = setup * 1e12, hold * 1e12
     if not (np.isclose(setup_ps.min(), margin["setup_ui"] * ui_ps, atol=0.01)
             and np.isclose(hold_ps.min(), margin["hold_ui"] * ui_ps, atol=0.01)):
@@ -227,8 +227,7 @@ def eye_figure(path, edges, params_file):
                                                   gridspec_kw={"height_ratios": [2, 1]})
 
     # Folded data around each sampling edge
-    # The edge records carry no levels, so each trace is drawn in both polarities, as the
-    # flop's true and complement data inputs.
+    # Each trace is drawn in both polarities, as the flop's true and complement data inputs.
     data = edges["data"] * 1e12
     segments = []
     for moment in sampling * 1e12:
@@ -243,7 +242,7 @@ def eye_figure(path, edges, params_file):
     eye_axes.add_collection(LineCollection(segments, colors="tab:blue", linewidths=0.6, alpha=0.05))
     eye_axes.axvspan(centre_ps - window_ps / 2, centre_ps + window_ps / 2, color="tab:red", alpha=0.3,
                      label=f"flop window, {window_ps:.1f} ps")
-    eye_axes.axvline(0, color="k", lw=0.8, label="sampling clock edges (both)")
+    eye_axes.axvline(0, color="k", lw=0.8, label="sampling edges, ckr and ckrb rising")
     worst_setup, worst_hold = setup_ps.min(), hold_ps.min()
     eye_axes.annotate("", xy=(0, 0.5), xytext=(-worst_setup, 0.5),
                       arrowprops={"arrowstyle": "<->", "color": "tab:green"})

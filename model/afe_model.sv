@@ -1,4 +1,4 @@
-// Receiver front end: shaping pole, offset and trim, hysteresis latch with overdrive charge and blanking.
+// Receiver front end: shaping pole, offset and trim, hysteresis latch with overdrive charge, blanking and hold.
 `timescale 1ps/1fs
 module afe_model #(
   parameter real OFFSET_MV = 0.0,
@@ -8,8 +8,11 @@ module afe_model #(
   parameter real RESET_MV = 5.0,
   parameter real TAU_PS = 60.0,
   parameter real CHARGE_MV_PS = 0.0,       // overdrive times time that a detection needs
-  parameter real BLANK_PS = 250.0,
-  parameter real DELAY_PS = 200.0,
+  parameter real BLANK_SET_PS = 250.0,     // a set blocks resets this long after it ends
+  parameter real BLANK_RESET_PS = 250.0,   // a reset blocks sets this long after it ends
+  parameter real HOLD_PS = 0.0,            // a blocked detection may still be accepted this long after it ends
+  parameter real DELAY_RISE_PS = 200.0,
+  parameter real DELAY_FALL_PS = 200.0,
   parameter bit  STUCK = 1'b0,
   parameter real STEP_PS = 10.0,
   parameter real TRIM_OFFSET_STEPS = 0.0,  // DAC output at magnitude 0, in steps of its sign
@@ -28,18 +31,29 @@ module afe_model #(
   real a, b, shaped, previous_in;
   real offset_total;                 // offset and trim, mV
 
-  // Latch state and blanking, in ps
+  // Latch state and the moment until which each sign is blocked, in ps
   logic state;
   real previous_decision, blocked_set, blocked_reset;
-  logic setting, resetting;
 
-  // Overdrive charge of a detection not yet accepted, in mV ps
-  logic set_pending, reset_pending;
-  real pending_from, pending_charge, pending_slope;
+  // DETECTIONS
+  // Index 1 is the set side, 0 the reset side. A stretch runs while the input is past
+  // the side's threshold; it charges from its crossing and is accepted once charged and
+  // no longer blocked. A charged stretch that ends while blocked is held for HOLD_PS.
+  logic running [2];                 // stretch under way
+  logic charged [2], accepted [2], held [2];
+  real stretch_charge [2];           // mV ps since the crossing
+  real charged_at [2], ended_at [2];
+  real stretch_peak [2];             // largest overdrive past the threshold, mV
+  real crossing_slope [2];           // at the stretch's crossing, mV/ps, or -1
+  real release_slope [2];            // at the end that set the side's blocking, mV/ps
+  real end_slope [2];                // at the stretch's end, mV/ps
 
   // Figures of the error-rate estimate: the smallest overdrive of an accepted detection
-  // past its threshold, in mV, and the slowest slope at a threshold crossing, in mV/ps.
-  real stretch_peak, least_overdrive_mv, least_slope_mv_ps;
+  // past its threshold, in mV, and the slowest slope at the crossing that timed an
+  // accepted detection, its own or the end of the detection whose blanking it waited for.
+  real least_overdrive_mv, least_slope_mv_ps;
+
+  integer side;                      // index of the initial loop
 
   initial begin
     // A pole far faster than the step leaves the input as it is, averaged over one step.
@@ -54,31 +68,26 @@ module afe_model #(
     previous_in = 0.0;
     offset_total = OFFSET_MV + trim_mv(6'd0);
     previous_decision = 0.0;
-    blocked_set = -1.0;
-    blocked_reset = -1.0;
-    setting = 1'b0;
-    resetting = 1'b0;
-    set_pending = 1'b0;
-    reset_pending = 1'b0;
-    pending_charge = 0.0;
+    blocked_set = -1e30;
+    blocked_reset = -1e30;
+    for (side = 0; side < 2; side = side + 1) begin
+      running[side] = 1'b0;
+      charged[side] = 1'b0;
+      accepted[side] = 1'b0;
+      held[side] = 1'b0;
+      stretch_charge[side] = 0.0;
+      charged_at[side] = 0.0;
+      ended_at[side] = 0.0;
+      stretch_peak[side] = 0.0;
+      crossing_slope[side] = -1.0;
+      release_slope[side] = -1.0;
+      end_slope[side] = -1.0;
+    end
     state = 1'b0;
     out = 1'b0;
-    stretch_peak = 0.0;
     least_overdrive_mv = 1e9;
     least_slope_mv_ps = 1e9;
   end
-
-  function automatic real magnitude(input real value);
-    magnitude = (value < 0.0) ? -value : value;
-  endfunction
-
-  task automatic note_slope(input real slope);
-    if (slope >= 0.0 && slope < least_slope_mv_ps) least_slope_mv_ps = slope;
-  endtask
-
-  task automatic note_end(input real overdrive);
-    if (overdrive < least_overdrive_mv) least_overdrive_mv = overdrive;
-  endtask
 
   function automatic real trim_mv(input logic [5:0] code);
     trim_mv = (code[5] ? TRIM_STEP_SIGN1_MV : TRIM_STEP_SIGN0_MV) * (code[4:0] + TRIM_OFFSET_STEPS);
@@ -111,7 +120,7 @@ module afe_model #(
   task automatic drive_out(input logic level, input real moment);
     real wait_ps;
     state = level;
-    wait_ps = moment + DELAY_PS - $realtime;
+    wait_ps = moment + (level ? DELAY_RISE_PS : DELAY_FALL_PS) - $realtime;
     if (wait_ps < 0.0) wait_ps = 0.0;
     out <= #(wait_ps) (STUCK ? 1'b0 : level);
   endtask
@@ -122,108 +131,120 @@ module afe_model #(
     else crossing = now_ps - STEP_PS * (now_value - level) / (now_value - earlier);
   endfunction
 
-  // Overdrive past a threshold charges the latch from the moment blanking lets it,
-  // linear over each step. Returns the moment the charge reaches CHARGE_MV_PS, or -1
-  // while it falls short.
-  function automatic real charge_to(input real from_over, input real over, input real width);
+  // Overdrive past a threshold charges a stretch from its crossing, linear over each
+  // step. Marks the side charged at the moment the charge reaches CHARGE_MV_PS.
+  task automatic charge_stretch(input integer which, input real from_over, input real over, input real width);
     real added;
     added = 0.5 * (from_over + over) * width;
-    if (pending_charge + added < CHARGE_MV_PS) begin
-      pending_charge = pending_charge + added;
-      charge_to = -1.0;
-    end else if (added <= 0.0) begin
-      charge_to = now_ps - width;
+    if (stretch_charge[which] + added < CHARGE_MV_PS) begin
+      stretch_charge[which] = stretch_charge[which] + added;
     end else begin
-      charge_to = now_ps - width * (pending_charge + added - CHARGE_MV_PS) / added;
+      charged[which] = 1'b1;
+      if (added <= 0.0) charged_at[which] = now_ps - width;
+      else charged_at[which] = now_ps - width * (stretch_charge[which] + added - CHARGE_MV_PS) / added;
     end
-  endfunction
+  endtask
+
+  // An accepted stretch drives the latch to its side, unless it is there already, and
+  // notes the slope that timed it.
+  task automatic accept(input integer which, input real moment);
+    accepted[which] = 1'b1;
+    if (moment > charged_at[which]) begin
+      if (release_slope[which] >= 0.0 && release_slope[which] < least_slope_mv_ps)
+        least_slope_mv_ps = release_slope[which];
+    end else if (crossing_slope[which] >= 0.0 && crossing_slope[which] < least_slope_mv_ps) begin
+      least_slope_mv_ps = crossing_slope[which];
+    end
+    if (state != which) drive_out(which, moment);
+  endtask
+
+  // An accepted stretch that has ended blocks the other side from its end.
+  task automatic blank_other(input integer which);
+    if (which) blocked_reset = ended_at[which] + BLANK_SET_PS;
+    else blocked_set = ended_at[which] + BLANK_RESET_PS;
+    release_slope[1 - which] = end_slope[which];
+    if (stretch_peak[which] < least_overdrive_mv) least_overdrive_mv = stretch_peak[which];
+  endtask
+
+  // One side's stretch, held detection and blanking at this step. The other side's
+  // overdrive is below zero whenever this side's is above it.
+  task step_side(input integer which, input real value, input real over, input real previous_over);
+    real level, moment, blocked, slope;
+    level = which ? SET_MV : -RESET_MV;
+    blocked = which ? blocked_set : blocked_reset;
+
+    // HELD DETECTION
+    // Accepted where its blocking runs out within the hold, else dropped.
+    if (held[which] && now_ps >= blocked) begin
+      held[which] = 1'b0;
+      if (blocked < ended_at[which] + HOLD_PS) begin
+        accept(which, (charged_at[which] > blocked) ? charged_at[which] : blocked);
+        blank_other(which);
+      end
+    end else if (held[which] && now_ps >= ended_at[which] + HOLD_PS) begin
+      held[which] = 1'b0;
+    end
+
+    slope = ((value > previous_decision) ? value - previous_decision : previous_decision - value) / STEP_PS;
+    if (over > 0.0) begin
+      // STRETCH STARTS
+      // A detection of the other side still held is dropped.
+      if (!running[which]) begin
+        running[which] = 1'b1;
+        charged[which] = 1'b0;
+        accepted[which] = 1'b0;
+        stretch_charge[which] = 0.0;
+        stretch_peak[which] = 0.0;
+        held[1 - which] = 1'b0;
+        if (previous_over <= 0.0) begin
+          moment = crossing(previous_decision, value, level);
+          crossing_slope[which] = slope;
+          charge_stretch(which, 0.0, over, now_ps - moment);
+        end else begin
+          crossing_slope[which] = -1.0;
+          charge_stretch(which, over, over, 0.0);
+        end
+      end else if (!charged[which]) begin
+        charge_stretch(which, previous_over, over, STEP_PS);
+      end
+      if (over > stretch_peak[which]) stretch_peak[which] = over;
+      if (charged[which] && !accepted[which] && now_ps >= blocked)
+        accept(which, (charged_at[which] > blocked) ? charged_at[which] : blocked);
+    end else if (running[which]) begin
+      // STRETCH ENDS
+      running[which] = 1'b0;
+      ended_at[which] = crossing(previous_decision, value, level);
+      end_slope[which] = slope;
+      if (accepted[which]) blank_other(which);
+      else if (charged[which]) held[which] = 1'b1;
+    end
+  endtask
 
   always @(tick) begin : step_latch
-    real value, moment;
-    logic crossed;
+    real value, over_set, over_reset;
     shaped = a * shaped + b * (previous_in + received);
     previous_in = received;
     if (received == 0.0 && shaped * shaped < 1e-14) shaped = 0.0;
     value = 1e3 * shaped + offset_total + noise_mv;
 
-    // A quiet input with nothing pending is skipped.
-    if (shaped == 0.0 && received == 0.0 && value == previous_decision && !setting && !resetting
-        && !set_pending && !reset_pending && now_ps > blocked_set && now_ps > blocked_reset
-        && hyst_en === 1'b1)
+    // A quiet input with nothing running or held is skipped.
+    if (shaped == 0.0 && received == 0.0 && value == previous_decision && !running[0] && !running[1]
+        && !held[0] && !held[1] && hyst_en === 1'b1)
       disable step_latch;
 
     if (hyst_en !== 1'b1) begin
       // Comparator on the sign, which the offset calibration reads
       if ((value > 0.0) != state)
         drive_out(value > 0.0, crossing(previous_decision, value, 0.0));
-      setting = 1'b0;
-      resetting = 1'b0;
-      set_pending = 1'b0;
-      reset_pending = 1'b0;
+      running[0] = 1'b0;
+      running[1] = 1'b0;
+      held[0] = 1'b0;
+      held[1] = 1'b0;
     end else begin
-      // SET DETECTION
-      // A detection is accepted once its overdrive charge reaches CHARGE_MV_PS, and it
-      // then blocks the other sign until BLANK_PS after it ends.
-      if (value > SET_MV && now_ps >= blocked_set) begin
-        if (!setting && !set_pending) begin
-          crossed = (previous_decision <= SET_MV);
-          pending_from = crossed ? crossing(previous_decision, value, SET_MV) : now_ps;
-          if (pending_from < blocked_set) pending_from = blocked_set;
-          pending_slope = crossed ? magnitude(value - previous_decision) / STEP_PS : -1.0;
-          pending_charge = 0.0;
-          stretch_peak = value;
-          set_pending = 1'b1;
-          moment = charge_to(crossed ? 0.0 : value - SET_MV, value - SET_MV, now_ps - pending_from);
-        end else if (set_pending) begin
-          moment = charge_to(previous_decision - SET_MV, value - SET_MV, STEP_PS);
-        end
-        if (set_pending && moment >= 0.0) begin
-          set_pending = 1'b0;
-          setting = 1'b1;
-          note_slope(pending_slope);
-          if (!state) drive_out(1'b1, moment);
-        end
-        if (value > stretch_peak) stretch_peak = value;
-        if (setting) blocked_reset = now_ps + BLANK_PS;
-      end else begin
-        if (setting) begin
-          note_end(stretch_peak - SET_MV);
-          blocked_reset = crossing(previous_decision, value, SET_MV) + BLANK_PS;
-        end
-        setting = 1'b0;
-        set_pending = 1'b0;
-      end
-
-      // RESET DETECTION
-      if (value < -RESET_MV && now_ps >= blocked_reset) begin
-        if (!resetting && !reset_pending) begin
-          crossed = (previous_decision >= -RESET_MV);
-          pending_from = crossed ? crossing(previous_decision, value, -RESET_MV) : now_ps;
-          if (pending_from < blocked_reset) pending_from = blocked_reset;
-          pending_slope = crossed ? magnitude(value - previous_decision) / STEP_PS : -1.0;
-          pending_charge = 0.0;
-          stretch_peak = value;
-          reset_pending = 1'b1;
-          moment = charge_to(crossed ? 0.0 : -value - RESET_MV, -value - RESET_MV, now_ps - pending_from);
-        end else if (reset_pending) begin
-          moment = charge_to(-previous_decision - RESET_MV, -value - RESET_MV, STEP_PS);
-        end
-        if (reset_pending && moment >= 0.0) begin
-          reset_pending = 1'b0;
-          resetting = 1'b1;
-          note_slope(pending_slope);
-          if (state) drive_out(1'b0, moment);
-        end
-        if (value < stretch_peak) stretch_peak = value;
-        if (resetting) blocked_set = now_ps + BLANK_PS;
-      end else begin
-        if (resetting) begin
-          note_end(-stretch_peak - RESET_MV);
-          blocked_set = crossing(previous_decision, value, -RESET_MV) + BLANK_PS;
-        end
-        resetting = 1'b0;
-        reset_pending = 1'b0;
-      end
+      over_set = value - SET_MV;
+      over_reset = -value - RESET_MV;
+      if (over_set > 0.0 || running[1] || held[1]) step_side(1, value, over_set, previous_decision - SET_MV);
+      if (over_reset > 0.0 || running[0] || held[0]) step_side(0, value, over_reset, -previous_decision - RESET_MV);
     end
     previous_decision = value;
   end

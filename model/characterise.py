@@ -44,12 +44,20 @@ def svh_text(params, command, cells=None):
         ("AFE_RESET_MV", params["afe"]["reset_mv"], "shaped input below its negative charges a reset detection"),
         ("AFE_TAU_PS", params["afe"]["tau_ps"], "shaping pole"),
         ("AFE_CHARGE_MV_PS", params["afe"]["charge_mv_ps"], "overdrive integrated over time that accepts a detection"),
-        ("AFE_BLANK_PS", params["afe"]["blank_ps"], "a detection blocks the other sign this long"),
-        ("AFE_DELAY_PS", params["afe"]["delay_ps"], "threshold crossing to latch output"),
+        ("AFE_BLANK_SET_PS", params["afe"]["blank_set_ps"], "a set blocks resets this long after it ends"),
+        ("AFE_BLANK_RESET_PS", params["afe"]["blank_reset_ps"], "a reset blocks sets this long after it ends"),
+        ("AFE_HOLD_PS", params["afe"]["hold_ps"], "a blocked detection may still be accepted this long after it ends"),
+        ("AFE_DELAY_RISE_PS", params["afe"]["delay_rise_ps"], "accepted set to rising latch output"),
+        ("AFE_DELAY_FALL_PS", params["afe"]["delay_fall_ps"], "accepted reset to falling latch output"),
         ("AFE_NOISE_MV", params["afe"]["noise_mv"], "input-referred rms noise within the shaping pole"),
         ("DELAY_BASE_PS", params["delay"]["base_ps"], "delay cell at code 0"),
     ]
     rows += [(f"DELAY_WEIGHT{bit}_PS", params["delay"]["weights_ps"][bit], f"bit {bit}") for bit in range(CODE_BITS)]
+    rows += [
+        ("DELAY_DUTY_PS", params["delay"]["duty_ps"], "rising input edge's delay less the falling one's"),
+        ("DELAY_OUTB_FALL_PS", params["delay"]["outb_fall_ps"], "outb falling less out rising"),
+        ("DELAY_OUTB_RISE_PS", params["delay"]["outb_rise_ps"], "outb rising less out falling"),
+    ]
     rows += [
         ("FLOP_CENTRE_PS", params["flop"]["centre_ps"], "sampling window centre after the clock edge"),
         ("FLOP_WINDOW_PS", params["flop"]["window_ps"], "setup plus hold"),

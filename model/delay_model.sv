@@ -1,4 +1,4 @@
-// Switched-load delay cell: code 0 delay plus the weight of each bit that is set.
+// Switched-load delay cell: code 0 delay plus the weight of each bit that is set, each edge with its own offset.
 `timescale 1ps/1fs
 module delay_model #(
   parameter real BASE_PS = 2400.0,
@@ -7,7 +7,10 @@ module delay_model #(
   parameter real WEIGHT2_PS = 80.0,
   parameter real WEIGHT3_PS = 160.0,
   parameter real WEIGHT4_PS = 320.0,
-  parameter real WEIGHT5_PS = 640.0
+  parameter real WEIGHT5_PS = 640.0,
+  parameter real DUTY_PS = 0.0,        // rising input edge's delay less the falling one's
+  parameter real OUTB_FALL_PS = 0.0,   // outb's falling edge less out's rising edge
+  parameter real OUTB_RISE_PS = 0.0    // outb's rising edge less out's falling edge
 ) (
   input  logic       in,
   input  logic [5:0] code,
@@ -27,11 +30,12 @@ module delay_model #(
   end
 
   // Transport delay: every edge keeps its own delay, taken at the code it enters with.
+  // The base delay is the mean of both edges, so each edge moves by half the duty error.
   always @(in) begin : launch
     real wait_ps;
-    wait_ps = delay_ps(code) + extra_ps;
+    wait_ps = delay_ps(code) + extra_ps + (in ? DUTY_PS : -DUTY_PS) / 2.0;
     out <= #(wait_ps) in;
-    outb <= #(wait_ps) ~in;
+    outb <= #(wait_ps + (in ? OUTB_FALL_PS : OUTB_RISE_PS)) ~in;
   end
 
 endmodule

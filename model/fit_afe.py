@@ -1,6 +1,9 @@
+import bisect
 import math
 import re
+import statistics
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,12 +20,16 @@ FRONT_END_MISFIT_EDGES = 2.5  # output edges the front end model may miss in the
 FRONT_END_MISFIT_SHARE = 0.1  # or this share of them, whichever is more
 FRONT_END_REFINED = 5        # coarse fits of the front end refined in a finer grid
 CHARGES_MV_PS = (0.0, 25.0, 50.0, 100.0, 200.0, 400.0, 800.0, 1600.0, 3200.0, 6400.0)
+HOLDS_PS = (0.0, 25.0, 50.0, 100.0, 150.0)  # detection holds tried once the pole and charge are found
 
 # FRONT END BENCH TIMING
 # A pulse of each amplitude and sign in turn, then pairs of opposite pulses closing in,
-# each pair after a negative pulse that clears the latch.
+# a set and a reset pair at each gap, each after a pulse that sets the latch to its other
+# state, and last a train of opposite pulses a bit apart as the clock lane sends them.
 AMPLITUDES = (0.3, 0.5, 0.7, 0.85, 1.0, 1.15, 1.3)
-PAIR_GAPS = (200e-12, 300e-12, 400e-12, 500e-12)
+PAIR_GAPS = (300e-12, 400e-12, 500e-12, 600e-12)
+TRAIN_PULSES = 12
+UI = 500e-12
 SLOT = 1.5e-9               # room for a pulse and its trailing lobe
 REPLAY_TOLERANCE = 2e-5     # replay points dropped where the curvature is below this share of the peak
 REPLAY_LOBE_LIMIT = 0.05    # replayed lobe against the pulse bench's, largest relative difference
@@ -32,6 +39,9 @@ SWEEP_STEP_MV = 0.25
 RAMP_MV_NS = 0.1            # hysteresis ramp, reads a threshold about 0.05 mV late at 0.5 ns of latch delay
 RAMP_START = 20e-9          # the ramp first falls to -SWEEP_MV, so the latch starts reset
 TRIM_PROBE = 4              # magnitude used to measure the trim step
+
+# Blanking after a set and after a reset, detection hold and output delays, in s
+Latch = namedtuple("Latch", "blank_set blank_reset hold delay_rise delay_fall")
 
 
 # FRONT END IN ITS LANE LOADS
@@ -210,49 +220,59 @@ def charge_moment(time, charge, start, end, needed):
 
 
 def detections(time, shaped, set_mv, reset_mv, charge_mv_ps=0.0):
-    """Stretches (start, end, sign, moment) past either threshold, sorted, with a function
-    moment(from) of the first time after from that the stretch has charged the latch."""
+    """Stretches (start, end, sign, charged) past either threshold, sorted by start, where
+    charged is the first moment at which the overdrive integrated from the stretch's start
+    reaches charge_mv_ps, or None where it never does."""
     needed = charge_mv_ps * 1e-15
     found = []
     for sign, level in ((1, set_mv * 1e-3), (-1, reset_mv * 1e-3)):
         charge = overdrive_charge(time, shaped, level, sign) if needed > 0 else None
         for start, end in level_intervals(time, shaped, sign * level, sign):
-            if charge is None:
-                moment = (lambda accepted, end: accepted)
-            else:
-                moment = (lambda accepted, end, charge=charge: charge_moment(time, charge, accepted, end, needed))
-            found.append((start, end, sign, moment))
+            charged = start if charge is None else charge_moment(time, charge, start, end, needed)
+            found.append((start, end, sign, charged))
     found.sort(key=lambda stretch: stretch[:3])
     return found
 
 
-def accepted_edges(stretches, blank, delay_s, start_high):
-    """Output edges of the latch on the stretches of detections, with blanking blank."""
+def accepted_edges(stretches, latch, start_high):
+    """Output edges (time, direction) of the latch on the stretches of detections.
+
+    A charged stretch is accepted when its sign is no longer blocked, if that comes
+    before latch.hold after the stretch ends and before the next stretch of the other
+    sign starts. An accepted stretch blocks the other sign until latch.blank_set (after
+    a set) or latch.blank_reset (after a reset) past its end."""
+    blanks = {1: latch.blank_set, -1: latch.blank_reset}
+    delays = {1: latch.delay_rise, -1: latch.delay_fall}
+    following, upcoming = [], {1: math.inf, -1: math.inf}
+    for start, _, sign, _ in reversed(stretches):
+        following.append(upcoming[-sign])
+        upcoming[sign] = start
+    following.reverse()
+
     state = 1 if start_high else -1
     blocked_until = {1: -math.inf, -1: -math.inf}
     edges = []
-    for start, end, sign, moment in stretches:
-        accepted = max(start, blocked_until[sign])
-        if accepted >= end:
+    for (start, end, sign, charged), other in zip(stretches, following):
+        if charged is None:
             continue
-        accepted = moment(accepted, end)
-        if accepted is None:
+        accepted = max(charged, blocked_until[sign])
+        if accepted >= min(end + latch.hold, other):
             continue
-        blocked_until[-sign] = end + blank
+        blocked_until[-sign] = end + blanks[sign]
         if sign != state:
             state = sign
-            edges.append((accepted + delay_s, sign))
+            edges.append((accepted + delays[sign], sign))
     return edges
 
 
-def latch_edges(time, shaped, set_mv, reset_mv, blank, delay_s, start_high, charge_mv_ps=0.0):
+def latch_edges(time, shaped, set_mv, reset_mv, latch, start_high, charge_mv_ps=0.0):
     """Output edges (time, direction) of the hysteresis latch on the shaped input in V.
 
-    Above set_mv the latch sets and below -reset_mv it resets, once its overdrive past
-    the threshold, integrated from the moment blanking lets it, reaches charge_mv_ps.
-    An accepted detection blocks the other sign until blank after it ends. Each output
-    edge follows its acceptance by delay_s."""
-    return accepted_edges(detections(time, shaped, set_mv, reset_mv, charge_mv_ps), blank, delay_s, start_high)
+    Above set_mv the latch sets and below -reset_mv it resets, once the overdrive past
+    the threshold, integrated from the crossing, reaches charge_mv_ps and the other
+    sign's blanking has run out. Each output edge follows its acceptance by
+    latch.delay_rise or latch.delay_fall."""
+    return accepted_edges(detections(time, shaped, set_mv, reset_mv, charge_mv_ps), latch, start_high)
 
 
 def ramp_lag_mv(charge_mv_ps):
@@ -362,8 +382,12 @@ def replay_plan(pulse_time, pulse_value):
         events += [(moment, amplitude), (moment + SLOT, -amplitude)]
         moment += 2 * SLOT
     for gap in PAIR_GAPS:
-        events += [(moment, 1.0), (moment + gap, -1.0), (moment + gap + SLOT, 1.0), (moment + gap + 2 * SLOT, -1.0)]
-        moment += gap + 3 * SLOT
+        events += [(moment, -1.0), (moment + SLOT, 1.0), (moment + SLOT + gap, -1.0),
+                   (moment + 2 * SLOT + gap, 1.0), (moment + 3 * SLOT + gap, -1.0),
+                   (moment + 3 * SLOT + 2 * gap, 1.0)]
+        moment += 4 * SLOT + 2 * gap
+    events += [(moment + index * UI, -1.0 if index % 2 == 0 else 1.0) for index in range(TRAIN_PULSES)]
+    moment += TRAIN_PULSES * UI + SLOT
     grid = np.arange(0.0, moment + SLOT, 2e-12)
     value = np.zeros_like(grid)
     for start, amplitude in events:
@@ -372,6 +396,32 @@ def replay_plan(pulse_time, pulse_value):
     keep = np.concatenate([[True], np.abs(np.diff(value, 2)) > tolerance, [True]])
     keep[::10] = True
     return list(zip(grid[keep].tolist(), value[keep].tolist())), events
+
+
+def train_span(events):
+    """Start and end of the replay's pulse train, the clock lane's pattern."""
+    starts = [start for start, _ in events]
+    pulses = np.diff(starts)
+    for index in range(len(starts) - TRAIN_PULSES + 1):
+        if np.allclose(pulses[index:index + TRAIN_PULSES - 1], UI, rtol=1e-6, atol=0.0):
+            return starts[index], starts[index + TRAIN_PULSES - 1] + UI
+    raise CharacterisationError(f"the replay plan has no train of {TRAIN_PULSES} pulses a bit apart")
+
+
+def duty_error_ps(edges, start, stop):
+    """How much later the rising output edges come than the falling ones, in ps, over a
+    train of opposite pulses a bit apart that runs from start to stop.
+
+    The first two edges of the train settle, and every full bit after them counts. Half
+    the difference of the low and the high time is the lateness of the rising edges."""
+    inside = [(time, direction) for time, direction in edges if start < time < stop + SLOT / 2]
+    inside = inside[2:]
+    if len(inside) < 4 or any(first[1] == second[1] for first, second in zip(inside, inside[1:])):
+        raise CharacterisationError(f"the output made {len(inside)} settled, alternating edges in the pulse train")
+    high, low = [], []
+    for (time, direction), (later, _) in zip(inside, inside[1:]):
+        (high if direction > 0 else low).append(later - time)
+    return 1e12 * (float(np.mean(low)) - float(np.mean(high))) / 2
 
 
 def replay_lobe_ratio(time, vin, events, pulse_time, pulse_vin, first, span=0.5e-9):
@@ -400,9 +450,10 @@ def replay_lobe_ratio(time, vin, events, pulse_time, pulse_vin, first, span=0.5e
     return ratio
 
 
-def fit_front_end(time, vin, out, vdd, thresholds):
-    """Shaping pole, detection charge, blanking time and propagation delay that make the
-    model's latch edges those of the front end for the same input.
+def fit_front_end(time, vin, out, vdd, thresholds, events):
+    """Shaping pole, detection charge, blanking after each sign, detection hold and the
+    delay of each output edge that make the model's latch edges those of the front end
+    for the same input.
 
     The thresholds of the model sit below those the ramp read by the overdrive at which
     the ramp supplies the charge, so that the model on the same ramp reads them too."""
@@ -413,73 +464,103 @@ def fit_front_end(time, vin, out, vdd, thresholds):
                                     f"does not detect its corner's pulse at up to {max(AMPLITUDES)} times its size")
     start_high = out[0] > vdd / 2
     offset = thresholds["offset_mv"] * 1e-3
+    cache = {}
 
-    def search(taus, charges, blanks):
+    def stretches(tau, charge):
+        if (tau, charge) not in cache:
+            if tau not in cache:
+                cache[tau] = shaping(grid, value + offset, tau * 1e-12)
+            lag = ramp_lag_mv(charge)
+            set_mv, reset_mv = thresholds["set_mv"] - lag, thresholds["reset_mv"] - lag
+            cache[tau, charge] = (detections(grid, cache[tau], set_mv, reset_mv, charge)
+                                  if set_mv > 0 and reset_mv > 0 else None)
+        return cache[tau, charge]
+
+    def search(taus, charges, blank_sets, blank_resets, holds, common=False):
         found = []
         for tau in taus:
-            shaped = shaping(grid, value + offset, tau * 1e-12)
             for charge in charges:
-                lag = ramp_lag_mv(charge)
-                set_mv, reset_mv = thresholds["set_mv"] - lag, thresholds["reset_mv"] - lag
-                if not (set_mv > 0 and reset_mv > 0):
+                found_stretches = stretches(tau, charge)
+                if found_stretches is None:
                     continue
-                stretches = detections(grid, shaped, set_mv, reset_mv, charge)
-                for blank in blanks:
-                    edges = accepted_edges(stretches, blank * 1e-12, 0.0, start_high)
-                    cost, delay_s = edge_mismatch(edges, measured)
-                    found.append(((cost, tau, charge, blank), tau, charge, blank, delay_s))
+                for blank_set in blank_sets:
+                    for blank_reset in ([blank_set] if common else blank_resets):
+                        for hold in holds:
+                            latch = Latch(blank_set * 1e-12, blank_reset * 1e-12, hold * 1e-12, 0.0, 0.0)
+                            cost, delays = edge_mismatch(accepted_edges(found_stretches, latch, start_high), measured)
+                            found.append(((cost, tau, charge, blank_set, blank_reset, hold), delays))
         return sorted(found)
 
-    # The cost is sharp in the blanking time, so each of the best few coarse points is refined.
-    coarse = search(np.arange(0.0, 1000.1, 25.0), CHARGES_MV_PS, np.arange(0.0, 800.1, 25.0))
+    # One blanking for both signs and no hold find the pole and the charge. The cost is
+    # sharp in the blanking time, so each of the best few coarse points is refined, first
+    # with the pole and the charge, then with the blanking of each sign and the hold.
+    coarse = search(np.arange(0.0, 1000.1, 25.0), CHARGES_MV_PS, np.arange(0.0, 800.1, 25.0), None, [0.0],
+                    common=True)
     if not coarse:
         raise CharacterisationError("no detection charge leaves both thresholds above zero")
     best = coarse[0]
-    for _, tau0, charge0, blank0, _ in coarse[:FRONT_END_REFINED]:
+    for (_, tau0, charge0, blank0, _, _), _ in coarse[:FRONT_END_REFINED]:
         charges = ({charge0 * 2 ** (step / 8) for step in range(-4, 5)} if charge0 > 0
                    else {0.0, CHARGES_MV_PS[1] / 2})
         refined = search(np.arange(max(tau0 - 25.0, 0.0), tau0 + 25.1, 5.0), sorted(charges),
-                         np.arange(max(blank0 - 25.0, 0.0), blank0 + 25.1, 5.0))
-        if refined and refined[0] < best:
-            best = refined[0]
-    (cost, _, _, _), tau, charge, blank, delay_s = best
+                         np.arange(max(blank0 - 25.0, 0.0), blank0 + 25.1, 5.0), None, [0.0], common=True)
+        (_, tau1, charge1, blank1, _, _), _ = refined[0]
+        blanks = np.arange(max(blank1 - 100.0, 0.0), blank1 + 200.1, 20.0)
+        (_, _, _, blank_set, blank_reset, _), _ = search([tau1], [charge1], blanks, blanks, HOLDS_PS)[0]
+        split = search([tau1], [charge1], np.arange(max(blank_set - 10.0, 0.0), blank_set + 10.1, 2.0),
+                       np.arange(max(blank_reset - 10.0, 0.0), blank_reset + 10.1, 2.0), HOLDS_PS)
+        best = min([best, refined[0], split[0]])
+    (cost, tau, charge, blank_set, blank_reset, hold), delays = best
     if cost > max(FRONT_END_MISFIT_EDGES, FRONT_END_MISFIT_SHARE * len(measured)):
         raise CharacterisationError(f"the front end model misses {cost:.1f} of the front end's {len(measured)} "
                                     "output edges in the replay run, so it cannot stand for it")
+    latch = Latch(blank_set * 1e-12, blank_reset * 1e-12, hold * 1e-12, *delays)
+    model = accepted_edges(stretches(tau, charge), latch, start_high)
+    train = train_span(events)
     lag = ramp_lag_mv(charge)
-    return {"tau_ps": float(tau), "charge_mv_ps": float(charge), "blank_ps": float(blank),
-            "delay_ps": 1e12 * delay_s, "set_mv": thresholds["set_mv"] - lag,
-            "reset_mv": thresholds["reset_mv"] - lag, "ramp_set_mv": thresholds["set_mv"],
-            "ramp_reset_mv": thresholds["reset_mv"], "mismatch": cost, "edges": len(measured)}
+    return {"tau_ps": float(tau), "charge_mv_ps": float(charge), "blank_set_ps": float(blank_set),
+            "blank_reset_ps": float(blank_reset), "hold_ps": float(hold),
+            "delay_rise_ps": 1e12 * delays[0], "delay_fall_ps": 1e12 * delays[1],
+            "set_mv": thresholds["set_mv"] - lag, "reset_mv": thresholds["reset_mv"] - lag,
+            "ramp_set_mv": thresholds["set_mv"], "ramp_reset_mv": thresholds["reset_mv"],
+            "mismatch": cost, "edges": len(measured),
+            "duty_ps": duty_error_ps(measured, *train), "model_duty_ps": duty_error_ps(model, *train)}
 
 
 def edge_mismatch(model, measured, tolerance=150e-12):
-    """Cost of the model's edges against the measured ones, and the mean delay between them.
+    """Cost of the model's edges against the measured ones, and the median delay of the
+    rising and of the falling edges after them.
 
     An edge with no partner of the same direction within tolerance after the delay costs
-    one, and the spread of the matched delays adds a fraction."""
-    if not model:
-        return len(measured), 0.0
-    model_times = np.array([time for time, _ in model])
-    pairs = []
+    one, and the rms spread of the matched delays about their direction's median adds a
+    fraction. A direction with no matched edge takes the other's delay."""
     unmatched = 0
-    used = set()
-    for time, direction in measured:
-        candidates = [index for index, (other, sign) in enumerate(model)
-                      if sign == direction and index not in used and -50e-12 < time - other < 500e-12]
-        if not candidates:
-            unmatched += 1
-            continue
-        index = min(candidates, key=lambda index: abs(time - model_times[index]))
-        used.add(index)
-        pairs.append(time - model_times[index])
-    unmatched += len(model) - len(used)
-    if not pairs:
-        return unmatched + len(measured), 0.0
-    pairs = np.asarray(pairs)
-    delay_s = float(np.median(pairs))
-    spread = float(np.sqrt(np.mean((pairs - delay_s) ** 2)))
-    return unmatched + spread / tolerance, delay_s
+    residuals, delays = [], []
+    for direction in (1, -1):
+        ours = sorted(time for time, sign in model if sign == direction)
+        used = [False] * len(ours)
+        pairs = []
+        for time, sign in measured:
+            if sign != direction:
+                continue
+            best = None
+            for index in range(bisect.bisect_right(ours, time - 500e-12), bisect.bisect_left(ours, time + 50e-12)):
+                if not used[index] and (best is None or abs(time - ours[index]) < abs(time - ours[best])):
+                    best = index
+            if best is None:
+                unmatched += 1
+                continue
+            used[best] = True
+            pairs.append(time - ours[best])
+        unmatched += used.count(False)
+        delays.append(statistics.median(pairs) if pairs else None)
+        residuals += [pair - delays[-1] for pair in pairs]
+    if not residuals:
+        return unmatched + len(measured), (0.0, 0.0)
+    delays = tuple(delay if delay is not None else next(other for other in delays if other is not None)
+                   for delay in delays)
+    spread = math.sqrt(sum(residual * residual for residual in residuals) / len(residuals))
+    return unmatched + spread / tolerance, delays
 
 
 # NOISE
@@ -521,7 +602,7 @@ def run(header, cells, folder, vdd, pulse):
     replayed = measure.read_wrdata(folder / "replay" / "replay.txt", ["vin", "v(out)"])
     afe["replay_lobe_ratio"] = replay_lobe_ratio(replayed["vin"][0], replayed["vin"][1], events,
                                                  time, waves["vin"], data[0][0])
-    afe.update(fit_front_end(replayed["vin"][0], replayed["vin"][1], replayed["v(out)"][1], vdd, afe))
+    afe.update(fit_front_end(replayed["vin"][0], replayed["vin"][1], replayed["v(out)"][1], vdd, afe, events))
 
     # Noise
     ngspice.run(noise_deck(header, cells), folder / "noise", "noise")

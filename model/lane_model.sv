@@ -141,13 +141,15 @@ module lane_model #(
   // FRONT ENDS
   afe_model #(.OFFSET_MV(OFFSET_DAT_MV), .TRIM_STEP_SIGN0_MV(`AFE_TRIM_STEP_SIGN0_MV),
               .TRIM_STEP_SIGN1_MV(`AFE_TRIM_STEP_SIGN1_MV), .SET_MV(`AFE_SET_MV), .RESET_MV(`AFE_RESET_MV),
-              .TAU_PS(`AFE_TAU_PS), .CHARGE_MV_PS(`AFE_CHARGE_MV_PS), .BLANK_PS(`AFE_BLANK_PS), .DELAY_PS(`AFE_DELAY_PS), .STUCK(STUCK_DAT),
-              .STEP_PS(STEP_PS))
+              .TAU_PS(`AFE_TAU_PS), .CHARGE_MV_PS(`AFE_CHARGE_MV_PS), .BLANK_SET_PS(`AFE_BLANK_SET_PS),
+              .BLANK_RESET_PS(`AFE_BLANK_RESET_PS), .HOLD_PS(`AFE_HOLD_PS), .DELAY_RISE_PS(`AFE_DELAY_RISE_PS),
+              .DELAY_FALL_PS(`AFE_DELAY_FALL_PS), .STUCK(STUCK_DAT), .STEP_PS(STEP_PS))
     afe_dat (.tick(tick_front), .now_ps(now_ps), .received(received_dat), .trim(trim_dat), .hyst_en(hyst_en), .out(latch_dat));
   afe_model #(.OFFSET_MV(OFFSET_CLK_MV), .TRIM_STEP_SIGN0_MV(`AFE_TRIM_STEP_SIGN0_MV),
               .TRIM_STEP_SIGN1_MV(`AFE_TRIM_STEP_SIGN1_MV), .SET_MV(`AFE_SET_MV), .RESET_MV(`AFE_RESET_MV),
-              .TAU_PS(`AFE_TAU_PS), .CHARGE_MV_PS(`AFE_CHARGE_MV_PS), .BLANK_PS(`AFE_BLANK_PS), .DELAY_PS(`AFE_DELAY_PS), .STUCK(1'b0),
-              .STEP_PS(STEP_PS))
+              .TAU_PS(`AFE_TAU_PS), .CHARGE_MV_PS(`AFE_CHARGE_MV_PS), .BLANK_SET_PS(`AFE_BLANK_SET_PS),
+              .BLANK_RESET_PS(`AFE_BLANK_RESET_PS), .HOLD_PS(`AFE_HOLD_PS), .DELAY_RISE_PS(`AFE_DELAY_RISE_PS),
+              .DELAY_FALL_PS(`AFE_DELAY_FALL_PS), .STUCK(1'b0), .STEP_PS(STEP_PS))
     afe_clk (.tick(tick_front), .now_ps(now_ps), .received(received_clk), .trim(trim_clk), .hyst_en(hyst_en), .out(latch_clk));
 
   // DELAY CELLS
@@ -156,11 +158,13 @@ module lane_model #(
 
   delay_model #(.BASE_PS(`DELAY_BASE_PS), .WEIGHT0_PS(`DELAY_WEIGHT0_PS), .WEIGHT1_PS(`DELAY_WEIGHT1_PS),
                 .WEIGHT2_PS(`DELAY_WEIGHT2_PS), .WEIGHT3_PS(`DELAY_WEIGHT3_PS), .WEIGHT4_PS(`DELAY_WEIGHT4_PS),
-                .WEIGHT5_PS(`DELAY_WEIGHT5_PS))
+                .WEIGHT5_PS(`DELAY_WEIGHT5_PS), .DUTY_PS(`DELAY_DUTY_PS), .OUTB_FALL_PS(`DELAY_OUTB_FALL_PS),
+                .OUTB_RISE_PS(`DELAY_OUTB_RISE_PS))
     delay_dat_cell (.in(latch_dat), .code(delay_dat), .extra_ps(skew_ps), .out(dat), .outb(datb));
   delay_model #(.BASE_PS(`DELAY_BASE_PS), .WEIGHT0_PS(`DELAY_WEIGHT0_PS), .WEIGHT1_PS(`DELAY_WEIGHT1_PS),
                 .WEIGHT2_PS(`DELAY_WEIGHT2_PS), .WEIGHT3_PS(`DELAY_WEIGHT3_PS), .WEIGHT4_PS(`DELAY_WEIGHT4_PS),
-                .WEIGHT5_PS(`DELAY_WEIGHT5_PS))
+                .WEIGHT5_PS(`DELAY_WEIGHT5_PS), .DUTY_PS(`DELAY_DUTY_PS), .OUTB_FALL_PS(`DELAY_OUTB_FALL_PS),
+                .OUTB_RISE_PS(`DELAY_OUTB_RISE_PS))
     delay_clk_cell (.in(latch_clk), .code(delay_clk), .extra_ps(no_skew_ps), .out(ckr), .outb(ckrb));
 
   // RETIMING ON BOTH CLOCK EDGES

@@ -136,19 +136,64 @@ def test_ramp_missing_garbled_or_short_fails(tmp_path, text):
 
 # FRONT END PULSE RESPONSE
 
+def latch(blank_set=0.0, blank_reset=0.0, hold=0.0, delay_rise=0.0, delay_fall=0.0):
+    return fit_afe.Latch(blank_set, blank_reset, hold, delay_rise, delay_fall)
+
+
 def test_latch_blanks_the_other_sign_until_after_the_detection():
     time = np.arange(0.0, 3e-9, 1e-12)
     shaped = np.zeros_like(time)
     shaped[(time > 0.5e-9) & (time < 0.7e-9)] = 0.01
     shaped[(time > 0.9e-9) & (time < 1.0e-9)] = -0.01
-    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, 350e-12, 100e-12, False)
+    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, latch(350e-12, 0.0, 0.0, 100e-12, 100e-12), False)
     assert [sign for _, sign in edges] == [1]
     assert edges[0][0] == pytest.approx(0.6e-9, abs=2e-12)
-    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, 250e-12, 100e-12, False)
+    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, latch(250e-12, 0.0, 0.0, 100e-12, 100e-12), False)
     assert [sign for _, sign in edges] == [1, -1]
     assert edges[1][0] == pytest.approx(1.05e-9, abs=2e-12)
-    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, 100e-12, 100e-12, False)
+    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, latch(100e-12, 0.0, 0.0, 100e-12, 100e-12), False)
     assert edges[1][0] == pytest.approx(1.0e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("first_sign", [1, -1])
+def test_each_sign_blanks_with_its_own_time(first_sign):
+    time = np.arange(0.0, 3e-9, 1e-12)
+    shaped = np.zeros_like(time)
+    shaped[(time > 0.5e-9) & (time < 0.7e-9)] = 0.01 * first_sign
+    shaped[(time > 0.9e-9) & (time < 1.0e-9)] = -0.01 * first_sign
+    own, other = 350e-12, 100e-12
+    blanks = (own, other) if first_sign > 0 else (other, own)
+    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, latch(*blanks), first_sign < 0)
+    assert [sign for _, sign in edges] == [first_sign]
+    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, latch(*reversed(blanks)), first_sign < 0)
+    assert edges[1] == (pytest.approx(0.9e-9, abs=2e-12), -first_sign)
+
+
+def test_hold_accepts_a_blocked_detection_after_it_ends():
+    time = np.arange(0.0, 3e-9, 1e-12)
+    shaped = np.zeros_like(time)
+    shaped[(time > 0.5e-9) & (time < 0.7e-9)] = 0.01
+    shaped[(time > 0.9e-9) & (time < 1.0e-9)] = -0.01
+    blocked = latch(350e-12, 0.0, 40e-12)
+    assert [sign for _, sign in fit_afe.latch_edges(time, shaped, 5.0, 5.0, blocked, False)] == [1]
+    held = latch(350e-12, 0.0, 60e-12)
+    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, held, False)
+    assert edges[1] == (pytest.approx(1.05e-9, abs=2e-12), -1)
+
+    # A stretch of the other sign drops a held detection
+    shaped[(time > 1.02e-9) & (time < 1.1e-9)] = 0.01
+    assert [sign for _, sign in fit_afe.latch_edges(time, shaped, 5.0, 5.0, held, False)] == [1]
+
+
+def test_rising_and_falling_edges_take_their_own_delay():
+    time = np.arange(0.0, 3e-9, 1e-12)
+    shaped = np.zeros_like(time)
+    shaped[(time > 0.5e-9) & (time < 0.7e-9)] = 0.01
+    shaped[(time > 1.5e-9) & (time < 1.7e-9)] = -0.01
+    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, latch(delay_rise=300e-12, delay_fall=200e-12), False)
+    assert edges == [(pytest.approx(0.8e-9, abs=2e-12), 1), (pytest.approx(1.7e-9, abs=2e-12), -1)]
+    edges = fit_afe.latch_edges(time, -shaped, 5.0, 5.0, latch(delay_rise=300e-12, delay_fall=200e-12), True)
+    assert edges == [(pytest.approx(0.7e-9, abs=2e-12), -1), (pytest.approx(1.8e-9, abs=2e-12), 1)]
 
 
 def test_overdrive_charge_of_a_known_stretch():
@@ -183,15 +228,24 @@ def opposite_stretches(first_sign):
 def test_latch_needs_its_charge_and_only_an_accepted_detection_blanks(first_sign):
     time, shaped = opposite_stretches(first_sign)
     start_high = first_sign < 0
-    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, 600e-12, 100e-12, start_high, 500.0)
+    delayed = latch(600e-12, 600e-12, 0.0, 100e-12, 100e-12)
+    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, delayed, start_high, 500.0)
     assert edges == [(pytest.approx(0.65e-9, abs=2e-12), first_sign)]
-    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, 250e-12, 100e-12, start_high, 500.0)
+
+    # The charge runs from the crossing, so a stretch charged while blocked is accepted
+    # the moment its blanking runs out
+    delayed = latch(300e-12, 300e-12, 0.0, 100e-12, 100e-12)
+    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, delayed, start_high, 500.0)
     assert edges[1] == (pytest.approx(1.1e-9, abs=2e-12), -first_sign)
+    delayed = latch(200e-12, 200e-12, 0.0, 100e-12, 100e-12)
+    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, delayed, start_high, 500.0)
+    assert edges[1] == (pytest.approx(1.05e-9, abs=2e-12), -first_sign)
 
     # Too little charge in the first stretch, so it blanks nothing
-    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, 600e-12, 100e-12, not start_high, 2500.0)
+    delayed = latch(600e-12, 600e-12, 0.0, 100e-12, 100e-12)
+    edges = fit_afe.latch_edges(time, shaped, 5.0, 5.0, delayed, not start_high, 2500.0)
     assert edges == [(pytest.approx(1.25e-9, abs=2e-12), -first_sign)]
-    assert fit_afe.latch_edges(time, shaped, 5.0, 5.0, 0.0, 0.0, start_high, 3500.0) == []
+    assert fit_afe.latch_edges(time, shaped, 5.0, 5.0, latch(), start_high, 3500.0) == []
 
 
 def test_ramp_lag_makes_the_model_read_the_ramp_threshold():
@@ -201,7 +255,7 @@ def test_ramp_lag_makes_the_model_read_the_ramp_threshold():
     ramp = 1e-3 * fit_afe.RAMP_MV_NS * time / 1e-9
     for charge in (200.0, 2000.0):
         lag = fit_afe.ramp_lag_mv(charge)
-        edges = fit_afe.latch_edges(time, ramp, 5.0 - lag, 5.0 - lag, 0.0, 0.0, False, charge)
+        edges = fit_afe.latch_edges(time, ramp, 5.0 - lag, 5.0 - lag, latch(), False, charge)
         assert edges[0][0] == pytest.approx(50e-9, abs=0.05e-9)
 
 
@@ -211,8 +265,9 @@ module tb_afe;
   real now_ps = 0.0, received = 0.0, value;
   logic out;
   integer file, count;
-  afe_model #(.SET_MV(5.0), .RESET_MV(5.0), .TAU_PS(0.0), .CHARGE_MV_PS(%(charge)s), .BLANK_PS(%(blank)s),
-              .DELAY_PS(100.0), .STEP_PS(2.0)) dut
+  afe_model #(.SET_MV(5.0), .RESET_MV(5.0), .TAU_PS(%(tau)s), .CHARGE_MV_PS(%(charge)s),
+              .BLANK_SET_PS(%(blank_set)s), .BLANK_RESET_PS(%(blank_reset)s), .HOLD_PS(%(hold)s),
+              .DELAY_RISE_PS(130.0), .DELAY_FALL_PS(100.0), .STEP_PS(2.0)) dut
     (.tick(tick), .now_ps(now_ps), .received(received), .trim(6'd0), .hyst_en(1'b1), .out(out));
   initial begin
     file = $fopen("%(input)s", "r");
@@ -222,6 +277,8 @@ module tb_afe;
       received = value;
       tick = ~tick;
     end
+    $display("SLOPE %%0.6f", dut.least_slope_mv_ps);
+    $display("OVERDRIVE %%0.6f", dut.least_overdrive_mv);
     $finish;
   end
   always @(out) if (out !== 1'bx) $display("EDGE %%0.3f %%0d", $realtime, out);
@@ -229,73 +286,142 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("charge, blank, sets", [(500.0, 250.0, 1), (500.0, 600.0, 0), (2500.0, 600.0, 1)])
-def test_front_end_model_follows_the_fit_equations(tmp_path, charge, blank, sets):
-    time, shaped = opposite_stretches(1)
-    time, shaped = time[::2], -shaped[::2]
-    (tmp_path / "input.txt").write_text("\n".join(f"{value:.6e}" for value in shaped[1:]) + "\n")
-    bench = AFE_BENCH % {"charge": charge, "blank": blank, "input": tmp_path / "input.txt"}
+def run_afe_bench(tmp_path, received, charge, blank_set, blank_reset, hold, tau=0.0):
+    """Output edges (time, direction) of afe_model on received, one value each 2 ps, and its
+    slowest slope and smallest overdrive."""
+    (tmp_path / "input.txt").write_text("\n".join(f"{value:.6e}" for value in received) + "\n")
+    bench = AFE_BENCH % {"charge": charge, "blank_set": blank_set, "blank_reset": blank_reset, "hold": hold,
+                         "tau": tau, "input": tmp_path / "input.txt"}
     (tmp_path / "tb_afe.sv").write_text(bench)
     root = Path(fitting.ROOT)
     subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "afe.vvp"), str(root / "model/afe_model.sv"),
                     str(tmp_path / "tb_afe.sv")], check=True, capture_output=True)
     done = subprocess.run(["vvp", "-n", str(tmp_path / "afe.vvp")], check=True, capture_output=True, text=True)
-    found = [(float(line.split()[1]) * 1e-12, 1 if line.split()[2] == "1" else -1)
-             for line in done.stdout.splitlines() if line.startswith("EDGE")]
-    expected = fit_afe.latch_edges(time, shaped, 5.0, 5.0, blank * 1e-12, 100e-12, False, charge)
+    lines = [line.split() for line in done.stdout.splitlines()]
+    edges = [(float(fields[1]) * 1e-12, 1 if fields[2] == "1" else -1) for fields in lines if fields[0] == "EDGE"]
+    figures = {fields[0]: float(fields[1]) for fields in lines if fields[0] in ("SLOPE", "OVERDRIVE")}
+    return edges, figures
+
+
+@pytest.mark.parametrize("charge, blank_set, blank_reset, hold, sets", [
+    (500.0, 250.0, 250.0, 0.0, 1), (500.0, 600.0, 600.0, 0.0, 0), (2500.0, 600.0, 600.0, 0.0, 1),
+    (500.0, 600.0, 250.0, 0.0, 1), (500.0, 100.0, 550.0, 0.0, 0), (500.0, 100.0, 550.0, 100.0, 1),
+    (500.0, 100.0, 380.0, 0.0, 1)])
+def test_front_end_model_follows_the_fit_equations(tmp_path, charge, blank_set, blank_reset, hold, sets):
+    time, shaped = opposite_stretches(1)
+    time, shaped = time[::2], -shaped[::2]
+    found, _ = run_afe_bench(tmp_path, shaped[1:], charge, blank_set, blank_reset, hold)
+    expected = fit_afe.latch_edges(time, shaped, 5.0, 5.0, latch(blank_set * 1e-12, blank_reset * 1e-12,
+                                                                 hold * 1e-12, 130e-12, 100e-12), False, charge)
     assert found[0] == (pytest.approx(0.0), -1)
     assert len(expected) == sets
     assert [sign for _, sign in found[1:]] == [sign for _, sign in expected]
     assert [moment for moment, _ in found[1:]] == pytest.approx([moment for moment, _ in expected], abs=4e-12)
 
 
-def synthetic_front_end(tau, charge, blank, delay_s):
-    pulse_time = np.arange(-0.1e-9, 1.6e-9, 1e-12)
-    pulse = 0.05 * np.exp(-((pulse_time - 0.1e-9) / 30e-12) ** 2) - 0.02 * np.exp(-((pulse_time - 0.25e-9) / 60e-12) ** 2)
-    replay, _ = fit_afe.replay_plan(pulse_time, pulse)
+def test_front_end_model_follows_the_fit_equations_on_the_replay(tmp_path):
+    # The replay plan's pulses with a trailing lobe, through a slow pole, with blanking that
+    # delays the train's sets and a hold that accepts some of them after their stretch
+    replay, _ = fit_afe.replay_plan(SYNTHETIC_PULSE_TIME, SYNTHETIC_PULSE)
+    time = np.array([point[0] for point in replay])
+    grid, value = fitting.uniform(time, np.array([point[1] for point in replay]), 0.0, time[-1])
+    found, _ = run_afe_bench(tmp_path, value[1:], 150.0, 300.0, 450.0, 50.0, tau=200.0)
+    shaped = fit_afe.shaping(grid, value, 200e-12)
+    expected = fit_afe.latch_edges(grid, shaped, 5.0, 5.0, latch(300e-12, 450e-12, 50e-12, 130e-12, 100e-12),
+                                   False, 150.0)
+    assert len(expected) > 20
+    assert [sign for _, sign in found[1:]] == [sign for _, sign in expected]
+    assert [moment for moment, _ in found[1:]] == pytest.approx([moment for moment, _ in expected], abs=4e-12)
+
+
+def ramped_pulses(gap_ps):
+    """A reset stretch that falls back through its threshold at 0.1 mV/ps, then a set
+    stretch that rises through its own at 0.3 mV/ps gap_ps later, 2 ps a sample."""
+    time = np.arange(0.0, 3000.0, 2.0)
+    reset = np.interp(time, [400.0, 450.0, 600.0, 750.0], [0.0, -20.0, -20.0, 0.0])
+    start = 750.0 + gap_ps
+    setting = np.interp(time, [start, start + 50.0, start + 200.0, start + 250.0], [0.0, 15.0, 15.0, 0.0])
+    return 1e-3 * (reset + setting)
+
+
+def test_slope_of_a_detection_is_its_own_crossing_or_the_blanking_it_waited_for(tmp_path):
+    # Reset crossings at 0.4 mV/ps, the set's at 0.3 mV/ps, the reset's end at 0.133 mV/ps
+    _, figures = run_afe_bench(tmp_path, ramped_pulses(500.0), 0.0, 100.0, 100.0, 0.0)
+    assert figures["SLOPE"] == pytest.approx(0.3, rel=0.02)
+    assert figures["OVERDRIVE"] == pytest.approx(10.0, rel=0.01)
+    edges, figures = run_afe_bench(tmp_path, ramped_pulses(100.0), 0.0, 100.0, 200.0, 0.0)
+    assert [sign for _, sign in edges[1:]] == [1]
+    assert figures["SLOPE"] == pytest.approx(20.0 / 150.0, rel=0.02)
+
+
+SYNTHETIC_PULSE_TIME = np.arange(-0.1e-9, 1.6e-9, 1e-12)
+SYNTHETIC_PULSE = (0.05 * np.exp(-((SYNTHETIC_PULSE_TIME - 0.1e-9) / 30e-12) ** 2)
+                   - 0.02 * np.exp(-((SYNTHETIC_PULSE_TIME - 0.25e-9) / 60e-12) ** 2))
+
+
+def synthetic_front_end(tau, charge, known):
+    """The replay's input and the output of a model front end with 5 mV ramp thresholds."""
+    replay, events = fit_afe.replay_plan(SYNTHETIC_PULSE_TIME, SYNTHETIC_PULSE)
     time = np.array([point[0] for point in replay])
     vin = np.array([point[1] for point in replay])
     grid, value = fitting.uniform(time, vin, 0.0, time[-1])
     lag = fit_afe.ramp_lag_mv(charge)
     shaped = fit_afe.shaping(grid, value, tau)
-    edges = fit_afe.latch_edges(grid, shaped, 5.0 - lag, 5.0 - lag, blank, delay_s, False, charge)
+    edges = fit_afe.latch_edges(grid, shaped, 5.0 - lag, 5.0 - lag, known, False, charge)
     out = np.zeros_like(grid)
     for moment, sign in edges:
         out[grid >= moment] = VDD if sign > 0 else 0.0
-    return grid, value, out
+    return grid, value, out, events, edges
+
+
+THRESHOLDS = {"offset_mv": 0.0, "set_mv": 5.0, "reset_mv": 5.0}
 
 
 def test_front_end_fit_recovers_a_known_charge():
     # A pole far faster than the pulse, so that the charge alone sets which pulses are seen
-    grid, value, out = synthetic_front_end(0.0, 800.0, 300e-12, 200e-12)
-    thresholds = {"offset_mv": 0.0, "set_mv": 5.0, "reset_mv": 5.0}
-    found = fit_afe.fit_front_end(grid, value, out, VDD, thresholds)
+    grid, value, out, events, _ = synthetic_front_end(0.0, 800.0, latch(300e-12, 300e-12, 0.0, 200e-12, 200e-12))
+    found = fit_afe.fit_front_end(grid, value, out, VDD, THRESHOLDS, events)
     assert found["mismatch"] < 0.5
     assert found["charge_mv_ps"] == pytest.approx(800.0, rel=0.35)
     assert found["set_mv"] == pytest.approx(5.0 - fit_afe.ramp_lag_mv(found["charge_mv_ps"]))
     assert found["ramp_set_mv"] == 5.0
-    assert found["delay_ps"] == pytest.approx(200.0, abs=20.0)
+    assert found["delay_rise_ps"] == pytest.approx(200.0, abs=20.0)
+    assert found["delay_fall_ps"] == pytest.approx(200.0, abs=20.0)
 
 
-def test_front_end_fit_recovers_known_shaping_and_delay():
-    pulse_time = np.arange(-0.1e-9, 1.6e-9, 1e-12)
-    pulse = 0.05 * np.exp(-((pulse_time - 0.1e-9) / 30e-12) ** 2) - 0.02 * np.exp(-((pulse_time - 0.25e-9) / 60e-12) ** 2)
-    replay, _ = fit_afe.replay_plan(pulse_time, pulse)
-    time = np.array([point[0] for point in replay])
-    vin = np.array([point[1] for point in replay])
-    grid, value = fitting.uniform(time, vin, 0.0, time[-1])
-    thresholds = {"offset_mv": 0.0, "set_mv": 5.0, "reset_mv": 5.0}
-    shaped = fit_afe.shaping(grid, value, 60e-12)
-    edges = fit_afe.latch_edges(grid, shaped, 5.0, 5.0, 300e-12, 200e-12, False)
-    out = np.zeros_like(grid)
-    for moment, sign in edges:
-        out[grid >= moment] = VDD if sign > 0 else 0.0
-    found = fit_afe.fit_front_end(grid, value, out, VDD, thresholds)
-    assert found["tau_ps"] == pytest.approx(60.0, abs=15.0)
-    assert found["delay_ps"] == pytest.approx(200.0, abs=10.0)
+@pytest.mark.parametrize("blanks", [(300e-12, 420e-12), (420e-12, 300e-12)])
+def test_front_end_fit_recovers_known_shaping_blanking_and_delays(blanks):
+    known = latch(*blanks, 50e-12, 230e-12, 200e-12)
+    grid, value, out, events, edges = synthetic_front_end(60e-12, 0.0, known)
+    found = fit_afe.fit_front_end(grid, value, out, VDD, THRESHOLDS, events)
     assert found["mismatch"] < 0.5
+    assert found["tau_ps"] == pytest.approx(60.0, abs=15.0)
+    assert found["delay_rise_ps"] == pytest.approx(230.0, abs=10.0)
+    assert found["delay_fall_ps"] == pytest.approx(200.0, abs=10.0)
+    assert (found["blank_set_ps"] - found["blank_reset_ps"]) * (blanks[0] - blanks[1]) > 0
+
+    # The train's rising edges come later than the falling ones where sets are blanked longer
+    duty = fit_afe.duty_error_ps(edges, *fit_afe.train_span(events))
+    assert (duty > 40.0) == (blanks[1] > blanks[0])
+    assert found["duty_ps"] == pytest.approx(duty, abs=2.0)
+    assert found["model_duty_ps"] == pytest.approx(duty, abs=10.0)
     with pytest.raises(fitting.CharacterisationError):
-        fit_afe.fit_front_end(grid, value, VDD - out, VDD, thresholds)
+        fit_afe.fit_front_end(grid, value, VDD - out, VDD, THRESHOLDS, events)
+
+
+def test_duty_error_of_a_known_train():
+    events = [(1e-9 + index * fit_afe.UI, 1.0 if index % 2 else -1.0) for index in range(fit_afe.TRAIN_PULSES)]
+    start, stop = fit_afe.train_span([(0.0, -1.0)] + events + [(stop_time, 1.0) for stop_time in (20e-9,)])
+    assert (start, stop) == (pytest.approx(1e-9), pytest.approx(1e-9 + fit_afe.TRAIN_PULSES * fit_afe.UI))
+    edges = [(start + 0.6e-9 + index * fit_afe.UI + (30e-12 if index % 2 else 0.0), 1 if index % 2 else -1)
+             for index in range(fit_afe.TRAIN_PULSES)]
+    assert fit_afe.duty_error_ps(edges, start, stop) == pytest.approx(30.0)
+    swapped = [(time, -sign) for time, sign in edges]
+    assert fit_afe.duty_error_ps(swapped, start, stop) == pytest.approx(-30.0)
+    with pytest.raises(fitting.CharacterisationError):
+        fit_afe.duty_error_ps(edges[:4], start, stop)
+    with pytest.raises(fitting.CharacterisationError):
+        fit_afe.train_span(events[:5])
 
 
 def unit_pulse_replay(gain):
@@ -354,8 +480,12 @@ def test_replay_deck_has_no_voltage_source_at_the_front_end_input():
 
 def test_edge_mismatch_counts_a_missing_edge():
     measured = [(1e-9, 1), (2e-9, -1)]
-    cost, delay_s = fit_afe.edge_mismatch([(0.8e-9, 1), (1.8e-9, -1)], measured)
-    assert cost < 0.01 and delay_s == pytest.approx(0.2e-9)
+    cost, delays = fit_afe.edge_mismatch([(0.8e-9, 1), (1.8e-9, -1)], measured)
+    assert cost < 0.01 and delays == (pytest.approx(0.2e-9), pytest.approx(0.2e-9))
+    cost, delays = fit_afe.edge_mismatch([(0.7e-9, 1), (1.8e-9, -1)], measured)
+    assert cost < 0.01 and delays == (pytest.approx(0.3e-9), pytest.approx(0.2e-9))
+    cost, delays = fit_afe.edge_mismatch([(0.8e-9, 1), (1.7e-9, -1)], measured)
+    assert cost < 0.01 and delays == (pytest.approx(0.2e-9), pytest.approx(0.3e-9))
     cost, _ = fit_afe.edge_mismatch([(0.8e-9, 1)], measured)
     assert cost >= 1
     cost, _ = fit_afe.edge_mismatch([(0.8e-9, -1), (1.8e-9, 1)], measured)

@@ -179,8 +179,10 @@ def test_written_digest_read_back(tmp_path):
         "channel": dict.fromkeys(["mutual_ph", "natural_grad_s", "damping", "neighbour_ratio", "xtalk_mv",
                                   "model_peak_mv"], 1.0),
         "afe": dict.fromkeys(["offset_mv", "trim_step_sign0_mv", "trim_step_sign1_mv", "set_mv", "reset_mv",
-                              "tau_ps", "charge_mv_ps", "blank_ps", "delay_ps", "noise_mv"], 1.0),
-        "delay": {"base_ps": 1.0, "weights_ps": [1.0] * 6},
+                              "tau_ps", "charge_mv_ps", "blank_set_ps", "blank_reset_ps", "hold_ps",
+                              "delay_rise_ps", "delay_fall_ps", "noise_mv"], 1.0),
+        "delay": {"base_ps": 1.0, "weights_ps": [1.0] * 6, "duty_ps": 1.0, "outb_fall_ps": 1.0,
+                  "outb_rise_ps": 1.0},
         "flop": dict.fromkeys(["centre_ps", "window_ps", "clk_q_ps"], 1.0),
     }
     text = characterise.svh_text(params, "test", CELLS)

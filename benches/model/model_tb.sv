@@ -21,8 +21,8 @@ module model_tb;
     );
 
     // PRBS RUN RECORDS
-    // Recovered words, the delay cells' outputs and the received pulses, from the end
-    // of training to the end of the run.
+    // Recovered words, the delay cells' outputs with their new levels and the received
+    // pulses, from the end of training to the end of the run.
     integer words_file, edges_file;
     logic logging = 1'b0;
     real pulse_start = 0.0, pulse_peak = 0.0, least_pulse_mv = 1e9;
@@ -32,10 +32,13 @@ module model_tb;
         if (logging) #2000 $fdisplay(words_file, "%b", deser_word);
 
     always @(harness.lane.dat)
-        if (logging) $fdisplay(edges_file, "data %.3f", $realtime);
+        if (logging) $fdisplay(edges_file, "data %.3f %0d", $realtime, harness.lane.dat);
 
     always @(harness.lane.ckr)
-        if (logging) $fdisplay(edges_file, "clock %.3f", $realtime);
+        if (logging) $fdisplay(edges_file, "clock %.3f %0d", $realtime, harness.lane.ckr);
+
+    always @(harness.lane.ckrb)
+        if (logging) $fdisplay(edges_file, "clockb %.3f %0d", $realtime, harness.lane.ckrb);
 
     // Leading lobe of each data transition, looked for from the driver's delay to 400 ps
     // after it, as the lane bench looks at the transistor lane.

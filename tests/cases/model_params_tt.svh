@@ -17,13 +17,16 @@
 `define AFE_OFFSET_MV 1.125 // input-referred offset, added to the input
 `define AFE_TRIM_STEP_SIGN0_MV 2.75 // input-referred change a code step, sign bit low
 `define AFE_TRIM_STEP_SIGN1_MV -3.0625 // input-referred change a code step, sign bit high
-`define AFE_SET_MV 5.33231 // shaped input above it charges a set detection
-`define AFE_RESET_MV 3.09623 // shaped input below its negative charges a reset detection
-`define AFE_TAU_PS 240 // shaping pole
-`define AFE_CHARGE_MV_PS 308.442 // overdrive integrated over time that accepts a detection
-`define AFE_BLANK_PS 335 // a detection blocks the other sign this long
-`define AFE_DELAY_PS 326.382 // threshold crossing to latch output
-`define AFE_NOISE_MV 0.193964 // input-referred rms noise within the shaping pole
+`define AFE_SET_MV 5.39728 // shaped input above it charges a set detection
+`define AFE_RESET_MV 3.1612 // shaped input below its negative charges a reset detection
+`define AFE_TAU_PS 295 // shaping pole
+`define AFE_CHARGE_MV_PS 168.179 // overdrive integrated over time that accepts a detection
+`define AFE_BLANK_SET_PS 420 // a set blocks resets this long after it ends
+`define AFE_BLANK_RESET_PS 480 // a reset blocks sets this long after it ends
+`define AFE_HOLD_PS 50 // a blocked detection may still be accepted this long after it ends
+`define AFE_DELAY_RISE_PS 339.16 // accepted set to rising latch output
+`define AFE_DELAY_FALL_PS 337.156 // accepted reset to falling latch output
+`define AFE_NOISE_MV 0.177836 // input-referred rms noise within the shaping pole
 `define DELAY_BASE_PS 2384.96 // delay cell at code 0
 `define DELAY_WEIGHT0_PS 20.157 // bit 0
 `define DELAY_WEIGHT1_PS 40.3274 // bit 1
@@ -31,6 +34,9 @@
 `define DELAY_WEIGHT3_PS 159.46 // bit 3
 `define DELAY_WEIGHT4_PS 319.216 // bit 4
 `define DELAY_WEIGHT5_PS 640.379 // bit 5
+`define DELAY_DUTY_PS 9.26356 // rising input edge's delay less the falling one's
+`define DELAY_OUTB_FALL_PS -11.6109 // outb falling less out rising
+`define DELAY_OUTB_RISE_PS -17.2839 // outb rising less out falling
 `define FLOP_CENTRE_PS -4.87916 // sampling window centre after the clock edge
 `define FLOP_WINDOW_PS 10.7081 // setup plus hold
 `define FLOP_CLK_Q_PS 190.744 // clock to q
