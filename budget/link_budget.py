@@ -1,8 +1,17 @@
 import math
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy import signal
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import fit_afe  # noqa: E402
+from model.fitting import CharacterisationError  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 UI = 500e-12
@@ -35,18 +44,35 @@ MEASURED = {
 
 # LANE AT TT (schematic, lane sim)
 LANE_PULSE_MV = {"tt": 49.3, "ss_hot": None, "ff_cold": None}
-LANE_MARGIN_UI = {"tt": 0.317, "ss_hot": None, "ff_cold": None}
-LANE_ENERGY_PJ = {"tt": 13.73, "ss_hot": None, "ff_cold": None}
+LANE_MARGIN_UI = {"tt": 0.277, "ss_hot": None, "ff_cold": None}
+LANE_ENERGY_PJ = {"tt": 13.36, "ss_hot": None, "ff_cold": None}
 
 # RETIMING (schematic, ser, delay and flop_window runs, with no flop_window run at ff_cold)
 NARROWEST_BIT_PS = {"tt": 480.4, "ss_hot": 479.7, "ff_cold": 486.5}
 FLOP_CENTRE_PS = {"tt": -5.0, "ss_hot": -7.8, "ff_cold": None}
 DELAY_STEP_PS = {"tt": 21.5, "ss_hot": 25.1, "ff_cold": 17.2}
 
-# FRONT END (model, model_params_tt.svh, offset at the trained trim code 0)
+# FRONT END AND DELAY CELL (model_params_tt.svh, characterised on the schematic)
 # No fit exists at ss_hot or ff_cold, where the transistor front end recovers no bit, so the
-# tt fit stands in there.
-AFE = dict(tau_ps=395.0, set_mv=5.0, reset_mv=5.75, blank_ps=425.0, offset_mv=-0.375)
+# tt fit stands in there. The trained trim codes at tt have magnitude 0, where the model's
+# offset is that of code 0.
+PARAMETERS = ROOT / "tests/cases/model_params_tt.svh"
+TRAIN_PULSES = 12
+
+
+def model_parameters(path=PARAMETERS):
+    """The front end's and the delay cell's figures from a model parameter file."""
+    text = Path(path).read_text()
+    found = {name: float(value) for name, value in re.findall(r"^`define (\w+) ([-+0-9.eE]+)", text, re.M)}
+    names = {"tau_ps": "AFE_TAU_PS", "set_mv": "AFE_SET_MV", "reset_mv": "AFE_RESET_MV",
+             "offset_mv": "AFE_OFFSET_MV", "charge_mv_ps": "AFE_CHARGE_MV_PS",
+             "blank_set_ps": "AFE_BLANK_SET_PS", "blank_reset_ps": "AFE_BLANK_RESET_PS", "hold_ps": "AFE_HOLD_PS",
+             "delay_duty_ps": "DELAY_DUTY_PS", "outb_rise_ps": "DELAY_OUTB_RISE_PS"}
+    missing = [define for define in names.values() if define not in found]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return {name: found[define] for name, define in names.items()}
+
 
 # ENERGY
 AFE_SUPPLY_MA = {"tt": 1.53, "ss_hot": 0.89, "ff_cold": 3.02}   # schematic, sense design runs
@@ -54,6 +80,10 @@ SERIALISER_PJ = 0.49            # schematic, ser sim at tt
 RECEIVE_REST_PJ = 1.2           # not measured, the energy budget's allotment for delay cells, flops, dividers
 DATA_TRANSITIONS = 64 / 127     # PRBS7
 CLOCK_TRANSITIONS = 1.0
+
+
+class NoDetection(ValueError):
+    pass
 
 
 # TRANSMIT LOOP
@@ -101,6 +131,43 @@ def left_after_blanking(wave, time, blank_ps):
     peak = np.max(wave)
     start = time[np.argmax(wave >= peak / 2)]
     return float(-np.min(wave[time >= start + blank_ps * 1e-12]))
+
+
+def latch_timing(pulse, time, front):
+    """Lateness in ps of a set one bit after a reset and of a reset one bit after a set, each
+    against a lone one, and the duty-cycle error of a train of opposite pulses a bit apart,
+    on the front end model: its pole, thresholds, charge, blanking of each sign and hold.
+
+    pulse is the received pulse of a rising transmit edge from time zero, on a uniform grid."""
+    step = time[1] - time[0]
+    shift = int(round(UI / step))
+    latch = fit_afe.Latch(front["blank_set_ps"] * 1e-12, front["blank_reset_ps"] * 1e-12, front["hold_ps"] * 1e-12,
+                          0.0, 0.0)
+
+    def edges(signs, start_high):
+        wave = np.zeros(len(pulse) + shift * len(signs))
+        for index, sign in enumerate(signs):
+            wave[shift * index:shift * index + len(pulse)] += sign * np.asarray(pulse)
+        grid = np.arange(wave.size) * step
+        output = fit_afe.shaping(grid, wave + front["offset_mv"] * 1e-3, front["tau_ps"] * 1e-12)
+        return fit_afe.latch_edges(grid, output, front["set_mv"], front["reset_mv"], latch, start_high,
+                                   front["charge_mv_ps"])
+
+    def lateness(sign):
+        alone = [moment for moment, direction in edges([0, sign], sign < 0) if direction == sign]
+        after = [moment for moment, direction in edges([-sign, sign], sign > 0) if direction == sign]
+        if len(alone) != 1 or len(after) != 1:
+            raise NoDetection(f"the front end model does not detect a lone pulse of sign {sign} once, "
+                              "or once after an opposite pulse")
+        return (after[0] - alone[0]) * 1e12
+
+    set_late, reset_late = lateness(1), lateness(-1)
+    train = [1 if index % 2 else -1 for index in range(TRAIN_PULSES)]
+    try:
+        duty = fit_afe.duty_error_ps(edges(train, True), 0.0, TRAIN_PULSES * UI)
+    except CharacterisationError as error:
+        raise NoDetection(f"in a train of opposite pulses a bit apart {error}") from None
+    return set_late, reset_late, duty
 
 
 def latch_margins(peak_mv, opposite_mv, crosstalk_mv, offset_mv, set_mv, reset_mv):
@@ -154,10 +221,11 @@ def crosstalk_jitter(pulse, time, threshold_mv, crosstalk_mv):
     return 2 * crosstalk_mv * 1e-3 / slope
 
 
-def retiming_margin(spread_s, step_ps, flop_centre_ps):
-    """Each side of a trained edge, in UI, after the data spread and the edge's residual error."""
+def retiming_margin(spread_s, step_ps, flop_centre_ps, sampling_skew_s):
+    """Each side of a trained edge, in UI, after the data spread, the skew between the two
+    flops' sampling edges and the edge's residual error."""
     residual = step_ps / 2 + abs(flop_centre_ps)
-    return ((UI - spread_s) / 2 - residual * 1e-12) / UI
+    return ((UI - spread_s - abs(sampling_skew_s)) / 2 - residual * 1e-12) / UI
 
 
 # ENERGY
@@ -176,11 +244,12 @@ def receive_energy(vdd, afe_ma):
 
 # BUDGET
 
-def budget(corner):
+def budget(corner, parameters=PARAMETERS):
     measured = MEASURED[corner]
+    front = model_parameters(parameters)
     vdd = measured["vdd"]
     time = np.arange(0, 8e-9, STEP)
-    rows = {}
+    rows = {"front": front}
 
     current = coil_current(vdd, measured["loop_ohm"], measured["edge_ps"], time)
     rows["damping"] = loop_damping(measured["loop_ohm"])
@@ -192,27 +261,53 @@ def budget(corner):
     leading, trailing = lobes(pulse)
     rows["lobe_mv"], rows["trail_mv"] = leading * 1e3, trailing * 1e3
 
-    output = shaped(pulse, time, AFE["tau_ps"])
+    output = shaped(pulse, time, front["tau_ps"])
     peak, undershoot = lobes(output)
     rows["shaped_mv"], rows["undershoot_mv"] = peak * 1e3, undershoot * 1e3
-    rows["blanked_mv"] = left_after_blanking(output, time, AFE["blank_ps"]) * 1e3
+    rows["blanked_mv"] = left_after_blanking(output, time, front["blank_set_ps"]) * 1e3
     rows["crosstalk_mv"] = 2 * abs(NEIGHBOUR_RATIO) * rows["shaped_mv"]
-    threshold = AFE["set_mv"] - AFE["offset_mv"]
+    # The model's thresholds apply to the input plus its offset.
+    threshold = front["set_mv"] - front["offset_mv"]
+    rows["set_input_mv"], rows["reset_input_mv"] = threshold, front["reset_mv"] + front["offset_mv"]
     smallest, spread = pattern_figures(output, time, threshold)
     rows["smallest_mv"] = smallest * 1e3
     rows["detect_mv"], rows["hold_mv"] = latch_margins(
-        rows["smallest_mv"], rows["blanked_mv"], rows["crosstalk_mv"], AFE["offset_mv"],
-        AFE["set_mv"], AFE["reset_mv"])
+        rows["smallest_mv"], rows["blanked_mv"], rows["crosstalk_mv"], 0.0, rows["set_input_mv"],
+        rows["reset_input_mv"])
 
+    # Data edges
     rows["pattern_ps"] = spread * 1e12
     rows["xtalk_ps"] = crosstalk_jitter(output, time, threshold, rows["crosstalk_mv"]) * 1e12
     rows["serialiser_ps"] = UI * 1e12 - NARROWEST_BIT_PS[corner]
-    data_spread = (rows["pattern_ps"] + rows["xtalk_ps"] + rows["serialiser_ps"]) * 1e-12
+    rows["delay_duty_ps"] = front["delay_duty_ps"]
+    rows["outb_rise_ps"] = front["outb_rise_ps"]
+    try:
+        rows["set_late_ps"], rows["reset_late_ps"], rows["front_duty_ps"] = latch_timing(pulse, time, front)
+    except NoDetection:
+        # The tt fit detects nothing of this corner's pulse, so no edge has a timing.
+        rows.update(dict.fromkeys(["set_late_ps", "reset_late_ps", "front_duty_ps", "blanking_ps",
+                                   "sampling_skew_ps", "margin_ui"]))
+        rows.update(energy(corner, vdd, measured))
+        return rows
+    rows["blanking_ps"] = max(rows["set_late_ps"], rows["reset_late_ps"], 0.0) - min(
+        rows["set_late_ps"], rows["reset_late_ps"], 0.0)
+    data_spread = (rows["pattern_ps"] + rows["blanking_ps"] + rows["xtalk_ps"] + rows["serialiser_ps"]
+                   + abs(rows["delay_duty_ps"])) * 1e-12
+
+    # Sampling edges
+    # The odd flop samples on ckrb's rising edge, which follows ckr's falling edge by
+    # outb_rise_ps, and ckr falls early by the duty-cycle error of the clock lane.
+    rows["sampling_skew_ps"] = rows["front_duty_ps"] + rows["delay_duty_ps"] - rows["outb_rise_ps"]
+
     # No flop_window run exists at ff_cold, so the larger ss_hot offset stands in there.
     flop = FLOP_CENTRE_PS[corner] if FLOP_CENTRE_PS[corner] is not None else FLOP_CENTRE_PS["ss_hot"]
-    rows["margin_ui"] = retiming_margin(data_spread, DELAY_STEP_PS[corner], flop)
+    rows["margin_ui"] = retiming_margin(data_spread, DELAY_STEP_PS[corner], flop, rows["sampling_skew_ps"] * 1e-12)
+    rows.update(energy(corner, vdd, measured))
+    return rows
 
-    rows["transition_pj"] = transition_energy(vdd, measured["overhead_pj"])
+
+def energy(corner, vdd, measured):
+    rows = {"transition_pj": transition_energy(vdd, measured["overhead_pj"])}
     rows["transmit_pj"] = transmit_energy(rows["transition_pj"])
     rows["receive_pj"] = receive_energy(vdd, AFE_SUPPLY_MA[corner])
     rows["energy_pj"] = rows["transmit_pj"] + rows["receive_pj"]
@@ -233,6 +328,8 @@ def table(results):
     def per_corner(values, digits):
         return [figure(values[corner], digits) for corner in CORNERS]
 
+    front = results[CORNERS[0]]["front"]
+
     lines = [
         ("supply (V)", measured("vdd", 2), "corner", ""),
         ("bridge edge, 10 to 90% (ps)", measured("edge_ps", 1), "schematic", "txdrv design run"),
@@ -250,24 +347,39 @@ def table(results):
         ("trailing lobe at the input (mV)", measured("trail_mv", 1), "schematic", "txdrv design run"),
         ("shaped peak / undershoot (mV)",
          [f"{results[c]['shaped_mv']:.2f} / {results[c]['undershoot_mv']:.2f}" for c in CORNERS], "model",
-         f"pole {AFE['tau_ps']:g} ps, model_params_tt.svh"),
+         f"pole {front['tau_ps']:g} ps, model_params_tt.svh"),
         ("smallest shaped peak over patterns (mV)", computed("smallest_mv", 2), "model", "four bits of history"),
         ("opposite excursion after blanking (mV)", computed("blanked_mv", 2), "model",
-         f"{AFE['blank_ps']:g} ps, model_params_tt.svh"),
+         f"{front['blank_set_ps']:g} ps after a set, model_params_tt.svh"),
         ("crosstalk after shaping, both neighbours (mV)", computed("crosstalk_mv", 2), "model",
          "coils.spice neighbour coupling"),
-        ("offset at the trained trim code (mV)", [figure(AFE["offset_mv"], 3)] * 3, "model", "model_params_tt.svh"),
-        ("set / reset threshold (mV)", [f"{AFE['set_mv']:g} / {AFE['reset_mv']:g}"] * 3, "model",
+        ("offset at the trained trim code (mV)", [figure(front["offset_mv"], 3)] * 3, "model", "model_params_tt.svh"),
+        ("set / reset threshold at the input, offset included (mV)",
+         [f"{results[c]['set_input_mv']:.2f} / {results[c]['reset_input_mv']:.2f}" for c in CORNERS], "model",
          "model_params_tt.svh"),
         ("detection overdrive (mV)", computed("detect_mv", 2), "model", "smallest peak less the rest"),
         ("room under the opposite threshold (mV)", computed("hold_mv", 2), "model", "threshold less the rest"),
         ("serialiser jitter, UI less narrowest bit (ps)", computed("serialiser_ps", 1), "schematic",
          "ser, last CI run"),
         ("front end pattern spread (ps)", computed("pattern_ps", 1), "model", "threshold crossings"),
+        ("set one bit after a reset, later by (ps)", computed("set_late_ps", 1), "model",
+         f"blanking {front['blank_reset_ps']:g} ps after a reset, model_params_tt.svh"),
+        ("reset one bit after a set, later by (ps)", computed("reset_late_ps", 1), "model",
+         f"blanking {front['blank_set_ps']:g} ps after a set, model_params_tt.svh"),
+        ("front end blanking spread (ps)", computed("blanking_ps", 1), "model", "lone edges and both of these"),
         ("crosstalk jitter (ps)", computed("xtalk_ps", 1), "model", "crosstalk over the slope"),
+        ("delay cell, rising less falling edge (ps)", computed("delay_duty_ps", 1), "schematic",
+         "delay bench at tt, model_params_tt.svh"),
+        ("clock lane front end, rising less falling edge (ps)", computed("front_duty_ps", 1), "model",
+         "train of opposite pulses a bit apart"),
+        ("ckrb rising less ckr falling (ps)", computed("outb_rise_ps", 1), "schematic",
+         "delay bench at tt, model_params_tt.svh"),
+        ("odd flops' sampling edge early by (ps)", computed("sampling_skew_ps", 1), "model",
+         "both duty-cycle errors less ckrb's lead"),
         ("delay step, largest (ps)", per_corner(DELAY_STEP_PS, 1), "schematic", "delay runs"),
         ("flop window centre (ps)", per_corner(FLOP_CENTRE_PS, 1), "schematic", "flop_window runs, ss_hot's at ff_cold"),
-        ("retiming margin each side (UI)", computed("margin_ui", 3), "model", "half the eye less half a step and the flop"),
+        ("retiming margin each side (UI)", computed("margin_ui", 3), "model",
+         "half the eye less the sampling skew, half a step and the flop; none where nothing is detected"),
         ("retiming margin, worse side (UI)", per_corner(LANE_MARGIN_UI, 3), "schematic", "lane sim"),
         ("energy a transition (pJ)", computed("transition_pj", 2), "model", "2 C VDD^2 and txdrv overhead"),
         ("transmit energy (pJ/bit)", computed("transmit_pj", 2), "model", "1.5 transitions a bit, ser sim"),

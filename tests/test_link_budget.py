@@ -10,10 +10,10 @@ import link_budget as budget  # noqa: E402
 
 # LANE AT TT (schematic, lane sim)
 LANE_PULSE_MV = 49.3            # smallest received leading lobe
-LANE_MARGIN_UI = 0.317          # retiming margin, before and after, at the trained codes
-LANE_ENERGY_PJ = 13.73
+LANE_MARGIN_UI = 0.277          # retiming margin, worse side, at the trained codes
+LANE_ENERGY_PJ = 13.36
 LANE_TRANSMIT_PJ = 10.59
-LANE_RECEIVE_PJ = 3.15
+LANE_RECEIVE_PJ = 2.78
 
 TIME = np.arange(0, 4e-9, 0.25e-12)
 
@@ -29,8 +29,6 @@ def test_received_pulse_within_20_percent_of_lane(typical):
     assert typical["lobe_mv"] == pytest.approx(LANE_PULSE_MV, rel=0.2)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the front end fitted at tt the budget leaves "
-                                       "0.43 UI, the transistor lane 0.317 UI")
 def test_retiming_margin_within_20_percent_of_lane(typical):
     assert typical["margin_ui"] == pytest.approx(LANE_MARGIN_UI, rel=0.2)
 
@@ -137,9 +135,66 @@ def test_crosstalk_jitter_is_twice_crosstalk_over_slope():
 
 
 def test_retiming_margin_takes_half_the_eye_less_the_edge_error():
-    assert budget.retiming_margin(100e-12, 20.0, -5.0) == pytest.approx(0.37)
-    assert budget.retiming_margin(100e-12, 20.0, 5.0) == pytest.approx(0.37)
-    assert budget.retiming_margin(300e-12, 0.0, 0.0) == pytest.approx(0.2)
+    assert budget.retiming_margin(100e-12, 20.0, -5.0, 0.0) == pytest.approx(0.37)
+    assert budget.retiming_margin(100e-12, 20.0, 5.0, 0.0) == pytest.approx(0.37)
+    assert budget.retiming_margin(300e-12, 0.0, 0.0, 0.0) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("skew", [80e-12, -80e-12])
+def test_sampling_skew_of_either_sign_takes_half_of_it_from_each_side(skew):
+    assert budget.retiming_margin(100e-12, 0.0, 0.0, skew) == pytest.approx(0.32)
+
+
+# FRONT END TIMING
+# A 10 mV square pulse of 200 ps past 5 mV thresholds, no pole, no charge: a lone pulse is
+# taken at once, and one a bit after an opposite pulse waits until the blanking after that
+# pulse's end, 200 ps + blanking, has run out, 500 ps after the opposite pulse started.
+
+FRONT = {"tau_ps": 0.0, "set_mv": 5.0, "reset_mv": 5.0, "offset_mv": 0.0, "charge_mv_ps": 0.0,
+         "blank_set_ps": 320.0, "blank_reset_ps": 400.0, "hold_ps": 0.0}
+SQUARE = np.where(TIME < 200e-12, 0.01, 0.0)
+
+
+def test_latch_timing_of_known_blanking():
+    set_late, reset_late, duty = budget.latch_timing(SQUARE, TIME, FRONT)
+    assert set_late == pytest.approx(100.0, abs=0.5)
+    assert reset_late == pytest.approx(20.0, abs=0.5)
+    assert duty == pytest.approx(80.0, abs=0.5)
+
+
+def test_latch_timing_follows_swapped_blanking():
+    swapped = dict(FRONT, blank_set_ps=FRONT["blank_reset_ps"], blank_reset_ps=FRONT["blank_set_ps"])
+    set_late, reset_late, duty = budget.latch_timing(SQUARE, TIME, swapped)
+    assert (set_late, reset_late) == (pytest.approx(20.0, abs=0.5), pytest.approx(100.0, abs=0.5))
+    assert duty == pytest.approx(-80.0, abs=0.5)
+
+
+def test_latch_timing_of_a_pulse_that_is_not_detected_fails():
+    with pytest.raises(budget.NoDetection):
+        budget.latch_timing(0.3 * SQUARE, TIME, FRONT)
+    with pytest.raises(budget.NoDetection):
+        budget.latch_timing(SQUARE, TIME, dict(FRONT, blank_reset_ps=800.0))
+
+
+# MODEL PARAMETERS
+
+def test_model_parameters_of_the_committed_file():
+    found = budget.model_parameters()
+    assert found["blank_reset_ps"] > 0 and found["tau_ps"] > 0
+    assert set(found) >= {"set_mv", "reset_mv", "offset_mv", "charge_mv_ps", "hold_ps", "delay_duty_ps",
+                          "outb_rise_ps"}
+
+
+def test_model_parameters_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(OSError):
+        budget.model_parameters(tmp_path / "missing.svh")
+    text = budget.PARAMETERS.read_text()
+    (tmp_path / "short.svh").write_text("\n".join(line for line in text.splitlines() if "AFE_HOLD_PS" not in line))
+    with pytest.raises(ValueError, match="AFE_HOLD_PS"):
+        budget.model_parameters(tmp_path / "short.svh")
+    (tmp_path / "garbled.svh").write_text(text.replace("`define AFE_TAU_PS ", "`define AFE_TAU_PS x"))
+    with pytest.raises(ValueError, match="AFE_TAU_PS"):
+        budget.model_parameters(tmp_path / "garbled.svh")
 
 
 # ENERGY
