@@ -13,7 +13,7 @@ from scipy import optimize  # noqa: E402
 from model.fit_driver import coil_current  # noqa: E402
 from model.fitting import COILS, CharacterisationError, trapezoidal, uniform  # noqa: E402
 
-CHANNEL_FIT_LIMIT = 0.25    # the same for the received pulse
+CHANNEL_FIT_LIMIT = 0.25    # rms misfit over the peak that the received pulse fit may leave
 
 
 # MODEL EQUATIONS
