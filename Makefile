@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CORNER ?= tt
+PROCESS ?= ss
 
-.PHONY: setup test lane channel plots signoff crossed offset_drift layout layout_png clean
+.PHONY: setup test lane channel plots signoff crossed offset_drift drift_reverse layout layout_png clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -24,6 +25,9 @@ crossed: setup channel
 
 offset_drift: setup
 	$(PYTHON) -m akesil.offset --drift ss --seed 1
+
+drift_reverse: setup channel
+	$(PYTHON) -m akesil.drift --process $(PROCESS) --train hot --reference
 
 signoff: setup channel layout
 	signoff run signoff/rx_afe.toml

@@ -367,8 +367,8 @@ def ratio(model_figure, transistor_figure, name):
     return model_figure / transistor_figure
 
 
-def figures(corner=None, folder=None, total_bits=288, standins=(), codes=None):
-    header, cells = ngspice.context(corner)
+def figures(corner=None, folder=None, total_bits=288, standins=(), codes=None, context=None):
+    header, cells = context or ngspice.context(corner)
     cells = swap_cells(cells, standins)
     vdd = float(re.search(r"\.param vdd=([0-9.]+)", header).group(1))
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/sim/lane" / (corner or "tt"))
