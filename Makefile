@@ -1,8 +1,14 @@
 PYTHON ?= python3
 CORNER ?= tt
+<<<<<<< HEAD
 REPORT ?= build/signoff
 
 .PHONY: setup test lane channel plots signoff datasheet crossed offset_drift layout layout_png clean
+=======
+PROCESS ?= ss
+
+.PHONY: setup test lane channel plots signoff crossed offset_drift drift_reverse layout layout_png clean
+>>>>>>> drift
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -29,6 +35,9 @@ crossed: setup channel
 
 offset_drift: setup
 	$(PYTHON) -m akesil.offset --drift ss --seed 1
+
+drift_reverse: setup channel
+	$(PYTHON) -m akesil.drift --process $(PROCESS) --train hot --reference
 
 signoff: setup channel layout
 	signoff run signoff/rx_afe.toml
