@@ -1,14 +1,9 @@
 PYTHON ?= python3
 CORNER ?= tt
-<<<<<<< HEAD
 REPORT ?= build/signoff
-
-.PHONY: setup test lane channel plots signoff datasheet crossed offset_drift layout layout_png clean
-=======
 PROCESS ?= ss
 
-.PHONY: setup test lane channel plots signoff crossed offset_drift drift_reverse layout layout_png clean
->>>>>>> drift
+.PHONY: setup test lane channel plots signoff datasheet crossed offset_drift drift_reverse layout layout_png clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
