@@ -101,6 +101,15 @@ def unmatched_delay_ps(delays, codes):
     return table[clock] - table[data]
 
 
+def delays_ps(found):
+    """The delay bench's figures in s as the model's base_ps and weights_ps."""
+    try:
+        return {"base_ps": 1e12 * found["delay0"],
+                "weights_ps": [1e12 * found[f"weight{bit}"] for bit in range(delay.BITS)]}
+    except (KeyError, TypeError) as error:
+        raise DriftError(f"the delay bench gave no figure {error}") from error
+
+
 def delay_drift_ps(trained_end, run_end, codes):
     """How far the unmatched delay moved the clock against the data between the two ends,
     later positive, from the delay cell's tables at each end."""
@@ -163,7 +172,7 @@ def figures(header, cells, train_end, folder, total_bits=288, reference=False, l
                   model_setup_ui=trained["margin_setup_ui"], model_hold_ui=trained["margin_hold_ui"])
 
     # Delay cell at this end
-    here = characteriser().delay_params(delay.run(header, cells, folder / "delay"))
+    here = delays_ps(delay.run(header, cells, folder / "delay"))
     result.update(unmatched_delay_ps=unmatched_delay_ps(here, codes),
                   delay_drift_ps=delay_drift_ps(params["delay"], here, codes))
 

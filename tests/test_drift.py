@@ -293,3 +293,13 @@ def test_main_design_run_moves_both_ends_of_the_process(monkeypatch, tmp_path, d
     assert trained_at == [(1.14, 125.0)]
     assert drift.conditions(ran_at[0]) == (1.26, -40.0)
     assert "mos_tt" in ran_at[0] and "res_typ" in ran_at[0]
+
+
+def test_delays_ps_from_the_delay_bench():
+    found = delay_figures(None, None, None)
+    table = drift.delays_ps(found)
+    assert table["base_ps"] == pytest.approx(2500.0)
+    assert table["weights_ps"] == pytest.approx(WEIGHTS_PS)
+    del found["weight5"]
+    with pytest.raises(drift.DriftError, match="weight5"):
+        drift.delays_ps(found)
