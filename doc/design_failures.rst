@@ -474,3 +474,50 @@ Pole fit of the afe bench
    the band, and treats a pole with a zero within 30% of it as a cancelling pair, so that the
    slow pole-zero pairs of the present cell (118 ps against a 101 ps zero at tt) are not read as
    the dominant pole.
+
+Front end model without the later sets
+   The model had one blanking time for both signs and counted a blanked detection's charge from
+   the end of blanking, and its replay held only set-then-reset pairs. On transistors a set that
+   follows a reset is held back (828 and 718 ps after gaps of 400 and 500 ps, against 680 ps
+   alone), so the clock lane's rising edges come about 59 ps after its falling ones, while the
+   model's clock lane was symmetric; the model's trained margin at tt was 1.65 times the
+   transistors'. Blanking of each sign with a delay for each edge put the whole asymmetry into the
+   delays (lone rising edges 85 ps late); blanking counted from acceptance with a minimum width left
+   the train's rises 46 ps early; a hold without the charge from the crossing lost the train's
+   sets. The adopted model counts the charge from the crossing, has blanking of each sign and a
+   50 ps hold, and its replay has pairs of both orders and a train of opposite pulses a bit apart
+   (within about 12 ps everywhere; margin ratio 0.892 at tt, model and schematic, design run).
+
+Delay cell edges in the model
+   The delay cell's model had identical edges, and the model bench read both ckr edges where the
+   odd flop samples on ckrb. The model now carries the fitted rising-against-falling difference and
+   outb's offsets, and judges each flop on its own rising clock.
+
+Clock lane slope
+   A detection on the clock lane is accepted where blanking ends, so the model noted no crossing
+   slope there and the error-rate estimate left out the clock lane's jitter. The slope of the
+   crossing that ended the blanking is now kept (0.0513 mV/ps at tt, model).
+
+Receive clock phases unbalanced
+   ckr carried eight rx_dff clock inputs and 20 fF, ckrb a divider and 10 fF, so ckrb rose 13 to
+   23 ps before ckr fell. Seven dummy rx_dff clock loads, the count that matches the gate area,
+   overshot (ckrb 8.4 ps late rising and 16.6 ps late falling at tt), because the complement side
+   is already slower at equal load. Five dummies and 2 fF more wire bring the rising edges within
+   1.2 to 5.2 ps at every corner.
+
+Flop window read too early
+   The flop window bench read q 0.5 ns after the clock edge, so a flop that decides late (460 ps
+   clock-to-q with the tail fault at ss_hot) was still mid-swing and no hold edge was found. The
+   bench now reads q 0.9 ns after the edge and sweeps the data edge to 400 ps after it. The good
+   flop's window then reads narrower (11.3 ps at ss_cold against 19.5 ps), because slow settling
+   up to 0.9 ns counts as sampled; the lane's deserialiser still needs the odd flop to settle
+   within half a period.
+
+Drift run at the supply and temperature ends
+   At ss the drift run stops in characterisation at both ends, because the front end detects none
+   of its replayed pulses. At tt process and 1.26 V, -40 C, pulses of 0.3 to 0.5 times the nominal
+   size are not detected and from 0.85 times up the trailing lobe flips the latch back about 470 ps
+   after the detection, after blanking has ended, as at ff_cold. At 1.14 V and 125 C the data front
+   end's smallest pulse in the lane is 40.7 mV, below the 52.4 mV at which the tt window begins,
+   and it gave 76 errors in 280 bits, although the model detected its replay there. The fix is the
+   front end over corners.

@@ -172,12 +172,22 @@ of the RTL and run once (model, design runs), fails the bench:
 `model/` holds real-number SystemVerilog models of the driver, the coupled coils, the front
 end, the delay cell and the flop, and `lane_model` chains them as the lane does.
 `model/characterise.py` fits their parameters from short benches of the blocks at the corner.
-The front end's model is one shaping pole, the two thresholds, a detection charge and the
-blanking time: a detection is accepted once its overdrive past the threshold, integrated over
-time, reaches the charge, and blanks the other sign from its end. The charge lets the model miss
-small pulses as the transistors do without a pole so slow that it stretches every detection into
-the next bit (at tt: 240 ps pole, 308 mV ps, 335 ps of blanking, model fitted on the schematic by
-`python3 model/characterise.py --corner tt`, the committed parameter set).
+The front end's model is one shaping pole, the two thresholds, a detection charge, a blanking
+time after a set and another after a reset, a hold and a delay for each output edge. A detection
+is accepted once its overdrive past the threshold, integrated from the crossing, reaches the
+charge, and a detection that blanking holds back is still taken if blanking ends within the hold.
+Each sign's blanking lets a set that follows a reset come out later, as the transistors do, and
+the clock lane's train of opposite pulses a bit apart then gives the duty-cycle error of the
+transistor clock lane (at tt: 295 ps pole, 168 mV ps, 420 ps of blanking after a set and 480 ps
+after a reset, 50 ps hold, 339 and 337 ps for rising and falling edges; the replay misses 2.0 of
+38 edges, and the train's rising edges come 61.0 ps after its falling ones on the model against
+58.9 ps on transistors; model fitted on the schematic by `python3 model/characterise.py --corner
+tt`, the committed parameter set). Each fit is a module beside the model it fits (`model/fit_*.py`).
+The delay cell's model carries its 9.3 ps rising-against-falling difference and ckrb's lead over
+ckr, and each retiming flop is judged on its own clock. A detection accepted where blanking ends
+keeps the slope of that crossing, so the error-rate estimate includes the clock lane's jitter
+(0.0513 mV/ps, 5.21 ps rms at tt, `signoff sim signoff/akesil.toml model --corner tt`, model,
+design run outside CI).
 The model bench (`python3 -m akesil.model`) runs the real RTL around the model in Icarus
 through bring-up and a PRBS run, and the lane bench then runs the transistor lane at the codes
 that training found. `doc/training_trace.png` and `doc/model_eye.png` show the training and the
@@ -265,9 +275,12 @@ The sign-off's fault runs plant four slips in copies of the project: the logic f
 logic_bench, the delay cell's unit capacitors at a quarter of their width fail delay_range, the
 deserialiser flop's keeper drawn ten times wider fails deserialiser_errors (88 errors of 184 bits
 at every corner, design runs), and the last gain stage's pmos drawn at half width fails the LVS of
-signoff/rx_afe.toml. A fifth, the retiming flop's tail drawn ten times longer, moves the window
-centre to 67.6 ps at tt but leaves ss_hot unmeasured, so the sign-off does not count it as caught
-and it is listed in `signoff/pending`. No circuit fault moves a row of the model yet, although
+signoff/rx_afe.toml. A fifth, the retiming flop's tail drawn ten times longer, moves the window centre
+to 67.8 ps at tt, 114.4 ps at ss_hot and 59.6 ps at ss_cold against +-25 ps and fails
+flop_window_centre (`signoff sim signoff/akesil.toml flop_window` on a patched copy, schematic,
+design runs). The bench reads q 0.9 ns after each clock edge and sweeps the data edge from 200 ps
+before to 400 ps after it, so a flop that decides late (460 ps clock-to-q with the fault at
+ss_hot) still gives a figure. No circuit fault moves a row of the model yet, although
 the specification asks that one of them does, because each of the model's rows is missed or
 has no figure at some corner where it is held (pending row fault_circuit_pulse).
 
@@ -290,9 +303,28 @@ bit at tt, ss_hot and ff_cold, each figure marked model or schematic with its so
 its leading lobe is 50.1 mV against the lane's 49.3 mV, and its energy 14.19 pJ/bit against the
 lane's 13.73 pJ/bit (both lane figures from the CI run of commit 75c46f2).
 `tests/test_link_budget.py` holds the lobe and the energy within 20% of those lane figures. Its
-retiming margin (0.43 UI) is 35% above the lane's 0.317 UI, because the model's front end has
-neither the later rising edges nor the clock lane's duty-cycle error of the transistors, and the
-test that holds it to the lane stays in as a listed miss.
+retiming margin, with the blanking of each sign, the clock lane's duty-cycle error and ckrb's
+lead taken from the committed parameter set, is 0.285 UI against the lane's 0.277 UI at tt (+3%,
+`python3 budget/link_budget.py`, model, against the lane bench of the CI run of commit 688a911),
+and the test holds it within 20%.
+
+The drift bench (`python3 -m akesil.drift`, row drift_errors at ss_hot) trains on the model at
+1.26 V and -40 C and runs the transistor lane at 1.14 V and 125 C with those codes. `make
+drift_reverse` trains at 1.14 V and 125 C and runs at 1.26 V and -40 C (ss process, `PROCESS=tt`
+for typical). At ss both directions stop in characterisation, because the front end detects none
+of its replayed pulses (`signoff sim signoff/akesil.toml drift --corner ss_hot` and `python3 -m
+akesil.drift --process ss --train hot --reference`, design runs). At tt process the model cannot
+be characterised at 1.26 V and -40 C, where trailing lobes flip the latch back. Trained at 1.14 V
+and 125 C, the lane at 1.26 V and -40 C gave 135 errors in 271 bits, and the same codes at 1.14 V
+and 125 C gave 76 errors in 280 bits (`python3 -m akesil.drift --process tt --train hot
+--reference`, model and schematic, design runs). The clock's unmatched delay moved 27.8 ps between
+the tt ends. One drift run costs about 30 CPU minutes.
+
+The receive clock's two phases carry equal loads: ckrb drives five dummy rx_dff clock inputs
+beside its divider, so it rises 1.2 to 5.2 ps before ckr falls at the five corners, against 12.8
+to 22.5 ps before (`python3 design/clock_balance/skew.py`, schematic, design runs). With them
+the lane at tt gave 0 errors in 280 bits, 0.421 / 0.278 UI and 13.37 pJ/bit (`signoff sim
+signoff/akesil.toml lane --corner tt`, schematic, design run outside CI).
 
 Outside the locked corners, every block's shortest bench ran at six crossings of process,
 supply, temperature and passives (`make crossed`, `doc/crossed_corners.rst`). Every block but the
