@@ -1,35 +1,66 @@
 .subckt rx_trim_dac code5 code4 code3 code2 code1 code0 itrimp itrimn vdd vss
 
 * REPLICA BIAS
-* A quarter-size copy of the front end's first inverter, at its own trip point. The unit
-* sinks share its gate voltage, so the trim current follows the first stage's current and
-* the input-referred step, current over transconductance, holds over supply and temperature.
-XMrp bias bias vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; quarter of the first inverter
-XMrn bias bias vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; quarter of the first inverter
+* A half-size copy of the front end's first inverter sits at its own trip point. A pmos
+* of 0.35u length at that gate voltage gives a current that follows the first stage's
+* transconductance within 10% over the corners: a 0.13u device follows the inverter's
+* current, which falls twice as fast at ss_cold, and a long one rises at the cold corners.
+XMrp bias bias vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; half the first inverter, same finger width
+XMrn bias bias vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; half the first inverter, same finger width
 XCr bias vss cap_cmim w=5u l=5u ; 38 fF, keeps switching kicks off the bias
+XMc nb bias vdd vdd sg13_lv_pmos w=3.6u l=0.35u ng=1 ; 21 uA at tt, the length sets the tracking
+XMd nb nb vss vss sg13_lv_nmos w=6u l=2.6u ng=10 ; ten nmos units, so one unit is 2.1 uA at tt
+XMm pb nb vss vss sg13_lv_nmos w=6u l=2.6u ng=10 ; copies the bias to the pmos side
+XMpd pb pb vdd vdd sg13_lv_pmos w=12u l=1.3u ng=10 ; ten pmos units
 
-* BINARY SINKS
-* One unit is 0.3u by 1.3u, about 5 uA at tt, a step of about 2.6 mV against the first
-* inverter's 1.9 mS and 3.3 mV at ss_cold, where that inverter is slowest. The long
-* channel keeps narrow-width effects and mismatch out of the unit. Bit k has 2^k units
-* as fingers.
-XMu0 u0 bias vss vss sg13_lv_nmos w=0.3u l=1.3u ng=1 ; one unit
-XMu1 u1 bias vss vss sg13_lv_nmos w=0.6u l=1.3u ng=2 ; two units
-XMu2 u2 bias vss vss sg13_lv_nmos w=1.2u l=1.3u ng=4 ; four units
-XMu3 u3 bias vss vss sg13_lv_nmos w=2.4u l=1.3u ng=8 ; eight units
-XMu4 u4 bias vss vss sg13_lv_nmos w=4.8u l=1.3u ng=16 ; sixteen units
-XMw0 sum code0 u0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; switch, small drop at one unit
-XMw1 sum code1 u1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; switch, scaled with its bit
-XMw2 sum code2 u2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; switch, scaled with its bit
-XMw3 sum code3 u3 vss sg13_lv_nmos w=2.4u l=0.13u ng=2 ; switch, scaled with its bit
-XMw4 sum code4 u4 vss sg13_lv_nmos w=4.8u l=0.13u ng=4 ; switch, scaled with its bit
+* BINARY UNITS
+* Every code sinks its current from one trim input and sources the same into the other.
+* A later stage on one side can sit near a rail with the mismatch of a fast corner, where
+* a current on that side alone no longer reaches the latch, and the other side still
+* carries the correction. One unit on each side gives a step of 2.4 mV at tt. The long
+* channels keep the unit mismatch low, and every unit stays in saturation at full scale.
+XMu0 u0 nb vss vss sg13_lv_nmos w=0.6u l=2.6u ng=1 ; one unit
+XMu1 u1 nb vss vss sg13_lv_nmos w=1.2u l=2.6u ng=2 ; two units
+XMu2 u2 nb vss vss sg13_lv_nmos w=2.4u l=2.6u ng=4 ; four units
+XMu3 u3 nb vss vss sg13_lv_nmos w=4.8u l=2.6u ng=8 ; eight units
+XMu4 u4 nb vss vss sg13_lv_nmos w=9.6u l=2.6u ng=16 ; sixteen units
+XMv0 v0 pb vdd vdd sg13_lv_pmos w=1.2u l=1.3u ng=1 ; one unit
+XMv1 v1 pb vdd vdd sg13_lv_pmos w=2.4u l=1.3u ng=2 ; two units
+XMv2 v2 pb vdd vdd sg13_lv_pmos w=4.8u l=1.3u ng=4 ; four units
+XMv3 v3 pb vdd vdd sg13_lv_pmos w=9.6u l=1.3u ng=8 ; eight units
+XMv4 v4 pb vdd vdd sg13_lv_pmos w=19.2u l=1.3u ng=16 ; sixteen units
+
+* BIT SWITCHES
+XMw0 nsum code0 u0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small drop at one unit
+XMw1 nsum code1 u1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; scaled with its bit
+XMw2 nsum code2 u2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; scaled with its bit
+XMw3 nsum code3 u3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ; scaled with its bit
+XMw4 nsum code4 u4 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ; under 50 mV drop at full scale
+XMx0 psum codeb0 v0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; small drop at one unit
+XMx1 psum codeb1 v1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; scaled with its bit
+XMx2 psum codeb2 v2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ; scaled with its bit
+XMx3 psum codeb3 v3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ; scaled with its bit
+XMx4 psum codeb4 v4 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ; under 50 mV drop at full scale
+XMi0p codeb0 code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; static level, small
+XMi0n codeb0 code0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static level, small
+XMi1p codeb1 code1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; static level, small
+XMi1n codeb1 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static level, small
+XMi2p codeb2 code2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; static level, small
+XMi2n codeb2 code2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static level, small
+XMi3p codeb3 code3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; static level, small
+XMi3n codeb3 code3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static level, small
+XMi4p codeb4 code4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; static level, small
+XMi4n codeb4 code4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static level, small
 
 * SIGN
-* Code5 high pulls the sum from the complement side, which lowers the output of a
+* Code5 high sinks from itrimn and sources into itrimp, which lowers the output of a
 * receiver whose offset held it high.
 XMsi signb code5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; static level, small
 XMsin signb code5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static level, small
-XMsn itrimn code5 sum vss sg13_lv_nmos w=5u l=0.13u ng=2 ; steering, under 20 mV drop at full scale
-XMsp itrimp signb sum vss sg13_lv_nmos w=5u l=0.13u ng=2 ; steering, under 20 mV drop at full scale
-Cw_sum sum vss 3f ; estimated wire
+XMsn itrimn code5 nsum vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; 0.1 V drop at full scale, small load on the trim input
+XMsp itrimp signb nsum vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; 0.1 V drop at full scale, small load on the trim input
+XMtn itrimn code5 psum vdd sg13_lv_pmos w=5u l=0.13u ng=1 ; as the nmos steering
+XMtp itrimp signb psum vdd sg13_lv_pmos w=5u l=0.13u ng=1 ; as the nmos steering
+Cw_nsum nsum vss 3f ; estimated wire
+Cw_psum psum vss 3f ; estimated wire
 .ends rx_trim_dac
