@@ -19,6 +19,12 @@ FIRST_SPAN = 20e-3        # first bracket around zero input, widened by four unt
 WIDEST_SPAN = 0.32        # no trip point within this input is a stuck output
 COMMAND_SECONDS = 300     # one operating point; a hung ngspice is a failed run, never a slow one
 MARKER = "@@akesil-done@@"
+# A failed operating point is tried once more from a fresh ngspice with this DC iteration
+# limit, after the settings are replayed. Near the latch's trip point at ss_cold one input
+# in about a thousand fails every stepping method from the previous solution or from zero,
+# and converges with more Newton iterations. A retry in the same ngspice would start from
+# the failed point's transient solution and can print a floating node's answer without a warning.
+RETRY_OPTION = ("itl1", 500, 100)
 ERROR = re.compile(r"\berror\b|\bfatal\b|singular matrix|aborted|no such vector|timestep too small|"
                    r"simulation interrupted", re.I)
 
@@ -208,14 +214,25 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(ngspice.spiceinit())
         (self.folder / f"{name}.sp").write_text(deck)
+        self.name = name
         self.log = open(self.folder / f"{name}.log", "w")
+        self.settings = {}
+        self.ops = 0
+        self.retried = 0
+        self._launch()
+
+    def _start(self):
         env = dict(os.environ, PDK="ihp-sg13g2")
-        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", f"{self.name}.sp"], cwd=self.folder,
                                         env=env, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def _launch(self):
+        self._start()
         self.pending = ""
-        self.ops = 0
         self.command("echo loaded")
+        for line in list(self.settings.values()):
+            self.command(line)
 
     def _read_until_marker(self):
         lines = []
@@ -238,15 +255,26 @@ class Session:
                 raise ngspice.SimulationError(f"ngspice ended early in {self.folder}")
             self.pending += chunk
 
-    def command(self, *lines):
+    def _exchange(self, lines):
         for line in lines:
             self.process.stdin.write(line + "\n")
         self.process.stdin.write(f"echo {MARKER}\n")
         self.process.stdin.flush()
-        output = self._read_until_marker()
+        return self._read_until_marker()
+
+    def command(self, *lines, keep_open=False, record=True):
+        """Send lines and return the output. Every alter and option is remembered, the latest
+        for each name, so that a fresh ngspice can be brought to the same state."""
+        if record:
+            for line in lines:
+                words = line.split()
+                if words and words[0] in ("alter", "option") and len(words) > 1:
+                    self.settings[(words[0], words[1].split("=")[0].lower())] = line
+        output = self._exchange(lines)
         bad = [line for line in output if ERROR.search(line)]
         if bad:
-            self.close()
+            if not keep_open:
+                self.close()
             raise ngspice.SimulationError(f"ngspice failed in {self.folder}: " + "; ".join(bad[:3]))
         return output
 
@@ -259,11 +287,28 @@ class Session:
             raise ngspice.SimulationError(f"{error} for {expression} in {self.folder}") from None
 
     def op(self, probe):
-        self.command("destroy all", "op")
+        try:
+            self.command("destroy all", "op", keep_open=True)
+        except ngspice.SimulationError as failure:
+            if self.process.poll() is not None or not self._retry_op():
+                self.close()
+                raise failure from None
         self.ops += 1
         return self.value(probe)
 
-    def close(self):
+    def _retry_op(self):
+        name, value, default = RETRY_OPTION
+        self._quit()
+        self._launch()
+        try:
+            self.command(f"option {name}={value}", "op", keep_open=True, record=False)
+        except ngspice.SimulationError:
+            return False
+        self.command(f"option {name}={default}", record=False)
+        self.retried += 1
+        return True
+
+    def _quit(self):
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
@@ -272,6 +317,9 @@ class Session:
             except (BrokenPipeError, subprocess.TimeoutExpired):
                 self.process.kill()
                 self.process.wait()
+
+    def close(self):
+        self._quit()
         self.log.close()
 
 
@@ -386,6 +434,8 @@ def figures(corner=None, folder=None):
         result["operating_points"] = session.ops
     finally:
         session.close()
+    if session.retried:
+        print(f"{session.retried} operating points converged only from a fresh ngspice", file=sys.stderr)
     for note in calibration["notes"]:
         print(note, file=sys.stderr)
     return result

@@ -270,3 +270,60 @@ def test_session_failed_operating_point_raises(tmp_path):
             session.op("v(d)")
     finally:
         session.close()
+
+
+class ScriptedSession(offset.Session):
+    """A Session whose ngspice is a script: the operating points fail in the order given."""
+
+    def __init__(self, failures):
+        self.failures = list(failures)
+        self.launches = []
+        self.quits = 0
+        super().__init__("scripted\n.end\n", "unused")
+
+    def _start(self):
+        self.launches.append([])
+        self.process = type("Process", (), {"poll": lambda process: None})()
+
+    def _exchange(self, lines):
+        self.launches[-1].extend(lines)
+        if "op" in lines and self.failures.pop(0):
+            return ["Error: The operating point could not be simulated successfully."]
+        return ["probe = 0.5"] if "print probe" in lines else []
+
+    def _quit(self):
+        self.quits += 1
+
+
+@pytest.fixture
+def scripted(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    return ScriptedSession
+
+
+def test_session_retries_a_failed_operating_point_from_a_fresh_ngspice(scripted):
+    session = scripted([True, False])
+    session.command("alter vin dc=1e-3")
+    session.command("option temp=-40")
+    session.command("alter vin dc=2e-3")
+    assert session.op("v(out)") == 0.5
+    assert (session.ops, session.retried, len(session.launches)) == (1, 1, 2)
+    fresh = session.launches[1]
+    assert fresh[:fresh.index("op")] == ["echo loaded", "alter vin dc=2e-3", "option temp=-40", "option itl1=500"]
+    assert "option itl1=100" in fresh
+    assert ("option", "itl1") not in session.settings
+
+
+def test_session_operating_point_that_fails_twice_raises(scripted):
+    session = scripted([True, True])
+    with pytest.raises(ngspice.SimulationError, match="could not be simulated"):
+        session.op("v(out)")
+    assert (session.ops, session.retried, len(session.launches)) == (0, 0, 2)
+    assert session.quits >= 2
+
+
+def test_session_operating_point_without_trouble_stays_in_one_ngspice(scripted):
+    session = scripted([False, False])
+    assert session.op("v(out)") == 0.5 and session.op("v(out)") == 0.5
+    assert (session.ops, session.retried, len(session.launches)) == (2, 0, 1)
+    assert not any(line.startswith("option itl1") for line in session.launches[0])
