@@ -32,12 +32,12 @@ XMg3ap s3a s2a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the first pair
 XMg3an s3a s2a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as the first pair
 XMg3bp s3b s2b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the first pair
 XMg3bn s3b s2b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as the first pair
-XMf4ap s4a s3a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the first pair
-XMf4an s4a s3a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as the first pair
-XMf4bp s4b s3b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the first pair
-XMf4bn s4b s3b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as the first pair
-XRf4a s3a s4a vss rppd w=0.5u l=4.5u ; 2.4 kohm, chain gain 10 at 3 GHz
-XRf4b s3b s4b vss rppd w=0.5u l=4.5u ; 2.4 kohm, chain gain 10 at 3 GHz
+XMf4ap ca s3a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the first pair
+XMf4an ca s3a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as the first pair
+XMf4bp cb s3b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; as the first pair
+XMf4bn cb s3b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as the first pair
+XRf4a s3a ca vss rppd w=0.5u l=4.5u ; 2.4 kohm, chain gain 10 at 3 GHz
+XRf4b s3b cb vss rppd w=0.5u l=4.5u ; 2.4 kohm, chain gain 10 at 3 GHz
 
 * PULSE DETECTORS
 * One detector for each sign. The mirror output is 0.6 of the diode side, so a detector
@@ -45,15 +45,15 @@ XRf4b s3b s4b vss rppd w=0.5u l=4.5u ; 2.4 kohm, chain gain 10 at 3 GHz
 * input at tt. The threshold is a current ratio, so it follows the transconductance of
 * the same kind of stage. With hyst_en low part of each diode is switched out, and the
 * positive detector alone trips at the centre of the two thresholds.
-XMpa pd s4a pt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; input pair, 94 uA a side at balance
-XMpb po s4b pt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; input pair, 94 uA a side at balance
+XMpa pd ca pt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; input pair, 94 uA a side at balance
+XMpb po cb pt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; input pair, 94 uA a side at balance
 XMpt pt vm vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; tail, mirror of the replica, fast output slew
 XMpd pd pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; mirror diode, pole near 10 GHz
 XMpm po pd vdd vdd sg13_lv_pmos w=2.45u l=0.13u ng=1 ; 0.65 of the diode sets the threshold
 XMpe po pd pe vdd sg13_lv_pmos w=2.65u l=0.13u ng=1 ; with it the mirror is 1.3:1, trim trip at the thresholds centre
 XMps pe hyst_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; on while hysteresis is off
-XMna nd s4b nt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; as the positive detector
-XMnb no s4a nt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; as the positive detector
+XMna nd cb nt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; as the positive detector
+XMnb no ca nt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; as the positive detector
 XMnt nt vm vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; as the positive detector
 XMnd nd nd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; as the positive detector
 XMnm no nd vdd vdd sg13_lv_pmos w=2.45u l=0.13u ng=1 ; as the positive detector
@@ -67,10 +67,10 @@ XMp1p p1 po vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ; weak pull-up, low trip po
 XMp1n p1 po vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; strong pull-down, low trip point
 XMn1p n1 no vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ; as the positive side
 XMn1n n1 no vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as the positive side
-XMp2p p2 p1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; drives one gate of the set nand
-XMp2n p2 p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives one gate of the set nand
-XMn2p n2 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as the positive side
-XMn2n n2 n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as the positive side
+XMp2p detp p1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; drives one gate of the set nand
+XMp2n detp p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives one gate of the set nand
+XMn2p detn n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as the positive side
+XMn2n detn n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as the positive side
 
 * BLANKING
 * An accepted detection of one sign blocks the other sign for about 250 ps at tt, which
@@ -93,15 +93,15 @@ XCbr br vss cap_cmim w=2.6u l=2.6u ; as the set side
 * so the latch follows the sign of the offset with no dead band between the detectors.
 XMhbp hb hyst_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; static level, small
 XMhbn hb hyst_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static level, small
-XMxnn n2 hyst_en re vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the negative detection
-XMxnp n2 hb re vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; passes the negative detection
+XMxnn detn hyst_en re vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the negative detection
+XMxnp detn hb re vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; passes the negative detection
 XMxpn p1 hb re vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the inverted positive detection
 XMxpp p1 hyst_en re vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; passes the inverted positive detection
 
 * GATED SET AND RESET
-XMs1 setb p2 sg vss sg13_lv_nmos w=2u l=0.13u ng=1 ; nand, detection
+XMs1 setb detp sg vss sg13_lv_nmos w=2u l=0.13u ng=1 ; nand, detection
 XMs2 sg br vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; nand, open unless a reset blanks it
-XMs3 setb p2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; nand pull-up
+XMs3 setb detp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; nand pull-up
 XMs4 setb br vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; nand pull-up
 XMr1 resetb re rg vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as the set side
 XMr2 rg bs vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; open unless a set blanks it
