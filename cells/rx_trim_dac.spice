@@ -3,44 +3,47 @@
 * REPLICA BIAS
 * A half-size copy of the front end's first inverter sits at its own trip point. A pmos
 * of 0.35u length at that gate voltage gives a current that follows the first stage's
-* transconductance within 10% over the corners: a 0.13u device follows the inverter's
-* current, which falls twice as fast at ss_cold, and a long one rises at the cold corners.
+* transconductance within 10% over the corners. A 0.13u device would follow the
+* inverter's own current, whose ratio to the transconductance halves at ss_cold, and a
+* long one gains on the transconductance at the cold corners.
 XMrp bias bias vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; half the first inverter, same finger width
 XMrn bias bias vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; half the first inverter, same finger width
 XCr bias vss cap_cmim w=5u l=5u ; 38 fF, keeps switching kicks off the bias
 XMc nb bias vdd vdd sg13_lv_pmos w=3.6u l=0.35u ng=1 ; 21 uA at tt, the length sets the tracking
-XMd nb nb vss vss sg13_lv_nmos w=6u l=2.6u ng=10 ; ten nmos units, so one unit is 2.1 uA at tt
-XMm pb nb vss vss sg13_lv_nmos w=6u l=2.6u ng=10 ; copies the bias to the pmos side
-XMpd pb pb vdd vdd sg13_lv_pmos w=12u l=1.3u ng=10 ; ten pmos units
+XMd nb nb vss vss sg13_lv_nmos w=12u l=2.6u ng=10 ; ten nmos units, so one unit is 2.1 uA at tt
+XMm pb nb vss vss sg13_lv_nmos w=12u l=2.6u ng=10 ; copies the bias to the pmos side
+XMpd pb pb vdd vdd sg13_lv_pmos w=36u l=1.3u ng=10 ; ten pmos units
 
 * BINARY UNITS
 * Every code sinks its current from one trim input and sources the same into the other.
-* A later stage on one side can sit near a rail with the mismatch of a fast corner, where
-* a current on that side alone no longer reaches the latch, and the other side still
-* carries the correction. One unit on each side gives a step of 2.4 mV at tt. The long
+* With the mismatch of a fast corner a later stage on one side can sit near a rail, where
+* a current on that side alone no longer reaches the latch. The other side then still
+* carries the correction. One unit on each side gives a step of 2.5 mV at tt. The long
 * channels keep the unit mismatch low, and every unit stays in saturation at full scale.
-XMu0 u0 nb vss vss sg13_lv_nmos w=0.6u l=2.6u ng=1 ; one unit
-XMu1 u1 nb vss vss sg13_lv_nmos w=1.2u l=2.6u ng=2 ; two units
-XMu2 u2 nb vss vss sg13_lv_nmos w=2.4u l=2.6u ng=4 ; four units
-XMu3 u3 nb vss vss sg13_lv_nmos w=4.8u l=2.6u ng=8 ; eight units
-XMu4 u4 nb vss vss sg13_lv_nmos w=9.6u l=2.6u ng=16 ; sixteen units
-XMv0 v0 pb vdd vdd sg13_lv_pmos w=1.2u l=1.3u ng=1 ; one unit
-XMv1 v1 pb vdd vdd sg13_lv_pmos w=2.4u l=1.3u ng=2 ; two units
-XMv2 v2 pb vdd vdd sg13_lv_pmos w=4.8u l=1.3u ng=4 ; four units
-XMv3 v3 pb vdd vdd sg13_lv_pmos w=9.6u l=1.3u ng=8 ; eight units
-XMv4 v4 pb vdd vdd sg13_lv_pmos w=19.2u l=1.3u ng=16 ; sixteen units
+XMu0 u0 nb vss vss sg13_lv_nmos w=1.2u l=2.6u ng=1 ; one unit
+XMu1 u1 nb vss vss sg13_lv_nmos w=2.4u l=2.6u ng=2 ; two units
+XMu2 u2 nb vss vss sg13_lv_nmos w=4.8u l=2.6u ng=4 ; four units
+XMu3 u3 nb vss vss sg13_lv_nmos w=9.6u l=2.6u ng=8 ; eight units
+XMu4 u4 nb vss vss sg13_lv_nmos w=19.2u l=2.6u ng=16 ; sixteen units
+XMv0 v0 pb vdd vdd sg13_lv_pmos w=3.6u l=1.3u ng=1 ; one unit
+XMv1 v1 pb vdd vdd sg13_lv_pmos w=7.2u l=1.3u ng=2 ; two units
+XMv2 v2 pb vdd vdd sg13_lv_pmos w=14.4u l=1.3u ng=4 ; four units
+XMv3 v3 pb vdd vdd sg13_lv_pmos w=28.8u l=1.3u ng=8 ; eight units
+XMv4 v4 pb vdd vdd sg13_lv_pmos w=57.6u l=1.3u ng=16 ; sixteen units
 
 * BIT SWITCHES
-XMw0 nsum code0 u0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small drop at one unit
-XMw1 nsum code1 u1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; scaled with its bit
-XMw2 nsum code2 u2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; scaled with its bit
-XMw3 nsum code3 u3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ; scaled with its bit
-XMw4 nsum code4 u4 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ; under 50 mV drop at full scale
-XMx0 psum codeb0 v0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; small drop at one unit
-XMx1 psum codeb1 v1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; scaled with its bit
-XMx2 psum codeb2 v2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ; scaled with its bit
-XMx3 psum codeb3 v3 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ; scaled with its bit
-XMx4 psum codeb4 v4 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ; under 50 mV drop at full scale
+* Two fingers put the drain on the shared diffusion, which halves the capacitance of the
+* sum nodes. A sum node loads a first-stage output through its steering switch.
+XMw0 nsum code0 u0 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ; smallest fingers
+XMw1 nsum code1 u1 vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ; scaled with its bit
+XMw2 nsum code2 u2 vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ; scaled with its bit
+XMw3 nsum code3 u3 vss sg13_lv_nmos w=2.4u l=0.13u ng=2 ; scaled with its bit
+XMw4 nsum code4 u4 vss sg13_lv_nmos w=2.4u l=0.13u ng=2 ; under 50 mV drop at full scale
+XMx0 psum codeb0 v0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 ; smallest fingers
+XMx1 psum codeb1 v1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=2 ; scaled with its bit
+XMx2 psum codeb2 v2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=2 ; scaled with its bit
+XMx3 psum codeb3 v3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ; scaled with its bit
+XMx4 psum codeb4 v4 vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ; under 80 mV drop at full scale
 XMi0p codeb0 code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; static level, small
 XMi0n codeb0 code0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static level, small
 XMi1p codeb1 code1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; static level, small
@@ -54,13 +57,15 @@ XMi4n codeb4 code4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static level, smal
 
 * SIGN
 * Code5 high sinks from itrimn and sources into itrimp, which lowers the output of a
-* receiver whose offset held it high.
+* receiver whose offset held it high. The steering switches are as small as the units'
+* headroom at ff_hot allows, because each trim input carries them. The DAC then loads
+* each first-stage output with 10 to 13 fF.
 XMsi signb code5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; static level, small
 XMsin signb code5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static level, small
-XMsn itrimn code5 nsum vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; 0.1 V drop at full scale, small load on the trim input
-XMsp itrimp signb nsum vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; 0.1 V drop at full scale, small load on the trim input
-XMtn itrimn code5 psum vdd sg13_lv_pmos w=5u l=0.13u ng=1 ; as the nmos steering
-XMtp itrimp signb psum vdd sg13_lv_pmos w=5u l=0.13u ng=1 ; as the nmos steering
+XMsn itrimn code5 nsum vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ; 0.2 V drop at full scale
+XMsp itrimp signb nsum vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ; 0.2 V drop at full scale
+XMtn itrimn code5 psum vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 ; 0.2 V drop at full scale
+XMtp itrimp signb psum vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 ; 0.2 V drop at full scale
 Cw_nsum nsum vss 3f ; estimated wire
 Cw_psum psum vss 3f ; estimated wire
 .ends rx_trim_dac
