@@ -1,7 +1,7 @@
 .subckt clk_div2 ck rst q qb vdd vss
 
 * LOCAL CLOCK AND RESET
-XMcn1 ckn ck vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; drives two gates and two keepers
+XMcn1 ckn ck vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; drives two gates
 XMcp1 ckn ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; twice the nmos for equal edges
 XMcn2 ckp ckn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same load as ckn
 XMcp2 ckp ckn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; twice the nmos for equal edges
@@ -15,10 +15,8 @@ XMan1 mb m na vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; nand stack of two, doubled
 XMan2 na rstb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; nand stack of two, doubled
 XMap1 mb m vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ; single pull-up of the nand
 XMap2 mb rstb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ; reset pull-up, holds mb high
-XMkp1 ka mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; weak keeper, off while the input gate writes
-XMkp2 m ckn ka vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; keeper enable, ck high
-XMkn2 m ckp kb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; keeper enable, ck high
-XMkn1 kb mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; weak keeper
+XMkp1 m mb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
+XMkn1 m mb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
 
 * SLAVE, TRANSPARENT WHILE CK IS HIGH
 XMt2n mb ckp s vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; drives the nor, the keeper and the q stage
@@ -27,10 +25,8 @@ XMon1 qi s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; nor pull-down, light load
 XMon2 qi rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; reset pull-down, holds qi low
 XMop2 nb rst vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ; nor stack of two, doubled
 XMop1 qi s nb vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ; nor stack of two, doubled
-XMsp1 kc qi vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; weak keeper, off while the slave gate writes
-XMsp2 s ckp kc vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; keeper enable, ck low
-XMsn2 s ckn kd vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; keeper enable, ck low
-XMsn1 kd qi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; weak keeper
+XMsp1 s qi vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
+XMsn1 s qi vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
 
 * OUTPUTS
 * q is taken from the slave node rather than from qi, so that q leads qb by one nor

@@ -1,7 +1,7 @@
 .subckt tx_mux2 d0 d1 ck ckb q vdd vss
 
 * LOCAL CLOCK
-XMcn1 cn ck vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; drives three gates and three keepers
+XMcn1 cn ck vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; drives three gates
 XMcp1 cn ck vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ; twice the nmos for equal edges
 XMcn2 cp cn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; same load as cn
 XMcp2 cp cn vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ; twice the nmos for equal edges
@@ -17,46 +17,36 @@ XMa1n d0 cp m0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; input gate, passes the low
 XMa1p d0 cn m0 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ; input gate, passes the high level
 XMa2n m0b m0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives the slave gate
 XMa2p m0b m0 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ; twice the nmos for equal edges
-XMa3p ma m0b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; weak keeper, off while the input gate writes
-XMa4p m0 cp ma vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; keeper enable, ck low
-XMa4n m0 cn mc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; keeper enable, ck low
-XMa3n mc m0b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; weak keeper
+XMa3p m0 m0b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
+XMa3n m0 m0b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
 XMa5n m0b cn s0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; slave gate, passes the low level
 XMa5p m0b cp s0 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ; slave gate, passes the high level
 XMa6n q0 s0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; drives the select inverter and a keeper
 XMa6p q0 s0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; twice the nmos for equal edges
-XMa7p sa q0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; weak keeper, off while the slave gate writes
-XMa8p s0 cn sa vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; keeper enable, ck high
-XMa8n s0 cp sc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; keeper enable, ck high
-XMa7n sc q0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; weak keeper
+XMa7p s0 q0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
+XMa7n s0 q0 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
 
 * FLOP ON D1, SAME EDGE
 XMb1n d1 cp m1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; input gate, passes the low level
 XMb1p d1 cn m1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ; input gate, passes the high level
 XMb2n m1b m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives the slave gate
 XMb2p m1b m1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ; twice the nmos for equal edges
-XMb3p mb1 m1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; weak keeper, off while the input gate writes
-XMb4p m1 cp mb1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; keeper enable, ck low
-XMb4n m1 cn mb2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; keeper enable, ck low
-XMb3n mb2 m1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; weak keeper
+XMb3p m1 m1b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
+XMb3n m1 m1b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
 XMb5n m1b cn s1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; slave gate, passes the low level
 XMb5p m1b cp s1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ; slave gate, passes the high level
 XMb6n q1 s1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; drives the latch gate and a keeper
 XMb6p q1 s1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; twice the nmos for equal edges
-XMb7p sb1 q1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; weak keeper, off while the slave gate writes
-XMb8p s1 cn sb1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; keeper enable, ck high
-XMb8n s1 cp sb2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; keeper enable, ck high
-XMb7n sb2 q1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; weak keeper
+XMb7p s1 q1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
+XMb7n s1 q1 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
 
 * LATCH ON D1, OPEN WHILE CK IS HIGH
 XMl1n q1 cp l1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; latch gate, passes the low level
 XMl1p q1 cn l1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ; latch gate, passes the high level
 XMl2n l1b l1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives the keeper and a select stage
 XMl2p l1b l1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ; twice the nmos for equal edges
-XMl3p la l1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; weak keeper, off while the latch gate writes
-XMl4p l1 cp la vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; keeper enable, ck low
-XMl4n l1 cn lc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; keeper enable, ck low
-XMl3n lc l1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; weak keeper
+XMl3p l1 l1b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
+XMl3n l1 l1b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; weak keeper, long so the gate overdrives it
 
 * SELECT, D0 WHILE CK IS HIGH
 * The clock devices sit next to x, so that the select edge, not the data, times q.
