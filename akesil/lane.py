@@ -112,6 +112,17 @@ def driven_input(name, node, start_level, changes, supply="vdd_tx"):
     ])
 
 
+def source_input(name, node, start_level, changes):
+    """Bench source through its impedance alone, for inputs that a cell samples or buffers.
+
+    A kit buffer in front of such an input shapes nothing that the cell behind it does not
+    shape again, and its four devices cost as much CPU as any in the lane."""
+    return "\n".join([
+        logic_source(name, f"{name}_src", start_level, changes),
+        f"R{name} {name}_src {node} {SOURCE_OHMS}",
+    ])
+
+
 def bench_clock(stop):
     changes = []
     time = 0.5e-9
@@ -147,7 +158,7 @@ def aggressors(stop):
         bits = measure.prbs7(int(stop / UI) + 2, seed=seed)
         changes = [(CLOCK_ON + skew + index * UI, bit) for index, bit in enumerate(bits)
                    if CLOCK_ON + skew + index * UI < stop]
-        lines.append(driven_input(name, f"{name}_d", 0, changes, supply="vdd_agg"))
+        lines.append(source_input(name, f"{name}_d", 0, changes))
         coil = "ta" if name == "agga" else "tb"
         lines.append(f"X{name}_drv {name}_d {name}_en {coil}_p {coil}_n vdd_agg 0 tx_driver")
         lines.append(static_source(f"{name}_en", f"{name}_en", 1))
@@ -223,10 +234,10 @@ def lane_deck(header, cells, codes, bits, first_edge, launch, stop, probes):
              code_sources("tdat", codes["trim_data"]), code_sources("tclk", codes["trim_clock"]),
              code_sources("ddat", codes["delay_data"]), code_sources("dclk", codes["delay_clock"])]
     for index, changes in word_changes(bits, first_edge, launch).items():
-        lines.append(driven_input(f"p{index}", f"p{index}", 0, changes))
+        lines.append(source_input(f"p{index}", f"p{index}", 0, changes))
     lines += [aggressors(stop), idle_terminations(), lane_instance(), SOLVER, saved(probes),
               f".tran {STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}"]
-    lines += [".control", "run",
+    lines += [".control", "run", "rusage trantime",
               f"wrdata waves.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -323,11 +334,18 @@ def after_preamble(preamble, bits, received):
     return min(candidates, key=lambda candidate: candidate[:2])[2]
 
 
+def cpu_per_ns(output, stop):
+    """CPU seconds of the lane's transient for each simulated nanosecond, a benchmark figure."""
+    if not stop > 0:
+        raise ValueError(f"simulated time {stop} s")
+    return ngspice.transient_seconds(output) / (stop / 1e-9)
+
+
 def run_lane(header, cells, codes, bits, first_edge, launch, folder, name):
     stop = first_edge + (len(bits) // 8) * WORD + TAIL
     deck = lane_deck(header, cells, codes, bits, first_edge, launch, stop, PROBES)
-    ngspice.run(deck, folder, name)
-    return read_waves(folder)
+    output = ngspice.run(deck, folder, name)
+    return read_waves(folder) + (cpu_per_ns(output, stop),)
 
 
 def swap_cells(cells, names):
@@ -392,7 +410,8 @@ def figures(corner=None, folder=None, total_bits=288, standins=(), codes=None):
     # word of alternating bits goes first. Only the PRBS7 bits after it are counted.
     bits = measure.prbs7(total_bits - len(PREAMBLE))
     sent = list(PREAMBLE) + bits
-    time, waves = run_lane(header, cells, codes, sent, first_edge, launch, folder / "prbs", "prbs")
+    time, waves, cost = run_lane(header, cells, codes, sent, first_edge, launch, folder / "prbs", "prbs")
+    result.update(lane_cpu_s_per_ns=cost)
     start = DATA_ON + SETTLE
     received = received_bits(time, waves, vdd, start)
     comparison = compare_prbs(bits, after_preamble(PREAMBLE, bits, received))

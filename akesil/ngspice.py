@@ -10,6 +10,7 @@ ROOT = corners.ROOT
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FAILURE = re.compile(r"\berror\b|singular matrix|timestep too small|simulation interrupted|is not available", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
+TRANSIENT_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -80,3 +81,20 @@ def figures(output):
         if match:
             found[match.group(1).lower()] = float(match.group(2))
     return found
+
+
+def transient_seconds(output):
+    """CPU seconds of the one transient of a run, from its rusage trantime line.
+
+    ngspice counts the process's own CPU time there, so the figure does not move with
+    the load of the machine as wall time does."""
+    found = TRANSIENT_TIME.findall(output)
+    if len(found) != 1:
+        raise SimulationError(f"{len(found)} transient time lines in the output, expected one")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise SimulationError(f"transient time {found[0]!r} is not a number") from None
+    if not seconds > 0:
+        raise SimulationError(f"transient time {seconds} s")
+    return seconds

@@ -307,6 +307,32 @@ def test_logic_source_holds_its_last_level(tmp_path):
     assert [round(found[f"v{index}"], 3) for index in range(5)] == [0, 1.2, 0, 1.2, 1.2]
 
 
+def test_source_input_drives_the_node_through_its_impedance():
+    lines = lane.source_input("p3", "p3", 0, [(1e-9, 1)]).splitlines()
+    assert lines[0].startswith("Bp3 p3_src 0 V=pwl(time, ")
+    assert lines[1] == f"Rp3 p3_src p3 {lane.SOURCE_OHMS}"
+    assert len(lines) == 2
+
+
+def test_lane_deck_asks_for_its_transient_time():
+    codes = {"trim_data": 0, "trim_clock": 0, "delay_data": 32, "delay_clock": 32}
+    deck = lane.lane_deck("* header", "", codes, measure.prbs7(16), 6e-9, 0.0, 12e-9, lane.PROBES)
+    assert "\nrun\nrusage trantime\n" in deck
+
+
+def test_cpu_per_ns_is_transient_time_over_simulated_time():
+    output = "Transient analysis time = 36.0\n"
+    assert lane.cpu_per_ns(output, 12e-9) == pytest.approx(3.0)
+    assert lane.cpu_per_ns(output, 24e-9) == pytest.approx(1.5)
+
+
+def test_cpu_per_ns_fails_without_the_time_or_a_span():
+    with pytest.raises(ngspice.SimulationError):
+        lane.cpu_per_ns("Total analysis time (seconds) = 36.0\n", 12e-9)
+    with pytest.raises(ValueError):
+        lane.cpu_per_ns("Transient analysis time = 36.0\n", 0)
+
+
 def test_saved_keeps_probes_and_source_currents():
     assert lane.saved(["v(xlane.dat)", "i(vtx)", "v(w0)"]) == ".save v(xlane.dat) vtx#branch v(w0)"
 

@@ -61,3 +61,32 @@ def test_run_fails_on_a_bad_deck(tmp_path):
                       ".endc", ".end"])
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(deck, tmp_path, "bad")
+
+
+# TRANSIENT CPU TIME
+
+RUSAGE = "Total analysis time (seconds) = 40.5\nTransient analysis time = 36.25\n"
+
+
+def test_transient_seconds_reads_the_transient_line():
+    assert ngspice.transient_seconds(CLEAN + RUSAGE) == pytest.approx(36.25)
+
+
+@pytest.mark.parametrize("output", [
+    CLEAN,
+    CLEAN + "Total analysis time (seconds) = 40.5\n",
+    CLEAN + RUSAGE + RUSAGE,
+    CLEAN + "Transient analysis time = fast\n",
+    CLEAN + "Transient analysis time = nan\n",
+    CLEAN + "Transient analysis time = 0\n",
+])
+def test_transient_seconds_fails_without_one_good_line(output):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.transient_seconds(output)
+
+
+def test_transient_seconds_of_a_real_run(tmp_path):
+    deck = "\n".join(["rc", "v1 in 0 pulse(0 1 0 10p 10p 1n 2n)", "r1 in out 1k", "c1 out 0 1p",
+                      ".control", "tran 1p 20n", "rusage trantime", ".endc", ".end"])
+    assert 0 < ngspice.transient_seconds(ngspice.run(deck, tmp_path, "rc")) < 60
+
