@@ -24,13 +24,11 @@ TAIL = 24e-9              # run on past the last word, longer than the lane's la
 PREAMBLE = (1, 0, 1, 0, 1, 0, 1, 0)  # sets both receive latches before the PRBS
 SOURCE_OHMS = 200         # bench clock and data source impedance
 EDGE = 40e-12             # bench source edges, 0 to 100%
-FIRST_RISE = 0.52e-9      # bench clock, mid-point of its first rising edge
-CLOCK_GAIN = 8.0          # the bench clock's peak slope is that of a 40 ps ramp
 CODE_BITS = 6
 STEP = 5e-12              # output grid of waveforms for the measurements
 MAX_STEP = 20e-12         # a 2 ps ceiling costs four times the run time and moves crossings by under 4 ps
 RAMP = 1e-9               # supplies of the transient decks rise from zero
-SOLVER = ".option klu trtol=10"  # against the default 7, 8% fewer iterations and crossings within 3.5 ps
+SOLVER = ".option klu trtol=10"  # against the default 7, 8% fewer iterations, crossings within 3.5 ps
 
 
 def code_bits(code):
@@ -97,9 +95,10 @@ def logic_source(name, node, start_level, changes):
     Every corner of a PWL voltage source is a breakpoint, after which the step starts again
     ten times smaller, and the lane's words and aggressors put about six corners in each
     nanosecond. A behavioural source sets no breakpoints, so the step control follows its
-    edges alone. That serves the data, but the bench clock's edges set every crossing of the
-    lane, and a PWL clock without breakpoints moved crossings by up to 7 ps, so the clock has
-    no corner at all (bench_clock).
+    edges alone. The bench clock stays a PWL source, because its edges set every crossing of
+    the lane. Followed by the step control alone, a PWL clock moved crossings by up to 7 ps,
+    and a smooth clock without breakpoints lost 3 mV of the received pulse against a run
+    with a 4 ps step ceiling, where the PWL clock loses 0.7 mV.
     pwl() goes on along its last segment, so a flat point at one second ends it."""
     points = pwl_logic(start_level, changes).split()
     points += ["1", points[-1]]
@@ -126,16 +125,15 @@ def source_input(name, node, start_level, changes):
     ])
 
 
-def bench_clock():
-    """The 1 GHz bench clock through its source impedance, first rising through vdd/2 at FIRST_RISE.
-
-    The tanh of a sine has edges as steep as 40 ps ramps and no corner, so the step
-    control follows each edge without a breakpoint there. It stays at zero up to the
-    trough before its first rise."""
-    start = FIRST_RISE - 0.25e-9
+def bench_clock(stop):
+    changes = []
+    time = 0.5e-9
+    while time < stop:
+        changes.append((time, 1))
+        changes.append((time + 0.5e-9, 0))
+        time += 1e-9
     return "\n".join([
-        f"Bck ck_src 0 V={{vdd}}/2*(1+tanh({CLOCK_GAIN}*sin(2*pi*1e9*(time-{FIRST_RISE:.4e}))))"
-        f"*(time>{start:.4e})",
+        f"Vck ck_src 0 PWL({pwl_logic(0, changes)})",
         f"Rck ck_src ck {SOURCE_OHMS}",
         "Cck ck 0 5f",
     ])
@@ -193,7 +191,7 @@ def lane_instance():
 
 def tx_phase_deck(header, cells, stop=24e-9):
     """The transmitter alone after reset, to find the phase of its 250 MHz clock."""
-    lines = ["akesil transmit phase", preamble(header, cells), supplies(ramp=True), bench_clock(),
+    lines = ["akesil transmit phase", preamble(header, cells), supplies(ramp=True), bench_clock(stop),
              reset_source("rst", "rst", RESET_END), static_source("en0", "en_off", 0)]
     for index in range(8):
         lines.append(static_source(f"p{index}", f"p{index}", 0))
@@ -231,7 +229,7 @@ def word_changes(bits, first_edge, launch):
 
 
 def lane_deck(header, cells, codes, bits, first_edge, launch, stop, probes):
-    lines = ["akesil lane", preamble(header, cells), supplies(ramp=True), bench_clock(),
+    lines = ["akesil lane", preamble(header, cells), supplies(ramp=True), bench_clock(stop),
              reset_source("rst", "rst", RESET_END), reset_source("rstrx", "rst_rx", RESET_END),
              control_ramp("enc", "en_clk", CLOCK_ON), control_ramp("end", "en_data", DATA_ON),
              static_source("hyst", "hyst_en", 1),

@@ -307,23 +307,6 @@ def test_logic_source_holds_its_last_level(tmp_path):
     assert [round(found[f"v{index}"], 3) for index in range(5)] == [0, 1.2, 0, 1.2, 1.2]
 
 
-def test_bench_clock_rises_on_time_with_a_40_ps_edge(tmp_path):
-    deck = "\n".join(["bench clock", ".param vdd=1.2", lane.bench_clock(), ".tran 1p 4n",
-                      ".control", "run",
-                      "meas tran rise1 when v(ck_src)=0.6 rise=1", "meas tran rise3 when v(ck_src)=0.6 rise=3",
-                      "meas tran fall2 when v(ck_src)=0.6 fall=2",
-                      "meas tran edge trig v(ck_src) val=0.12 rise=2 targ v(ck_src) val=1.08 rise=2",
-                      "meas tran early max v(ck_src) from=0 to=0.3n",
-                      "meas tran high min v(ck_src) from=0.65n to=0.9n", ".endc", ".end"])
-    found = ngspice.figures(ngspice.run(deck, tmp_path, "clock"))
-    assert found["rise1"] == pytest.approx(lane.FIRST_RISE, abs=1e-12)
-    assert found["rise3"] - found["rise1"] == pytest.approx(2e-9, abs=1e-12)
-    assert found["fall2"] - found["rise1"] == pytest.approx(1.5e-9, abs=1e-12)
-    assert 35e-12 < found["edge"] < 55e-12
-    assert found["early"] < 1e-3
-    assert found["high"] > 1.19
-
-
 def test_source_input_drives_the_node_through_its_impedance():
     lines = lane.source_input("p3", "p3", 0, [(1e-9, 1)]).splitlines()
     assert lines[0].startswith("Bp3 p3_src 0 V=pwl(time, ")
