@@ -521,3 +521,29 @@ Drift run at the supply and temperature ends
    end's smallest pulse in the lane is 40.7 mV, below the 52.4 mV at which the tt window begins,
    and it gave 76 errors in 280 bits, although the model detected its replay there. The fix is the
    front end over corners.
+
+Trim step over 4 mV at ss_cold
+   rx_trim_dac's unit was a long-channel device biased at the replica's trip voltage, and in the
+   cold its current rose against the first stage's transconductance (4.45 mV at ss_cold). The unit
+   current now comes from a 0.35 um pmos at the trip voltage of a half-size replica of the first
+   inverter, a length that follows the first stage's transconductance within about 10% at the five
+   corners, mirrored into long-channel units (2.23 to 2.97 mV at ss_cold over ten samples).
+
+Trim stuck at full scale
+   At ff_hot one sample's chain output sat near the rail on one side, so a unit that only sinks
+   from that side never moved the latch and the trim ended at code +31. Each unit now sinks from
+   one trim input and sources the same current into the other (code +2 for that sample).
+
+Push-pull trim DAC slowing the chain
+   Single-finger switches put 25.5 fF on a trim input and cut the chain's pulse gain at tt from
+   3.73 to 3.44. Narrower switches in two fingers bring it to about 11 fF and the gain back to 3.76.
+
+Operating point near the trip at ss_cold
+   About one operating point in a thousand of the offset search near the latch's trip failed every
+   stepping method. The offset session now retries it once from a fresh ngspice with its settings
+   replayed and a higher DC iteration limit; a retry in the same ngspice returned a floating node's
+   value without a warning, and a second failure still stops the bench.
+
+Blanking nodes of the present front end
+   The afe bench reads the blanking as active-high nodes blkp and blkn, and the present cell's
+   blanking nodes are active low, so its afe rows stay unmeasured (pending akesil:spec:afe_*).
