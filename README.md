@@ -39,12 +39,12 @@ third of its peak. rx_afe therefore keeps its state in logic rather than in an a
 | blanking | an accepted detection of one sign blocks the other for the trailing lobe | blanking started by a reset ends 401 ps after its detection (3) |
 | latch | NAND latch set by the positive and reset by the negative detector | |
 | trim | reset from the complement of the positive detection, mirror 1.3:1 | trip 0.3 mV from the thresholds' centre (1) |
-| rx_trim_dac | sign and five binary bits of 0.3u x 1.3u sinks biased from a quarter-size replica of the first inverter | step 2.81 to 3.28 mV over ten mismatch samples (4) |
+| rx_trim_dac | sign and five binary bits, each unit sinking from one trim input and sourcing into the other, biased by a 0.35u pmos at the trip point of a half-size replica of the first inverter | step 2.23 to 3.13 mV over five corners and ten mismatch samples, trimmed offset within 2.77 mV (4) |
 
 1. Design run before the pairs were drawn in fingers, not repeated since.
 2. Slow transient ramp of 0.1 mV/ns in the model's characterisation (`model/characterise.py`), design run with the pairs in fingers.
 3. Design runs with the pairs in fingers. The model fits 425 ps, counted from the end of the detection, at tt.
-4. Offset bench, `signoff sim signoff/akesil.toml offset --corner C` outside CI with the pairs in fingers. Over the five corners the step is 2.23 to 5.39 mV, largest at ss_cold, leaving aside one ff_hot sample whose trim ends at full scale.
+4. Offset bench, `signoff sim signoff/akesil.toml offset --corner C` outside CI, ten samples a corner (design runs, schematic). The step is largest at ff_hot, 2.23 to 2.97 mV at ss_cold, and no sample ends at full scale.
 
 With hyst_en low the receiver compares without hysteresis, which the offset search uses. The
 plan disables hysteresis by switching extra diode loads across a cross-coupled pair. rx_afe
@@ -284,12 +284,15 @@ ss_hot) still gives a figure. No circuit fault moves a row of the model yet, alt
 the specification asks that one of them does, because each of the model's rows is missed or
 has no figure at some corner where it is held (pending row fault_circuit_pulse).
 
-The lane's PRBS transient (173.8 ns) took 1424 s of one core at tt in the CI run of commit
-75c46f2, about 8.2 s a simulated nanosecond against the 4 s that the CPU budget allows, and the whole lane
-bench at tt, with the model's characterisation and training before it, took 32 minutes. Design runs of 36 ns at tt measured 12.95 s/ns with the former settings and 7.09 s/ns with the
-KLU solver, the supplies ramped from zero, behavioural word and aggressor sources and saved
-probes, with crossings within 3.5 ps. Device evaluation is 90% of the time, and rx_delay's
-switched-capacitor cells take 29% of it. Its bit count is the PRBS7 bits sent less the
+The lane bench prints its own cost, the PRBS transient's CPU time over the simulated time
+(lane_cpu_s_per_ns, a benchmark that gates nothing). It was 8.2 s a simulated nanosecond at tt in
+the CI run of commit 75c46f2, against the 4 s that the CPU budget allows. rx_delay's switched loads
+are now one nmos gate capacitor a cell, switched by its source and drain (308 to 164 devices),
+tx_mux2 and clk_div2 hold their nodes with weak unclocked keepers, the word and aggressor inputs
+reach their cells through the source impedance alone, and trtol is 10 (crossings within 3.7 ps on
+a 36 ns design deck). The lane at tt then cost 5.23 s/ns (`signoff sim signoff/akesil.toml lane
+--corner tt`, schematic, design run on a loaded machine outside CI), still above 4 (pending
+lane_cost). Its bit count is the PRBS7 bits sent less the
 latency, so a recovered clock that stops reads as errors. One word of alternating bits goes
 ahead of the PRBS7 to set both receive latches, and is not counted.
 
