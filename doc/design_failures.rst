@@ -547,3 +547,24 @@ Operating point near the trip at ss_cold
 Blanking nodes of the present front end
    The afe bench reads the blanking as active-high nodes blkp and blkn, and the present cell's
    blanking nodes are active low, so its afe rows stay unmeasured (pending akesil:spec:afe_*).
+
+Lane cost and rx_delay's loads
+   A PSP instance costs about 12.6 us an iteration whether it switches or not, so the lane's cost
+   follows its device count, and rx_delay's switched loads were the largest share. A cap_cmim whose
+   bottom plate a pmos switches to vdd drifted toward the off rail between edges (84 ps of pattern
+   delay at ff_cold, no operating point at ss_cold); a cap_cmim behind a transmission gate had no
+   operating point at ss_cold; one behind an nmos pass gate weighed bit 5 at 54 ps a unit against
+   29 ps for bit 4. The kept load is one nmos whose gate is the chain node and whose source and
+   drain are its bit's code line (164 devices against 308). Its first widths put the largest step
+   at ff_hot (31.6 ps), outside the row's corners, because bit 5 gains about 25 ps on the lower
+   bits from ss_cold to ff_hot; the final widths hold it within 28.5 ps at every corner.
+
+Keepers of tx_mux2 and clk_div2
+   Without keepers the serialiser had 58 errors at ss_hot, the dividers leaving reset in the wrong
+   phase, and no operating point at ss_cold. A weak unclocked inverter that the writing gate
+   overdrives replaces each clocked keeper of four devices.
+
+Bench clock without breakpoints
+   A tanh-of-sine bench clock saved 11% of the Newton iterations but lost 3.1 mV of the received
+   pulse against a 4 ps step ceiling, where the PWL clock loses 0.7 mV, because its breakpoints put
+   small steps on every transmitted transition. The PWL clock was kept.

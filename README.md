@@ -19,7 +19,7 @@ Akesil is a 2 Gb/s inductive die-to-die link IP on IHP SG13G2 1.2 V CMOS. A data
 | tx_driver | tapered predriver, H-bridge, series rppd, 2 pF in series as 4 pF cap_cmim at each coil end, enable | d en coilp coiln vdd vss |
 | rx_afe | termination, self-biased inverter gain stages, pulse detectors, blanking and NRZ latch, hysteresis enable; drawn in `layout/rx_afe.py` | inp inn itrimp itrimn hyst_en out outb vdd vss |
 | rx_trim_dac | sign and 5-bit magnitude current DAC into the first stage | code5..code0 itrimp itrimn vdd vss |
-| rx_delay | inverter chain with switched MOS-capacitor loads, 6-bit code | in code5..code0 out outb vdd vss |
+| rx_delay | inverter chain with gate-capacitor loads switched by their code lines, 6-bit code | in code5..code0 out outb vdd vss |
 | rx_flop | sense-amplifier retiming flop | d ck q qb vdd vss |
 | rx_dff | deserialiser flop, true single-phase clock | d ck q vdd vss |
 
@@ -290,9 +290,9 @@ the CI run of commit 75c46f2, against the 4 s that the CPU budget allows. rx_del
 are now one nmos gate capacitor a cell, switched by its source and drain (308 to 164 devices),
 tx_mux2 and clk_div2 hold their nodes with weak unclocked keepers, the word and aggressor inputs
 reach their cells through the source impedance alone, and trtol is 10 (crossings within 3.7 ps on
-a 36 ns design deck). The lane at tt then cost 5.23 s/ns (`signoff sim signoff/akesil.toml lane
---corner tt`, schematic, design run on a loaded machine outside CI), still above 4 (pending
-lane_cost). Its bit count is the PRBS7 bits sent less the
+a 36 ns design deck). The lane at tt then cost 5.23 s/ns, 908.6 CPU s for 173.8 ns, with 0 errors in 280 bits,
+0.400 / 0.291 UI and 13.41 pJ/bit (`signoff sim signoff/akesil.toml lane --corner tt`, schematic,
+design run on a loaded machine outside CI), still above 4 (pending lane_cost). Its bit count is the PRBS7 bits sent less the
 latency, so a recovered clock that stops reads as errors. One word of alternating bits goes
 ahead of the PRBS7 to set both receive latches, and is not counted.
 
