@@ -65,8 +65,16 @@ Results
 -------
 
 Every figure below is from the schematic, from one run of ``python3 -m akesil.crossed`` (every
-bench at every crossing). The bit counts are those of the benches (128 bits for ser, 184 for
-dff_chain), so a zero proves no error rate.
+bench at every crossing) with the cells as at commit 6514548. The bit counts are those of the
+benches (128 bits for ser, 184 for dff_chain), so a zero proves no error rate.
+
+rx_delay (one gate-capacitor load a cell), tx_mux2 and clk_div2 (unclocked keepers),
+rx_trim_dac (push-pull units) and rx_afe (pairs drawn in fingers) have changed since, and the
+crossings have not been run again with them. At the locked corners the present cells give a
+delay step of at most 27.5 ps (ss_hot), a delay range of at least 1083 ps (ff_cold) and a
+narrowest serialised bit of 479.5 ps (ss_hot) in the CI run of commit 7598902 (schematic),
+against 25.9 ps (ss_cold), 1094 ps and 479.6 ps with the former cells in the CI run of commit
+332abb0.
 
 =================  ===========  ===========  ================  ==========  ======================================================  =================
 Block              Bench        Crossing     Figure            Value       Row at the nearest locked corner                        Result
@@ -193,8 +201,8 @@ centre) at 2.87 mA. The failures add two cases to the locked corners' own:
 - At ff_hot_wcs the trim does not work: a higher code moves the trip point by -0.16 mV, the
   search ends at full scale with the sign unchanged, and every run of the sense bench gives
   127 errors. At ff_hot of the locked corners a design run with the trim at code 0 recovered
-  32.5 to 70.3 mV, but the sense bench at its trimmed code recovers nothing there (CI run of
-  commit 75c46f2).
+  32.5 to 70.3 mV, but in the CI run of commit 7598902 the sense bench there, whose trim also
+  ends at code 0, gives the inverted data at every level from 31.4 to 74.5 mV.
 
 At ff_cold_wcs the output is the inverted data one bit late from 52.5 mV up, as at ff_cold.
 Every failing case is a row of ``signoff/pending`` under the receiver front end

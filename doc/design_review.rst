@@ -24,9 +24,10 @@ Findings of the first review
        most 100 fF across the receive input.
      - ``test_received_pulse_within_20_percent_of_lane`` in ``tests/test_link_budget.py`` holds
        the leading lobe of ``budget/link_budget.py`` (50.1 mV at tt, model) within 20% of the
-       lane's 49.3 mV (CI run of commit 75c46f2, schematic). The lane prints the lobe as
-       received_pulse, a stretch row with no limit, and model_pulse holds the model against it
-       (1.02 at tt, open in ``signoff/pending`` at the other corners, where the lane does not
+       49.3 mV of an earlier lane run that the test carries; the lane bench of the CI run of
+       commit 7598902 gave 48.4 mV (schematic). The lane prints the lobe as received_pulse, a
+       stretch row with no limit, and model_pulse holds the model against it (1.04 at tt in the
+       same run, open in ``signoff/pending`` at the other corners, where the lane does not
        run). The txdrv bench prints ``rx_pulse_mv`` and ``rx_trail_mv`` at tt, ss_hot, ss_cold
        and ff_hot, but no row holds them.
    * - 2. The latch threshold sits inside the trailing lobe plus offset, so a run of ones reads as zeros.
@@ -35,8 +36,8 @@ Findings of the first review
      - The lane at tt (errors), the sense bench (the 40 mV pulse at ss_hot and ss_cold, the
        smallest and largest recovered leading lobe) and the offset bench (trimmed offset over ten
        mismatch samples at every corner), both in the sign-off. offset_trimmed is met at every
-       corner in the CI run of commit ff6a2a6, and the sense bench's rows are open in
-       ``signoff/pending`` (sensitivity, sensitivity_smallest, sensitivity_largest). Recorded
+       corner in the CI run of commit 7598902 (worst 2.77 mV), and the sense bench's rows are
+       open in ``signoff/pending`` (sensitivity, sensitivity_smallest, sensitivity_largest). Recorded
        lane runs at tt with the data lane's trim one step off the trained code fail in both
        directions (115 errors in 277 bits at +1, the preamble lost at -1), so the front end's
        window at tt is narrower than one trim step, open in ``signoff/pending``
@@ -49,7 +50,7 @@ Findings of the first review
      - A series rppd resistor sets the loop resistance, the bridge adds at most 20 ohm at tt and
        the predriver gives edges of at most 50 ps at the slow corner.
      - coil_current at ss_hot and ss_cold (15.49 and 16.85 mA) and driver_static at ff_hot
-       (4.43 uA) of the txdrv bench in the sign-off (schematic, CI run of commit 75c46f2). The
+       (4.43 uA) of the txdrv bench in the sign-off (schematic, CI run of commit 7598902). The
        sign-off runs txdrv at tt, ss_hot, ss_cold and ff_hot, never at ff_cold, where only a
        design run exists. The bench prints the loop damping and the open-circuit pulse, but no
        row holds them and the datasheet does not give them. ``budget/link_budget.py`` prints the
@@ -69,20 +70,23 @@ Findings of the first review
      - blocks at ss
      - Every tx_mux2 retimes both inputs on its own clock, the late one through a latch.
      - The serialiser bench ``ser`` (bit order and narrowest bit at the driver input) at tt,
-       ss_hot, ss_cold and ff_cold in the sign-off: no errors, narrowest bit 479.6 ps at ss_hot
-       (CI run of commit 75c46f2, schematic).
+       ss_hot, ss_cold and ff_cold in the sign-off: no errors, narrowest bit 479.5 ps at ss_hot
+       (CI run of commit 7598902, schematic).
    * - 7. A kit flop samples about 100 ps before its edge.
      - blocks retime_hold
      - rx_flop is a sense-amplifier flop with its window within +-25 ps of its edge.
-     - The ``flop_window`` bench at tt, ss_hot and ss_cold in CI. The model's window offset is
-       characterised by model/characterise.py at each corner (-4.9 ps at tt).
+     - The ``flop_window`` bench at tt, ss_hot and ss_cold in CI (centre -4.8, -7.6 and -5.3 ps,
+       CI run of commit 7598902, schematic). The model's window offset is characterised by
+       model/characterise.py at each corner (-4.9 ps at tt).
    * - 8. A 5-bit delay could not give both step and range.
      - degrades margin at ff
      - 6-bit code, step at most 30 ps at ss, range at least 2 UI at ff.
      - The ``delay`` bench (code 0, each single bit and code 63, about 1.5 CPU minutes a corner)
        and the project rows delay_step (at most 30 ps at ss_hot and ss_cold) and delay_range (at
-       least 1000 ps at ff_hot and ff_cold) in the sign-off. The step is predicted from the bit
-       weights; a 64-code run at ss_cold, made once, found 27.8 ps against 26.0 ps predicted. The
+       least 1000 ps at ff_hot and ff_cold) in the sign-off: 27.5 ps at ss_hot and 1083 ps at
+       ff_cold in the CI run of commit 7598902 (schematic). The step is predicted from the bit
+       weights; a 64-code run at ss_cold, made once on the former rx_delay, before its loads
+       became one gate capacitor a cell, found 27.8 ps against 26.0 ps predicted. The
        logic bench case with the eye centre near the end of the code range, where a clean run
        that reaches code 63 is passed over for the longest run bounded by closures.
    * - 9. A lane that never toggles trains as clean.
@@ -111,10 +115,11 @@ Cases of the second reading
        trained to the eye nearest zero delay difference. The residual drift is that of half a UI
        of delay instead of 1.5 UI.
      - The lane netlist carries the data-path delay cell, and the lane runs with the clock code
-       that delay_search found on the model at the same corner. The drift run (train at one end of
-       supply and temperature, sample at the other) is not built, because the model cannot be
-       characterised at the slow corners with the present receiver front end, and is open in
-       ``signoff/pending`` (drift_run).
+       that delay_search found on the model at the same corner. The drift bench
+       (``akesil/drift.py``, row drift_errors at ss_hot) trains at one end of supply and
+       temperature and runs the lane at the other, but at ss it stops in characterisation,
+       because the present receiver front end detects none of its replayed pulses (CI run of
+       commit 7598902). It is open in ``signoff/pending`` (akesil:spec:drift_errors).
    * - 2. A closure narrower than a delay step can fall between codes, so the longest clean run
        merges two eyes and its centre lands on a transition.
      - training reports done with no margin
@@ -130,12 +135,11 @@ Cases of the second reading
      - The trim step is at most 4 mV input-referred at the lowest-gain corner, and the offset
        search of the benches keeps offset_cal's rule.
      - The offset bench finds its code by offset_cal's rule over ten mismatch samples at every
-       corner and prints the step (2.0 to 4.5 mV over the corners in the CI run of commit
-       75c46f2, and 2.23 to 5.39 mV with the pairs in fingers in ``signoff sim`` runs outside CI,
-       schematic). The step exceeds 4 mV at ss_cold, open in ``signoff/pending`` (trim_ff). With
+       corner and prints the step: 2.23 to 3.13 mV over the corners with the present trim DAC,
+       and trim_step is met with 2.73 mV at ss_cold (CI run of commit 7598902, schematic). With
        an operating point the last decision between the two neighbouring codes always keeps the
-       search's code, so the trim ends within one step, not half, open in ``signoff/pending``
-       (trim_half_step).
+       search's code, so the trim ends within one step, not half: trim_half_step is 0.742 steps
+       at tt in the same run, open in ``signoff/pending`` (akesil:spec:trim_half_step).
 
 Findings of the review of the revised receiver plan
 ---------------------------------------------------
@@ -171,7 +175,7 @@ Findings of the review of the revised receiver plan
      - The lane's bit count is the bits sent less the latency, so a stopped clock reads as errors
        (``test_stopped_recovered_clock_reads_as_errors`` in ``tests/test_lane.py``). The lane at
        ss_hot and ss_cold and the blanking at every corner are open in ``signoff/pending``
-       (prbs7_corners, blanking_time).
+       (prbs7_corners, akesil:spec:afe_*).
    * - 12. Trained at one end of supply and temperature, the clock edge moves about 88 ps at the
        other, because half a UI of its delay cells is not matched by the data chain, and 0.3 UI
        of margin falls to 0.12 UI. The trim drifts the same way when the step does not follow
@@ -179,10 +183,14 @@ Findings of the review of the revised receiver plan
      - degrades margin
      - A drift run trains at one end and runs PRBS7 at the other, and prints the margin that is
        left. The timing budget carries up to 90 ps of drift. The trim DAC is biased from a
-       quarter-size replica of the first inverter, so its step follows gm1. Locking the half-UI
-       delay to the recovered clock's period is beyond the specification.
-     - The drift run of the lane is not built and is open in ``signoff/pending`` (drift_run). The
-       offset bench's drift case (``make offset_drift``, outside CI, schematic, at commit 6514548
+       0.35u pmos at the trip point of a half-size replica of the first inverter, so its step
+       follows gm1. Locking the half-UI delay to the recovered clock's period is beyond the
+       specification.
+     - The drift bench runs the lane trained at one end and run at the other (row drift_errors
+       at ss_hot), but at ss it stops in characterisation (CI run of commit 7598902), and at tt
+       process the lane trained at 1.14 V and 125 C gave 135 errors in 271 bits at 1.26 V and
+       -40 C (design run), open in ``signoff/pending`` (akesil:spec:drift_errors). The offset
+       bench's drift case (``make offset_drift``, outside CI, schematic, at commit 6514548
        before the pairs were drawn in fingers) trimmed at 1.26 V and -40 C to -1.60 mV and read
        +1.76 mV at 1.14 V and 125 C with the same code.
    * - 13. The CPU budget covered one configuration.
@@ -190,8 +198,8 @@ Findings of the review of the revised receiver plan
      - The deserialiser's sixteen kit flops are replaced by rx_dff, the lane takes its codes from
        training on the model instead of searches of its own, its decks power up from zero so
        that KLU solves them, and its word sources set no breakpoints.
-     - The lane's CPU seconds a nanosecond in the README, with the run that made it (about 8 s/ns,
-       pending against 4).
+     - The lane's CPU seconds a nanosecond, printed by the lane bench (5.38 s/ns at tt in the CI
+       run of commit 7598902, pending against 4).
    * - 14. The energy allotment added to more than 15 pJ/bit.
      - blocks the energy row
      - The bridge is cut to its 20 ohm allowance and the predriver taper with it, and the series
@@ -243,7 +251,7 @@ each is given below as open.
      - Blanking of 280 to 420 ps after the detection ends, at every corner.
      - afe_blank_set and afe_blank_reset at every corner, and the lane at ss_hot and ss_cold,
        where a stopped clock reads as errors (``tests/test_lane.py``). Open in
-       ``signoff/pending`` (blanking_time, prbs7_corners).
+       ``signoff/pending`` (akesil:spec:afe_*, prbs7_corners).
    * - 17. A constant-gm reference holds transconductance, not current. A blanking delay
        C dV / I of 350 ps at 25 C becomes 443 ps at -40 C and 268 ps at 125 C in weak inversion,
        and 497 and 236 ps in strong inversion. At 497 ps the clock lane at ss_cold stops, and at
@@ -255,7 +263,7 @@ each is given below as open.
        The thresholds are ratios that track the chain's gain, and the constant-gm reference sets
        the stages' speed only.
      - afe_blank_set, afe_blank_reset, afe_threshold_pos and afe_threshold_neg at ss_hot,
-       ss_cold, ff_hot and ff_cold, as at tt. Open in ``signoff/pending`` (blanking_time,
+       ss_cold, ff_hot and ff_cold, as at tt. Open in ``signoff/pending`` (akesil:spec:afe_*,
        receiver_corners).
    * - 18. Behind a coupling capacitor neither the trim current at the first stage's output nor a
        DC voltage at the coil reaches the detector. offset_cal then ends at full scale with the
@@ -266,9 +274,9 @@ each is given below as open.
        coupling capacitor takes the trim current on its own side of it, and its offset is
        measured with pulses, as half the difference of the two input-referred thresholds.
      - The offset bench with ten samples at every corner: offset_trimmed (met at every corner by
-       the present DC-coupled front end, CI run of commit ff6a2a6), trim_step (at most 4 mV at
-       ss_cold) and trim_half_step (the trim within half a step), both open in
-       ``signoff/pending`` (trim_ff, trim_half_step). The logic bench's trim cases run on the model's committed tt
+       the present DC-coupled front end, worst 2.77 mV), trim_step (met, 2.73 mV at ss_cold) and
+       trim_half_step (the trim within half a step, 0.742 steps at tt, open in
+       ``signoff/pending``), all in the CI run of commit 7598902 (schematic). The logic bench's trim cases run on the model's committed tt
        parameter set (``tests/cases/model_params_tt.svh``), which must be refitted whenever the
        front end changes.
    * - 19. The first revision's current-limited rail (ideal 100 uA reference, 2.1 to 2.6 GHz)
@@ -292,11 +300,13 @@ each is given below as open.
        end of each detection, each fitted at the corner (``model/afe_model.sv``,
        ``model/characterise.py``). Its pole has unity gain and its thresholds are input-referred,
        so the pulse gain has no parameter of its own; a detection charge (overdrive integrated
-       past the threshold) stands for the detector's need of overdrive. The committed tt set fits
-       a 240 ps pole, 308 mV ps and 335 ps of blanking.
-     - model_pulse and model_margin at every corner: 1.02 and 1.65 at tt (``signoff sim``
-       outside CI, with the detection charge), with model_margin missed and no figure at the other
-       corners. Open in ``signoff/pending`` (akesil:spec:model_pulse, akesil:spec:model_margin).
+       past the threshold) stands for the detector's need of overdrive. The model now also has a
+       blanking of each sign, a detection hold and a delay for each output edge, and the
+       committed tt set fits a 275 ps pole, 129.7 mV ps, and 408 ps of blanking after a set and
+       460 ps after a reset.
+     - model_pulse and model_margin at every corner: 1.04 and 0.988 at tt, both met there (lane
+       bench, CI run of commit 7598902), with no figure at the other corners. Open in
+       ``signoff/pending`` (akesil:spec:model_pulse, akesil:spec:model_margin).
 
 Drawn receiver front end against its schematic
 ----------------------------------------------
@@ -336,6 +346,9 @@ given with its cause.
      - -1.05, -21.68, -0.35 mV
      - -1.05, -21.76, -0.43 mV
      - within 0.08 mV
+
+In the CI run of commit 7598902, with the present trim DAC, the trimmed offset at tt lay within
+-1.76 to 1.91 mV on the schematic and -1.68 to 1.84 mV on the extraction (10 samples each).
 
 The finger split itself moved the schematic: the chain's output common mode fell from 0.679 to
 0.611 V (now the replica's, as intended), the front end's current from 1.53 to 1.21 mA, and the

@@ -35,25 +35,26 @@ third of its peak. rx_afe therefore keeps its state in logic rather than in an a
 |---|---|---|
 | termination | 2 x 100 ohm rppd to a replica of the gain inverters | input common mode at their trip point |
 | gain | two pairs of a transconductance inverter (4u/8u) into an inverter with a 2.4 kohm rppd feedback resistor | gain 10 at 3 GHz (1) |
-| detectors | one mirror-loaded comparator for each sign, mirror 0.61:1 | thresholds +4.83 / -4.84 mV input-referred (2) |
+| detectors | one mirror-loaded comparator for each sign, mirror 0.61:1 | thresholds +4.46 / -4.47 mV input-referred (2) |
 | blanking | an accepted detection of one sign blocks the other for the trailing lobe | blanking started by a reset ends 401 ps after its detection (3) |
 | latch | NAND latch set by the positive and reset by the negative detector | |
-| trim | reset from the complement of the positive detection, mirror 1.3:1 | trip 0.3 mV from the thresholds' centre (1) |
+| trim | reset from the complement of the positive detection, mirror 1.3:1 | trip 1.1 mV below the thresholds' centre (2) |
 | rx_trim_dac | sign and five binary bits, each unit sinking from one trim input and sourcing into the other, biased by a 0.35u pmos at the trip point of a half-size replica of the first inverter | step 2.23 to 3.13 mV over five corners and ten mismatch samples, trimmed offset within 2.77 mV (4) |
 
 1. Design run before the pairs were drawn in fingers, not repeated since.
-2. Slow transient ramp of 0.1 mV/ns in the model's characterisation (`model/characterise.py`), design run with the pairs in fingers.
-3. Design runs with the pairs in fingers. The model fits 425 ps, counted from the end of the detection, at tt.
-4. Offset bench, `signoff sim signoff/akesil.toml offset --corner C` outside CI, ten samples a corner (design runs, schematic). The step is largest at ff_hot, 2.23 to 2.97 mV at ss_cold, and no sample ends at full scale.
+2. The model's characterisation at code 0 (`model/characterise.py`: a slow ramp of 0.1 mV/ns with hysteresis on, a DC sweep in 0.25 mV steps with it off) in the model bench of the CI run of commit 7598902, schematic. The committed parameter set holds the same fit.
+3. Design runs with the pairs in fingers. The committed parameter set fits 460 ps after a reset and 408 ps after a set, counted from the end of the detection, at tt.
+4. Offset bench of the CI run of commit 7598902 (`signoff sim signoff/akesil.toml offset --corner C`), ten samples a corner, schematic. The step is largest at ff_hot, 2.23 to 2.97 mV at ss_cold, and no sample ends at full scale.
 
 With hyst_en low the receiver compares without hysteresis, which the offset search uses. The
 plan disables hysteresis by switching extra diode loads across a cross-coupled pair. rx_afe
 has no cross-coupled analog pair, so it changes the detectors' mirror ratio and the reset
 source instead.
 
-The front end works at tt only. A design run recovered 32.5 to 70.3 mV at ff_hot with the
-trim at code 0, but the sense bench, at the code that its trim search finds there, recovers
-nothing at ff_hot. A self-biased inverter is in weak inversion at ss_cold (19 uA for a 4u/8u
+The front end works at tt only. A design run on the cells of commit 6514548 recovered 32.5 to
+70.3 mV at ff_hot with the trim at code 0, but in the CI run of commit 7598902 the sense bench at
+ff_hot, whose trim search also ends at code 0, returns the inverted data at every level from
+31.4 to 74.5 mV. A self-biased inverter is in weak inversion at ss_cold (19 uA for a 4u/8u
 inverter against 101 uA at tt, DC design runs, schematic), so the chain's pulse gain falls below
 one there, and at ff_cold the slow tail after each pulse fires both detectors.
 
@@ -62,12 +63,13 @@ thresholds of 13 to 23 mV input-referred that track the chain's gain, blanking o
 from an RC) is held by the afe bench (`python3 -m akesil.afe`), which prints the chain's pulse
 gain, its dominant and second pole from an ac fit, both thresholds from a slow ramp, the blanking
 after a detection of each sign and the supply current, all at the trimmed code. It probes the
-internal nodes `ca`, `cb`, `detp`, `detn`, `blkp` and `blkn`, which the present cell does not
-name, so its rows read as not measured in the sign-off. On a copy of the present cell with those
-names (design runs of `python3 -m akesil.afe` with `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` set to the
-corner's header and the copy, schematic) it gave a complex pole pair of 43 ps at tt and 60 ps at ss_cold,
-thresholds of +-4.46 mV at tt and none within +-60 mV at ss_cold, a pulse gain of 3.73 at tt
-and 0.117 at ss_cold, and blanking of 278 and 312 ps at tt.
+internal nodes `ca`, `cb`, `detp`, `detn`, `blkp` and `blkn`. The present cell names the first
+four, but its blanking nodes (`bs` and `br`) are active low, so the bench stops at every corner
+and its rows read as not measured (CI run of commit 7598902). Through a copy of the bench that
+reads vdd less v(bs) and v(br) (design runs, schematic, with the present trim DAC) it gave a
+complex pole pair of 40.4 ps at tt and 57.2 ps at ss_cold, thresholds of +-4.46 mV at tt and none
+within +-60 mV at ss_cold, a pulse gain of 3.76 at tt and 0.118 at ss_cold, and blanking of 245
+and 280 ps at tt.
 
 Three redesigns and a fourth detector for that window were built as design runs and none is
 adopted, because none recovers the lane's data (`doc/design_failures.rst`, with the netlists and scripts in
@@ -98,13 +100,13 @@ the rows and carry the supplies, and every port is labelled in the top cell. The
 schematic.
 
 `signoff run signoff/rx_afe.toml`, a configuration of kind analog that holds rx_afe alone,
-ended SIGNOFF PASS in the CI run of commit ff6a2a6: zero DRC errors in the kit's KLayout deck,
-an LVS match, and the offset bench on the extraction with the schematic trim DAC as its fixture
-(worst trimmed offset -4.26 mV at ss_cold of 10 samples at tt, ss_cold and ff_hot, in a run on
-the working tree before CI). Note that this configuration holds the offset row only. No data,
+ended SIGNOFF PASS in the CI run of commit 7598902: zero DRC errors in the kit's KLayout deck,
+an LVS match of 83 devices and 9 ports, and the offset bench on the extraction with the schematic
+trim DAC as its fixture (trimmed offset -2.85 to 2.93 mV over 10 samples at each of tt, ss_cold
+and ff_hot, the worst at ff_hot). Note that this configuration holds the offset row only. No data,
 sensitivity or timing row is judged on the extraction, and the extraction does not carry data
 (below). The block is 47.2 x 60.9 um (2872 um2) with 227 fF of extracted wiring. The layout
-fault (the last gain stage's pmos drawn at half width) fails its LVS.
+fault (the last gain stage's pmos drawn at half width) fails its LVS in the same run.
 
 The drawn block is not yet back in the models configuration, which still simulates the
 schematic of rx_afe. On its extraction the sense bench at tt recovers no leading lobe
@@ -178,27 +180,31 @@ is accepted once its overdrive past the threshold, integrated from the crossing,
 charge, and a detection that blanking holds back is still taken if blanking ends within the hold.
 Each sign's blanking lets a set that follows a reset come out later, as the transistors do, and
 the clock lane's train of opposite pulses a bit apart then gives the duty-cycle error of the
-transistor clock lane (at tt: 295 ps pole, 168 mV ps, 420 ps of blanking after a set and 480 ps
-after a reset, 50 ps hold, 339 and 337 ps for rising and falling edges; the replay misses 2.0 of
-38 edges, and the train's rising edges come 61.0 ps after its falling ones on the model against
-58.9 ps on transistors; model fitted on the schematic by `python3 model/characterise.py --corner
-tt`, the committed parameter set). Each fit is a module beside the model it fits (`model/fit_*.py`).
-The delay cell's model carries its 9.3 ps rising-against-falling difference and ckrb's lead over
-ckr, and each retiming flop is judged on its own clock. A detection accepted where blanking ends
-keeps the slope of that crossing, so the error-rate estimate includes the clock lane's jitter
-(0.0513 mV/ps, 5.21 ps rms at tt, `signoff sim signoff/akesil.toml model --corner tt`, model,
-design run outside CI).
+transistor clock lane. The committed parameter set (`tests/cases/model_params_tt.svh`, fitted
+on the schematic at tt by `python3 model/characterise.py --corner tt --out
+tests/cases/model_params_tt.svh` on the cells of commit 7598902) holds a 275 ps pole, 129.7 mV ps,
+408 ps of blanking after a set and 460 ps after a reset, a 50 ps hold, and 350.8 and 351.7 ps for
+rising and falling edges. The model bench of the CI run of commit 7598902 fitted the same values
+at tt; its fit leaves a mismatch of 2.1 of the replay's 40 edges, and the train's rising edges
+come 50.3 ps after its falling ones on the model against 49.5 ps on transistors (its
+`model_params.json`). Each fit is a module beside the model it fits (`model/fit_*.py`).
+The delay cell's model carries its 9.9 ps rising-against-falling difference and ckrb's lead over
+ckr, and each retiming flop is judged on its own clock. A detection that blanking holds
+back keeps the slope at the end of the detection that started the blanking, so the error-rate
+estimate includes the clock lane's jitter (5.00 ps rms at tt, model bench of the CI run of commit
+7598902, model).
 The model bench (`python3 -m akesil.model`) runs the real RTL around the model in Icarus
 through bring-up and a PRBS run, and the lane bench then runs the transistor lane at the codes
 that training found. `doc/training_trace.png` and `doc/model_eye.png` show the training and the
-data eye on the model at tt (`python3 -m akesil.plots --out doc`, committed parameter set
-`tests/cases/model_params_tt.svh`).
+data eye on the model at tt (`python3 -m akesil.plots --out doc`). They were drawn from an
+earlier parameter set (a 295 ps pole, 420 and 480 ps of blanking) and are not redrawn yet from
+the committed one.
 
 The flow (`flow/`, `python3 -m akesil.flow`) takes tx_top and rx_top through the kit's stock
 OpenROAD flow from `rtl/`, synthesis reading the SystemVerilog with read_slang, each top with
 its own SDC, timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
 with a 5% derate, and holds setup and hold slack at both. tx_top comes to 181 cells (4,119 um2),
-rx_top to 2,540 cells (44,041 um2) (`python3 -m akesil.flow`, design run).
+rx_top to 2,540 cells (44,041 um2) (flow bench of the CI run of commit 7598902).
 The flow's `make lvs` fails as installed and is not run.
 
 ## Results
@@ -208,10 +214,14 @@ receiver front end works at tt only, so the lane rows at the other corners are o
 `signoff/pending`, each with its best figure and reason, and the datasheet lists them too. The
 table below holds every row of both sign-off configurations at every corner, as the reports of
 one sign-off run give them. `make datasheet RUN="CI run of commit X"` writes it again, with the
-datasheet, from the reports in `build/signoff`.
+datasheet, from the reports in `build/signoff`. A row that has no value at one of its corners
+has none at any corner in the report, so model_pulse, model_margin and the other lane rows read
+"no value" at tt as well. In the same CI run the lane bench at tt printed a model pulse of 1.04
+and a model margin of 0.988 times the transistors' (model and schematic), both within their
+limits of 0.8 to 1.2.
 
 <!-- results: generated by python3 -m akesil.datasheet, do not edit -->
-Generated by `python3 -m akesil.datasheet --run "CI run of commit 332abb0" --report /tmp/ci/main/build/signoff` from the sign-off reports of the CI run of commit 332abb0 (SIGNOFF OPEN for akesil, SIGNOFF PASS for rx_afe).
+Generated by `python3 -m akesil.datasheet --run "CI run of commit 7598902" --report /tmp/ci/main/build/signoff` from the sign-off reports of the CI run of commit 7598902 (SIGNOFF OPEN for akesil, SIGNOFF PASS for rx_afe).
 
 Each figure is marked by its source: the schematic or the extracted netlist, the real-number model, the channel model or the routed logic. A range gives the least and the greatest value of a mismatch run. "no value" marks a corner at which the row is held but the report gives no value, and a blank marks a corner at which the row is not held. A count after "of" is the number of bits compared. The status is the report's own.
 
@@ -223,12 +233,12 @@ Each figure is marked by its source: the schematic or the extracted netlist, the
 | `prbs7_corners_bits` (bits) | PRBS7 bits compared (transistors) |  | no value | no value | no value | no value | no value | at least 254 | not measured |
 | `retime_setup` (UI) | after training, nearest data transition before the sampling edge (transistors) |  |  | no value | no value |  |  | at least 0.2 | not measured |
 | `retime_hold` (UI) | after training, nearest data transition after the sampling edge (transistors) |  |  | no value | no value |  |  | at least 0.2 | not measured |
-| `energy` (pJ/bit) | energy of the data bit with its whole clock path (transistors) | schematic | 13.36 |  |  |  |  | at most 15 | met on the schematic |
+| `energy` (pJ/bit) | energy of the data bit with its whole clock path (transistors) | schematic | 13.51 |  |  |  |  | at most 15 | met on the schematic |
 | `received_pulse` (mV) | received differential pulse peak at the receiver input (transistors) |  | no value | no value | no value | no value | no value | no limit | not measured (stretch) |
 | `model_pulse` | received pulse peak, model over transistors |  | no value | no value | no value | no value | no value | at least 0.8, at most 1.2 | not measured |
 | `model_margin` | retiming margin, model over transistors |  | no value | no value | no value | no value | no value | at least 0.8, at most 1.2 | not measured |
-| `offset_trimmed` (mV) | input-referred receiver offset after trim, worst of the mismatch run (transistors) | schematic | -2.93 to 2.773 (10 samples) | -2.305 to 1.133 (10 samples) | -4.805 to 2.852 (10 samples) | -1.133 to 6.211 (10 samples) | -2.773 to 3.398 (10 samples) | at least -10, at most 10 | met on the schematic |
-| `offset_untrimmed` (mV) | input-referred receiver offset before trim, mismatch run (transistors) | schematic | -11.37 to 2.773 (10 samples) | -11.45 to 1.133 (10 samples) | -45.35 to 6.68 (10 samples) | -13.48 to 8.242 (10 samples) | -12.3 to 3.398 (10 samples) | no limit | measured on the schematic (stretch) |
+| `offset_trimmed` (mV) | input-referred receiver offset after trim, worst of the mismatch run (transistors) | schematic | -1.758 to 1.914 (10 samples) | -2.305 to 1.133 (10 samples) | -2.461 to 1.133 (10 samples) | -2.383 to 2.773 (10 samples) | -1.914 to 0.5859 (10 samples) | at least -10, at most 10 | met on the schematic |
+| `offset_untrimmed` (mV) | input-referred receiver offset before trim, mismatch run (transistors) | schematic | -11.37 to 2.773 (10 samples) | -11.37 to 1.133 (10 samples) | -45.35 to 6.68 (10 samples) | -13.55 to 8.242 (10 samples) | -12.3 to 3.398 (10 samples) | no limit | measured on the schematic (stretch) |
 | `sensitivity` (bits) | bit errors recovering 40 mV differential pulses at 2 Gb/s, extracted receiver (transistors) | schematic |  | 127 of 127 | 127 of 127 |  |  | at most 0 | missed on the schematic |
 | `sensitivity_bits` (bits) | bits compared in the sensitivity run (transistors) | schematic |  | 127 | 127 |  |  | at least 127 | met on the schematic |
 | `sensitivity_level` (mV) | largest differential input pulse of the sensitivity run | schematic |  | 39.41 | 39.87 |  |  | at most 40 | met on the schematic |
@@ -246,10 +256,10 @@ Each figure is marked by its source: the schematic or the extracted netlist, the
 | `flow_setup` (ns) | worst setup slack of the logic at the slow corner with a 5% derate | routed logic | 0.6521 |  |  |  |  | at least 0 | met |
 | `flow_hold` (ns) | worst hold slack of the logic at the fast corner with a 5% derate | routed logic | 0.1047 |  |  |  |  | at least 0 | met |
 | `serialiser_order` (bits) | bits out of order or wrong at the data driver input (transistors) | schematic | 0 | 0 | 0 |  | 0 | at most 0 | met on the schematic |
-| `serialiser_narrowest` (ps) | narrowest bit at the data driver input (transistors) | schematic | 480.4 | 479.6 | 479.8 |  | 486.2 | at least 400 | met on the schematic |
-| `flop_window_centre` (ps) | centre of the retiming flop's sampling window against its clock edge (transistors) | schematic | -5.01 | -7.764 | -3.78 |  |  | at least -25, at most 25 | met on the schematic |
-| `delay_step` (ps) | largest step between neighbouring delay codes, predicted from the bit weights, worse edge (transistors) | schematic |  | 24.87 | 25.94 |  |  | at most 30 | met on the schematic |
-| `delay_range` (ps) | delay at code 63 less delay at code 0, worse edge (transistors) | schematic |  |  |  | 1,154 | 1,094 | at least 1000 | met on the schematic |
+| `serialiser_narrowest` (ps) | narrowest bit at the data driver input (transistors) | schematic | 480.4 | 479.5 | 479.8 |  | 486.3 | at least 400 | met on the schematic |
+| `flop_window_centre` (ps) | centre of the retiming flop's sampling window against its clock edge (transistors) | schematic | -4.785 | -7.637 | -5.32 |  |  | at least -25, at most 25 | met on the schematic |
+| `delay_step` (ps) | largest step between neighbouring delay codes, predicted from the bit weights, worse edge (transistors) | schematic |  | 27.5 | 26.38 |  |  | at most 30 | met on the schematic |
+| `delay_range` (ps) | delay at code 63 less delay at code 0, worse edge (transistors) | schematic |  |  |  | 1,113 | 1,083 | at least 1000 | met on the schematic |
 | `txdrv_energy` (pJ) | coil driver supply energy a transition, whole driver with its 2 pF loop (transistors) | schematic | 7.094 |  |  |  |  | at most 6.8 | missed on the schematic |
 | `sensitivity_smallest` (mV) | smallest leading lobe at the receiver input recovered without error, every run from it to the largest error-free (transistors) |  |  | no value | no value |  |  | at most 32 | not measured |
 | `sensitivity_largest` (mV) | largest leading lobe at the receiver input recovered without error, every run from it to the smallest error-free (transistors) |  |  |  |  | no value | no value | at least 73 | not measured |
@@ -257,6 +267,7 @@ Each figure is marked by its source: the schematic or the extracted netlist, the
 | `model_trained_setup` (UI) | after training on the model, nearest data transition before the sampling edge (model) |  |  | no value | no value |  |  | at least 0.2 | not measured |
 | `model_trained_hold` (UI) | after training on the model, nearest data transition after the sampling edge (model) |  |  | no value | no value |  |  | at least 0.2 | not measured |
 | `deserialiser_errors` (bits) | bit errors of the rx_dff shift registers and parallel capture, 184 PRBS7 bits at 2 Gb/s, a word never captured counted in full (transistors) | schematic | 0 | 0 | 0 | 0 | 0 | at most 0 | met on the schematic |
+| `drift_errors` (bits) | PRBS7 bit errors at 2 Gb/s with the codes trained on the model at 1.26 V and -40 C, same process and passives (transistors) |  |  | no value |  |  |  | at most 0 | not measured |
 | `flow_setup_fast` (ns) | worst setup slack of the logic at the fast corner with a 5% derate | routed logic | 1.446 |  |  |  |  | at least 0 | met |
 | `flow_hold_slow` (ns) | worst hold slack of the logic at the slow corner with a 5% derate | routed logic | 0.2622 |  |  |  |  | at least 0 | met |
 | `afe_pole` (ps) | time constant of the dominant pole of the chain from the coil to the detection decision, fitted to the ac response at the trimmed code (transistors) |  | no value | no value | no value | no value | no value | at most 80 | not measured |
@@ -266,23 +277,24 @@ Each figure is marked by its source: the schematic or the extracted netlist, the
 | `afe_threshold_neg` (mV) | magnitude of the input that resets the latch on a slow ramp, hysteresis on, trimmed offset included (transistors) |  | no value | no value | no value | no value | no value | at least 13, at most 23 | not measured |
 | `afe_blank_set` (ps) | from the end of a positive detection to the end of the negative detector's blanking, lone pulses of the corner (transistors) |  | no value | no value | no value | no value | no value | at least 280, at most 420 | not measured |
 | `afe_blank_reset` (ps) | from the end of a negative detection to the end of the positive detector's blanking, lone pulses of the corner (transistors) |  | no value | no value | no value | no value | no value | at least 280, at most 420 | not measured |
-| `trim_step` (mV) | input-referred trim step around the trimmed code (transistors) | schematic |  |  | 4.453 |  |  | at most 4 | missed on the schematic |
-| `trim_half_step` (steps) | trimmed offset over the trim step, worst of the mismatch run (transistors) | schematic | 0.0122 to 0.9868 (10 samples) |  |  |  |  | at most 0.5 | missed on the schematic |
-| `offset_trimmed (rx_afe)` (mV) | input-referred receiver offset after trim, worst of the mismatch run, extracted front end (transistors) | extracted | -2.695 to 1.914 (10 samples) |  | -4.258 to 3.633 (10 samples) | -2.617 to 3.242 (10 samples) |  | at least -10, at most 10 | met |
+| `trim_step` (mV) | input-referred trim step around the trimmed code (transistors) | schematic |  |  | 2.734 |  |  | at most 4 | met on the schematic |
+| `trim_half_step` (steps) | trimmed offset over the trim step, worst of the mismatch run (transistors) | schematic | 0.01429 to 0.7424 (10 samples) |  |  |  |  | at most 0.5 | missed on the schematic |
+| `offset_trimmed (rx_afe)` (mV) | input-referred receiver offset after trim, worst of the mismatch run, extracted front end (transistors) | extracted | -1.68 to 1.836 (10 samples) |  | -2.852 to 2.305 (10 samples) | -1.758 to 2.93 (10 samples) |  | at least -10, at most 10 | met |
 <!-- end of results -->
 
-The sign-off's fault runs plant four slips in copies of the project: the logic fault fails
-logic_bench, the delay cell's unit capacitors at a quarter of their width fail delay_range, the
-deserialiser flop's keeper drawn ten times wider fails deserialiser_errors (88 errors of 184 bits
-at every corner, design runs), and the last gain stage's pmos drawn at half width fails the LVS of
-signoff/rx_afe.toml. A fifth, the retiming flop's tail drawn ten times longer, moves the window centre
-to 67.8 ps at tt, 114.4 ps at ss_hot and 59.6 ps at ss_cold against +-25 ps and fails
-flop_window_centre (`signoff sim signoff/akesil.toml flop_window` on a patched copy, schematic,
-design runs). The bench reads q 0.9 ns after each clock edge and sweeps the data edge from 200 ps
-before to 400 ps after it, so a flop that decides late (460 ps clock-to-q with the fault at
-ss_hot) still gives a figure. No circuit fault moves a row of the model yet, although
-the specification asks that one of them does, because each of the model's rows is missed or
-has no figure at some corner where it is held (pending row fault_circuit_pulse).
+The sign-off's fault runs plant five slips in copies of the project, and the CI run of commit
+7598902 caught each of them (schematic where a circuit is simulated). The logic fault fails
+logic_bench with 5 failed checks. The delay cell's load capacitors at a quarter of their width
+fail delay_range (677.5 ps at ff_cold). The deserialiser flop's keeper drawn ten times wider fails
+deserialiser_errors (88 errors of 184 bits at every corner). The retiming flop's tail drawn ten
+times longer moves the window centre to 67.8 ps at tt, 114.4 ps at ss_hot and 59.6 ps at ss_cold
+against +-25 ps and fails flop_window_centre. The last gain stage's pmos drawn at half width fails
+the LVS of signoff/rx_afe.toml. The flop window bench reads q 0.9 ns after each clock edge and
+sweeps the data edge from 200 ps before to 400 ps after it, so a flop that decides late (460 ps
+clock-to-q with the fault at ss_hot) still gives a figure. No circuit fault moves a row of the
+model yet, although the specification asks that one of them does, because each of the model's
+rows is missed or has no figure at some corner where it is held (pending row
+fault_circuit_pulse).
 
 The lane bench prints its own cost, the PRBS transient's CPU time over the simulated time
 (lane_cpu_s_per_ns, a benchmark that gates nothing). It was 8.2 s a simulated nanosecond at tt in
@@ -290,9 +302,10 @@ the CI run of commit 75c46f2, against the 4 s that the CPU budget allows. rx_del
 are now one nmos gate capacitor a cell, switched by its source and drain (308 to 164 devices),
 tx_mux2 and clk_div2 hold their nodes with weak unclocked keepers, the word and aggressor inputs
 reach their cells through the source impedance alone, and trtol is 10 (crossings within 3.7 ps on
-a 36 ns design deck). The lane at tt then cost 5.23 s/ns, 908.6 CPU s for 173.8 ns, with 0 errors in 280 bits,
-0.400 / 0.291 UI and 13.41 pJ/bit (`signoff sim signoff/akesil.toml lane --corner tt`, schematic,
-design run on a loaded machine outside CI), still above 4 (pending lane_cost). Its bit count is the PRBS7 bits sent less the
+a 36 ns design deck). In the CI run of commit 7598902 the lane at tt cost 5.38 s/ns (934.3 CPU s
+for 173.8 ns) and gave 0 errors in 280 bits, a setup and hold margin of 0.367 / 0.311 UI at clock
+code 19 and 13.51 pJ/bit (schematic). A design run on a loaded machine cost 5.23 s/ns, still
+above 4 (pending lane_cost). Its bit count is the PRBS7 bits sent less the
 latency, so a recovered clock that stops reads as errors. One word of alternating bits goes
 ahead of the PRBS7 to set both receive latches, and is not counted.
 
@@ -302,21 +315,21 @@ of 0.039 (128 pH) to the facing coil, -0.0045 to the coplanar neighbour and -0.0
 
 `python3 budget/link_budget.py` prints the link budget from the coil current through the
 coupling, the receive coil and the front end's shaping to the latch margin and the energy per
-bit at tt, ss_hot and ff_cold, each figure marked model or schematic with its source. At tt
-its leading lobe is 50.1 mV against the lane's 49.3 mV, and its energy 14.19 pJ/bit against the
-lane's 13.73 pJ/bit (both lane figures from the CI run of commit 75c46f2).
-`tests/test_link_budget.py` holds the lobe and the energy within 20% of those lane figures. Its
-retiming margin, with the blanking of each sign, the clock lane's duty-cycle error and ckrb's
-lead taken from the committed parameter set, is 0.285 UI against the lane's 0.277 UI at tt (+3%,
-`python3 budget/link_budget.py`, model, against the lane bench of the CI run of commit 688a911),
-and the test holds it within 20%.
+bit at tt, ss_hot and ff_cold, each figure marked model or schematic with its source. With the
+committed parameter set it prints, at tt, a leading lobe of 50.1 mV, a retiming margin of
+0.300 UI each side and 14.19 pJ/bit (model). The lane bench of the CI run of commit
+7598902 gave 48.4 mV, 0.311 UI and 13.51 pJ/bit at tt (schematic), so the budget is 3.6% above
+the lane in the lobe, 3.5% below its worse side in the margin and 5.0% above it in the energy.
+`tests/test_link_budget.py` holds the lobe, the margin and the energy within 20% of the lane
+figures that it and the script carry, which are those of earlier lane runs (49.3 mV, 0.277 UI
+and 13.36 pJ/bit), not yet those of the CI run of commit 7598902.
 
 The drift bench (`python3 -m akesil.drift`, row drift_errors at ss_hot) trains on the model at
 1.26 V and -40 C and runs the transistor lane at 1.14 V and 125 C with those codes. `make
 drift_reverse` trains at 1.14 V and 125 C and runs at 1.26 V and -40 C (ss process, `PROCESS=tt`
 for typical). At ss both directions stop in characterisation, because the front end detects none
-of its replayed pulses (`signoff sim signoff/akesil.toml drift --corner ss_hot` and `python3 -m
-akesil.drift --process ss --train hot --reference`, design runs). At tt process the model cannot
+of its replayed pulses (the drift bench at ss_hot in the CI run of commit 7598902, and `python3 -m
+akesil.drift --process ss --train hot --reference`, design run). At tt process the model cannot
 be characterised at 1.26 V and -40 C, where trailing lobes flip the latch back. Trained at 1.14 V
 and 125 C, the lane at 1.26 V and -40 C gave 135 errors in 271 bits, and the same codes at 1.14 V
 and 125 C gave 76 errors in 280 bits (`python3 -m akesil.drift --process tt --train hot
@@ -325,14 +338,14 @@ the tt ends. One drift run costs about 30 CPU minutes.
 
 The receive clock's two phases carry equal loads: ckrb drives five dummy rx_dff clock inputs
 beside its divider, so it rises 1.2 to 5.2 ps before ckr falls at the five corners, against 12.8
-to 22.5 ps before (`python3 design/clock_balance/skew.py`, schematic, design runs). With them
-the lane at tt gave 0 errors in 280 bits, 0.421 / 0.278 UI and 13.37 pJ/bit (`signoff sim
-signoff/akesil.toml lane --corner tt`, schematic, design run outside CI).
+to 22.5 ps before (`python3 design/clock_balance/skew.py`, schematic, design runs). The lane
+figures of the CI run of commit 7598902 above are with these loads.
 
 Outside the locked corners, every block's shortest bench ran at six crossings of process,
-supply, temperature and passives (`make crossed`, `doc/crossed_corners.rst`). Every block but the
-receiver front end met the rows of its nearest locked corner there. The front end fails at five
-of the six crossings.
+supply, temperature and passives (`make crossed`, `doc/crossed_corners.rst`), with the cells of
+commit 6514548. Every block but the receiver front end met the rows of its nearest locked corner
+there. The front end fails at five of the six crossings. rx_delay, tx_mux2, clk_div2,
+rx_trim_dac and rx_afe have changed since and have not been run at the crossings again.
 
 ## Using it
 
@@ -352,7 +365,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 ## Documents
 
 - `doc/datasheet.rst`: the IP as an integrator reads it: pins, bring-up, registers, results, unmet rows. `make datasheet` writes it from `doc/datasheet.src.rst` and a sign-off run's reports.
-- `doc/design_review.rst`: the faults found in the plan, with their fixes and the tests that cover them.
+- `doc/design_review.rst`: the faults found in the plan, with their fixes and the test or run that holds each, or the pending row where it is still open.
 - `doc/design_failures.rst`: the design failures met on the way, with cause and fix.
 - `doc/crossed_corners.rst`: the block benches at the crossed corners.
 - `design/rx_afe/`: design runs of the front end redesigns that were not adopted, each with its netlist, scripts and, where it has one, a README with every figure and its command.
