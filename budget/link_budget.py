@@ -42,15 +42,16 @@ MEASURED = {
                     lobe_mv=61.89, trail_mv=29.65, overhead_pj=1.540),
 }
 
-# LANE AT TT (schematic, lane sim)
-LANE_PULSE_MV = {"tt": 49.3, "ss_hot": None, "ff_cold": None}
-LANE_MARGIN_UI = {"tt": 0.277, "ss_hot": None, "ff_cold": None}
-LANE_ENERGY_PJ = {"tt": 13.36, "ss_hot": None, "ff_cold": None}
+# LANE AT TT (schematic, lane bench in the CI run of commit 7598902)
+LANE_PULSE_MV = {"tt": 48.4, "ss_hot": None, "ff_cold": None}
+LANE_MARGIN_UI = {"tt": 0.311, "ss_hot": None, "ff_cold": None}
+LANE_ENERGY_PJ = {"tt": 13.51, "ss_hot": None, "ff_cold": None}
 
-# RETIMING (schematic, ser, delay and flop_window runs, with no flop_window run at ff_cold)
-NARROWEST_BIT_PS = {"tt": 480.4, "ss_hot": 479.7, "ff_cold": 486.5}
-FLOP_CENTRE_PS = {"tt": -5.0, "ss_hot": -7.8, "ff_cold": None}
-DELAY_STEP_PS = {"tt": 21.5, "ss_hot": 25.1, "ff_cold": 17.2}
+# RETIMING (schematic, ser, delay and flop_window benches in the CI run of commit 7598902,
+# with no flop_window run at ff_cold; the delay step at tt from signoff sim ... delay --corner tt)
+NARROWEST_BIT_PS = {"tt": 480.4, "ss_hot": 479.5, "ff_cold": 486.3}
+FLOP_CENTRE_PS = {"tt": -4.8, "ss_hot": -7.6, "ff_cold": None}
+DELAY_STEP_PS = {"tt": 26.8, "ss_hot": 27.5, "ff_cold": 23.6}
 
 # FRONT END AND DELAY CELL (model_params_tt.svh, characterised on the schematic)
 # No fit exists at ss_hot or ff_cold, where the transistor front end recovers no bit, so the

@@ -317,12 +317,14 @@ of 0.039 (128 pH) to the facing coil, -0.0045 to the coplanar neighbour and -0.0
 coupling, the receive coil and the front end's shaping to the latch margin and the energy per
 bit at tt, ss_hot and ff_cold, each figure marked model or schematic with its source. With the
 committed parameter set it prints, at tt, a leading lobe of 50.1 mV, a retiming margin of
-0.300 UI each side and 14.19 pJ/bit (model). The lane bench of the CI run of commit
+0.295 UI each side and 14.19 pJ/bit (model). The lane bench of the CI run of commit
 7598902 gave 48.4 mV, 0.311 UI and 13.51 pJ/bit at tt (schematic), so the budget is 3.6% above
-the lane in the lobe, 3.5% below its worse side in the margin and 5.0% above it in the energy.
+the lane in the lobe, 5.1% below its worse side in the margin and 5.0% above it in the energy.
+The script's retiming inputs (narrowest bit, flop window centre, delay step) are those of the
+same CI run, with the delay step at tt from `signoff sim signoff/akesil.toml delay --corner tt`
+(26.8 ps, schematic, design run), because CI runs the delay bench at the other corners only.
 `tests/test_link_budget.py` holds the lobe, the margin and the energy within 20% of the lane
-figures that it and the script carry, which are those of earlier lane runs (49.3 mV, 0.277 UI
-and 13.36 pJ/bit), not yet those of the CI run of commit 7598902.
+figures of that CI run.
 
 The drift bench (`python3 -m akesil.drift`, row drift_errors at ss_hot) trains on the model at
 1.26 V and -40 C and runs the transistor lane at 1.14 V and 125 C with those codes. `make
