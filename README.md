@@ -71,7 +71,7 @@ complex pole pair of 40.4 ps at tt and 57.2 ps at ss_cold, thresholds of +-4.46 
 within +-60 mV at ss_cold, a pulse gain of 3.76 at tt and 0.118 at ss_cold, and blanking of 245
 and 280 ps at tt.
 
-Three redesigns and a fourth detector for that window were built as design runs and none is
+Three redesigns of the chain and five further detectors for that window were built as design runs, and none is
 adopted, because none recovers the lane's data (`doc/design_failures.rst`, with the netlists and scripts in
 `design/rx_afe/`). One inverter stage into diode-connected inverters of a third, with forward
 well bias, met the pole and the thresholds at four corners (dominant pole 11.6 to 40.7 ps, ramp
