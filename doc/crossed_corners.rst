@@ -69,12 +69,37 @@ bench at every crossing) with the cells as at commit 6514548. The bit counts are
 benches (128 bits for ser, 184 for dff_chain), so a zero proves no error rate.
 
 rx_delay (one gate-capacitor load a cell), tx_mux2 and clk_div2 (unclocked keepers),
-rx_trim_dac (push-pull units) and rx_afe (pairs drawn in fingers) have changed since, and the
-crossings have not been run again with them. At the locked corners the present cells give a
-delay step of at most 27.5 ps (ss_hot), a delay range of at least 1083 ps (ff_cold) and a
-narrowest serialised bit of 479.5 ps (ss_hot) in the CI run of commit 7598902 (schematic),
-against 25.9 ps (ss_cold), 1094 ps and 479.6 ps with the former cells in the CI run of commit
-332abb0.
+rx_trim_dac (push-pull units) and rx_afe (pairs drawn in fingers) have changed since. The ser
+and delay benches were run again at every crossing with the present cells (below), and the
+table keeps the former cells' figures for the other blocks and as a record.
+
+Present serialiser and delay cells
+----------------------------------
+
+Schematic design runs of ``python3 -m akesil.crossed --bench ser`` and ``--bench delay`` with the
+cells as at commit 7598902, in ``build/sim/crossed_s4/``. The serialiser bench sends 128 bits.
+
+===========  ==========  ===========  ========  =========  ========================================
+Crossing     ser_errors  narrowest    step      range      Result
+             (bits)      (ps)         (ps)      (ps)
+===========  ==========  ===========  ========  =========  ========================================
+ss_cold_hv   0           485.1        24.3      1288       met
+ff_hot_lv    0           482.7        32.2      1192       step above 30 ps, no step row at ff_hot
+ss_hot_bcs   0           479.4        26.3      1343       met
+ss_cold_bcs  0           478.7        25.1      1288       met
+ff_hot_wcs   0           485.3        33.3      1225       step above 30 ps, no step row at ff_hot
+ff_cold_wcs  0           485.6        28.5      1188       met
+===========  ==========  ===========  ========  =========  ========================================
+
+The delay step row (at most 30 ps) is held at ss_hot and ss_cold, and every slow crossing meets
+it. With the gate-capacitor loads the largest step is now at the fast hot crossings (32.2 and
+33.3 ps), against 19.7 and 20.6 ps with the former switched loads and 28.5 ps at the locked
+ff_hot corner (CI run of commit 7598902). A step of 33.3 ps puts half a step at 16.7 ps against
+the timing budget's 15 ps, which is made at the slow corner. No row holds the step at a fast
+corner, and no cell was changed for it.
+
+Former cells
+------------
 
 =================  ===========  ===========  ================  ==========  ======================================================  =================
 Block              Bench        Crossing     Figure            Value       Row at the nearest locked corner                        Result
@@ -152,8 +177,10 @@ coil model         coil         ff_cold_wcs  srf_ghz           7.105 GHz   coil_
 Findings
 --------
 
-Every block in the table above worked at every crossing, and every figure met the row of its
-nearest locked corner where that corner carries one. The receiver front end, whose benches ran
+Every block in the table of former cells worked at every crossing, and every figure met the row of its
+nearest locked corner where that corner carries one. With the present cells the serialiser and the
+delay cell work at every crossing, and the delay step exceeds 30 ps at ff_hot_lv and ff_hot_wcs,
+where no row holds it (above). The receiver front end, whose benches ran
 afterwards, fails at five of the six crossings (below). No cell was changed for these runs.
 
 - The delay step is closest to its bar: 28.8 ps at ss_cold_bcs and 27.1 ps at ss_hot_bcs,
