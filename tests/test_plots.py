@@ -1,7 +1,9 @@
+import math
+
 import numpy as np
 import pytest
 
-from akesil import plots
+from akesil import model, plots
 
 
 # TRACE
@@ -103,3 +105,33 @@ def test_fold_fails_with_no_edge_inside():
         plots.fold([0.0, 500.0], [600.0, 700.0])
     with pytest.raises(plots.PlotError):
         plots.fold([0.0], [100.0])
+
+
+# BATHTUB
+
+def test_bathtub_at_the_trained_edge_is_the_model_estimate():
+    rate = plots.bathtub(150.0, 100.0, [0.0], 20.0, 0.2, 30.0)[0]
+    expected = math.log10(model.error_rate(150.0 / 500, 100.0 / 500, 20.0, 0.2, 30.0))
+    assert rate == pytest.approx(expected, abs=1e-9)
+
+
+def test_bathtub_later_edge_takes_from_hold():
+    later, earlier = plots.bathtub(150.0, 100.0, [40.0, -40.0], 20.0, 0.2, 30.0)
+    # 40 ps later leaves 60 ps of hold, 40 ps earlier leaves 110 ps of setup
+    assert later == pytest.approx(math.log10(plots.model.q_function(60.0 / 30.0)
+                                             + plots.model.q_function(190.0 / 30.0)
+                                             + plots.model.q_function(20.0 / 0.2)), abs=1e-6)
+    assert later > earlier
+
+
+def test_bathtub_is_lowest_midway_between_unequal_margins_in_both_orders():
+    offsets = np.arange(-100.0, 100.5, 1.0)
+    for setup, hold, best in ((150.0, 100.0, -25.0), (100.0, 150.0, 25.0)):
+        rates = plots.bathtub(setup, hold, offsets, 20.0, 0.2, 10.0)
+        assert offsets[np.argmin(rates)] == pytest.approx(best, abs=1.0)
+
+
+@pytest.mark.parametrize("setup, offsets", [(float("nan"), [0.0]), (100.0, []), (100.0, [[0.0]])])
+def test_bathtub_fails_on_missing_or_garbled_input(setup, offsets):
+    with pytest.raises(plots.PlotError):
+        plots.bathtub(setup, 100.0, offsets, 20.0, 0.2, 10.0)
