@@ -10,7 +10,10 @@ from akesil import lane, measure, ngspice, offset, sense
 from model import fit_afe
 
 ROOT = ngspice.ROOT
-NODES = ("ca", "cb", "detp", "detn", "blkp", "blkn")
+NODES = ("ca", "cb", "detp", "detn")
+# Blanking of the positive and the negative detector, either polarity
+ACTIVE_HIGH = ("blkp", "blkn")
+ACTIVE_LOW = ("blkpb", "blknb")
 COIL_OHMS = offset.COIL_OHMS
 
 # PULSE RUN
@@ -23,8 +26,6 @@ CHAIN_WINDOW = 600e-12     # the chain's peak after the edge at the driver input
 QUIET_WINDOW = 100e-12     # the chain's quiescent value is its mean just before each edge
 SETTLE = 0.5e-9            # supply current is averaged from here on
 MAX_STEP = sense.MAX_STEP
-PULSE_PROBES = ["v(d)", "v(inp)", "v(inn)", "v(xafe.ca)", "v(xafe.cb)", "v(xafe.detp)", "v(xafe.detn)",
-                "v(xafe.blkp)", "v(xafe.blkn)", "i(vafe)"]
 
 # BLANKING
 BLANK_CENTRE = 350e-12     # of the 280 to 420 ps window: the edge furthest from it is the one printed
@@ -65,9 +66,26 @@ def subckt_nodes(netlist, name):
 
 
 def check_nodes(netlist):
-    missing = [node for node in NODES if node not in subckt_nodes(netlist, "rx_afe")]
+    """The blanking pair that rx_afe names, active-high or active-low, positive detector first.
+
+    A cell that names neither whole pair, or both, fails, so the polarity is never guessed."""
+    nodes = subckt_nodes(netlist, "rx_afe")
+    missing = [node for node in NODES if node not in nodes]
     if missing:
         raise AfeError(f"rx_afe has no node {', '.join(missing)}, which the bench probes")
+    pairs = [pair for pair in (ACTIVE_HIGH, ACTIVE_LOW) if set(pair) <= nodes]
+    if len(pairs) != 1:
+        named = sorted(nodes & set(ACTIVE_HIGH + ACTIVE_LOW))
+        raise AfeError(f"rx_afe must name exactly one blanking pair, {' and '.join(ACTIVE_HIGH)} (active high) "
+                       f"or {' and '.join(ACTIVE_LOW)} (active low); it names {', '.join(named) or 'none of them'}")
+    return pairs[0]
+
+
+def pulse_probes(pair):
+    if pair not in (ACTIVE_HIGH, ACTIVE_LOW):
+        raise AfeError(f"{pair} is no blanking pair")
+    return ["v(d)", "v(inp)", "v(inn)", "v(xafe.ca)", "v(xafe.cb)", "v(xafe.detp)", "v(xafe.detn)",
+            *[f"v(xafe.{node})" for node in pair], "i(vafe)"]
 
 
 # DECKS
@@ -124,7 +142,7 @@ def small_signal_deck(header, cells, code):
     ])
 
 
-def pulse_deck(header, cells, code):
+def pulse_deck(header, cells, code, pair):
     """The corner's own pulse: tx_driver into the channel's coil pair, lone edges of both signs."""
     changes = [(START + index * EDGE_GAP, 1 - index % 2) for index in range(EDGES)]
     return "\n".join([
@@ -138,7 +156,7 @@ def pulse_deck(header, cells, code):
         sense.delay_head("out", "vdd_rx"),
         ".option rshunt=1e12",
         f".tran {lane.STEP:.1e} {STOP:.4e} 0 {MAX_STEP:.1e}",
-        ".control", "run", f"wrdata waves.txt {' '.join(PULSE_PROBES)}", ".endc",
+        ".control", "run", f"wrdata waves.txt {' '.join(pulse_probes(pair))}", ".endc",
         ".end",
     ])
 
@@ -335,11 +353,22 @@ def blanking(time, data, detection, blanked, sign, vdd, window=EDGE_GAP - 0.2e-9
     return max(found, key=lambda value: abs(value - BLANK_CENTRE))
 
 
-def pulse_figures(time, waves, vdd):
+def blanked(waves, pair, vdd):
+    """Blanking of the positive and the negative detector as active-high levels."""
+    if pair not in (ACTIVE_HIGH, ACTIVE_LOW):
+        raise AfeError(f"{pair} is no blanking pair")
+    positive, negative = (waves[f"v(xafe.{node})"] for node in pair)
+    if pair == ACTIVE_LOW:
+        return vdd - positive, vdd - negative
+    return positive, negative
+
+
+def pulse_figures(time, waves, vdd, pair):
     """Figures of the pulse run, and the reason for each that could not be measured."""
     data, vin = waves["v(d)"], waves["v(inp)"] - waves["v(inn)"]
     chain = waves["v(xafe.ca)"] - waves["v(xafe.cb)"]
-    detp, detn, blkp, blkn = (waves[f"v(xafe.{node})"] for node in ("detp", "detn", "blkp", "blkn"))
+    detp, detn = waves["v(xafe.detp)"], waves["v(xafe.detn)"]
+    blkp, blkn = blanked(waves, pair, vdd)
     current = -waves["i(vafe)"]
     result, failures = {}, []
     for name, measurement in (
@@ -367,7 +396,7 @@ def trim(header, cells, folder):
 
 def figures(corner=None, folder=None):
     header, cells = ngspice.context(corner)
-    check_nodes(cells)
+    pair = check_nodes(cells)
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/sim/afe" / (corner or "tt"))
     vdd = offset.corner_vdd(header)
     trimmed = trim(header, cells, folder / "trim")
@@ -389,10 +418,11 @@ def figures(corner=None, folder=None):
 
     # Pulse gain, blanking and current
     pulse = folder / "pulse"
-    ngspice.run(pulse_deck(header, cells, code), pulse, "pulse")
-    waves = measure.read_wrdata(pulse / "waves.txt", PULSE_PROBES)
-    time = waves[PULSE_PROBES[0]][0]
-    found, missed = pulse_figures(time, {probe: value for probe, (_, value) in waves.items()}, vdd)
+    ngspice.run(pulse_deck(header, cells, code, pair), pulse, "pulse")
+    probes = pulse_probes(pair)
+    waves = measure.read_wrdata(pulse / "waves.txt", probes)
+    time = waves[probes[0]][0]
+    found, missed = pulse_figures(time, {probe: value for probe, (_, value) in waves.items()}, vdd, pair)
     result.update(found)
     return result, failures + missed
 

@@ -76,17 +76,18 @@ XMn2n detn n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as the positive side
 * An accepted detection of one sign blocks the other sign for about 250 ps at tt, which
 * covers the trailing lobe. Blanking starts from the detection itself, never from a
 * change of the output, so a pulse that leaves the latch as it was still blanks its own
-* trailing lobe. Each blanking node falls at once and recovers through a weak pmos.
+* trailing lobe. Each blanking node is active low and named for the detector it blocks
+* (blknb after a set, blkpb after a reset). It falls at once and recovers through a weak pmos.
 XMsa sa setb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; accepted set, active high
 XMsan sa setb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; accepted set, active high
 XMra ra resetb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; accepted reset, active high
 XMran ra resetb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; accepted reset, active high
-XMbsn bs sa vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; starts the blanking within one gate
-XMbsp bs sa vdd vdd sg13_lv_pmos w=0.8u l=0.2u ng=1 ; weak recovery sets the blanking time
-XCbs bs vss cap_cmim w=2.6u l=2.6u ; 10 fF, with the weak pmos 250 ps at tt
-XMbrn br ra vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as the set side
-XMbrp br ra vdd vdd sg13_lv_pmos w=0.8u l=0.2u ng=1 ; as the set side
-XCbr br vss cap_cmim w=2.6u l=2.6u ; as the set side
+XMbsn blknb sa vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; starts the blanking within one gate
+XMbsp blknb sa vdd vdd sg13_lv_pmos w=0.8u l=0.2u ng=1 ; weak recovery sets the blanking time
+XCbs blknb vss cap_cmim w=2.6u l=2.6u ; 10 fF, with the weak pmos 250 ps at tt
+XMbrn blkpb ra vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as the set side
+XMbrp blkpb ra vdd vdd sg13_lv_pmos w=0.8u l=0.2u ng=1 ; as the set side
+XCbr blkpb vss cap_cmim w=2.6u l=2.6u ; as the set side
 
 * RESET SOURCE
 * With hysteresis off the reset is taken as the complement of the positive detection,
@@ -100,13 +101,13 @@ XMxpp p1 hyst_en re vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; passes the inverted pos
 
 * GATED SET AND RESET
 XMs1 setb detp sg vss sg13_lv_nmos w=2u l=0.13u ng=1 ; nand, detection
-XMs2 sg br vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; nand, open unless a reset blanks it
+XMs2 sg blkpb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; nand, open unless a reset blanks it
 XMs3 setb detp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; nand pull-up
-XMs4 setb br vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; nand pull-up
+XMs4 setb blkpb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; nand pull-up
 XMr1 resetb re rg vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as the set side
-XMr2 rg bs vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; open unless a set blanks it
+XMr2 rg blknb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; open unless a set blanks it
 XMr3 resetb re vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as the set side
-XMr4 resetb bs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as the set side
+XMr4 resetb blknb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as the set side
 
 * NRZ LATCH
 XMq1 q setb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; set pull-up

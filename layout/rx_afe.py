@@ -75,9 +75,9 @@ DETECT = [*[(mos("Mpt", "pt", "vm", "vss", 4), None)] * 4,
                  mos("Mnm", "no", "nd", "vdd", 2.45), mos("Mnd", "nd", "nd", "vdd", 4)]),
           *[(mos("Mnt", "nt", "vm", "vss", 4), None)] * 4]
 
-LOGIC = [(mos("Mbsn", "bs", "sa", "vss", 2), mos("Mbsp", "bs", "sa", "vdd", 0.8, "0.2")),
+LOGIC = [(mos("Mbsn", "blknb", "sa", "vss", 2), mos("Mbsp", "blknb", "sa", "vdd", 0.8, "0.2")),
          (mos("Msan", "sa", "setb", "vss", 1), mos("Msa", "sa", "setb", "vdd", 2)),
-         (mos("Ms2", "sg", "br", "vss", 2), mos("Ms4", "setb", "br", "vdd", 1)),
+         (mos("Ms2", "sg", "blkpb", "vss", 2), mos("Ms4", "setb", "blkpb", "vdd", 1)),
          (mos("Ms1", "setb", "p2", "sg", 2), mos("Ms3", "setb", "p2", "vdd", 1)),
          (mos("Mq3", "q", "setb", "qs", 2), mos("Mq1", "q", "setb", "vdd", 1)),
          (mos("Mq4", "qs", "qb", "vss", 2), mos("Mq2", "q", "qb", "vdd", 1)),
@@ -86,14 +86,14 @@ LOGIC = [(mos("Mbsn", "bs", "sa", "vss", 2), mos("Mbsp", "bs", "sa", "vdd", 0.8,
          (mos("Mqb4", "qr", "q", "vss", 2), mos("Mqb2", "qb", "q", "vdd", 1)),
          (mos("Mqb3", "qb", "resetb", "qr", 2), mos("Mqb1", "qb", "resetb", "vdd", 1)),
          (mos("Mr1", "resetb", "re", "rg", 2), mos("Mr3", "resetb", "re", "vdd", 1)),
-         (mos("Mr2", "rg", "bs", "vss", 2), mos("Mr4", "resetb", "bs", "vdd", 1)),
+         (mos("Mr2", "rg", "blknb", "vss", 2), mos("Mr4", "resetb", "blknb", "vdd", 1)),
          (mos("Mran", "ra", "resetb", "vss", 1), mos("Mra", "ra", "resetb", "vdd", 2)),
-         (mos("Mbrn", "br", "ra", "vss", 2), mos("Mbrp", "br", "ra", "vdd", 0.8, "0.2")),
+         (mos("Mbrn", "blkpb", "ra", "vss", 2), mos("Mbrp", "blkpb", "ra", "vdd", 0.8, "0.2")),
          (mos("Mxnn", "n2", "hyst_en", "re", 1), mos("Mxpp", "p1", "hyst_en", "re", 1)),
          (mos("Mxpn", "p1", "hb", "re", 1), None), (None, mos("Mxnp", "n2", "hb", "re", 1)),
          (mos("Mhbn", "hb", "hyst_en", "vss", 0.3), mos("Mhbp", "hb", "hyst_en", "vdd", 0.6))]
 
-CAPS = [("cap", "Cb", "vm", "vss", 12), ("cap", "Cbs", "bs", "vss", 2.6), ("cap", "Cbr", "br", "vss", 2.6)]
+CAPS = [("cap", "Cb", "vm", "vss", 12), ("cap", "Cbs", "blknb", "vss", 2.6), ("cap", "Cbr", "blkpb", "vss", 2.6)]
 
 
 # DRAWING

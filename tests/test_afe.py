@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from akesil import afe
+from akesil import afe, ngspice
 
 VDD = 1.2
 STEP = 1e-12
@@ -55,21 +55,47 @@ XM6 blkn detp vss vss sg13_lv_nmos w=1u l=0.13u
 """
 
 
+CELL_LOW = CELL.replace("XM5 blkp", "XM5 blkpb").replace("XM6 blkn", "XM6 blknb")
+
+
 def test_check_nodes_accepts_a_named_cell():
-    afe.check_nodes("* header\n" + CELL + ".subckt other a b\nR1 a b 1k\n.ends other\n")
+    assert afe.check_nodes("* header\n" + CELL + ".subckt other a b\nR1 a b 1k\n.ends other\n") == afe.ACTIVE_HIGH
     assert {"ca", "cb", "vss", "detp"} <= afe.subckt_nodes(CELL, "rx_afe")
 
 
-@pytest.mark.parametrize("node", ["blkn", "ca", "detp"])
+def test_check_nodes_accepts_an_active_low_pair():
+    assert afe.check_nodes(CELL_LOW) == afe.ACTIVE_LOW == ("blkpb", "blknb")
+
+
+def test_check_nodes_finds_the_active_low_pair_in_the_cell():
+    assert afe.check_nodes(ngspice.cells_netlist(["rx_afe"])) == afe.ACTIVE_LOW
+
+
+@pytest.mark.parametrize("node", ["ca", "detp"])
 def test_check_nodes_missing_node_raises(node):
     text = re.sub(rf"(?<=\s){node}(?=\s)", "other", CELL)
-    with pytest.raises(afe.AfeError, match=node):
+    with pytest.raises(afe.AfeError, match=f"no node {node}"):
         afe.check_nodes(text)
+
+
+@pytest.mark.parametrize("cell, old, new", [(CELL, "blkn", "other"), (CELL_LOW, "blkpb", "other"),
+                                            (CELL, "blkn", "blknb"), (CELL_LOW, "blkpb", "blkp")])
+def test_check_nodes_half_or_mixed_pair_raises(cell, old, new):
+    text = re.sub(rf"(?<=\s){old}(?=\s)", new, cell)
+    with pytest.raises(afe.AfeError, match="exactly one blanking pair"):
+        afe.check_nodes(text)
+
+
+def test_check_nodes_both_pairs_raise():
+    both = CELL.replace(".ends rx_afe", "XM7 blkpb blkp vss vss sg13_lv_nmos w=1u l=0.13u\n"
+                                        "XM8 blknb blkn vss vss sg13_lv_nmos w=1u l=0.13u\n.ends rx_afe")
+    with pytest.raises(afe.AfeError, match="blkn, blknb, blkp, blkpb"):
+        afe.check_nodes(both)
 
 
 def test_check_nodes_ignores_comments_and_other_cells():
     text = CELL.replace("XM6 blkn", "* XM6 blkn").replace(".ends rx_afe", ".ends rx_afe\n.subckt x blkn\n.ends x")
-    with pytest.raises(afe.AfeError, match="blkn"):
+    with pytest.raises(afe.AfeError, match="names blkp$"):
         afe.check_nodes(text)
 
 
@@ -334,11 +360,72 @@ def test_blanking_never_started_or_never_ended_raises():
         afe.blanking(time, data, detp, stuck, 1, VDD)
 
 
+def pulse_waves(time, pair, vdd=VDD):
+    """Waves of a pulse run with known figures: pulse gain 3, blanking 350 ps after a set and
+    320 ps after a reset, 1.5 mA drawn. The pair's nodes carry the blanking in its own polarity."""
+    scale = vdd / VDD
+    lobes = [0.054, 0.050, 0.056, 0.052]
+    detection_ends = [250e-12, 240e-12, 250e-12, 240e-12]
+    blank_ends = [600e-12, 560e-12, 600e-12, 560e-12]
+    blkp, blkn = scale * blanks(time, blank_ends, signs=(-1,)), scale * blanks(time, blank_ends, signs=(1,))
+    if pair == afe.ACTIVE_LOW:
+        blkp, blkn = vdd - blkp, vdd - blkn
+    return {"v(d)": scale * driver_data(time), "v(inp)": doublet(time, lobes), "v(inn)": np.zeros_like(time),
+            "v(xafe.ca)": chain_wave(time, lobes, [3.0] * 4), "v(xafe.cb)": np.zeros_like(time),
+            "v(xafe.detp)": scale * detections(time, detection_ends, signs=(1,)),
+            "v(xafe.detn)": scale * detections(time, detection_ends, signs=(-1,)),
+            f"v(xafe.{pair[0]})": blkp, f"v(xafe.{pair[1]})": blkn, "i(vafe)": np.full_like(time, -1.5e-3)}
+
+
+@pytest.mark.parametrize("pair", [afe.ACTIVE_HIGH, afe.ACTIVE_LOW])
+@pytest.mark.parametrize("vdd", [VDD, 1.26])
+def test_pulse_figures_known_answer_either_polarity(pair, vdd):
+    time = grid()
+    found, failures = afe.pulse_figures(time, pulse_waves(time, pair, vdd), vdd, pair)
+    assert failures == []
+    assert found["pulse_gain"] == pytest.approx(3.0, rel=0.01)
+    assert found["blank_set_ps"] == pytest.approx(350, abs=1)
+    assert found["blank_reset_ps"] == pytest.approx(320, abs=1)
+    assert found["afe_ma"] == pytest.approx(1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("pair", [afe.ACTIVE_HIGH, afe.ACTIVE_LOW])
+def test_pulse_figures_swapped_pair_fails(pair):
+    time = grid()
+    waves = pulse_waves(time, pair)
+    first, second = (f"v(xafe.{node})" for node in pair)
+    waves[first], waves[second] = waves[second], waves[first]
+    found, failures = afe.pulse_figures(time, waves, VDD, pair)
+    assert "blank_set_ps" not in found and "blank_reset_ps" not in found
+    assert any(failure.startswith("blank_set_ps: ") and "never blanked" in failure for failure in failures)
+    assert any(failure.startswith("blank_reset_ps: ") and "never blanked" in failure for failure in failures)
+
+
+@pytest.mark.parametrize("written, read", [(afe.ACTIVE_LOW, afe.ACTIVE_HIGH), (afe.ACTIVE_HIGH, afe.ACTIVE_LOW)])
+def test_pulse_figures_wrong_polarity_fails(written, read):
+    time = grid()
+    waves = pulse_waves(time, written)
+    for old, new in zip(written, read):
+        waves[f"v(xafe.{new})"] = waves.pop(f"v(xafe.{old})")
+    found, failures = afe.pulse_figures(time, waves, VDD, read)
+    assert "blank_set_ps" not in found and "blank_reset_ps" not in found
+    assert len([failure for failure in failures if failure.startswith("blank_")]) == 2
+
+
 def test_pulse_figures_missing_probe_raises():
     time = grid()
     waves = {"v(d)": driver_data(time), "v(inp)": doublet(time, [0.05] * 4), "v(inn)": np.zeros_like(time)}
     with pytest.raises(KeyError):
-        afe.pulse_figures(time, waves, VDD)
+        afe.pulse_figures(time, waves, VDD, afe.ACTIVE_LOW)
+    waves = pulse_waves(time, afe.ACTIVE_HIGH)
+    with pytest.raises(KeyError):
+        afe.pulse_figures(time, waves, VDD, afe.ACTIVE_LOW)
+
+
+def test_pulse_figures_unknown_pair_raises():
+    time = grid()
+    with pytest.raises(afe.AfeError, match="no blanking pair"):
+        afe.pulse_figures(time, pulse_waves(time, afe.ACTIVE_HIGH), VDD, ("blkn", "blkp"))
 
 
 def test_thresholds_beyond_the_ramp_raise(tmp_path):
@@ -351,8 +438,18 @@ def test_thresholds_beyond_the_ramp_raise(tmp_path):
 
 @pytest.mark.parametrize("code, levels", [(5, "000101"), (-5, "100101"), (-31, "111111"), (0, "000000")])
 def test_decks_set_the_trimmed_code_and_hysteresis(code, levels):
-    for deck in (afe.small_signal_deck("* tt", "", code), afe.pulse_deck("* tt", "", code)):
+    for deck in (afe.small_signal_deck("* tt", "", code), afe.pulse_deck("* tt", "", code, afe.ACTIVE_LOW)):
         for bit, level in zip(range(5, -1, -1), levels):
             assert f"Vt{bit} t{bit}_src 0 {'{vdd}' if level == '1' else '0'}" in deck
         assert "Vhyst hyst_src 0 {vdd}" in deck
         assert "Xafe inp inn itrimp itrimn hyst_en out outb vdd_afe 0 rx_afe" in deck
+
+
+@pytest.mark.parametrize("pair", [afe.ACTIVE_HIGH, afe.ACTIVE_LOW])
+def test_pulse_deck_writes_the_pair_it_was_given(pair):
+    deck = afe.pulse_deck("* tt", "", 0, pair)
+    written = next(line for line in deck.splitlines() if line.startswith("wrdata waves.txt"))
+    assert written.split()[2:] == afe.pulse_probes(pair)
+    assert f"v(xafe.{pair[0]}) v(xafe.{pair[1]}) i(vafe)" in written
+    with pytest.raises(afe.AfeError):
+        afe.pulse_deck("* tt", "", 0, ("blkp", "blknb"))
