@@ -28,6 +28,9 @@ PROBES = ["v(d)", "v(inp)", "v(inn)", "v(nrz)", "i(vafe)"]
 # Levels of the search, as leading lobes at the receiver input: the rows' own levels and the
 # lane's lobe at tt. A row is decided by a run at its level and never by a step of the ladder.
 LADDER = (32e-3, 40e-3, 52e-3, 73e-3)
+DELAY_CODE = 32           # the lane's data code, at which delay_head() copies rx_delay
+HEAD_NODES = ("in", "a0", "d1", "n1")  # rx_delay's nodes up to the second stage's input
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class SenseError(RuntimeError):
@@ -59,27 +62,81 @@ def coil_pair(scale):
 def delay_head(node, supply, prefix="load"):
     """rx_delay's input inverter and first stage at code 32, where the lane's data chain runs it.
 
-    Code 32 connects the bit 5 cell of every node. The second stage's inverter loads the
-    first node and drives a wire alone. Past the first stage's resistor the chain does not
-    reach back to the input, so the input charge and edge are those of the whole cell."""
+    Code 32 sets bit 5 alone, so the first node's bit 5 load has its line low and its bit 4
+    load sits on a line at vdd. The second stage's inverter loads the first node and drives
+    a wire alone. Past the first stage's resistor the chain does not reach back to the
+    input, so the input charge and edge are those of the whole cell."""
     return "\n".join([
-        f"XM{prefix}ip {prefix}_a0 {node} {supply} {supply} sg13_lv_pmos w=1u l=0.13u ng=1",
-        f"XM{prefix}in {prefix}_a0 {node} 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1",
+        f"XM{prefix}inp {prefix}_a0 {node} {supply} {supply} sg13_lv_pmos w=1u l=0.13u ng=1",
+        f"XM{prefix}inn {prefix}_a0 {node} 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1",
         f"Cw_{prefix}_a0 {prefix}_a0 0 1f",
         f"XM{prefix}s1p {prefix}_d1 {prefix}_a0 {supply} {supply} sg13_lv_pmos w=3u l=0.13u ng=1",
         f"XM{prefix}s1n {prefix}_d1 {prefix}_a0 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1",
         f"XR{prefix}1 {prefix}_d1 {prefix}_n1 0 rppd w=0.5u l=4u",
-        f"XM{prefix}n1b5 {prefix}_n1 {supply} {prefix}_m1b5 0 sg13_lv_nmos w=0.6u l=0.13u ng=1",
-        f"XM{prefix}p1b5 {prefix}_n1 0 {prefix}_m1b5 {supply} sg13_lv_pmos w=1.2u l=0.13u ng=1",
-        f"XM{prefix}c1b5 0 {prefix}_m1b5 0 0 sg13_lv_nmos w=0.74u l=0.5u ng=1",
-        f"XM{prefix}n1b4 {prefix}_n1 0 {prefix}_m1b4 0 sg13_lv_nmos w=0.6u l=0.13u ng=1",
-        f"XM{prefix}p1b4 {prefix}_n1 {supply} {prefix}_m1b4 {supply} sg13_lv_pmos w=1.2u l=0.13u ng=1",
-        f"XM{prefix}c1b4 0 {prefix}_m1b4 0 0 sg13_lv_nmos w=0.79u l=0.5u ng=1",
+        f"XM{prefix}v1b5 0 {prefix}_n1 0 0 sg13_lv_nmos w=1.595u l=0.5u ng=1",
+        f"XM{prefix}v1b4 {supply} {prefix}_n1 {supply} 0 sg13_lv_nmos w=1.600u l=0.5u ng=1",
         f"Cw_{prefix}_n1 {prefix}_n1 0 1f",
         f"XM{prefix}s2p {prefix}_d2 {prefix}_n1 {supply} {supply} sg13_lv_pmos w=3u l=0.13u ng=1",
         f"XM{prefix}s2n {prefix}_d2 {prefix}_n1 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1",
         f"Cw_{prefix}_d2 {prefix}_d2 0 1f",
     ])
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix, as a float."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
+    if not match:
+        raise SenseError(f"{text} is no SPICE number")
+    return float(match.group(1)) * SCALES[match.group(2) or ""]
+
+
+def devices_on(netlist, subckt, nodes, names=None):
+    """Devices of a subcircuit with a terminal on any of nodes, each as its kind, model,
+    terminals (renamed by names where listed) and sizes, sorted; instance names and
+    comments are left out, so two netlists of the same circuit compare equal."""
+    names = names or {}
+    text = re.sub(r"\n\+", " ", netlist)
+    match = re.search(rf"^\.subckt\s+{subckt}\b[^\n]*\n(.*?)^\.ends\b", text, re.S | re.M | re.I)
+    if not match:
+        raise SenseError(f"the netlist holds no subcircuit {subckt}")
+    found = []
+    for line in match.group(1).splitlines():
+        line = line.split(";")[0].strip().lower()
+        if not line or line[0] in "*.":
+            continue
+        tokens = line.split()
+        plain = [token for token in tokens[1:] if "=" not in token]
+        sizes = {name: spice_value(value) for name, value in (token.split("=", 1) for token in tokens if "=" in token)}
+        kind = tokens[0][0]
+        if kind == "x" and len(plain) >= 2:
+            terminals, model = plain[:-1], plain[-1]
+            if "mos" in model:
+                sizes.setdefault("ng", 1.0)
+        elif kind in "rc" and len(plain) == 3:
+            terminals, model = plain[:2], kind
+            sizes["value"] = spice_value(plain[2])
+        else:
+            raise SenseError(f"{subckt}: cannot read the device line '{line}'")
+        if not set(terminals) & set(nodes):
+            continue
+        found.append((kind, model, tuple(names.get(terminal, terminal) for terminal in terminals),
+                      tuple(sorted((name, round(value, 21)) for name, value in sizes.items()))))
+    return sorted(found)
+
+
+def head_differences(cell_netlist, code=DELAY_CODE):
+    """Devices of rx_delay's head at the code that the copy lacks, and those of the copy
+    that the cell lacks; both empty when delay_head() is the cell's own head.
+
+    The head is every device on the input, the input inverter's output and the first
+    stage's two nodes. The cell's code lines are taken at their levels for the code."""
+    names = {"in": "in", "vdd": "vdd", "vss": "0", "a0": "head_a0", "d1": "head_d1", "n1": "head_n1",
+             "d2": "head_d2"}
+    names.update({f"cb{bit}": "0" if (code >> bit) & 1 else "vdd" for bit in range(lane.CODE_BITS)})
+    cell = devices_on(cell_netlist, "rx_delay", HEAD_NODES, names)
+    copy = devices_on(f".subckt head in vdd\n{delay_head('in', 'vdd', 'head')}\n.ends head\n", "head",
+                      [names[node] for node in HEAD_NODES])
+    return [device for device in cell if device not in copy], [device for device in copy if device not in cell]
 
 
 def stream():
@@ -126,7 +183,7 @@ def deck(header, cells, scale, trim, bits, step=MAX_STEP, tail=TAIL):
         "Cw_itrimn itrimn 0 2f",
         "* LOAD",
         "* The head of rx_delay at the lane's data code stands in for the whole delay cell, whose",
-        "* 342 devices would cost three quarters of the run.",
+        "* 164 transistors would double the run's time.",
         delay_head("nrz", "vdd_rx"),
         "Cw_nrz nrz 0 5f",
         "Cw_nrzb nrzb 0 2f",

@@ -300,6 +300,60 @@ def test_load_comparison_fails_a_missing_figure(load_run):
         ratios({name: value for name, value in load_run.items() if name != "edge_fall_head"}, "head")
 
 
+def test_delay_head_is_the_cells_own_head():
+    assert sense.head_differences(ngspice.cells_netlist(["rx_delay"])) == ([], [])
+
+
+CELL = ngspice.cells_netlist(["rx_delay"])
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XMs1p d1 a0 vdd vdd sg13_lv_pmos w=3u", "XMs1p d1 a0 vdd vdd sg13_lv_pmos w=6u"),
+    ("XMv1b5 cb5 n1 cb5 vss", "XMv1b5 cb4 n1 cb4 vss"),
+    ("XR1 d1 n1 vss rppd w=0.5u l=4u", "XR1 d1 n1 vss rppd w=0.5u l=2u"),
+    ("XMinn a0 in vss vss sg13_lv_nmos", "XMinn a0 in vss vss sg13_lv_pmos"),
+    ("XMs2n d2 n1 vss vss", "XMs2n d3 n1 vss vss"),
+    ("Cw_n1 n1 vss 1f", "Cw_n1 n1 vss 2f"),
+])
+def test_delay_head_comparison_catches_a_changed_device(old, new):
+    assert CELL.count(old) == 1
+    in_cell, in_copy = sense.head_differences(CELL.replace(old, new))
+    assert len(in_cell) == 1 and len(in_copy) == 1
+
+
+def test_delay_head_comparison_catches_an_added_or_missing_device():
+    added = CELL.replace("Cw_n1 n1 vss 1f", "Cw_n1 n1 vss 1f\nXMv1b3 cb3 n1 cb3 vss sg13_lv_nmos w=1u l=0.5u")
+    assert [len(found) for found in sense.head_differences(added)] == [1, 0]
+    missing = CELL.replace("Cw_a0 a0 vss 1f", "")
+    assert [len(found) for found in sense.head_differences(missing)] == [0, 1]
+
+
+def test_delay_head_comparison_ignores_names_comments_and_continuations():
+    text = CELL.replace("XMs1p d1 a0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; strong against the resistor",
+                        "XMfirst d1 a0 vdd vdd\n+ sg13_lv_pmos W=3.0U l=130n")
+    assert sense.head_differences(text) == ([], [])
+
+
+def test_delay_head_comparison_holds_the_code():
+    in_cell, in_copy = sense.head_differences(CELL, code=16)
+    assert len(in_cell) == 2 and len(in_copy) == 2
+
+
+def test_delay_head_comparison_garbled_cell_raises():
+    with pytest.raises(sense.SenseError, match="no subcircuit"):
+        sense.head_differences(CELL.replace("rx_delay", "rx_other"))
+    with pytest.raises(sense.SenseError, match="cannot read"):
+        sense.head_differences(CELL.replace("Cw_n1 n1 vss 1f", "Cw_n1 n1 vss"))
+    with pytest.raises(sense.SenseError, match="no SPICE number"):
+        sense.head_differences(CELL.replace("XR1 d1 n1 vss rppd w=0.5u", "XR1 d1 n1 vss rppd w=x0.5u"))
+
+
+@pytest.mark.parametrize("text, value", [("1.595u", 1.595e-6), ("1f", 1e-15), ("2.2k", 2.2e3), ("1Meg", 1e6),
+                                         ("0.13U", 0.13e-6), ("130n", 130e-9), ("3", 3.0), ("1e-15", 1e-15)])
+def test_spice_value_known_answer(text, value):
+    assert sense.spice_value(text) == pytest.approx(value, rel=1e-12)
+
+
 # AIMING
 
 def stub_bench(per_scale):
