@@ -109,10 +109,15 @@ def compare(corner, standin, folder):
     time = waves[VECTORS[0]][0]
     values = {vector: value for vector, (_, value) in waves.items()}
     cell, standin = (driver_figures(time, values, name, vdd) for name in ("cell", "standin"))
-    if cell["lobes"].size != standin["lobes"].size:
-        raise LobeError(f"{cell['lobes'].size} lobes of the cell against {standin['lobes'].size} of the stand-in")
-    ratio = standin["lobes"] / cell["lobes"]
-    return cell, standin, ratio
+    return cell, standin, lobe_ratios(cell["lobes"], standin["lobes"])
+
+
+def lobe_ratios(cell, standin):
+    """The stand-in's lobe over the cell's, edge by edge."""
+    cell, standin = np.asarray(cell, float), np.asarray(standin, float)
+    if cell.size == 0 or cell.size != standin.size:
+        raise LobeError(f"{cell.size} lobes of the cell against {standin.size} of the stand-in")
+    return standin / cell
 
 
 def main(argv=None):

@@ -30,5 +30,19 @@ build/sim/standin_driver/old_tt` for the former one
 The cell's common mode still moves by about 0.1 V because its two legs do not switch at exactly
 the same time. The stand-in has no delay of its own. Its lobe peaks 52 ps after the crossing of
 its input, against 274 ps for the cell, whose input edge is slowed by its own load on the
-buffer. The clock and data lanes take the same driver, so a lane run with the stand-in moves
-both alike. A run takes about 2 CPU minutes.
+buffer. A run takes about 2 CPU minutes.
+
+## In the lane
+
+`python3 -m akesil.lane --corner tt --codes 32,32,32,19 --standin tx_driver` (schematic apart
+from the stand-in, at the codes that training found in the CI run of commit 7598902) received
+280 PRBS7 bits without error, with setup and hold margins of 0.353 and 0.320 UI against 0.367
+and 0.311 UI with the cell in that CI run. The lane's pulse figure, the smallest leading lobe at
+the data receiver over 142 edges, was 44.41 mV against 48.35 mV with the cell (0.918), so the
+lane's smallest lobe is further from the cell's than the deck above shows. The lane adds the
+clock lane and two aggressor coils, whose drivers the stand-in also replaces, and the
+aggressors' inputs come through 200 ohm without a buffer. The cell's delay depends on its input
+edge and the stand-in's does not, so we expect that the crosstalk falls elsewhere on the data
+lobe with the stand-in. This was not checked with a delay added to the stand-in. The lane's
+PRBS transient took 4.36 CPU s/ns with the stand-in (on a loaded machine) against 5.38 with the
+cell.
