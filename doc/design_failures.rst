@@ -545,8 +545,26 @@ Operating point near the trip at ss_cold
    value without a warning, and a second failure still stops the bench.
 
 Blanking nodes of the present front end
-   The afe bench reads the blanking as active-high nodes blkp and blkn, and the present cell's
-   blanking nodes are active low, so its afe rows stay unmeasured (pending akesil:spec:afe_*).
+   The afe bench read the blanking as active-high nodes blkp and blkn, and the present cell's
+   blanking nodes are active low, so its afe rows stayed unmeasured. The nets are now named
+   blknb and blkpb (no device changed, and the drawn block's geometry is the same), and the bench
+   takes either polarity. Its rows now give the present cell's figures, which miss away from tt
+   (pending akesil:spec:afe_*).
+
+Sense bench load
+   The sense bench loads the front end with a copy of rx_delay's input and first stage. The whole
+   cell as the load gave the same errors and levels but took the bench from 149 to 306 CPU s at
+   tt, so the copy stays, rebuilt from the present cell and compared with it device by device in
+   a unit test.
+
+Driver stand-in
+   The stand-in driver kept one series capacitor, so its coil common mode swung 1.46 V peak to
+   peak with the bridge. With the cell's capacitor at each coil end alone, its ideal bridge edge
+   gave a lobe 14% above the cell's (60.5 against 53.1 mV at tt). 1.4 pF at each bridge side
+   brings it to 0.997 of the cell's side by side (``python3 design/standins/driver_lobe.py``,
+   schematic). In the lane at tt the stand-in's smallest lobe is still 44.4 mV against 48.4 mV
+   with the cell, probably because it has no delay of its own and its aggressors' crosstalk lands
+   elsewhere on the lobe (not checked).
 
 Lane cost and rx_delay's loads
    A PSP instance costs about 12.6 us an iteration whether it switches or not, so the lane's cost

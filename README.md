@@ -63,13 +63,13 @@ thresholds of 13 to 23 mV input-referred that track the chain's gain, blanking o
 from an RC) is held by the afe bench (`python3 -m akesil.afe`), which prints the chain's pulse
 gain, its dominant and second pole from an ac fit, both thresholds from a slow ramp, the blanking
 after a detection of each sign and the supply current, all at the trimmed code. It probes the
-internal nodes `ca`, `cb`, `detp`, `detn`, `blkp` and `blkn`. The present cell names the first
-four, but its blanking nodes (`bs` and `br`) are active low, so the bench stops at every corner
-and its rows read as not measured (CI run of commit 7598902). Through a copy of the bench that
-reads vdd less v(bs) and v(br) (design runs, schematic, with the present trim DAC) it gave a
-complex pole pair of 40.4 ps at tt and 57.2 ps at ss_cold, thresholds of +-4.46 mV at tt and none
-within +-60 mV at ss_cold, a pulse gain of 3.76 at tt and 0.118 at ss_cold, and blanking of 245
-and 280 ps at tt.
+internal nodes `ca`, `cb`, `detp`, `detn` and the blanking of each detector, as an
+active-high pair (`blkp`, `blkn`) or an active-low pair (`blkpb`, `blknb`, the present cell's). At
+tt (schematic, `signoff sim signoff/akesil.toml afe --corner tt`, design run) it gives a complex
+pole pair of 40.4 ps, thresholds of +-4.46 mV, a pulse gain of 3.76 and blanking of 245 ps after
+a set and 279.5 ps after a reset. At ss_cold the pole is 57.2 ps, no threshold lies within
++-60 mV and the pulse gain is 0.118, and at ss_hot and ss_cold nothing is detected, so the
+bench stops there without a blanking time.
 
 Three redesigns of the chain and five further detectors for that window were built as design runs, and none is
 adopted, because none recovers the lane's data (`doc/design_failures.rst`, with the netlists and scripts in
