@@ -78,7 +78,7 @@ def receiver(code, hyst=True):
         lane.static_source("hyst", "hyst_en", int(hyst)),
         lane.code_sources("t", lane.trim_code(int(code < 0), abs(code))),
         "Xafe inp inn itrimp itrimn hyst_en out outb vdd_afe 0 rx_afe",
-        "Xtrim t5 t4 t3 t2 t1 t0 itrimp itrimn vdd_rx 0 rx_trim_dac",
+        "Xtrim t5 t4 t3 t2 t1 t0 itrimp itrimn hyst_en vdd_rx 0 rx_trim_dac",
         "Cw_itrimp itrimp 0 2f",
         "Cw_itrimn itrimn 0 2f",
         "Cw_out out 0 5f",

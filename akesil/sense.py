@@ -121,7 +121,7 @@ def deck(header, cells, scale, trim, bits, step=MAX_STEP, tail=TAIL):
         lane.static_source("hyst", "hyst_en", 1),
         lane.code_sources("t", lane.trim_code(*trim)),
         "Xafe inp inn itrimp itrimn hyst_en nrz nrzb vdd_afe 0 rx_afe",
-        "Xtrim t5 t4 t3 t2 t1 t0 itrimp itrimn vdd_rx 0 rx_trim_dac",
+        "Xtrim t5 t4 t3 t2 t1 t0 itrimp itrimn hyst_en vdd_rx 0 rx_trim_dac",
         "Cw_itrimp itrimp 0 2f",
         "Cw_itrimn itrimn 0 2f",
         "* LOAD",

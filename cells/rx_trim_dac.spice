@@ -1,4 +1,4 @@
-.subckt rx_trim_dac code5 code4 code3 code2 code1 code0 itrimp itrimn vdd vss
+.subckt rx_trim_dac code5 code4 code3 code2 code1 code0 itrimp itrimn hyst_en vdd vss
 
 * REPLICA BIAS
 * A half-size copy of the front end's first inverter sits at its own trip point. A pmos
@@ -68,4 +68,27 @@ XMtn itrimn code5 psum vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 ; 0.2 V drop at full
 XMtp itrimp signb psum vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 ; 0.2 V drop at full scale
 Cw_nsum nsum vss 3f ; estimated wire
 Cw_psum psum vss 3f ; estimated wire
+
+* SEARCH HALF STEP
+* hyst_en, the one port beyond the architecture's list, is low exactly while offset_cal
+* searches. Half a unit on each side then flows against the sign bit. The search keeps a
+* bit while the latch holds its sign, so it now keeps one up to half a step past the trip
+* point and ends on the nearest code. In operation the half units are off, and so are the
+* switches that touch the trim inputs, which then carry only their drains.
+* Two units in series make the nmos half, because a narrow device gives 0.44 of a unit
+* at ss_cold. The pmos half is a unit of half the width, which gives 0.52 to 0.53 and
+* makes up the stack's 0.45 to 0.50, so the pair is within 0.48 to 0.51 at every corner.
+XMhn1 hn nb hm vss sg13_lv_nmos w=1.2u l=2.6u ng=1 ; a unit, upper of the stack
+XMhn2 hm nb vss vss sg13_lv_nmos w=1.2u l=2.6u ng=1 ; a unit, lower of the stack
+XMhp hp pb vdd vdd sg13_lv_pmos w=1.8u l=1.3u ng=1 ; half the unit's width
+XMhip search hyst_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; static level, small
+XMhin search hyst_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static level, small
+XMhnp hnp code5 hn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; against the sign, smallest
+XMhnn hnn signb hn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; against the sign, smallest
+XMhpn hpn signb hp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; against the sign, smallest
+XMhpp hpp code5 hp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; against the sign, smallest
+XMenp itrimp search hnp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; search only, smallest
+XMenn itrimn search hnn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; search only, smallest
+XMepn itrimn hyst_en hpn vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; search only, smallest
+XMepp itrimp hyst_en hpp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; search only, smallest
 .ends rx_trim_dac

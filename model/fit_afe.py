@@ -47,12 +47,15 @@ Latch = namedtuple("Latch", "blank_set blank_reset hold delay_rise delay_fall")
 # FRONT END IN ITS LANE LOADS
 
 def front_end(hyst, code, prefix="t"):
-    """rx_afe with its trim DAC, loaded as in the lane by the delay cell's input."""
+    """rx_afe with its trim DAC, loaded as in the lane by the delay cell's input.
+
+    The DAC's search half step stays off, so that every sweep reads the DAC of operation.
+    The model adds the half step itself while hysteresis is off."""
     return "\n".join([
         f"Vhyst hyst 0 {'{vdd}' if hyst else '0'}",
         code_sources(prefix, code),
         "Xafe inp inn itrimp itrimn hyst out outb vdd 0 rx_afe",
-        f"Xdac {prefix}5 {prefix}4 {prefix}3 {prefix}2 {prefix}1 {prefix}0 itrimp itrimn vdd 0 rx_trim_dac",
+        f"Xdac {prefix}5 {prefix}4 {prefix}3 {prefix}2 {prefix}1 {prefix}0 itrimp itrimn vdd vdd 0 rx_trim_dac",
         "Cw_itrimp itrimp 0 2f",
         "Cw_itrimn itrimn 0 2f",
         "Xload outl out vdd 0 sg13g2_inv_1",

@@ -78,7 +78,7 @@ def bench_rx(code=0, hyst=1):
         lane.static_source("hyst", "hyst_en", hyst),
         lane.code_sources("t", lane.trim_code(int(code < 0), abs(code))),
         "Xafe inp inn itrimp itrimn hyst_en out outb vdd_afe 0 rx_afe",
-        "Xtrim t5 t4 t3 t2 t1 t0 itrimp itrimn vdd_afe 0 rx_trim_dac",
+        "Xtrim t5 t4 t3 t2 t1 t0 itrimp itrimn hyst_en vdd_afe 0 rx_trim_dac",
         "Cw_itrimp itrimp 0 2f", "Cw_itrimn itrimn 0 2f", "Cw_out out 0 5f", "Cw_outb outb 0 2f",
         ".option rshunt=1e12",
     ])
