@@ -12,10 +12,12 @@ from akesil import corners, ngspice
 ROOT = ngspice.ROOT
 MAGNITUDE_BITS = 5
 FULL_SCALE = 2 ** MAGNITUDE_BITS - 1
-LAST_DECISIONS = 8         # offset_cal's decisions at each of the two codes of its last step
 COIL_OHMS = 1.5           # the coil's 3.0 ohm at DC, half at each end of the series source
-RESOLUTION = 0.1e-3       # bisection ends when the bracket is this narrow
-FIRST_SPAN = 20e-3        # first bracket around zero input, widened by four until the output changes
+RESOLUTION = 0.01e-3      # step of the sweeps that read the band's edges
+LOCATE_STEP = 0.25e-3     # the sweeps that find the trip point end at this step
+LOCATE_POINTS = 160       # points of each of those sweeps
+BAND_WINDOW = 1e-3        # the edges are read within this of the located trip point
+FIRST_SPAN = 20e-3        # first sweep around zero input, widened by four until the output changes
 WIDEST_SPAN = 0.32        # no trip point within this input is a stuck output
 COMMAND_SECONDS = 300     # one operating point; a hung ngspice is a failed run, never a slow one
 MARKER = "@@akesil-done@@"
@@ -25,6 +27,7 @@ MARKER = "@@akesil-done@@"
 # and converges with more Newton iterations. A retry in the same ngspice would start from
 # the failed point's transient solution and can print a floating node's answer without a warning.
 RETRY_OPTION = ("itl1", 500, 100)
+NO_CROSSING = re.compile(r"measure\s+edge\s+when\(WHEN\)\s*:\s*out of interval")
 ERROR = re.compile(r"\berror\b|\bfatal\b|singular matrix|aborted|no such vector|timestep too small|"
                    r"simulation interrupted", re.I)
 
@@ -53,40 +56,71 @@ def signed_code(sign, magnitude):
 
 # SEARCHES
 
-def trip_point(decide, resolution=RESOLUTION, first_span=FIRST_SPAN, widest_span=WIDEST_SPAN):
-    """Input at which the output changes state, by bisection.
+def swept_trip(crossing, first_span=FIRST_SPAN, widest_span=WIDEST_SPAN):
+    """Input at which the output changes state, from DC sweeps of the input.
 
-    decide(vin) is True when the output is high. The output must be low below the trip
-    point and high above it; an output that rises as the input falls has its sign swapped,
-    and one that does not change within widest_span is stuck. Both raise."""
+    crossing(start, stop, step, direction) is where the output first rises ("rise") or
+    falls ("fall") on a sweep, or None. With hysteresis off the latch still holds its state
+    over a narrow band of input (0.4 to 0.5 mV at ss_cold), so the trip point is the
+    centre of the band. A sweep up across zero, widened by four until the output rises,
+    finds the band, narrower sweeps close in on it, and a fine sweep up and one down, each
+    from outside the band, read its edges. An output that falls as the input rises has its
+    sign swapped, and one that does not change within widest_span is stuck. Both raise."""
     span = first_span
     while True:
-        low, high = decide(-span), decide(span)
-        if low != high:
+        step = 2 * span / LOCATE_POINTS
+        rising = crossing(-span, span, step, "rise")
+        if rising is not None:
             break
         if span >= widest_span:
-            state = "high" if low else "low"
-            raise OffsetError(f"output stays {state} from {-span * 1e3:.0f} to {span * 1e3:.0f} mV")
+            if crossing(-span, span, step, "fall") is not None:
+                raise OffsetError(f"output falls as the input rises within +-{span * 1e3:.0f} mV, so its sign is swapped")
+            raise OffsetError(f"output does not change from {-span * 1e3:.0f} to {span * 1e3:.0f} mV")
         span = min(4 * span, widest_span)
-    if low:
-        raise OffsetError(f"output falls as the input rises through +-{span * 1e3:.0f} mV, so its sign is swapped")
-    below, above = -span, span
-    while above - below > resolution:
-        middle = 0.5 * (below + above)
-        if decide(middle):
-            above = middle
-        else:
-            below = middle
-    return 0.5 * (below + above)
+    while step > LOCATE_STEP * 1.001:
+        span = max(4 * step, LOCATE_POINTS * LOCATE_STEP / 2)
+        step = max(2 * span / LOCATE_POINTS, LOCATE_STEP)
+        found = crossing(rising - span, rising + span, step, "rise")
+        if found is None:
+            raise OffsetError(f"output no longer rises within {span * 1e3:.2f} mV of {rising * 1e3:.2f} mV")
+        rising = found
+    located = rising
+    rising = crossing(located - BAND_WINDOW, located + BAND_WINDOW, RESOLUTION, "rise")
+    falling = crossing(located + BAND_WINDOW, located - BAND_WINDOW, -RESOLUTION, "fall")
+    if rising is None or falling is None:
+        raise OffsetError(f"the output does not both rise and fall within {BAND_WINDOW * 1e3:.1f} mV "
+                          f"of {located * 1e3:.2f} mV")
+    return band_centre(rising, falling)
+
+
+def band_centre(rising, falling, window=BAND_WINDOW, located_within=LOCATE_STEP):
+    """Centre of the input at which a rising input sets the latch and the input at which a
+    falling input resets it.
+
+    A falling edge above the rising one is no hysteresis but swapped or garbled readings,
+    and a band so wide that the sweeps may have started inside it was not crossed from a
+    single state. Both raise."""
+    for edge in (rising, falling):
+        if not isinstance(edge, float) or edge != edge or edge in (float("inf"), float("-inf")):
+            raise OffsetError(f"band edge {edge!r} is no number")
+    if rising < falling - 2 * RESOLUTION:
+        raise OffsetError(f"the latch sets at {rising * 1e3:.3f} mV on a rising input and resets at "
+                          f"{falling * 1e3:.3f} mV on a falling one, above it")
+    if rising - falling > window - located_within:
+        raise OffsetError(f"a band of {(rising - falling) * 1e3:.3f} mV with hysteresis off is wider than the "
+                          f"{(window - located_within) * 1e3:.2f} mV that its sweeps can read")
+    return 0.5 * (rising + falling)
 
 
 def successive_approximation(decide):
     """offset_cal's rule on the latch sign at zero input, one decision a step.
 
-    decide(code) is True when the output is high with that signed code. The sign is taken
-    at code zero: a high output sets the sign bit, whose current lowers the output. Each
-    magnitude bit from the top is then kept while the output keeps the sign it had at
-    code zero. Returns the signed code and the decisions in order."""
+    decide(code) is True when the output is high with that signed code, read with the
+    DAC's search half step on. The sign is taken at code zero: a high output sets the
+    sign bit, whose current lowers the output. Each magnitude bit from the top is then
+    kept while the output keeps the sign it had at code zero. The half step flows against
+    the sign bit, so a bit is kept up to half a step past the trip point and the search
+    ends on the nearest code. Returns the signed code and the decisions in order."""
     decisions = []
     high = bool(decide(0))
     decisions.append((0, high))
@@ -101,28 +135,6 @@ def successive_approximation(decide):
     return signed_code(sign, magnitude), decisions
 
 
-def last_decision(code, same_here, same_further, decisions=8):
-    """offset_cal's last step between the search's code and the code one step further out.
-
-    same_here and same_further count the decisions, of `decisions` at each code, in which
-    the latch still reads the sign it had at code zero. More than half of both together
-    puts the trip point nearer the code further out. An operating point gives the same
-    decision every time, so the search then keeps its own code and ends within one step."""
-    for count in (same_here, same_further):
-        if not 0 <= count <= decisions:
-            raise ValueError(f"{count} same-sign decisions of {decisions}")
-    if code is None:
-        raise ValueError("no code to decide on")
-    return "further" if same_here + same_further > decisions else "here"
-
-
-def next_code_out(code, high_at_zero):
-    """The neighbour one step further from zero than the search's code, or None at full scale."""
-    sign = int(high_at_zero)
-    magnitude = abs(code)
-    return None if magnitude == FULL_SCALE else signed_code(sign, magnitude + 1)
-
-
 def dac_step(trips):
     """Input-referred step from the trip points of the codes on either side of the result.
 
@@ -134,24 +146,9 @@ def dac_step(trips):
     return (trips[codes[0]] - trips[codes[-1]]) / (codes[-1] - codes[0])
 
 
-def search_code(decide):
-    """offset_cal's code on decide(code) alone: the successive approximation, then its last
-    step between the searched code and the one further out. Returns the code, the searched
-    code, the neighbour further out (None at full scale) and the decisions."""
-    searched, decisions = successive_approximation(decide)
-    high = decisions[0][1]
-    further = next_code_out(searched, high)
-    code = searched
-    if further is not None:
-        same_here = LAST_DECISIONS * (bool(decide(searched)) == high)
-        same_further = LAST_DECISIONS * (bool(decide(further)) == high)
-        if last_decision(searched, same_here, same_further, LAST_DECISIONS) == "further":
-            code = further
-    return code, searched, further, decisions
-
-
 def calibrate(decide, trip_at):
-    """The whole bench on two measurements: decide(code) and trip_at(code).
+    """The whole bench on two measurements: decide(code), the search's decision with the
+    half step on, and trip_at(code), the trip point of the DAC in operation.
 
     Returns untrimmed, trimmed and step in volts and the signed trim code. A DAC that does
     not work (no step, a step of the wrong sign, full scale reached with the sign unchanged)
@@ -164,22 +161,19 @@ def calibrate(decide, trip_at):
             trips[code] = trip_at(code)
         return trips[code]
 
-    code, searched, further, decisions = search_code(decide)
+    code, decisions = successive_approximation(decide)
     high = decisions[0][1]
     around = {neighbour: trip(neighbour) for neighbour in (code - 1, code + 1) if abs(neighbour) <= FULL_SCALE}
     if len(around) < 2:
         around[code] = trip(code)
     step = dac_step(around)
     notes = []
-    if further is not None and trip(searched) * trip(further) > 0:
-        notes.append(f"trip points {trip(searched) * 1e3:.2f} mV at code {searched} and {trip(further) * 1e3:.2f} mV "
-                     f"at code {further} lie on the same side of zero")
     if step <= 0:
         notes.append(f"the trim does not move the trip point down for a higher code: step {step * 1e3:.3f} mV")
     if abs(code) == FULL_SCALE and (decide(code) == high):
         notes.append(f"the search ended at full scale, code {code}, with the sign unchanged")
     return {"untrimmed": trips[0], "trimmed": trip(code), "code": code, "step": step,
-            "searched": searched, "decisions": decisions, "notes": notes}
+            "decisions": decisions, "notes": notes}
 
 
 # NGSPICE SESSION
@@ -287,21 +281,40 @@ class Session:
             raise ngspice.SimulationError(f"{error} for {expression} in {self.folder}") from None
 
     def op(self, probe):
-        try:
-            self.command("destroy all", "op", keep_open=True)
-        except ngspice.SimulationError as failure:
-            if self.process.poll() is not None or not self._retry_op():
-                self.close()
-                raise failure from None
+        self._analysis("op")
         self.ops += 1
         return self.value(probe)
 
-    def _retry_op(self):
+    def crossing(self, source, start, stop, step, direction):
+        """Input at which the output pair first crosses in direction ("rise" or "fall") on a
+        DC sweep of source from start to stop, or None where it does not. Each point starts
+        from the last one's solution."""
+        self._analysis(f"dc {source} {start:.6e} {stop:.6e} {step:.6e}")
+        self.ops += 1
+        self.command("let pair = v(out) - v(outb)")
+        try:
+            self.command(f"meas dc edge when pair=0 {direction}=1", keep_open=True)
+        except ngspice.SimulationError as error:
+            if NO_CROSSING.search(str(error)) and len(ERROR.findall(str(error))) == 1:
+                return None
+            self.close()
+            raise
+        return self.value("edge")
+
+    def _analysis(self, line):
+        try:
+            self.command("destroy all", line, keep_open=True)
+        except ngspice.SimulationError as failure:
+            if self.process.poll() is not None or not self._retry(line):
+                self.close()
+                raise failure from None
+
+    def _retry(self, line):
         name, value, default = RETRY_OPTION
         self._quit()
         self._launch()
         try:
-            self.command(f"option {name}={value}", "op", keep_open=True, record=False)
+            self.command(f"option {name}={value}", line, keep_open=True, record=False)
         except ngspice.SimulationError:
             return False
         self.command(f"option {name}={default}", record=False)
@@ -332,9 +345,14 @@ def deck(header, cells):
         header,
         cells,
         "* SUPPLY, HYSTERESIS OFF, TRIM CODE",
+        "* The latch's hysteresis stays off, so that DC analyses read its trip point.",
+        "* The DAC's own hyst_en is low for the search, as offset_cal holds it, and high where",
+        "* the trimmed offset and the step are read, as in operation.",
         "Vsup vdd 0 {vdd}",
         "Vhyst hyst_src 0 0",
         "Rhyst hyst_src hyst 1k",
+        "Vhalf half_src 0 0",
+        "Rhalf half_src dac_hyst 1k",
         *[f"Vcode{bit} code{bit}_src 0 0\nRcode{bit} code{bit}_src code{bit} 1k" for bit in range(5, -1, -1)],
         "* INPUT",
         "* The coil shorts the input at DC, so the offset source sits in series with its resistance.",
@@ -343,7 +361,7 @@ def deck(header, cells):
         f"Rcoil_n src_n inn {COIL_OHMS}",
         "* RECEIVER",
         "Xafe inp inn itrimp itrimn hyst out outb vdd 0 rx_afe",
-        "Xdac code5 code4 code3 code2 code1 code0 itrimp itrimn vdd 0 rx_trim_dac",
+        "Xdac code5 code4 code3 code2 code1 code0 itrimp itrimn dac_hyst vdd 0 rx_trim_dac",
         "Cw_itrimp itrimp 0 2f",
         "Cw_itrimn itrimn 0 2f",
         "Cw_out out 0 5f",
@@ -363,6 +381,7 @@ class Receiver:
         self.session = session
         self.vdd = vdd
         self.code = None
+        self.searching = None
 
     def condition(self, vdd, temp=None):
         self.vdd = vdd
@@ -372,6 +391,16 @@ class Receiver:
         if self.code is not None:
             code, self.code = self.code, None
             self.set_code(code)
+        if self.searching is not None:
+            searching, self.searching = self.searching, None
+            self.set_search(searching)
+
+    def set_search(self, searching):
+        """The DAC's half step on for the search, off for operation."""
+        if searching == self.searching:
+            return
+        self.session.command(f"alter vhalf dc={0.0 if searching else self.vdd}")
+        self.searching = searching
 
     def set_code(self, code):
         if code == self.code:
@@ -381,8 +410,9 @@ class Receiver:
                                for bit, level in zip(range(5, -1, -1), bits)])
         self.code = code
 
-    def high(self, code, vin):
+    def high(self, code, vin, searching=False):
         self.set_code(code)
+        self.set_search(searching)
         self.session.command(f"alter vin dc={vin:.6e}")
         out = self.session.op("v(out)")
         outb = self.session.value("v(outb)")
@@ -392,15 +422,26 @@ class Receiver:
         return out > outb
 
     def calibrate(self):
-        return calibrate(lambda code: self.high(code, 0.0),
-                         lambda code: trip_point(lambda vin: self.high(code, vin)))
+        return calibrate(lambda code: self.high(code, 0.0, searching=True), self.offset)
 
     def offset(self, code):
-        return trip_point(lambda vin: self.high(code, vin))
+        """Trip point at this code with the DAC in operation."""
+        self.set_code(code)
+        self.set_search(False)
+        return swept_trip(self.crossing)
+
+    def crossing(self, start, stop, step, direction):
+        """The output pair's crossing on a sweep of the input, whose ends must be at the rails."""
+        edge = self.session.crossing("vin", start, stop, step, direction)
+        ends = [self.session.value(f"pair[{index}]") for index in ("0", "length(pair) - 1")]
+        if not all(abs(end) > 0.6 * self.vdd for end in ends):
+            raise OffsetError(f"output pair at {ends[0]:.3f} V and {ends[1]:.3f} V at the ends of a sweep "
+                              f"from {start * 1e3:.2f} to {stop * 1e3:.2f} mV, not at the rails")
+        return edge
 
     def trim(self):
         """The searched code and its offset alone, without the untrimmed offset and the step."""
-        code = search_code(lambda code: self.high(code, 0.0))[0]
+        code = successive_approximation(lambda code: self.high(code, 0.0, searching=True))[0]
         return {"code": code, "trimmed": self.offset(code)}
 
 
@@ -431,7 +472,7 @@ def figures(corner=None, folder=None):
         receiver = Receiver(session, corner_vdd(header))
         calibration = receiver.calibrate()
         result = report(calibration)
-        result["operating_points"] = session.ops
+        result["analyses"] = session.ops
     finally:
         session.close()
     if session.retried:
