@@ -15,7 +15,7 @@ module afe_model #(
   parameter real DELAY_FALL_PS = 200.0,
   parameter bit  STUCK = 1'b0,
   parameter real STEP_PS = 10.0,
-  parameter real TRIM_OFFSET_STEPS = 0.0,  // DAC output at magnitude 0, in steps of its sign
+  parameter real TRIM_SEARCH_STEPS = 0.5,  // DAC half step against the sign bit, hysteresis off
   parameter real NOISE_MV = 0.0,           // comparator noise rms, hysteresis off
   parameter integer SEED = 1
 ) (
@@ -66,7 +66,7 @@ module afe_model #(
     end
     shaped = 0.0;
     previous_in = 0.0;
-    offset_total = OFFSET_MV + trim_mv(6'd0);
+    offset_total = OFFSET_MV + trim_mv(6'd0, 1'b1);
     previous_decision = 0.0;
     blocked_set = -1e30;
     blocked_reset = -1e30;
@@ -89,8 +89,12 @@ module afe_model #(
     least_slope_mv_ps = 1e9;
   end
 
-  function automatic real trim_mv(input logic [5:0] code);
-    trim_mv = (code[5] ? TRIM_STEP_SIGN1_MV : TRIM_STEP_SIGN0_MV) * (code[4:0] + TRIM_OFFSET_STEPS);
+  // While hysteresis is off the DAC adds half a unit against its sign bit, which rounds
+  // offset_cal's search to the nearest code.
+  function automatic real trim_mv(input logic [5:0] code, input logic hysteresis);
+    trim_mv = (code[5] ? TRIM_STEP_SIGN1_MV : TRIM_STEP_SIGN0_MV) * code[4:0];
+    if (hysteresis !== 1'b1)
+      trim_mv = trim_mv + (code[5] ? TRIM_STEP_SIGN0_MV : TRIM_STEP_SIGN1_MV) * TRIM_SEARCH_STEPS;
   endfunction
 
   // COMPARATOR NOISE
@@ -115,13 +119,20 @@ module afe_model #(
 
   // DECISION
   // The latch compares the shaped input plus offset and trim, in mV.
-  always @(trim) offset_total = OFFSET_MV + trim_mv(trim);
+  always @(trim or hyst_en) offset_total = OFFSET_MV + trim_mv(trim, hyst_en);
+
+  // A change never lands before one decided earlier. Two decisions in one time step (a
+  // noise draw on a trim change) would otherwise leave out against the state whenever the
+  // second edge's delay is the shorter.
+  real out_at = 0.0;                 // when the last scheduled change lands, ps
 
   task automatic drive_out(input logic level, input real moment);
     real wait_ps;
     state = level;
     wait_ps = moment + (level ? DELAY_RISE_PS : DELAY_FALL_PS) - $realtime;
     if (wait_ps < 0.0) wait_ps = 0.0;
+    if ($realtime + wait_ps < out_at) wait_ps = out_at - $realtime;
+    out_at = $realtime + wait_ps;
     out <= #(wait_ps) (STUCK ? 1'b0 : level);
   endtask
 

@@ -56,23 +56,21 @@ module offset_cal #(
     logic [5:0] timer;
     logic [4:0] votes;            // latch high in the decisions of this step
     logic [3:0] taken;            // decisions taken in this step
-    logic [2:0] step;             // 5 sign, 4..0 magnitude bit, 7 last decision
+    logic [2:0] step;             // 5 sign, 4..0 magnitude bit, 7 full-scale check
     logic       sign;
     logic [4:0] magnitude;
     logic [4:0] trial;            // magnitude with the bit of this step
     logic       quiet_level;
-    logic       last_neighbour;   // the last decision is on magnitude plus one
-    logic [3:0] first_same;       // same-sign decisions at the lower neighbour
     logic       sign_left;        // a step has gone against the sign
 
     localparam logic [2:0] SIGN_STEP = 3'd5;
-    localparam logic [2:0] LAST_STEP = 3'd7;
+    localparam logic [2:0] FULL_SCALE_STEP = 3'd7;
 
     // Votes with this decision, majority with ties to low, and the magnitude kept
     logic [4:0] total;
     logic       high;
     logic [4:0] kept;
-    logic [4:0] same;             // same-sign decisions of the last step so far
+    logic [4:0] same;             // same-sign decisions of the full-scale check so far
 
     assign total = votes + {4'd0, decision};
     assign high  = total > 5'd8;
@@ -92,8 +90,6 @@ module offset_cal #(
             sign           <= 1'b0;
             magnitude      <= '0;
             quiet_level    <= 1'b0;
-            last_neighbour <= 1'b0;
-            first_same     <= '0;
             sign_left      <= 1'b0;
             lane           <= 1'b1;
             hyst_en        <= 1'b1;
@@ -162,29 +158,16 @@ module offset_cal #(
                 DECIDE: begin
                     votes <= total;
                     taken <= taken + 1'b1;
-                    if (step == LAST_STEP && taken == 4'd7) begin
+                    if (step == FULL_SCALE_STEP && taken == 4'd7) begin
+                        // Full scale is out of range only if these decisions keep the
+                        // sign too, because a trip point within the noise of half a step
+                        // short of code 31 splits the step's majority.
                         timer <= '0;
-                        if (!last_neighbour) begin
-                            first_same     <= same[3:0];
-                            last_neighbour <= 1'b1;
-                            code           <= {sign, magnitude + 5'd1};
-                            phase          <= SETTLE_STEP;
-                        end else if (magnitude == 5'd31) begin
-                            // Full scale is out of range only if these decisions keep the
-                            // sign too, because a trip point within the noise of code 31
-                            // splits the step's majority.
-                            if (same == 5'd8)
-                                out_of_range <= 1'b1;
-                            else
-                                sign_left <= 1'b1;
-                            phase <= FINISH;
-                        end else begin
-                            // Same-sign decisions at both neighbours: more than half puts
-                            // the trip point nearer the upper one.
-                            if ({1'b0, first_same} + same > 5'd8)
-                                magnitude <= magnitude + 5'd1;
-                            phase <= FINISH;
-                        end
+                        if (same == 5'd8)
+                            out_of_range <= 1'b1;
+                        else
+                            sign_left <= 1'b1;
+                        phase <= FINISH;
                     end else if (taken == 4'd15) begin
                         timer <= '0;
                         phase <= SETTLE_STEP;
@@ -196,10 +179,13 @@ module offset_cal #(
                             magnitude <= kept;
                             if (high != sign)
                                 sign_left <= 1'b1;
-                            if (step == 3'd0) begin
-                                step           <= LAST_STEP;
-                                last_neighbour <= kept == 5'd31;
-                                code           <= {sign, kept};
+                            // The DAC's half step against the sign while hysteresis is
+                            // off rounds the search, so it ends here below full scale.
+                            if (step == 3'd0 && kept != 5'd31) begin
+                                phase <= FINISH;
+                            end else if (step == 3'd0) begin
+                                step <= FULL_SCALE_STEP;
+                                code <= {sign, kept};
                             end else begin
                                 step <= step - 1'b1;
                                 code <= {sign, kept | (5'd1 << (step - 1'b1))};

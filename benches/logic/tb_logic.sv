@@ -15,17 +15,11 @@ module tb_logic;
 `include "model_params.svh"
     localparam real TRIM_STEP_SIGN0_MV = `AFE_TRIM_STEP_SIGN0_MV;
     localparam real TRIM_STEP_SIGN1_MV = `AFE_TRIM_STEP_SIGN1_MV;
-    localparam real HALF_STEP = 0.5;     // DAC output at magnitude 0, in steps
-    localparam real OFFSET_DAT_MV = TRIP_DAT > 0.0 ? -TRIM_STEP_SIGN1_MV * (TRIP_DAT + HALF_STEP)
-                                                   : TRIM_STEP_SIGN0_MV * (TRIP_DAT - HALF_STEP);
-    localparam real OFFSET_CLK_MV = TRIP_CLK > 0.0 ? -TRIM_STEP_SIGN1_MV * (TRIP_CLK + HALF_STEP)
-                                                   : TRIM_STEP_SIGN0_MV * (TRIP_CLK - HALF_STEP);
+    localparam real OFFSET_DAT_MV = TRIP_DAT > 0.0 ? -TRIM_STEP_SIGN1_MV * TRIP_DAT : TRIM_STEP_SIGN0_MV * TRIP_DAT;
+    localparam real OFFSET_CLK_MV = TRIP_CLK > 0.0 ? -TRIM_STEP_SIGN1_MV * TRIP_CLK : TRIM_STEP_SIGN0_MV * TRIP_CLK;
 
-    // FRONT END DAC AND NOISE
-    // The DAC with its half-step offset, and the comparator noise that .noise gives, each
-    // front end with a seed of its own.
-    defparam harness.lane.afe_dat.TRIM_OFFSET_STEPS = HALF_STEP;
-    defparam harness.lane.afe_clk.TRIM_OFFSET_STEPS = HALF_STEP;
+    // FRONT END NOISE
+    // The comparator noise that .noise gives, each front end with a seed of its own.
     defparam harness.lane.afe_dat.NOISE_MV = `AFE_NOISE_MV;
     defparam harness.lane.afe_clk.NOISE_MV = `AFE_NOISE_MV;
     defparam harness.lane.afe_dat.SEED = 101;
@@ -302,9 +296,8 @@ module tb_logic;
     endtask
 
     // The code nearest the trip point: the sign of the untrimmed latch and the
-    // magnitude rounded. A trip point more than half a step past a code and more than
-    // about two noise rms short of the next ends on the lower code, so the cases keep
-    // their trip points out of that band.
+    // magnitude rounded. A trip point within about two noise rms of half a step past a
+    // code may end on either code, so the cases keep their trip points out of that band.
     function automatic logic [5:0] expected_trim(input real trip);
         logic sign;
         real magnitude;
@@ -322,7 +315,7 @@ module tb_logic;
     endfunction
 
     function automatic real residual_mv(input real offset_mv, input logic [5:0] code);
-        return offset_mv + step_of(code) * (code[4:0] + HALF_STEP);
+        return offset_mv + step_of(code) * code[4:0];
     endfunction
 
     task automatic expect_trim(input string name, input real trip, input real offset_mv,
@@ -477,14 +470,20 @@ module tb_logic;
 `endif
 `endif
         end else if (name == "trim_codes") begin
-            // Trip points on a code and at full scale, trimmed after three resets, each
-            // with the noise drawn afresh
+            // Trip points on a code and at the top of the range, trimmed after three
+            // resets, each with the noise drawn afresh
             for (int round = 0; round < 3; round++) begin
                 if (round > 0)
                     reset_dies();
                 wait_for_trims();
                 expect_trims();
             end
+        end else if (name == "trim_round") begin
+            // Trip points just short of half a step past a code, where a quarter of the
+            // decisions at the next code still keep the sign. The search must end on the
+            // nearer code.
+            wait_for_trims();
+            expect_trims();
         end else if (name == "trim_select") begin
             // The lane select switched to the data lane for most of the clock lane's
             // search, with the two latches at different levels
