@@ -27,13 +27,24 @@ module afe_model #(
   output logic       out
 );
 
-  // One real pole of unity gain at DC, trapezoidal rule
-  real a, b, shaped, previous_in;
-  real offset_total;                 // offset and trim, mV
+  // One real pole of unity gain at DC, trapezoidal rule. A pole far faster than the
+  // step leaves the input as it is, averaged over one step.
+  localparam real A = TAU_PS > STEP_PS / 10.0
+                      ? (1.0 - STEP_PS / (2.0 * TAU_PS)) / (1.0 + STEP_PS / (2.0 * TAU_PS)) : 0.0;
+  localparam real B = TAU_PS > STEP_PS / 10.0
+                      ? (STEP_PS / (2.0 * TAU_PS)) / (1.0 + STEP_PS / (2.0 * TAU_PS)) : 0.5;
 
-  // Latch state and the moment until which each sign is blocked, in ps
+  // STEP STATE
+  // vvp reads a word of a real array directly but a real variable through its VPI
+  // handle, several times slower, so whatever a step reads is kept in arrays. The
+  // decision value is the shaped input plus offset, trim and noise, in mV.
+  localparam integer RECEIVED = 0, INPUT = 1, SHAPED = 2, OFFSET = 3, NOISE = 4, VALUE = 5, DECISION = 6,
+                     STATIC_VALUE = 7, NOW = 8, MOMENT = 9, CHARGE_FROM = 10, CHARGE_WIDTH = 11, ADDED = 12;
+  localparam integer NODES = 13;
+  real node [NODES];
+
+  // Latch state
   logic state;
-  real previous_decision, blocked_set, blocked_reset;
 
   // DETECTIONS
   // Index 1 is the set side, 0 the reset side. A stretch runs while the input is past
@@ -41,6 +52,8 @@ module afe_model #(
   // no longer blocked. A charged stretch that ends while blocked is held for HOLD_PS.
   logic running [2];                 // stretch under way
   logic charged [2], accepted [2], held [2];
+  real over [2], previous_over [2];  // past the threshold this step and the last, mV
+  real blocked [2];                  // moment until which the side is blocked, ps
   real stretch_charge [2];           // mV ps since the crossing
   real charged_at [2], ended_at [2];
   real stretch_peak [2];             // largest overdrive past the threshold, mV
@@ -53,35 +66,26 @@ module afe_model #(
   // accepted detection, its own or the end of the detection whose blanking it waited for.
   real least_overdrive_mv, least_slope_mv_ps;
 
-  integer side;                      // index of the initial loop
+  integer index;
 
   initial begin
-    // A pole far faster than the step leaves the input as it is, averaged over one step.
-    if (TAU_PS > STEP_PS / 10.0) begin
-      a = (1.0 - STEP_PS / (2.0 * TAU_PS)) / (1.0 + STEP_PS / (2.0 * TAU_PS));
-      b = (STEP_PS / (2.0 * TAU_PS)) / (1.0 + STEP_PS / (2.0 * TAU_PS));
-    end else begin
-      a = 0.0;
-      b = 0.5;
-    end
-    shaped = 0.0;
-    previous_in = 0.0;
-    offset_total = OFFSET_MV + trim_mv(6'd0);
-    previous_decision = 0.0;
-    blocked_set = -1e30;
-    blocked_reset = -1e30;
-    for (side = 0; side < 2; side = side + 1) begin
-      running[side] = 1'b0;
-      charged[side] = 1'b0;
-      accepted[side] = 1'b0;
-      held[side] = 1'b0;
-      stretch_charge[side] = 0.0;
-      charged_at[side] = 0.0;
-      ended_at[side] = 0.0;
-      stretch_peak[side] = 0.0;
-      crossing_slope[side] = -1.0;
-      release_slope[side] = -1.0;
-      end_slope[side] = -1.0;
+    for (index = 0; index < NODES; index = index + 1) node[index] = 0.0;
+    node[OFFSET] = OFFSET_MV + trim_mv(6'd0);
+    for (index = 0; index < 2; index = index + 1) begin
+      running[index] = 1'b0;
+      charged[index] = 1'b0;
+      accepted[index] = 1'b0;
+      held[index] = 1'b0;
+      over[index] = 0.0;
+      previous_over[index] = 0.0;
+      blocked[index] = -1e30;
+      stretch_charge[index] = 0.0;
+      charged_at[index] = 0.0;
+      ended_at[index] = 0.0;
+      stretch_peak[index] = 0.0;
+      crossing_slope[index] = -1.0;
+      release_slope[index] = -1.0;
+      end_slope[index] = -1.0;
     end
     state = 1'b0;
     out = 1'b0;
@@ -99,23 +103,22 @@ module afe_model #(
   // close to independent of the last one.
   localparam real NOISE_PS = 2.0 * TAU_PS;
   integer noise_seed = SEED;
-  real noise_mv = 0.0;
   event noise_drawn;
 
   initial if (NOISE_MV > 0.0) forever begin
     if (hyst_en === 1'b1) begin
-      noise_mv = 0.0;
+      node[NOISE] = 0.0;
       @(hyst_en);
     end else begin
       #(NOISE_PS);
-      noise_mv = NOISE_MV * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+      node[NOISE] = NOISE_MV * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
       -> noise_drawn;
     end
   end
 
   // DECISION
   // The latch compares the shaped input plus offset and trim, in mV.
-  always @(trim) offset_total = OFFSET_MV + trim_mv(trim);
+  always @(trim) node[OFFSET] = OFFSET_MV + trim_mv(trim);
 
   task automatic drive_out(input logic level, input real moment);
     real wait_ps;
@@ -131,133 +134,151 @@ module afe_model #(
     else crossing = now_ps - STEP_PS * (now_value - level) / (now_value - earlier);
   endfunction
 
-  // Overdrive past a threshold charges a stretch from its crossing, linear over each
-  // step. Marks the side charged at the moment the charge reaches CHARGE_MV_PS.
-  task automatic charge_stretch(input integer which, input real from_over, input real over, input real width);
-    real added;
-    added = 0.5 * (from_over + over) * width;
-    if (stretch_charge[which] + added < CHARGE_MV_PS) begin
-      stretch_charge[which] = stretch_charge[which] + added;
-    end else begin
-      charged[which] = 1'b1;
-      if (added <= 0.0) charged_at[which] = now_ps - width;
-      else charged_at[which] = now_ps - width * (stretch_charge[which] + added - CHARGE_MV_PS) / added;
-    end
-  endtask
+  // SIDES
+  // Each side's steps are written once and made for both sides with a constant index,
+  // because vvp looks up an array word by a variable index several times slower.
+  for (genvar side = 0; side < 2; side = side + 1) begin : sides
+    localparam integer OTHER = 1 - side;
+    localparam real LEVEL_MV = side ? SET_MV : -RESET_MV;
+    localparam real BLANK_PS = side ? BLANK_SET_PS : BLANK_RESET_PS;
 
-  // An accepted stretch drives the latch to its side, unless it is there already, and
-  // notes the slope that timed it.
-  task automatic accept(input integer which, input real moment);
-    accepted[which] = 1'b1;
-    if (moment > charged_at[which]) begin
-      if (release_slope[which] >= 0.0 && release_slope[which] < least_slope_mv_ps)
-        least_slope_mv_ps = release_slope[which];
-    end else if (crossing_slope[which] >= 0.0 && crossing_slope[which] < least_slope_mv_ps) begin
-      least_slope_mv_ps = crossing_slope[which];
-    end
-    if (state != which) drive_out(which, moment);
-  endtask
-
-  // An accepted stretch that has ended blocks the other side from its end.
-  task automatic blank_other(input integer which);
-    if (which) blocked_reset = ended_at[which] + BLANK_SET_PS;
-    else blocked_set = ended_at[which] + BLANK_RESET_PS;
-    release_slope[1 - which] = end_slope[which];
-    if (stretch_peak[which] < least_overdrive_mv) least_overdrive_mv = stretch_peak[which];
-  endtask
-
-  // One side's stretch, held detection and blanking at this step. The other side's
-  // overdrive is below zero whenever this side's is above it.
-  task step_side(input integer which, input real value, input real over, input real previous_over);
-    real level, moment, blocked, slope;
-    level = which ? SET_MV : -RESET_MV;
-    blocked = which ? blocked_set : blocked_reset;
-
-    // HELD DETECTION
-    // Accepted where its blocking runs out within the hold, else dropped.
-    if (held[which] && now_ps >= blocked) begin
-      held[which] = 1'b0;
-      if (blocked < ended_at[which] + HOLD_PS) begin
-        accept(which, (charged_at[which] > blocked) ? charged_at[which] : blocked);
-        blank_other(which);
+    // Overdrive past the threshold charges a stretch from its crossing, linear over each
+    // step, from node[CHARGE_FROM] to this step's overdrive across node[CHARGE_WIDTH].
+    // Marks the side charged at the moment the charge reaches CHARGE_MV_PS.
+    task charge;
+      node[ADDED] = 0.5 * (node[CHARGE_FROM] + over[side]) * node[CHARGE_WIDTH];
+      if (stretch_charge[side] + node[ADDED] < CHARGE_MV_PS) begin
+        stretch_charge[side] = stretch_charge[side] + node[ADDED];
+      end else begin
+        charged[side] = 1'b1;
+        if (node[ADDED] <= 0.0) charged_at[side] = node[NOW] - node[CHARGE_WIDTH];
+        else charged_at[side] = node[NOW] - node[CHARGE_WIDTH] * (stretch_charge[side] + node[ADDED] - CHARGE_MV_PS)
+                                           / node[ADDED];
       end
-    end else if (held[which] && now_ps >= ended_at[which] + HOLD_PS) begin
-      held[which] = 1'b0;
-    end
+    endtask
 
-    slope = ((value > previous_decision) ? value - previous_decision : previous_decision - value) / STEP_PS;
-    if (over > 0.0) begin
-      // STRETCH STARTS
-      // A detection of the other side still held is dropped.
-      if (!running[which]) begin
-        running[which] = 1'b1;
-        charged[which] = 1'b0;
-        accepted[which] = 1'b0;
-        stretch_charge[which] = 0.0;
-        stretch_peak[which] = 0.0;
-        held[1 - which] = 1'b0;
-        if (previous_over <= 0.0) begin
-          moment = crossing(previous_decision, value, level);
-          crossing_slope[which] = slope;
-          charge_stretch(which, 0.0, over, now_ps - moment);
-        end else begin
-          crossing_slope[which] = -1.0;
-          charge_stretch(which, over, over, 0.0);
+    // An accepted stretch drives the latch to its side, unless it is there already, and
+    // notes the slope that timed it.
+    task accept(input real moment);
+      accepted[side] = 1'b1;
+      if (moment > charged_at[side]) begin
+        if (release_slope[side] >= 0.0 && release_slope[side] < least_slope_mv_ps)
+          least_slope_mv_ps = release_slope[side];
+      end else if (crossing_slope[side] >= 0.0 && crossing_slope[side] < least_slope_mv_ps) begin
+        least_slope_mv_ps = crossing_slope[side];
+      end
+      if (state != side) drive_out(side, moment);
+    endtask
+
+    // An accepted stretch that has ended blocks the other side from its end.
+    task blank_other;
+      blocked[OTHER] = ended_at[side] + BLANK_PS;
+      release_slope[OTHER] = end_slope[side];
+      if (stretch_peak[side] < least_overdrive_mv) least_overdrive_mv = stretch_peak[side];
+    endtask
+
+    // The stretch, held detection and blanking at this step. The other side's overdrive
+    // is below zero whenever this side's is above it.
+    task step;
+      node[NOW] = now_ps;
+
+      // HELD DETECTION
+      // Accepted where its blocking runs out within the hold, else dropped.
+      if (held[side] && node[NOW] >= blocked[side]) begin
+        held[side] = 1'b0;
+        if (blocked[side] < ended_at[side] + HOLD_PS) begin
+          accept((charged_at[side] > blocked[side]) ? charged_at[side] : blocked[side]);
+          blank_other;
         end
-      end else if (!charged[which]) begin
-        charge_stretch(which, previous_over, over, STEP_PS);
+      end else if (held[side] && node[NOW] >= ended_at[side] + HOLD_PS) begin
+        held[side] = 1'b0;
       end
-      if (over > stretch_peak[which]) stretch_peak[which] = over;
-      if (charged[which] && !accepted[which] && now_ps >= blocked)
-        accept(which, (charged_at[which] > blocked) ? charged_at[which] : blocked);
-    end else if (running[which]) begin
-      // STRETCH ENDS
-      running[which] = 1'b0;
-      ended_at[which] = crossing(previous_decision, value, level);
-      end_slope[which] = slope;
-      if (accepted[which]) blank_other(which);
-      else if (charged[which]) held[which] = 1'b1;
-    end
-  endtask
 
-  always @(tick) begin : step_latch
-    real value, over_set, over_reset;
-    shaped = a * shaped + b * (previous_in + received);
-    previous_in = received;
-    if (received == 0.0 && shaped * shaped < 1e-14) shaped = 0.0;
-    value = 1e3 * shaped + offset_total + noise_mv;
+      if (over[side] > 0.0) begin
+        // STRETCH STARTS
+        // A detection of the other side still held is dropped.
+        if (!running[side]) begin
+          running[side] = 1'b1;
+          charged[side] = 1'b0;
+          accepted[side] = 1'b0;
+          stretch_charge[side] = 0.0;
+          stretch_peak[side] = 0.0;
+          held[OTHER] = 1'b0;
+          if (previous_over[side] <= 0.0) begin
+            node[MOMENT] = crossing(node[DECISION], node[VALUE], LEVEL_MV);
+            crossing_slope[side] = ((node[VALUE] > node[DECISION]) ? node[VALUE] - node[DECISION]
+                                                                    : node[DECISION] - node[VALUE]) / STEP_PS;
+            node[CHARGE_FROM] = 0.0;
+            node[CHARGE_WIDTH] = node[NOW] - node[MOMENT];
+          end else begin
+            crossing_slope[side] = -1.0;
+            node[CHARGE_FROM] = over[side];
+            node[CHARGE_WIDTH] = 0.0;
+          end
+          charge;
+        end else if (!charged[side]) begin
+          node[CHARGE_FROM] = previous_over[side];
+          node[CHARGE_WIDTH] = STEP_PS;
+          charge;
+        end
+        if (over[side] > stretch_peak[side]) stretch_peak[side] = over[side];
+        if (charged[side] && !accepted[side] && node[NOW] >= blocked[side])
+          accept((charged_at[side] > blocked[side]) ? charged_at[side] : blocked[side]);
+      end else if (running[side]) begin
+        // STRETCH ENDS
+        running[side] = 1'b0;
+        ended_at[side] = crossing(node[DECISION], node[VALUE], LEVEL_MV);
+        end_slope[side] = ((node[VALUE] > node[DECISION]) ? node[VALUE] - node[DECISION]
+                                                           : node[DECISION] - node[VALUE]) / STEP_PS;
+        if (accepted[side]) blank_other;
+        else if (charged[side]) held[side] = 1'b1;
+      end
+    endtask
+  end
 
-    // A quiet input with nothing running or held is skipped.
-    if (shaped == 0.0 && received == 0.0 && value == previous_decision && !running[0] && !running[1]
-        && !held[0] && !held[1] && hyst_en === 1'b1)
-      disable step_latch;
+  always @(tick) begin
+    node[RECEIVED] = received;
+    node[SHAPED] = A * node[SHAPED] + B * (node[INPUT] + node[RECEIVED]);
+    node[INPUT] = node[RECEIVED];
+    if (node[RECEIVED] == 0.0 && node[SHAPED] * node[SHAPED] < 1e-14) node[SHAPED] = 0.0;
+    node[VALUE] = 1e3 * node[SHAPED] + node[OFFSET] + node[NOISE];
 
-    if (hyst_en !== 1'b1) begin
-      // Comparator on the sign, which the offset calibration reads
-      if ((value > 0.0) != state)
-        drive_out(value > 0.0, crossing(previous_decision, value, 0.0));
-      running[0] = 1'b0;
-      running[1] = 1'b0;
-      held[0] = 1'b0;
-      held[1] = 1'b0;
+    // With nothing running or held, and the input between the thresholds or quiet, the
+    // latch only notes the decision value. A quiet input past a threshold starts no
+    // stretch, as when hysteresis comes on with the lane at rest.
+    if (hyst_en === 1'b1 && !running[0] && !running[1] && !held[0] && !held[1]
+        && (node[VALUE] <= SET_MV && node[VALUE] >= -RESET_MV
+            || node[SHAPED] == 0.0 && node[RECEIVED] == 0.0 && node[VALUE] == node[DECISION])) begin
+      node[DECISION] = node[VALUE];
     end else begin
-      over_set = value - SET_MV;
-      over_reset = -value - RESET_MV;
-      if (over_set > 0.0 || running[1] || held[1]) step_side(1, value, over_set, previous_decision - SET_MV);
-      if (over_reset > 0.0 || running[0] || held[0]) step_side(0, value, over_reset, -previous_decision - RESET_MV);
+      if (hyst_en !== 1'b1) begin
+        // Comparator on the sign, which the offset calibration reads
+        if ((node[VALUE] > 0.0) != state)
+          drive_out(node[VALUE] > 0.0, crossing(node[DECISION], node[VALUE], 0.0));
+        running[0] = 1'b0;
+        running[1] = 1'b0;
+        held[0] = 1'b0;
+        held[1] = 1'b0;
+      end else begin
+        over[1] = node[VALUE] - SET_MV;
+        over[0] = -node[VALUE] - RESET_MV;
+        previous_over[1] = node[DECISION] - SET_MV;
+        previous_over[0] = -node[DECISION] - RESET_MV;
+        if (over[1] > 0.0 || running[1] || held[1]) sides[1].step;
+        if (over[0] > 0.0 || running[0] || held[0]) sides[0].step;
+      end
+      node[DECISION] = node[VALUE];
     end
-    previous_decision = value;
   end
 
   // With the drivers off the lane may stop its tick, so trim and hysteresis changes
   // are decided here too.
-  always @(trim or hyst_en or noise_drawn) begin : static_decision
-    real value;
+  always @(trim or hyst_en or noise_drawn) begin
     #0;
-    value = 1e3 * shaped + offset_total + noise_mv;
-    if (hyst_en !== 1'b1 && (value > 0.0) != state)
-      drive_out(value > 0.0, $realtime);
-    previous_decision = value;
+    node[STATIC_VALUE] = 1e3 * node[SHAPED] + node[OFFSET] + node[NOISE];
+    if (hyst_en !== 1'b1 && (node[STATIC_VALUE] > 0.0) != state)
+      drive_out(node[STATIC_VALUE] > 0.0, $realtime);
+    node[DECISION] = node[STATIC_VALUE];
   end
 
 endmodule

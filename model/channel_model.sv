@@ -18,39 +18,41 @@ module channel_model #(
   // The open-circuit voltage M di/dt, each neighbour coupling by a stated share of the
   // facing coupling, through the pole pair of the receive coil against its load:
   //   v'' + 2 zeta wn v' + wn^2 v = wn^2 M di/dt
-  real m11, m12, m21, m22, g1, g2;
-  real open_circuit, previous_open, slope;
+  // stepped by the trapezoidal rule with the natural frequency prewarped.
+  localparam real H = STEP_PS * 1e-12;
+  localparam real W = 2.0 / H * $tan(NATURAL_GRAD_S * 1e9 * H / 2.0);
+  localparam real DET = 1.0 + H * DAMPING * W + H * H * W * W / 4.0;
+  localparam real M11 = (1.0 + H * DAMPING * W - H * H * W * W / 4.0) / DET;
+  localparam real M12 = H / DET;
+  localparam real M21 = -H * W * W / DET;
+  localparam real M22 = (1.0 - H * DAMPING * W - H * H * W * W / 4.0) / DET;
+  localparam real G1 = H * H * W * W / 4.0 / DET;
+  localparam real G2 = H * W * W / 2.0 / DET;
 
-  initial begin : coefficients
-    real h, w, det;
-    h = STEP_PS * 1e-12;
-    w = 2.0 / h * $tan(NATURAL_GRAD_S * 1e9 * h / 2.0);
-    det = 1.0 + h * DAMPING * w + h * h * w * w / 4.0;
-    m11 = (1.0 + h * DAMPING * w - h * h * w * w / 4.0) / det;
-    m12 = h / det;
-    m21 = -h * w * w / det;
-    m22 = (1.0 - h * DAMPING * w - h * h * w * w / 4.0) / det;
-    g1 = h * h * w * w / 4.0 / det;
-    g2 = h * w * w / 2.0 / det;
-    open_circuit = 0.0;
-    previous_open = 0.0;
-    slope = 0.0;
+  // STATE
+  // Kept in an array, which vvp reads faster than real variables.
+  localparam integer VOLTAGE = 0, SLOPE = 1, OPEN = 2, PREVIOUS_OPEN = 3, NEXT_VOLTAGE = 4;
+  real coil [5];
+  integer index;
+
+  initial begin
+    for (index = 0; index < 5; index = index + 1) coil[index] = 0.0;
     received = 0.0;
   end
 
   // A quiet coil is skipped.
-  always @(tick) begin : step_coil
-    real next_received;
-    open_circuit = MUTUAL_PH * 1e-12 * (current_slope + NEIGHBOUR_RATIO * (left_slope + right_slope));
-    if (open_circuit != 0.0 || previous_open != 0.0 || received != 0.0 || slope != 0.0) begin
-      next_received = m11 * received + m12 * slope + g1 * (previous_open + open_circuit);
-      slope = m21 * received + m22 * slope + g2 * (previous_open + open_circuit);
-      received = next_received;
-      previous_open = open_circuit;
-      if (open_circuit == 0.0 && received * received < 1e-14 && slope * slope < 1e4) begin
-        received = 0.0;
-        slope = 0.0;
+  always @(tick) begin
+    coil[OPEN] = MUTUAL_PH * 1e-12 * (current_slope + NEIGHBOUR_RATIO * (left_slope + right_slope));
+    if (coil[OPEN] != 0.0 || coil[PREVIOUS_OPEN] != 0.0 || coil[VOLTAGE] != 0.0 || coil[SLOPE] != 0.0) begin
+      coil[NEXT_VOLTAGE] = M11 * coil[VOLTAGE] + M12 * coil[SLOPE] + G1 * (coil[PREVIOUS_OPEN] + coil[OPEN]);
+      coil[SLOPE] = M21 * coil[VOLTAGE] + M22 * coil[SLOPE] + G2 * (coil[PREVIOUS_OPEN] + coil[OPEN]);
+      coil[VOLTAGE] = coil[NEXT_VOLTAGE];
+      coil[PREVIOUS_OPEN] = coil[OPEN];
+      if (coil[OPEN] == 0.0 && coil[VOLTAGE] * coil[VOLTAGE] < 1e-14 && coil[SLOPE] * coil[SLOPE] < 1e4) begin
+        coil[VOLTAGE] = 0.0;
+        coil[SLOPE] = 0.0;
       end
+      received = coil[VOLTAGE];
     end
   end
 

@@ -20,61 +20,74 @@ module driver_model #(
   // The bridge drives the loop's charge q towards its full value for data high and to
   // none for data low, ramping over one bridge edge:
   //   q'' + 2 zeta wn q' + wn^2 q = wn^2 Q drive,   current = q'
-  // Q is set so that one transition's current peaks at PEAK_MA. A disabled bridge leaves
+  // Q is set so that one transition's current peak is PEAK_MA. A disabled bridge leaves
   // the loop open, so its capacitor holds its charge, and enabling it against changed
   // data starts a pulse.
-  real natural, full_charge;
-  real m11, m12, m21, m22, g1, g2;       // trapezoidal rule on the loop's state
-  real charge, slope, drive, previous_drive;
-  real ramp_from, ramp_to, ramp_start, ramp_end, ramp_rate, squared_natural, damping_rate;
+  localparam real NATURAL = NATURAL_GRAD_S * 1e9;
+  localparam real SQUARED_NATURAL = NATURAL * NATURAL;
+  localparam real DAMPING_RATE = 2.0 * DAMPING * NATURAL;
 
-  // Trapezoidal coefficients of the pole pair at step h, natural frequency prewarped
-  task automatic pair_coefficients(input real h, input real wn, input real zeta,
-                                   output real a11, output real a12, output real a21,
-                                   output real a22, output real b1, output real b2);
+  // Trapezoidal rule on the loop's state at step h, natural frequency prewarped. Index
+  // 0 to 3 is the state matrix by rows, 4 and 5 the input column.
+  function automatic real pair_coefficient(input integer index, input real h, input real wn, input real zeta);
     real w, det;
     w = 2.0 / h * $tan(wn * h / 2.0);
     det = 1.0 + h * zeta * w + h * h * w * w / 4.0;
-    a11 = (1.0 + h * zeta * w - h * h * w * w / 4.0) / det;
-    a12 = h / det;
-    a21 = -h * w * w / det;
-    a22 = (1.0 - h * zeta * w - h * h * w * w / 4.0) / det;
-    b1 = h * h * w * w / 4.0 / det;
-    b2 = h * w * w / 2.0 / det;
-  endtask
+    case (index)
+      0: pair_coefficient = (1.0 + h * zeta * w - h * h * w * w / 4.0) / det;
+      1: pair_coefficient = h / det;
+      2: pair_coefficient = -h * w * w / det;
+      3: pair_coefficient = (1.0 - h * zeta * w - h * h * w * w / 4.0) / det;
+      4: pair_coefficient = h * h * w * w / 4.0 / det;
+      default: pair_coefficient = h * w * w / 2.0 / det;
+    endcase
+  endfunction
+
+  localparam real H = STEP_PS * 1e-12;
+  localparam real M11 = pair_coefficient(0, H, NATURAL, DAMPING);
+  localparam real M12 = pair_coefficient(1, H, NATURAL, DAMPING);
+  localparam real M21 = pair_coefficient(2, H, NATURAL, DAMPING);
+  localparam real M22 = pair_coefficient(3, H, NATURAL, DAMPING);
+  localparam real G1 = pair_coefficient(4, H, NATURAL, DAMPING);
+  localparam real G2 = pair_coefficient(5, H, NATURAL, DAMPING);
+
+  // STATE
+  // vvp reads a word of a real array directly but a real variable through its VPI
+  // handle, several times slower, so the state that every step reads is kept in arrays.
+  localparam integer CHARGE = 0, SLOPE = 1, DRIVE = 2, PREVIOUS_DRIVE = 3, NOW = 4, NEXT_CHARGE = 5,
+                     FULL_CHARGE = 6, PEAK = 7, INPUT = 8, PREVIOUS_INPUT = 9, TIME = 10;
+  localparam integer FROM = 0, TO = 1, START = 2, END = 3, RATE = 4;
+  real loop [11];
+  real ramp [5];
+  integer index;
 
   // FULL CHARGE FROM THE PEAK
-  // The peak of the current after a unit ramp, stepped finely.
-  initial begin : normalise
-    real h, x, v, u0, u1, peak, t, next_x;
-    natural = NATURAL_GRAD_S * 1e9;
-    h = 0.05e-12;
-    pair_coefficients(h, natural, DAMPING, m11, m12, m21, m22, g1, g2);
-    x = 0.0;
-    v = 0.0;
-    peak = 0.0;
-    u0 = 0.0;
-    for (t = h; t < 2e-9; t = t + h) begin
-      u1 = (t >= EDGE_PS * 1e-12) ? 1.0 : t / (EDGE_PS * 1e-12);
-      next_x = m11 * x + m12 * v + g1 * (u0 + u1);
-      v = m21 * x + m22 * v + g2 * (u0 + u1);
-      x = next_x;
-      u0 = u1;
-      if (v > peak) peak = v;
+  // The peak of the current after a unit ramp, stepped finely from rest.
+  localparam real FINE = 0.05e-12;
+  localparam real FINE_M11 = pair_coefficient(0, FINE, NATURAL, DAMPING);
+  localparam real FINE_M12 = pair_coefficient(1, FINE, NATURAL, DAMPING);
+  localparam real FINE_M21 = pair_coefficient(2, FINE, NATURAL, DAMPING);
+  localparam real FINE_M22 = pair_coefficient(3, FINE, NATURAL, DAMPING);
+  localparam real FINE_G1 = pair_coefficient(4, FINE, NATURAL, DAMPING);
+  localparam real FINE_G2 = pair_coefficient(5, FINE, NATURAL, DAMPING);
+
+  initial begin
+    for (index = 0; index < 11; index = index + 1) loop[index] = 0.0;
+    for (index = 0; index < 5; index = index + 1) ramp[index] = 0.0;
+    loop[TIME] = FINE;
+    while (loop[TIME] < 2e-9) begin
+      loop[INPUT] = (loop[TIME] >= EDGE_PS * 1e-12) ? 1.0 : loop[TIME] / (EDGE_PS * 1e-12);
+      loop[NEXT_CHARGE] = FINE_M11 * loop[CHARGE] + FINE_M12 * loop[SLOPE]
+                          + FINE_G1 * (loop[PREVIOUS_INPUT] + loop[INPUT]);
+      loop[SLOPE] = FINE_M21 * loop[CHARGE] + FINE_M22 * loop[SLOPE] + FINE_G2 * (loop[PREVIOUS_INPUT] + loop[INPUT]);
+      loop[CHARGE] = loop[NEXT_CHARGE];
+      loop[PREVIOUS_INPUT] = loop[INPUT];
+      if (loop[SLOPE] > loop[PEAK]) loop[PEAK] = loop[SLOPE];
+      loop[TIME] = loop[TIME] + FINE;
     end
-    full_charge = PEAK_MA * 1e-3 / peak;
-    pair_coefficients(STEP_PS * 1e-12, natural, DAMPING, m11, m12, m21, m22, g1, g2);
-    charge = 0.0;
-    slope = 0.0;
-    drive = 0.0;
-    previous_drive = 0.0;
-    ramp_from = 0.0;
-    ramp_to = 0.0;
-    ramp_start = 0.0;
-    ramp_end = 0.0;
-    ramp_rate = 0.0;
-    squared_natural = natural * natural;
-    damping_rate = 2.0 * DAMPING * natural;
+    loop[FULL_CHARGE] = PEAK_MA * 1e-3 / loop[PEAK];
+    loop[CHARGE] = 0.0;
+    loop[SLOPE] = 0.0;
     current = 0.0;
     current_slope = 0.0;
   end
@@ -83,33 +96,34 @@ module driver_model #(
   always @(d or en) begin : transition
     real level;
     level = (d === 1'b1) ? 1.0 : 0.0;
-    if (en === 1'b1 && level != ramp_to) begin
-      ramp_from = drive;
-      ramp_to = level;
-      ramp_start = $realtime + DELAY_PS;
-      ramp_end = ramp_start + EDGE_PS;
-      ramp_rate = (ramp_to - ramp_from) / EDGE_PS;
+    if (en === 1'b1 && level != ramp[TO]) begin
+      ramp[FROM] = loop[DRIVE];
+      ramp[TO] = level;
+      ramp[START] = $realtime + DELAY_PS;
+      ramp[END] = ramp[START] + EDGE_PS;
+      ramp[RATE] = (ramp[TO] - ramp[FROM]) / EDGE_PS;
     end
   end
 
   // STEP
   // A settled loop is skipped, which keeps a quiet lane cheap.
-  always @(tick) begin : step_loop
-    real next_charge;
-    if (now_ps <= ramp_start) drive = ramp_from;
-    else if (now_ps >= ramp_end) drive = ramp_to;
-    else drive = ramp_from + ramp_rate * (now_ps - ramp_start);
-    if (drive != previous_drive || slope != 0.0 || charge != drive) begin
-      next_charge = m11 * charge + m12 * slope + g1 * (previous_drive + drive);
-      slope = m21 * charge + m22 * slope + g2 * (previous_drive + drive);
-      charge = next_charge;
-      previous_drive = drive;
-      if (drive == ramp_to && slope * slope < 1e6 && (charge - drive) * (charge - drive) < 1e-12) begin
-        charge = drive;
-        slope = 0.0;
+  always @(tick) begin
+    loop[NOW] = now_ps;
+    if (loop[NOW] <= ramp[START]) loop[DRIVE] = ramp[FROM];
+    else if (loop[NOW] >= ramp[END]) loop[DRIVE] = ramp[TO];
+    else loop[DRIVE] = ramp[FROM] + ramp[RATE] * (loop[NOW] - ramp[START]);
+    if (loop[DRIVE] != loop[PREVIOUS_DRIVE] || loop[SLOPE] != 0.0 || loop[CHARGE] != loop[DRIVE]) begin
+      loop[NEXT_CHARGE] = M11 * loop[CHARGE] + M12 * loop[SLOPE] + G1 * (loop[PREVIOUS_DRIVE] + loop[DRIVE]);
+      loop[SLOPE] = M21 * loop[CHARGE] + M22 * loop[SLOPE] + G2 * (loop[PREVIOUS_DRIVE] + loop[DRIVE]);
+      loop[CHARGE] = loop[NEXT_CHARGE];
+      loop[PREVIOUS_DRIVE] = loop[DRIVE];
+      if (loop[DRIVE] == ramp[TO] && loop[SLOPE] * loop[SLOPE] < 1e6
+          && (loop[CHARGE] - loop[DRIVE]) * (loop[CHARGE] - loop[DRIVE]) < 1e-12) begin
+        loop[CHARGE] = loop[DRIVE];
+        loop[SLOPE] = 0.0;
       end
-      current = full_charge * slope;
-      current_slope = full_charge * (squared_natural * (drive - charge) - damping_rate * slope);
+      current = loop[FULL_CHARGE] * loop[SLOPE];
+      current_slope = loop[FULL_CHARGE] * (SQUARED_NATURAL * (loop[DRIVE] - loop[CHARGE]) - DAMPING_RATE * loop[SLOPE]);
     end
   end
 

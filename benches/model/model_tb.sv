@@ -27,6 +27,8 @@ module model_tb;
     logic logging = 1'b0;
     real pulse_start = 0.0, pulse_peak = 0.0, least_pulse_mv = 1e9;
     integer pulse_sign = 0;
+    localparam real WATCH_OPEN_PS = `DRIVER_DELAY_PS - 1.0;
+    logic watching = 1'b0;
 
     always @(posedge harness.ck250r)
         if (logging) #2000 $fdisplay(words_file, "%b", deser_word);
@@ -47,12 +49,25 @@ module model_tb;
         pulse_sign = harness.lane.serial_data ? 1 : -1;
         pulse_start = $realtime + `DRIVER_DELAY_PS;
         pulse_peak = 0.0;
+        if (WATCH_OPEN_PS > 0.0) begin
+            watching <= #(WATCH_OPEN_PS) 1'b1;
+            watching <= #(`DRIVER_DELAY_PS + 401.0) 1'b0;
+        end else begin
+            watching = 1'b1;
+        end
     end
 
-    always @(harness.lane.tick_front)
-        if (pulse_sign != 0 && $realtime >= pulse_start && $realtime <= pulse_start + 400.0
-            && 1e3 * pulse_sign * harness.lane.received_dat > pulse_peak)
-            pulse_peak = 1e3 * pulse_sign * harness.lane.received_dat;
+    // The lobe is read at each front-end tick only while watching, which starts 1 ps
+    // before the window and ends 1 ps after it, so a tick on either end is read as
+    // before. Transitions come at least one bit time apart, so windows never overlap. A
+    // driver delay under 1 ps leaves watching on for good.
+    always @(posedge watching)
+        while (watching) begin
+            @(harness.lane.tick_front);
+            if (pulse_sign != 0 && $realtime >= pulse_start && $realtime <= pulse_start + 400.0
+                && 1e3 * pulse_sign * harness.lane.received_dat > pulse_peak)
+                pulse_peak = 1e3 * pulse_sign * harness.lane.received_dat;
+        end
 
     // BRING-UP TRACE
     // With +trace=FILE, one line a reference clock after reset and one a checked delay code.
