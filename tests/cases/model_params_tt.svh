@@ -37,7 +37,7 @@
 `define DELAY_DUTY_PS 9.91348 // rising input edge's delay less the falling one's
 `define DELAY_OUTB_FALL_PS -11.5977 // outb falling less out rising
 `define DELAY_OUTB_RISE_PS -17.3399 // outb rising less out falling
-`define FLOP_CENTRE_PS -4.87916 // sampling window centre after the clock edge
-`define FLOP_WINDOW_PS 10.7081 // setup plus hold
-`define FLOP_CLK_Q_PS 190.744 // clock to q
+`define FLOP_CENTRE_PS -5.2611 // sampling window centre after the clock edge
+`define FLOP_WINDOW_PS 11.0186 // setup plus hold
+`define FLOP_CLK_Q_PS 191.449 // clock to q
 `endif
