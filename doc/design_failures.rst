@@ -242,7 +242,9 @@ Trim ends within one step
    offset_cal's last decision compares the same-sign votes at the search's code and the next
    code out. An operating point, and the model without latch noise, give the same decision
    every time, so the search keeps its own code and the trim ends within one step, not half.
-   A half-step offset in the DAC is the fix that needs no noise; it is not built.
+   The fix is a half unit in rx_trim_dac that flows against its sign bit while hyst_en is low
+   (below), and the last decision between neighbours is removed, because with the half step it
+   could only move the code one further out.
 
 Model's narrow closure
    The model spreads its data edges over four to seven delay codes through the latch's
@@ -586,3 +588,37 @@ Bench clock without breakpoints
    A tanh-of-sine bench clock saved 11% of the Newton iterations but lost 3.1 mV of the received
    pulse against a 4 ps step ceiling, where the PWL clock loses 0.7 mV, because its breakpoints put
    small steps on every transmitted transition. The PWL clock was kept.
+
+Trim half step against the hysteresis-off band
+   With the half step in the DAC the first offset bench read 0.561 steps at ss_cold, because its
+   bisection read a trip anywhere inside the band of input over which the latch, with hysteresis
+   off, still holds its state (0.50 mV at ss_cold, 0.02 to 0.18 mV elsewhere). The bench now takes
+   each trip at the centre of an up and a down DC sweep, which gave 0.504 at ss_cold with two
+   samples whose trip lies within that band of half a step past a code, so the latch's previous
+   state decided their code. With the half-step switches moved onto the trim inputs (off in
+   operation, for the model fit below) the worst is 0.486 at ss_cold and 0.37 to 0.45 elsewhere
+   (``signoff sim signoff/akesil.toml offset --corner C``, ten samples, schematic, design runs).
+   The ss_cold figure is inside the row by chance of where those two trips fall, and a firm
+   margin needs a narrower band in rx_afe.
+
+Half-step switches hanging in operation
+   The first half-step cell switched its half units away from the trim inputs, which left a node
+   on each trim input floating in operation, and the front end's model missed 4.1 of 37 replayed
+   edges (limit 3.7) around the smallest replay pulse. The enable switches now sit on the trim
+   inputs and are off in operation.
+
+Model output order on a trim change
+   With the regenerated parameter set (a 250 ps pole) the model's noise period became 500 ps, a
+   divisor of the 8 ns reference period, so a noise draw and a trim change fell in one time step,
+   and with the rising delay the shorter one the output was left against the latch state (32
+   failures of the logic bench). Output changes now land in decision order.
+
+Model stepping cost
+   vvp reads a real variable through its VPI handle, and an array word by a variable index,
+   several times slower than an array word by a constant index, which is why two earlier
+   rewrites of the front end's model ran slower. The models now keep what each step reads in
+   real arrays with constant indices (logic bench 283 to 123 CPU s, bit-identical outputs). Tick
+   time counted in femtoseconds cost 11% more instructions than $realtime and was reverted. A
+   20 ps ceiling on the delay fit moved the code-0 delay by 11.3 ps and a 1 ns ceiling on the
+   threshold ramp moved the thresholds by 0.05 mV, so both keep their steps.
+

@@ -136,10 +136,11 @@ Cases of the second reading
        search of the benches keeps offset_cal's rule.
      - The offset bench finds its code by offset_cal's rule over ten mismatch samples at every
        corner and prints the step: 2.23 to 3.13 mV over the corners with the present trim DAC,
-       and trim_step is met with 2.73 mV at ss_cold (CI run of commit 7598902, schematic). With
-       an operating point the last decision between the two neighbouring codes always keeps the
-       search's code, so the trim ends within one step, not half: trim_half_step is 0.742 steps
-       at tt in the same run, open in ``signoff/pending`` (akesil:spec:trim_half_step).
+       and trim_step is met with 2.73 mV at ss_cold (CI run of commit 7598902, schematic). The
+       search truncated to within one step (trim_half_step 0.742 steps at tt in that run). The
+       trim DAC now adds half a unit against its sign bit while hysteresis is off, so the search
+       rounds: trim_half_step 0.37 to 0.486 steps over the five corners, ten samples each
+       (``signoff sim signoff/akesil.toml offset --corner C``, schematic, design runs).
 
 Findings of the review of the revised receiver plan
 ---------------------------------------------------
@@ -275,8 +276,9 @@ each is given below as open.
        measured with pulses, as half the difference of the two input-referred thresholds.
      - The offset bench with ten samples at every corner: offset_trimmed (met at every corner by
        the present DC-coupled front end, worst 2.77 mV), trim_step (met, 2.73 mV at ss_cold) and
-       trim_half_step (the trim within half a step, 0.742 steps at tt, open in
-       ``signoff/pending``), all in the CI run of commit 7598902 (schematic). The logic bench's trim cases run on the model's committed tt
+       trim_half_step (the trim within half a step, 0.742 steps at tt), all in the CI run of
+       commit 7598902 (schematic). With the DAC's half step during the search trim_half_step is
+       0.37 to 0.486 steps at the five corners (design runs, schematic). The logic bench's trim cases run on the model's committed tt
        parameter set (``tests/cases/model_params_tt.svh``), which must be refitted whenever the
        front end changes.
    * - 19. The first revision's current-limited rail (ideal 100 uA reference, 2.1 to 2.6 GHz)

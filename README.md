@@ -149,27 +149,31 @@ search that runs on after a time-out can never hand its result to a later start.
 failure holds until reset. offset_cal reads both latches and the 125 MHz heartbeat of the receive
 dividers only through two-flop synchronisers on the reference clock, so no register is clocked
 by a latch, and a clock lane that pulses early in lock with the reference is still seen as not
-quiet. At full scale the code counts as out of range only when the last step's decisions also
-keep the sign.
+quiet. While hysteresis is off the trim DAC adds half a unit against its sign bit, so the successive
+approximation ends on the nearest code, and a trip more than 30.5 steps out is reported out of
+range (only when the decisions at full scale also keep the sign).
 
-The logic bench (`python3 -m akesil.logic`) runs 16 cases around the model: bring-up through
+The logic bench (`python3 -m akesil.logic`) runs 17 cases around the model: bring-up through
 both gearboxes, an offset beyond the trim range, a transmitter and a clock lane that start
 early, the data latch stuck from the start and after the trims, an eye near the end of the code
 range, closures narrower than one step, a search restarted after its time-out that must end with
-no eye, trim codes on and near full scale, a lane select switched in the middle of a trim, and
+no eye, trim codes at the top of the range, trip points half a step past a code, a lane select switched in the middle of a trim, and
 every time-out. The front end's model has seeded comparator noise of the rms that its .noise run
-gives and a DAC with a half-step offset, and the bench checks each trim to within half a step.
+gives and a DAC that adds half a step against its sign while hysteresis is off, and the bench
+checks each trim to within half a step.
 Unknown outputs are read at every reference clock for 64 clocks after reset. The parameter set
 (`tests/cases/model_params_tt.svh`) carries the sha256 of the cells it was fitted on, and the
 bench refuses a set that does not match; `python3 model/characterise.py --corner tt --out
-tests/cases/model_params_tt.svh` makes it again. Each of three slips, applied as a patch to a copy
-of the RTL and run once (model, design runs), fails the bench:
+tests/cases/model_params_tt.svh` makes it again. Each slip below, applied as a patch to a copy
+of the RTL or the model and run once (model, design runs), fails the bench. The first two were
+run again on the present RTL, and the third stands in for the last decision between neighbouring
+codes, which the DAC's half step replaced:
 
 | Slip | Failing checks |
 |---|---|
 | the no-eye branch of delay_search deleted | restart_search: fails, cause, state, and three assertions of a clean run not bounded by closures (6) |
-| offset_cal's majority vote replaced by a single decision | trim_codes: trims_end and trim_data in two of three rounds, a false out-of-range on the clock lane (4) |
-| the last decision between neighbouring codes dropped | bringup: trim_clock two for three, then the clock lane not detected; trim_codes: trim_data and trim_clock in two rounds (11) |
+| offset_cal's majority vote replaced by a single decision | trim_round: trim_data, code 36 against 35 (1) |
+| the DAC's half step during the search removed from the model | trim_codes: trim_data and trim_clock in one round; trim_select: trim_data (3) |
 
 `model/` holds real-number SystemVerilog models of the driver, the coupled coils, the front
 end, the delay cell and the flop, and `lane_model` chains them as the lane does.
@@ -195,10 +199,21 @@ estimate includes the clock lane's jitter (5.00 ps rms at tt, model bench of the
 7598902, model).
 The model bench (`python3 -m akesil.model`) runs the real RTL around the model in Icarus
 through bring-up and a PRBS run, and the lane bench then runs the transistor lane at the codes
-that training found. `doc/training_trace.png` and `doc/model_eye.png` show the training and the
-data eye on the model at tt (`python3 -m akesil.plots --out doc`). They were drawn from an
-earlier parameter set (a 295 ps pole, 420 and 480 ps of blanking) and are not redrawn yet from
-the committed one.
+that training found. `doc/training_trace.png`, `doc/model_eye.png` and `doc/bathtub.png` show
+the training, the data eye and the bathtub of the error-rate estimate on the model at tt with the
+committed parameter set (`python3 -m akesil.plots --out doc`, model). That run trained to codes
+0/0 and clock code 19 (eye 13 to 26), and its eye leaves 152 ps before and 156 ps after the
+sampling edge (0.304 / 0.313 UI), with the estimate below 1e-12 over 241.5 ps of sampling phase
+at 4.74 ps of jitter and 0.191 mV of noise.
+
+The logic bench took 109 CPU s for its 17 cases (`python3 -m akesil.logic`, model, design run
+after the merge), and the model bench 3.1 CPU minutes at tt, against 283 s and 4.5 minutes with
+the former models run side by side (`python3 -m akesil.model --corner tt`, model characterised on
+the schematic, design runs outside CI). vvp reads a real variable through its VPI handle, and an
+array word by a variable index, several times slower than an array word by a constant index, so
+the models keep what each step reads in real arrays. Their outputs are bit-identical to the
+former ones. The flop window fit runs at a 10 ps step ceiling, which moved the fitted window by
+under 0.6 ps.
 
 The flow (`flow/`, `python3 -m akesil.flow`) takes tx_top and rx_top through the kit's stock
 OpenROAD flow from `rtl/`, synthesis reading the SystemVerilog with read_slang, each top with
