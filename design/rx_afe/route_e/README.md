@@ -199,6 +199,20 @@ All replays of the recorded 40 mV taps at tt and ss_cold unless named, with
     the reset source's pass gates at 2u: accepted detections 249 ps long and a lone lobe's
     blanking 382 / 384 ps at tt, but the added gates slowed the capture, which then fired 150 to
     230 ps after the last pair passed its balance, and the replay gave 56 errors at tt.
+15. This netlist with each accepted set and reset made a pulse of three inverter delays from
+    the rising detection (a third series device in each nand, gated by the delayed and inverted
+    detection) and 10 kohm blanking resistors: accepted detections 195 ps long, a lone lobe's
+    blanking 364 / 361 ps at tt, and 53 errors at tt; each reset's blanking (`blkp`) still ran
+    until 2.48, 3.65 and 4.75 ns, across the positive lobes that pass the balance at 2.43, 3.43
+    and 4.43 ns.
+16. As 15 with 2u drivers for the delayed detection, 2u pass gates in the reset source and the
+    reset's delay taken from `detn`: 47 errors at tt, accepted detections still 195 ps long, and
+    the lone lobes at tt were no longer detected.
+17. This netlist with 1u devices clearing the latch node at once on `sa` (`ra`), the nor's
+    nmos at 1u and 10 kohm blanking resistors: a lone lobe's blanking 381 / 379 ps at tt, and
+    44 errors at tt; `detn` still stayed high 280 ps (1.96 to 2.24 ns) and the reset 300 ps,
+    because the latch node is cleared against its own hold pmos and its inverter's 0.5u pmos
+    is slow to turn the detection off.
 
 ## Cause and next step
 
@@ -216,7 +230,10 @@ At tt the decision detects but its detection loop is too slow for alternating da
 lobe to the end of the accepted detection takes about 450 ps, so with any blanking inside the
 window the next pulse of the other sign is lost. A fixed short set or reset pulse made from the
 rising detection (a one-shot of two or three gates), with the latch cleared off that pulse,
-would take the clear loop out of the blanking's start; it was not tried.
+would take the clear loop out of the blanking's start. Attempts 15 and 16 tried it with route A's
+gates and shortened the accepted detection only to 195 ps, because the delay chain drives the
+nand's large devices; the pulse must come from a small dedicated gate and the set and reset
+drivers must be resized around it.
 
 The next step is a decision that does not depend on a continuous-time gain chain at ss_cold: a
 regenerative latch that is clocked, for instance a StrongARM comparator per sign sampling at a
