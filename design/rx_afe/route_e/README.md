@@ -6,7 +6,7 @@ the project's rx_afe and was not adopted. Every figure below is from the schemat
 corner, with no mismatch, and was made by the command given with it.
 
 The decision detects lone lobes of both signs with the right sign at tt (0.8, 1.0 and 1.5 times
-the corner's lobe) and at ff_cold (1.0 times), but it recovers PRBS7 at no corner. At 40 mV
+the corner's lobe) and at ff_cold (0.8 to 1.5 times), but it recovers PRBS7 at no corner. At 40 mV
 the replayed taps give 44 errors in 127 bits at tt, 45 at ff_cold, 58 at ff_hot, 66 at ss_hot
 and 127 at ss_cold, and the whole front end on the real driver and coils gives 50 errors at tt.
 At ss_cold nothing is detected. The taps themselves leave the decision 14.5 mV above its balance
@@ -107,6 +107,7 @@ The decision, replayed on the recorded taps:
 | ff_hot, 40 mV | 58 | 67 / 69 | 60 / 60 | 73.1, 84 | 0.351 | 2.52 |
 | ff_cold, 40 mV | 45 | 47 / 47 | 28 / 22 | 104.3, 83 | 0.376 | 2.21 |
 | ff_cold, 73 mV | 45 | 47 / 47 | 28 / 22 | 233.1, 100 | 0.274 | 2.22 |
+| ff_hot, 73 mV | 64 | 70 / 63 | 63 / 48 | 164.7, 101 | 0.297 | 2.51 |
 
 At tt the lobes that are detected are detected quickly, but each accepted detection lasts 330
 to 360 ps and the blanking runs about 410 ps after it, so the next pulse of the other sign is
@@ -137,26 +138,38 @@ Lone lobes on the whole front end (real driver and coils), from
 | tt 0.8 | 43.0 | 1 / 0 | 1 / 0 | 0 / 1 | 0 / 1 | 419 / 416 | 2.30 | right |
 | tt 1.0 | 53.7 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 419 / 416 | 2.30 | right |
 | tt 1.5 | 80.6 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 420 / 416 | 2.30 | right |
+| ss_cold 0.8 | 39.8 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | none | 1.28 | nothing detected |
 | ss_cold 1.0 | 49.7 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | none | 1.28 | nothing detected |
+| ss_cold 1.5 | 74.5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | none | 1.28 | nothing detected |
+| ff_cold 0.8 | 48.2 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 343 / 340 | 3.34 | right |
 | ff_cold 1.0 | 60.2 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 343 / 340 | 3.34 | right |
+| ff_cold 1.5 | 90.4 | 1 / 1 | 1 / 0 | 1 / 1 | 0 / 1 | 343 / 340 | 3.34 | right |
+| ff_hot 0.8 | 44.2 | 3 / 3 | 3 / 3 | 2 / 2 | 2 / 1 | 364 / 358 | 5.13 | latches fire on their own |
 | ff_hot 1.0 | 55.3 | 3 / 3 | 3 / 3 | 2 / 2 | 2 / 1 | 364 / 358 | 5.13 | latches fire on their own |
+| ff_hot 1.5 | 82.9 | 3 / 3 | 3 / 3 | 2 / 2 | 2 / 1 | 364 / 358 | 5.13 | latches fire on their own |
+
+At ss_cold the last pair passes its balance by 34 mV for 84 ps at 40 mV (replay), above the
+capture stage's static trip, and the latch still does not fire: the capture node and the latch
+node are too slow there.
 
 The ss_hot lobe run stopped at its operating point (`timestep too small`, node `data_in`); the
 lobe deck has no supply ramp. The whole front end on the sense bench's deck at tt and 40 mV,
 `python3 -m design.rx_afe.route_e.whole --corner tt --scale 0.73 --out build/sim/route_e/fin/whole_tt_40`,
 gave 50 errors in 127 bits (39.65 mV, rx_afe 2.33 mA, trim code 0).
 
-The ramp thresholds at tt, input-referred with hysteresis on, are +2.22 / -2.38 mV
-(`python3 -m design.rx_afe.route_e.ramp --corner tt --out build/sim/route_e/fin/ramp2_tt`, which
-is afe_runs' ramp deck with the supply ramped from zero, the edges of the power-up left out),
-against the 13 to 23 mV of the Receiver window's rule 3. The taps' rest offset reaches the
+The ramp thresholds, input-referred with hysteresis on, from
+`python3 -m design.rx_afe.route_e.ramp --corner C --out build/sim/route_e/fin/ramp2_C` (afe_runs'
+ramp deck with the supply ramped from zero, the edges of the power-up left out), are +2.22 /
+-2.38 mV at tt, +4.80 / -4.64 mV at ss_cold, +7.32 / -7.29 mV at ff_cold, and -1.69 / -0.13 mV
+at ss_hot and +1.40 / -2.39 mV at ff_hot, where the latches fire on their own, against the 13
+to 23 mV of the Receiver window's rule 3. The taps' rest offset reaches the
 capture pair at a DC gain of about 1.9, and the capture stage trips about 31 mV below its
 balance, so most of the threshold is lost at DC while pulses still see it. afe_runs' own ramp
 deck stopped at its operating point (node `src_p`).
 
-Not run: the ramp thresholds at any corner but tt, the trip with hysteresis off, the blanking
-section alone, the whole front end at any corner but tt, lone lobes at 0.8 and 1.5 times the
-lobe at every corner but tt, and the replays at 73 mV at ff_hot.
+Not run: the trip with hysteresis off, the blanking section alone, the whole front end at any
+corner but tt, lone lobes at ss_hot (stopped at the operating point, see above), and any run
+with mismatch or on the offset bench.
 
 ## Attempts
 
