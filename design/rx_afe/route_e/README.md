@@ -149,8 +149,10 @@ Lone lobes on the whole front end (real driver and coils), from
 | ff_hot 1.5 | 82.9 | 3 / 3 | 3 / 3 | 2 / 2 | 2 / 1 | 364 / 358 | 5.13 | latches fire on their own |
 
 At ss_cold the last pair passes its balance by 34 mV for 84 ps at 40 mV (replay), above the
-capture stage's static trip, and the latch still does not fire: the capture node and the latch
-node are too slow there.
+capture stage's static trip, and the latch still does not fire: the capture node falls only
+from 0.51 to 0.42 V, the latch node, which rests near 0.3 V there, rises to 0.67 V about 100 ps
+after the lobe, and the latch inverter (1u nmos, 0.5u pmos) has then only begun to switch
+(replay probes at 2.45 to 2.9 ns).
 
 The ss_hot lobe run stopped at its operating point (`timestep too small`, node `data_in`); the
 lobe deck has no supply ramp. The whole front end on the sense bench's deck at tt and 40 mV,
