@@ -71,7 +71,7 @@ a set and 279.5 ps after a reset. At ss_cold the pole is 57.2 ps, no threshold l
 +-60 mV and the pulse gain is 0.118, and at ss_hot and ss_cold nothing is detected, so the
 bench stops there without a blanking time.
 
-Three redesigns of the chain and five further detectors for that window were built as design runs, and none is
+Three redesigns of the chain and six further detectors for that window were built as design runs, and none is
 adopted, because none recovers the lane's data (`doc/design_failures.rst`, with the netlists and scripts in
 `design/rx_afe/`). One inverter stage into diode-connected inverters of a third, with forward
 well bias, met the pole and the thresholds at four corners (dominant pole 11.6 to 40.7 ps, ramp
@@ -85,7 +85,11 @@ corners at 32, 40 and 73 mV, and a detector model with a peaking of about three 
 thresholds at a DC gain of one is error-free in all twelve runs. Four such peaking stages on
 transistors fired on lone lobes of both signs at every corner, but returned each lobe's area as
 a tail that fires the detector again about 500 ps later, so they recovered no data (37 errors of
-127 at tt in the 40 mV run). The rows that depend on the front end are open in `signoff/pending`.
+127 at tt in the 40 mV run). Three nmos pairs a sign into a current-mode capture latch behind the
+same taps set the latch right on lone lobes at tt and ff_cold, but recovered no data either (44
+errors of 127 at 40 mV at tt on the replayed taps, nothing detected at ss_cold, latches firing on
+their own at ss_hot and ff_hot; `design/rx_afe/route_e/`, schematic, design runs). The rows that
+depend on the front end are open in `signoff/pending`.
 
 ## Layout of the receiver front end
 
