@@ -30,6 +30,9 @@ RETRY_OPTION = ("itl1", 500, 100)
 NO_CROSSING = re.compile(r"measure\s+edge\s+when\(WHEN\)\s*:\s*out of interval")
 ERROR = re.compile(r"\berror\b|\bfatal\b|singular matrix|aborted|no such vector|timestep too small|"
                    r"simulation interrupted", re.I)
+SINGULAR = re.compile(r"singular matrix", re.I)
+STEPPING_STARTED = re.compile(r"starting (dynamic gmin|source) stepping", re.I)
+STEPPING_DONE = re.compile(r"(dynamic gmin|source) stepping completed", re.I)
 
 
 class OffsetError(RuntimeError):
@@ -178,6 +181,32 @@ def calibrate(decide, trip_at):
 
 # NGSPICE SESSION
 
+def failures(lines):
+    """ngspice's error lines in an output, less singular-matrix warnings that its own gmin or
+    source stepping then recovered from.
+
+    A DC sweep through the latch's flip can meet a singular matrix inside a gmin step and
+    still complete. Such a warning is dropped only where stepping started before it and
+    completed after it with no other error in between."""
+    bad = []
+    open_warnings = []
+    stepping = False
+    for line in lines:
+        if STEPPING_STARTED.search(line):
+            stepping = True
+        if STEPPING_DONE.search(line):
+            stepping = False
+            open_warnings = []
+            continue
+        if not ERROR.search(line):
+            continue
+        if SINGULAR.search(line) and stepping and not ERROR.search(SINGULAR.sub("", line)):
+            open_warnings.append(line)
+            continue
+        bad.append(line)
+    return bad + open_warnings
+
+
 def probe_value(lines):
     """The one value that `print probe` wrote among lines."""
     values = []
@@ -265,7 +294,7 @@ class Session:
                 if words and words[0] in ("alter", "option") and len(words) > 1:
                     self.settings[(words[0], words[1].split("=")[0].lower())] = line
         output = self._exchange(lines)
-        bad = [line for line in output if ERROR.search(line)]
+        bad = failures(output)
         if bad:
             if not keep_open:
                 self.close()

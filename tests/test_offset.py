@@ -427,3 +427,38 @@ def test_session_operating_point_without_trouble_stays_in_one_ngspice(scripted):
     assert session.op("v(out)") == 0.5 and session.op("v(out)") == 0.5
     assert (session.ops, session.retried, len(session.launches)) == (2, 0, 1)
     assert not any(line.startswith("option itl1") for line in session.launches[0])
+
+
+# NGSPICE ERRORS IN AN OUTPUT
+
+SWEEP_RECOVERED = [
+    "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+    " Reference value : -3.25000e-03Note: Starting dynamic gmin stepping",
+    "Warning: singular matrix:  check nodes xafe.qb and vsup#branch",
+    "Note: Dynamic gmin stepping completed",
+    "No. of Data Rows : 161",
+]
+
+
+def test_failures_drop_a_singular_matrix_that_gmin_stepping_recovered():
+    assert offset.failures(SWEEP_RECOVERED) == []
+
+
+def test_failures_keep_a_singular_matrix_without_recovery():
+    lines = SWEEP_RECOVERED[:3] + ["Warning: Dynamic gmin stepping failed"]
+    assert offset.failures(lines) == [SWEEP_RECOVERED[2]]
+
+
+def test_failures_keep_a_singular_matrix_outside_stepping():
+    lines = ["Warning: singular matrix:  check nodes xafe.qb and vsup#branch", "Note: Dynamic gmin stepping completed"]
+    assert offset.failures(lines) == [lines[0]]
+
+
+def test_failures_keep_other_errors_inside_recovered_stepping():
+    lines = SWEEP_RECOVERED[:2] + ["Error: no such vector edge"] + SWEEP_RECOVERED[2:]
+    assert offset.failures(lines) == ["Error: no such vector edge"]
+
+
+def test_failures_keep_a_second_singular_matrix_after_recovery():
+    lines = SWEEP_RECOVERED[:4] + ["Warning: singular matrix:  check nodes xafe.q and vsup#branch"]
+    assert offset.failures(lines) == [lines[-1]]
