@@ -263,8 +263,8 @@ TRIM_DATA, TRIM_CLK and DELAY, and the receive dividers run. Manual mode is ente
 run or failed. Clearing it and writing start retrains the delay with the trained trims, which
 are 0 when manual mode was entered from reset.
 
-On the model at tt the whole bring-up took 3,859 word clocks in the model bench of the CI run of
-commit 7598902 (printed by the bench, not among the report's values, because the training_time
+On the model at tt the whole bring-up took 3,855 word clocks in the model bench of the CI run of
+commit 13efadb (printed by the bench, not among the report's values, because the training_time
 row has no value at ss_hot and ss_cold).
 
 Registers
@@ -336,9 +336,9 @@ corner.
 The report gives no value at any corner for a row that has none at one of its corners, so the
 lane's rows read "no value" at tt as well. In the same CI run the lane bench at tt trained on the
 model to the codes 32, 32, 32 and 19 (data trim, clock trim, data delay, clock delay) and
-printed 0 errors in 280 bits, a setup and hold margin of 0.367 and 0.311 UI (schematic), and a
-received leading lobe of 48.4 mV against 50.3 mV on the model. The model's pulse is therefore
-1.04 times the transistors', and its margin of 0.307 UI is 0.988 times theirs, both within the
+printed 0 errors in 280 bits, a setup and hold margin of 0.375 and 0.312 UI (schematic), and a
+received leading lobe of 48.3 mV against 50.3 mV on the model. The model's pulse is therefore
+1.04 times the transistors', and its margin of 0.304 UI is 0.974 times theirs, both within the
 0.8 to 1.2 that model_pulse and model_margin allow.
 
 Error-rate estimate
@@ -358,24 +358,24 @@ Gaussian. It assumes:
 A detection that blanking holds back takes its time from the blanking, which runs from the end
 of the other sign's detection, so the model keeps the slope at that end. The clock lane's
 train, whose next pulse arrives inside the blanking, therefore adds its jitter too. The estimate
-is read from the model's eye, whose margin at tt is 0.988 times the transistors' (row
-model_margin). In the CI run of commit 7598902 the model bench at tt printed
-a log10 error rate of -206.7 with 0.183 mV and 5.00 ps rms over 2,552 bits, which the report
+is read from the model's eye, whose margin at tt is 0.974 times the transistors' (row
+model_margin). In the CI run of commit 13efadb the model bench at tt printed
+a log10 error rate of -225.5 with 0.191 mV and 4.74 ps rms over 2,552 bits, which the report
 does not take, because these rows have no value at ss_hot and ss_cold.
 
 Energy and area
 ---------------
 
 The lane takes {{akesil:energy@tt}} pJ a bit at tt for the data bit with its whole clock path
-(lane bench, schematic). In the CI run of commit 7598902 the lane bench printed 10.59 pJ of
+(lane bench, schematic). In the CI run of commit 13efadb the lane bench printed 10.59 pJ of
 this on the transmitting die and 2.93 pJ on the receiving die. The coil driver takes
 {{akesil:txdrv_energy@tt}} pJ a transition (txdrv bench, schematic), of which 5.76 pJ is the
 series capacitor's 2 C VDD^2. rx_afe draws {{akesil:afe_current@tt}} mA at tt (sense bench,
 schematic).
 
 The logic routed by the stock OpenROAD flow takes 4,119 um2 on the logic die (tx_top, 181 cells)
-and 44,041 um2 on the memory die (rx_top, 2,540 cells), as the flow bench of the CI run of commit
-7598902 printed them. The drawn front end is {{rx_afe:rx_afe.area_um2}} um2 with
+and 40,799 um2 on the memory die (rx_top, 2,325 cells), as the flow bench of the CI run of commit
+13efadb printed them. The drawn front end is {{rx_afe:rx_afe.area_um2}} um2 with
 {{rx_afe:rx_afe.wiring_fF}} fF of extracted wiring (extracted layout). The other analog blocks
 are not drawn, so their area is not known yet.
 
@@ -390,11 +390,10 @@ Plots
 - ``doc/channel_loss.png``: transfer and pulse response of the channel model.
 - ``doc/training_trace.png``: offset trim and delay search on the model at tt.
 - ``doc/model_eye.png``: data eye at the retiming flop on the model at tt.
+- ``doc/bathtub.png``: the error-rate estimate against the sampling phase on the model at tt.
 - ``doc/flow_rx_top.png``: the memory die's logic routed by the stock OpenROAD flow.
 - ``doc/rx_afe_layout.png``: the drawn receiver front end.
 
-The two model plots were drawn from an earlier parameter set at tt (a 295 ps pole, 420 and
-480 ps of blanking) and are not redrawn yet from the one fitted on the present cells.
-
-Two plots are not made yet, because both need a front end that works at every corner: a margin
-scan of the trained eye over the five corners, and a bathtub curve of the error-rate estimate.
+The three model plots are drawn by ``python3 -m akesil.plots --out doc`` from the committed
+parameter set, fitted on the present cells at tt (model). The margin scan of the trained eye over
+the five corners is not made yet, because it needs a front end that works at every corner.

@@ -39,12 +39,12 @@ third of its peak. rx_afe therefore keeps its state in logic rather than in an a
 | blanking | an accepted detection of one sign blocks the other for the trailing lobe | blanking started by a reset ends 401 ps after its detection (3) |
 | latch | NAND latch set by the positive and reset by the negative detector | |
 | trim | reset from the complement of the positive detection, mirror 1.3:1 | trip 1.1 mV below the thresholds' centre (2) |
-| rx_trim_dac | sign and five binary bits, each unit sinking from one trim input and sourcing into the other, biased by a 0.35u pmos at the trip point of a half-size replica of the first inverter | step 2.23 to 3.13 mV over five corners and ten mismatch samples, trimmed offset within 2.77 mV (4) |
+| rx_trim_dac | sign and five binary bits, each unit sinking from one trim input and sourcing into the other, biased by a 0.35u pmos at the trip point of a half-size replica of the first inverter; half a unit against the sign bit while hyst_en is low | step 2.35 to 3.11 mV over five corners and ten mismatch samples, trimmed offset within 1.35 mV, within 0.37 of a step at tt (4) |
 
 1. Design run before the pairs were drawn in fingers, not repeated since.
 2. The model's characterisation at code 0 (`model/characterise.py`: a slow ramp of 0.1 mV/ns with hysteresis on, a DC sweep in 0.25 mV steps with it off) in the model bench of the CI run of commit 7598902, schematic. The committed parameter set holds the same fit.
 3. Design runs with the pairs in fingers. The committed parameter set fits 460 ps after a reset and 408 ps after a set, counted from the end of the detection, at tt.
-4. Offset bench of the CI run of commit 7598902 (`signoff sim signoff/akesil.toml offset --corner C`), ten samples a corner, schematic. The step is largest at ff_hot, 2.23 to 2.97 mV at ss_cold, and no sample ends at full scale.
+4. Offset bench of the CI run of commit 13efadb (`signoff sim signoff/akesil.toml offset --corner C`), ten samples a corner, schematic. The step is 2.49 to 3.11 mV at ss_cold (2.775 mV around the trimmed code, the trim_step row), and the codes run from -17 to 3. trim_half_step is held at tt; design runs of the same bench gave 0.38, 0.486, 0.45 and 0.41 steps at ss_hot, ss_cold, ff_hot and ff_cold.
 
 With hyst_en low the receiver compares without hysteresis, which the offset search uses. The
 plan disables hysteresis by switching extra diode loads across a cross-coupled pair. rx_afe
@@ -104,10 +104,10 @@ the rows and carry the supplies, and every port is labelled in the top cell. The
 schematic.
 
 `signoff run signoff/rx_afe.toml`, a configuration of kind analog that holds rx_afe alone,
-ended SIGNOFF PASS in the CI run of commit 7598902: zero DRC errors in the kit's KLayout deck,
+ended SIGNOFF PASS in the CI run of commit 13efadb: zero DRC errors in the kit's KLayout deck,
 an LVS match of 83 devices and 9 ports, and the offset bench on the extraction with the schematic
-trim DAC as its fixture (trimmed offset -2.85 to 2.93 mV over 10 samples at each of tt, ss_cold
-and ff_hot, the worst at ff_hot). Note that this configuration holds the offset row only. No data,
+trim DAC as its fixture (trimmed offset -1.21 to 1.26 mV over 10 samples at each of tt, ss_cold
+and ff_hot, the worst at tt). Note that this configuration holds the offset row only. No data,
 sensitivity or timing row is judged on the extraction, and the extraction does not carry data
 (below). The block is 47.2 x 60.9 um (2872 um2) with 227 fF of extracted wiring. The layout
 fault (the last gain stage's pmos drawn at half width) fails its LVS in the same run.
@@ -190,17 +190,17 @@ Each sign's blanking lets a set that follows a reset come out later, as the tran
 the clock lane's train of opposite pulses a bit apart then gives the duty-cycle error of the
 transistor clock lane. The committed parameter set (`tests/cases/model_params_tt.svh`, fitted
 on the schematic at tt by `python3 model/characterise.py --corner tt --out
-tests/cases/model_params_tt.svh` on the cells of commit 7598902) holds a 275 ps pole, 129.7 mV ps,
-408 ps of blanking after a set and 460 ps after a reset, a 50 ps hold, and 350.8 and 351.7 ps for
-rising and falling edges. The model bench of the CI run of commit 7598902 fitted the same values
-at tt; its fit leaves a mismatch of 2.1 of the replay's 40 edges, and the train's rising edges
-come 50.3 ps after its falling ones on the model against 49.5 ps on transistors (its
+tests/cases/model_params_tt.svh` on the present cells) holds a 250 ps pole, 154.2 mV ps,
+404 ps of blanking after a set and 458 ps after a reset, a 50 ps hold, and 352.1 and 353.0 ps for
+rising and falling edges. The model bench of the CI run of commit 13efadb fitted the same values
+at tt; its fit leaves a mismatch of 2.1 of the replay's 39 edges, and the train's rising edges
+come 52.4 ps after its falling ones on the model against 49.6 ps on transistors (its
 `model_params.json`). Each fit is a module beside the model it fits (`model/fit_*.py`).
 The delay cell's model carries its 9.9 ps rising-against-falling difference and ckrb's lead over
 ckr, and each retiming flop is judged on its own clock. A detection that blanking holds
 back keeps the slope at the end of the detection that started the blanking, so the error-rate
-estimate includes the clock lane's jitter (5.00 ps rms at tt, model bench of the CI run of commit
-7598902, model).
+estimate includes the clock lane's jitter (4.74 ps rms at tt, model bench of the CI run of commit
+13efadb, model).
 The model bench (`python3 -m akesil.model`) runs the real RTL around the model in Icarus
 through bring-up and a PRBS run, and the lane bench then runs the transistor lane at the codes
 that training found. `doc/training_trace.png`, `doc/model_eye.png` and `doc/bathtub.png` show
@@ -223,7 +223,7 @@ The flow (`flow/`, `python3 -m akesil.flow`) takes tx_top and rx_top through the
 OpenROAD flow from `rtl/`, synthesis reading the SystemVerilog with read_slang, each top with
 its own SDC, timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
 with a 5% derate, and holds setup and hold slack at both. tx_top comes to 181 cells (4,119 um2),
-rx_top to 2,540 cells (44,041 um2) (flow bench of the CI run of commit 7598902).
+rx_top to 2,325 cells (40,799 um2) (flow bench of the CI run of commit 13efadb).
 The flow's `make lvs` fails as installed and is not run.
 
 ## Results
@@ -236,11 +236,11 @@ one sign-off run give them. `make datasheet RUN="CI run of commit X"` writes it 
 datasheet, from the reports in `build/signoff`. A row that has no value at one of its corners
 has none at any corner in the report, so model_pulse, model_margin and the other lane rows read
 "no value" at tt as well. In the same CI run the lane bench at tt printed a model pulse of 1.04
-and a model margin of 0.988 times the transistors' (model and schematic), both within their
+and a model margin of 0.974 times the transistors' (model and schematic), both within their
 limits of 0.8 to 1.2.
 
 <!-- results: generated by python3 -m akesil.datasheet, do not edit -->
-Generated by `python3 -m akesil.datasheet --run "CI run of commit 7598902" --report /tmp/ci/main/build/signoff` from the sign-off reports of the CI run of commit 7598902 (SIGNOFF OPEN for akesil, SIGNOFF PASS for rx_afe).
+Generated by `python3 -m akesil.datasheet --run "CI run of commit 13efadb" --report /tmp/ci/main/build/signoff` from the sign-off reports of the CI run of commit 13efadb (SIGNOFF OPEN for akesil, SIGNOFF PASS for rx_afe).
 
 Each figure is marked by its source: the schematic or the extracted netlist, the real-number model, the channel model or the routed logic. A range gives the least and the greatest value of a mismatch run. "no value" marks a corner at which the row is held but the report gives no value, and a blank marks a corner at which the row is not held. A count after "of" is the number of bits compared. The status is the report's own.
 
@@ -256,8 +256,8 @@ Each figure is marked by its source: the schematic or the extracted netlist, the
 | `received_pulse` (mV) | received differential pulse peak at the receiver input (transistors) |  | no value | no value | no value | no value | no value | no limit | not measured (stretch) |
 | `model_pulse` | received pulse peak, model over transistors |  | no value | no value | no value | no value | no value | at least 0.8, at most 1.2 | not measured |
 | `model_margin` | retiming margin, model over transistors |  | no value | no value | no value | no value | no value | at least 0.8, at most 1.2 | not measured |
-| `offset_trimmed` (mV) | input-referred receiver offset after trim, worst of the mismatch run (transistors) | schematic | -1.758 to 1.914 (10 samples) | -2.305 to 1.133 (10 samples) | -2.461 to 1.133 (10 samples) | -2.383 to 2.773 (10 samples) | -1.914 to 0.5859 (10 samples) | at least -10, at most 10 | met on the schematic |
-| `offset_untrimmed` (mV) | input-referred receiver offset before trim, mismatch run (transistors) | schematic | -11.37 to 2.773 (10 samples) | -11.37 to 1.133 (10 samples) | -45.35 to 6.68 (10 samples) | -13.55 to 8.242 (10 samples) | -12.3 to 3.398 (10 samples) | no limit | measured on the schematic (stretch) |
+| `offset_trimmed` (mV) | input-referred receiver offset after trim, worst of the mismatch run (transistors) | schematic | -0.67 to 0.95 (10 samples) | -0.99 to 1.03 (10 samples) | -1.29 to 1.345 (10 samples) | -1.21 to 1.35 (10 samples) | -1.075 to 1.14 (10 samples) | at least -10, at most 10 | met on the schematic |
+| `offset_untrimmed` (mV) | input-referred receiver offset before trim, mismatch run (transistors) | schematic | -11.33 to 2.735 (10 samples) | -11.42 to 1.03 (10 samples) | -45.1 to 6.895 (10 samples) | -13.56 to 8.115 (10 samples) | -12.27 to 3.375 (10 samples) | no limit | measured on the schematic (stretch) |
 | `sensitivity` (bits) | bit errors recovering 40 mV differential pulses at 2 Gb/s, extracted receiver (transistors) | schematic |  | 127 of 127 | 127 of 127 |  |  | at most 0 | missed on the schematic |
 | `sensitivity_bits` (bits) | bits compared in the sensitivity run (transistors) | schematic |  | 127 | 127 |  |  | at least 127 | met on the schematic |
 | `sensitivity_level` (mV) | largest differential input pulse of the sensitivity run | schematic |  | 39.41 | 39.87 |  |  | at most 40 | met on the schematic |
@@ -269,11 +269,11 @@ Each figure is marked by its source: the schematic or the extracted netlist, the
 | `ber_noise` (mV) | input-referred rms noise that the error-rate estimate assumes |  | no value | no value | no value | no value | no value | no limit | not measured (stretch) |
 | `ber_jitter` (ps) | rms sampling jitter that the error-rate estimate assumes |  | no value | no value | no value | no value | no value | no limit | not measured (stretch) |
 | `logic_bench` | failed checks of the self-checking logic bench around the model | model | 0 |  |  |  |  | at most 0 | met |
-| `logic_cases` | cases run by the logic bench, a calibration that cannot succeed among them | model | 16 |  |  |  |  | at least 4 | met |
+| `logic_cases` | cases run by the logic bench, a calibration that cannot succeed among them | model | 17 |  |  |  |  | at least 4 | met |
 | `logic_reset` | outputs unknown after reset in Icarus | model | 0 |  |  |  |  | at most 0 | met |
 | `flow_drc` | routing violations of the logic in the stock OpenROAD flow | routed logic | 0 |  |  |  |  | at most 0 | met |
 | `flow_setup` (ns) | worst setup slack of the logic at the slow corner with a 5% derate | routed logic | 0.6521 |  |  |  |  | at least 0 | met |
-| `flow_hold` (ns) | worst hold slack of the logic at the fast corner with a 5% derate | routed logic | 0.1047 |  |  |  |  | at least 0 | met |
+| `flow_hold` (ns) | worst hold slack of the logic at the fast corner with a 5% derate | routed logic | 0.1164 |  |  |  |  | at least 0 | met |
 | `serialiser_order` (bits) | bits out of order or wrong at the data driver input (transistors) | schematic | 0 | 0 | 0 |  | 0 | at most 0 | met on the schematic |
 | `serialiser_narrowest` (ps) | narrowest bit at the data driver input (transistors) | schematic | 480.4 | 479.5 | 479.8 |  | 486.3 | at least 400 | met on the schematic |
 | `flop_window_centre` (ps) | centre of the retiming flop's sampling window against its clock edge (transistors) | schematic | -4.785 | -7.637 | -5.32 |  |  | at least -25, at most 25 | met on the schematic |
@@ -288,7 +288,7 @@ Each figure is marked by its source: the schematic or the extracted netlist, the
 | `deserialiser_errors` (bits) | bit errors of the rx_dff shift registers and parallel capture, 184 PRBS7 bits at 2 Gb/s, a word never captured counted in full (transistors) | schematic | 0 | 0 | 0 | 0 | 0 | at most 0 | met on the schematic |
 | `drift_errors` (bits) | PRBS7 bit errors at 2 Gb/s with the codes trained on the model at 1.26 V and -40 C, same process and passives (transistors) |  |  | no value |  |  |  | at most 0 | not measured |
 | `flow_setup_fast` (ns) | worst setup slack of the logic at the fast corner with a 5% derate | routed logic | 1.446 |  |  |  |  | at least 0 | met |
-| `flow_hold_slow` (ns) | worst hold slack of the logic at the slow corner with a 5% derate | routed logic | 0.2622 |  |  |  |  | at least 0 | met |
+| `flow_hold_slow` (ns) | worst hold slack of the logic at the slow corner with a 5% derate | routed logic | 0.2746 |  |  |  |  | at least 0 | met |
 | `afe_pole` (ps) | time constant of the dominant pole of the chain from the coil to the detection decision, fitted to the ac response at the trimmed code (transistors) |  | no value | no value | no value | no value | no value | at most 80 | not measured |
 | `afe_pole_ratio` | dominant pole's time constant over the next one's, same fit (transistors) |  | no value | no value | no value | no value | no value | at least 3 | not measured |
 | `afe_pulse_gain` | peak of the chain's output less its quiescent value over the leading lobe at the input, the corner's own pulse, smaller sign (transistors) |  | no value | no value | no value | no value | no value | at least 2.98, at most 4.48 | not measured |
@@ -296,13 +296,13 @@ Each figure is marked by its source: the schematic or the extracted netlist, the
 | `afe_threshold_neg` (mV) | magnitude of the input that resets the latch on a slow ramp, hysteresis on, trimmed offset included (transistors) |  | no value | no value | no value | no value | no value | at least 13, at most 23 | not measured |
 | `afe_blank_set` (ps) | from the end of a positive detection to the end of the negative detector's blanking, lone pulses of the corner (transistors) |  | no value | no value | no value | no value | no value | at least 280, at most 420 | not measured |
 | `afe_blank_reset` (ps) | from the end of a negative detection to the end of the positive detector's blanking, lone pulses of the corner (transistors) |  | no value | no value | no value | no value | no value | at least 280, at most 420 | not measured |
-| `trim_step` (mV) | input-referred trim step around the trimmed code (transistors) | schematic |  |  | 2.734 |  |  | at most 4 | met on the schematic |
-| `trim_half_step` (steps) | trimmed offset over the trim step, worst of the mismatch run (transistors) | schematic | 0.01429 to 0.7424 (10 samples) |  |  |  |  | at most 0.5 | missed on the schematic |
-| `offset_trimmed (rx_afe)` (mV) | input-referred receiver offset after trim, worst of the mismatch run, extracted front end (transistors) | extracted | -1.68 to 1.836 (10 samples) |  | -2.852 to 2.305 (10 samples) | -1.758 to 2.93 (10 samples) |  | at least -10, at most 10 | met |
+| `trim_step` (mV) | input-referred trim step around the trimmed code (transistors) | schematic |  |  | 2.775 |  |  | at most 4 | met on the schematic |
+| `trim_half_step` (steps) | trimmed offset over the trim step, worst of the mismatch run (transistors) | schematic | 0.004044 to 0.3704 (10 samples) |  |  |  |  | at most 0.5 | met on the schematic |
+| `offset_trimmed (rx_afe)` (mV) | input-referred receiver offset after trim, worst of the mismatch run, extracted front end (transistors) | extracted | -0.97 to 1.26 (10 samples) |  | -0.745 to 1.105 (10 samples) | -1.205 to 1.16 (10 samples) |  | at least -10, at most 10 | met |
 <!-- end of results -->
 
-The sign-off's fault runs plant five slips in copies of the project, and the CI run of commit
-7598902 caught each of them (schematic where a circuit is simulated). The logic fault fails
+The sign-off's fault runs plant five slips in copies of the project, and the CI runs of commits
+7598902 and 13efadb caught each of them, with the same figures (schematic where a circuit is simulated). The logic fault fails
 logic_bench with 5 failed checks. The delay cell's load capacitors at a quarter of their width
 fail delay_range (677.5 ps at ff_cold). The deserialiser flop's keeper drawn ten times wider fails
 deserialiser_errors (88 errors of 184 bits at every corner). The retiming flop's tail drawn ten
@@ -321,10 +321,11 @@ the CI run of commit 75c46f2, against the 4 s that the CPU budget allows. rx_del
 are now one nmos gate capacitor a cell, switched by its source and drain (308 to 164 devices),
 tx_mux2 and clk_div2 hold their nodes with weak unclocked keepers, the word and aggressor inputs
 reach their cells through the source impedance alone, and trtol is 10 (crossings within 3.7 ps on
-a 36 ns design deck). In the CI run of commit 7598902 the lane at tt cost 5.38 s/ns (934.3 CPU s
-for 173.8 ns) and gave 0 errors in 280 bits, a setup and hold margin of 0.367 / 0.311 UI at clock
-code 19 and 13.51 pJ/bit (schematic). A design run on a loaded machine cost 5.23 s/ns, still
-above 4 (pending lane_cost). Its bit count is the PRBS7 bits sent less the
+a 36 ns design deck). In the CI run of commit 13efadb the lane at tt cost 4.85 s/ns and gave 0 errors
+in 280 bits, a setup and hold margin of 0.375 / 0.312 UI at clock code 19 and 13.51 pJ/bit
+(schematic). The CI run of commit 7598902, whose lane lacked only the trim DAC's half-step
+devices, cost 5.38 s/ns, so the figure moves with the machine's load, and it is still above 4
+(pending lane_cost). Its bit count is the PRBS7 bits sent less the
 latency, so a recovered clock that stops reads as errors. One word of alternating bits goes
 ahead of the PRBS7 to set both receive latches, and is not counted.
 
