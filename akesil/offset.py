@@ -187,7 +187,7 @@ def failures(lines):
 
     A DC sweep through the latch's flip can meet a singular matrix inside a gmin step and
     still complete. Such a warning is dropped only where stepping started before it and
-    completed after it with no other error in between."""
+    completed after it, and every other error line is kept."""
     bad = []
     open_warnings = []
     stepping = False
