@@ -264,7 +264,7 @@ run or failed. Clearing it and writing start retrains the delay with the trained
 are 0 when manual mode was entered from reset.
 
 On the model at tt the whole bring-up took 3,855 word clocks in the model bench of the CI run of
-commit 13efadb (printed by the bench, not among the report's values, because the training_time
+commit ce7d843 (printed by the bench, not among the report's values, because the training_time
 row has no value at ss_hot and ss_cold).
 
 Registers
@@ -359,7 +359,7 @@ A detection that blanking holds back takes its time from the blanking, which run
 of the other sign's detection, so the model keeps the slope at that end. The clock lane's
 train, whose next pulse arrives inside the blanking, therefore adds its jitter too. The estimate
 is read from the model's eye, whose margin at tt is 0.974 times the transistors' (row
-model_margin). In the CI run of commit 13efadb the model bench at tt printed
+model_margin). In the CI run of commit ce7d843 the model bench at tt printed
 a log10 error rate of -225.5 with 0.191 mV and 4.74 ps rms over 2,552 bits, which the report
 does not take, because these rows have no value at ss_hot and ss_cold.
 
@@ -367,7 +367,7 @@ Energy and area
 ---------------
 
 The lane takes {{akesil:energy@tt}} pJ a bit at tt for the data bit with its whole clock path
-(lane bench, schematic). In the CI run of commit 13efadb the lane bench printed 10.59 pJ of
+(lane bench, schematic). In the CI run of commit ce7d843 the lane bench printed 10.59 pJ of
 this on the transmitting die and 2.93 pJ on the receiving die. The coil driver takes
 {{akesil:txdrv_energy@tt}} pJ a transition (txdrv bench, schematic), of which 5.76 pJ is the
 series capacitor's 2 C VDD^2. rx_afe draws {{akesil:afe_current@tt}} mA at tt (sense bench,
@@ -375,7 +375,7 @@ schematic).
 
 The logic routed by the stock OpenROAD flow takes 4,119 um2 on the logic die (tx_top, 181 cells)
 and 40,799 um2 on the memory die (rx_top, 2,325 cells), as the flow bench of the CI run of commit
-13efadb printed them. The drawn front end is {{rx_afe:rx_afe.area_um2}} um2 with
+ce7d843 printed them. The drawn front end is {{rx_afe:rx_afe.area_um2}} um2 with
 {{rx_afe:rx_afe.wiring_fF}} fF of extracted wiring (extracted layout). The other analog blocks
 are not drawn, so their area is not known yet.
 
