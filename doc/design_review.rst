@@ -135,7 +135,7 @@ Cases of the second reading
      - The trim step is at most 4 mV input-referred at the lowest-gain corner, and the offset
        search of the benches keeps offset_cal's rule.
      - The offset bench finds its code by offset_cal's rule over ten mismatch samples at every
-       corner and prints the step: 2.23 to 3.13 mV over the corners with the present trim DAC,
+       corner and prints the step: 2.23 to 3.13 mV over the corners with the trim DAC of that time,
        and trim_step is met with 2.73 mV at ss_cold (CI run of commit 7598902, schematic). The
        search truncated to within one step (trim_half_step 0.742 steps at tt in that run). The
        trim DAC now adds half a unit against its sign bit while hysteresis is off, so the search
@@ -304,8 +304,8 @@ each is given below as open.
        so the pulse gain has no parameter of its own; a detection charge (overdrive integrated
        past the threshold) stands for the detector's need of overdrive. The model now also has a
        blanking of each sign, a detection hold and a delay for each output edge, and the
-       committed tt set fits a 275 ps pole, 129.7 mV ps, and 408 ps of blanking after a set and
-       460 ps after a reset.
+       committed tt set fits a 250 ps pole, 154.2 mV ps, and 404 ps of blanking after a set and
+       458 ps after a reset.
      - model_pulse and model_margin at every corner: 1.04 and 0.988 at tt, both met there (lane
        bench, CI run of commit 7598902), with no figure at the other corners. Open in
        ``signoff/pending`` (akesil:spec:model_pulse, akesil:spec:model_margin).
@@ -349,7 +349,7 @@ given with its cause.
      - -1.05, -21.76, -0.43 mV
      - within 0.08 mV
 
-In the CI run of commit 7598902, with the present trim DAC, the trimmed offset at tt lay within
+In the CI run of commit 7598902, with the trim DAC before its search half step, the trimmed offset at tt lay within
 -1.76 to 1.91 mV on the schematic and -1.68 to 1.84 mV on the extraction (10 samples each).
 
 The finger split itself moved the schematic: the chain's output common mode fell from 0.679 to
