@@ -401,7 +401,7 @@ def figures(corner=None, folder=None):
     vdd = offset.corner_vdd(header)
     trimmed = trim(header, cells, folder / "trim")
     code = trimmed["code"]
-    result = {"trim_code": code, "trimmed_mv": 1e3 * trimmed["trimmed"]}
+    result = {"trim_code": code, "trip_mv": 1e3 * trimmed["trip"]}
     failures = []
 
     # Poles and thresholds

@@ -7,7 +7,9 @@ import sys
 import time as clock
 from pathlib import Path
 
-from akesil import corners, ngspice
+import numpy as np
+
+from akesil import corners, measure, ngspice
 
 ROOT = ngspice.ROOT
 MAGNITUDE_BITS = 5
@@ -19,14 +21,21 @@ LOCATE_POINTS = 160       # points of each of those sweeps
 BAND_WINDOW = 1e-3        # the edges are read within this of the located trip point
 FIRST_SPAN = 20e-3        # first sweep around zero input, widened by four until the output changes
 WIDEST_SPAN = 0.32        # no trip point within this input is a stuck output
+RAMP_MV_NS = 1.0          # hysteresis ramp; each threshold reads the latch's delay late, and the centre cancels it
+RAMP_STEP = 50e-12        # transient step ceiling, 0.05 mV of the ramp
+RAMP_DWELL = 5e-9         # the ramp holds this long at each end
+FIRST_RAMP_SPAN = 40e-3   # first ramp each side of the trip point, doubled until the latch sets and resets once each
 COMMAND_SECONDS = 300     # one operating point; a hung ngspice is a failed run, never a slow one
 MARKER = "@@akesil-done@@"
-# A failed operating point is tried once more from a fresh ngspice with this DC iteration
-# limit, after the settings are replayed. Near the latch's trip point at ss_cold one input
-# in about a thousand fails every stepping method from the previous solution or from zero,
-# and converges with more Newton iterations. A retry in the same ngspice would start from
-# the failed point's transient solution and can print a floating node's answer without a warning.
-RETRY_OPTION = ("itl1", 500, 100)
+# A failed operating point is tried again from a fresh ngspice, after the settings are
+# replayed, first with a higher DC iteration limit and then with noopiter, which starts at
+# gmin stepping and stays set for the rest of the run. Near the latch's trip point at
+# ss_cold one input in about a thousand fails every stepping method from the previous
+# solution or from zero. Most converge with more Newton iterations, and the rest (one
+# sample's sweep start, 1 mV from the trim comparator's balance) without the first direct
+# Newton solve. A retry in the same ngspice would start from the failed point's transient
+# solution and can print a floating node's answer without a warning.
+RETRIES = (("itl1", 500, 100), ("noopiter", None, None))
 NO_CROSSING = re.compile(r"measure\s+edge\s+when\(WHEN\)\s*:\s*out of interval")
 ERROR = re.compile(r"\berror\b|\bfatal\b|singular matrix|aborted|no such vector|timestep too small|"
                    r"simulation interrupted", re.I)
@@ -115,6 +124,54 @@ def band_centre(rising, falling, window=BAND_WINDOW, located_within=LOCATE_STEP)
     return 0.5 * (rising + falling)
 
 
+def ramp_points(around, span):
+    """PULSE values of the hysteresis ramp: from around - span up to around + span and back,
+    with a dwell at each end. Returns the pulse vector, the time of the top's middle and the stop time."""
+    if not span > 0:
+        raise ValueError(f"ramp span {span!r} is not positive")
+    slope = 2 * span / (RAMP_MV_NS * 1e6)
+    pulse = [around - span, around + span, RAMP_DWELL, slope, slope, RAMP_DWELL, 1.0]
+    return pulse, RAMP_DWELL + slope + RAMP_DWELL / 2, 3 * RAMP_DWELL + 2 * slope
+
+
+def ramp_thresholds(time, vin, pair, top, vdd):
+    """Inputs at which the latch sets on the rising half of a ramp and resets on the falling
+    half, from the output pair v(out) - v(outb).
+
+    Returns None where the ramp did not cross the whole band (the latch not reset at the
+    start or the end, or not set at the top), so that a wider ramp can follow. A latch that
+    changes state more than once on a half, or against its slope, raises."""
+    time, vin = measure._waveform(time, vin, "ramp input")
+    time, pair = measure._waveform(time, pair, "ramp output")
+    if not time[0] < top < time[-1]:
+        raise OffsetError(f"the ramp's top at {top:.3e} s lies outside its run")
+    level = 0.6 * vdd
+    at_top = pair[np.argmin(np.abs(time - top))]
+    if not (pair[0] < -level and at_top > level and pair[-1] < -level):
+        return None
+    times, directions = measure.crossings(time, pair, 0.0)
+    rising = times < top
+    up, down = directions[rising], directions[~rising]
+    if list(up) != [1] or list(down) != [-1]:
+        raise OffsetError(f"the latch changes state {len(up)} times on the rising ramp and {len(down)} times "
+                          f"on the falling one, where once each is a hysteresis latch")
+    set_at, reset_at = np.interp(times, time, vin)
+    return float(set_at), float(reset_at)
+
+
+def threshold_centre(set_at, reset_at):
+    """Input-referred offset of the latch in operation: the centre of the input that sets it
+    on a rising input and the input that resets it on a falling one.
+
+    A reset above the set is no hysteresis but swapped or garbled readings, and raises."""
+    for edge in (set_at, reset_at):
+        if not isinstance(edge, float) or edge != edge or edge in (float("inf"), float("-inf")):
+            raise OffsetError(f"threshold {edge!r} is no number")
+    if set_at < reset_at:
+        raise OffsetError(f"the latch sets at {set_at * 1e3:.3f} mV and resets at {reset_at * 1e3:.3f} mV, above it")
+    return 0.5 * (set_at + reset_at)
+
+
 def successive_approximation(decide):
     """offset_cal's rule on the latch sign at zero input, one decision a step.
 
@@ -149,14 +206,18 @@ def dac_step(trips):
     return (trips[codes[0]] - trips[codes[-1]]) / (codes[-1] - codes[0])
 
 
-def calibrate(decide, trip_at):
-    """The whole bench on two measurements: decide(code), the search's decision with the
-    half step on, and trip_at(code), the trip point of the DAC in operation.
+def calibrate(decide, trip_at, thresholds_at):
+    """The whole bench on three measurements: decide(code), the search's decision with the
+    half step on, trip_at(code), the trip point with hysteresis off and the DAC in operation,
+    and thresholds_at(code, around), the inputs that set and reset the latch with hysteresis
+    on, found on a ramp around a trip point.
 
-    Returns untrimmed, trimmed and step in volts and the signed trim code. A DAC that does
-    not work (no step, a step of the wrong sign, full scale reached with the sign unchanged)
-    is described in notes, and its trimmed offset is still measured and returned, so the
-    row judges the figure."""
+    The offset in operation is the centre of the two thresholds, at code zero before trim and
+    at the searched code after it. Returns those, the trip points at the same codes, the
+    thresholds at the searched code and the step in volts, and the signed trim code. A DAC
+    that does not work (no step, a step of the wrong sign, full scale reached with the sign
+    unchanged) is described in notes, and its offsets are still measured and returned, so
+    the rows judge the figures."""
     trips = {0: trip_at(0)}
 
     def trip(code):
@@ -175,8 +236,11 @@ def calibrate(decide, trip_at):
         notes.append(f"the trim does not move the trip point down for a higher code: step {step * 1e3:.3f} mV")
     if abs(code) == FULL_SCALE and (decide(code) == high):
         notes.append(f"the search ended at full scale, code {code}, with the sign unchanged")
-    return {"untrimmed": trips[0], "trimmed": trip(code), "code": code, "step": step,
-            "decisions": decisions, "notes": notes}
+    before = thresholds_at(0, trips[0])
+    after = thresholds_at(code, trip(code))
+    return {"untrimmed": threshold_centre(*before), "trimmed": threshold_centre(*after),
+            "untrimmed_trip": trips[0], "trip": trip(code), "set": after[0], "reset": after[1],
+            "code": code, "step": step, "decisions": decisions, "notes": notes}
 
 
 # NGSPICE SESSION
@@ -330,6 +394,23 @@ class Session:
             raise
         return self.value("edge")
 
+    def ramp(self, source, pulse, stop, step, expressions, name="ramp.txt"):
+        """Time and the given expressions over a transient with source's PULSE set to pulse.
+        The file is removed first, so a failed run leaves nothing old to be read."""
+        path = self.folder / name
+        path.unlink(missing_ok=True)
+        self.command(f"alter @{source}[pulse] = [ " + " ".join(f"{value:.9e}" for value in pulse) + " ]")
+        self._analysis(f"tran {step:.3e} {stop:.6e} 0 {step:.3e}")
+        self.ops += 1
+        self.command(f"wrdata {name} " + " ".join(expressions))
+        try:
+            waves = measure.read_wrdata(path, [f"e{index}" for index in range(len(expressions))])
+        except (OSError, ValueError) as error:
+            self.close()
+            raise ngspice.SimulationError(f"ramp in {self.folder}: {error}") from None
+        time = waves["e0"][0]
+        return (time, *[waves[f"e{index}"][1] for index in range(len(expressions))])
+
     def _analysis(self, line):
         try:
             self.command("destroy all", line, keep_open=True)
@@ -339,16 +420,19 @@ class Session:
                 raise failure from None
 
     def _retry(self, line):
-        name, value, default = RETRY_OPTION
-        self._quit()
-        self._launch()
-        try:
-            self.command(f"option {name}={value}", line, keep_open=True, record=False)
-        except ngspice.SimulationError:
-            return False
-        self.command(f"option {name}={default}", record=False)
-        self.retried += 1
-        return True
+        for name, value, default in RETRIES:
+            self._quit()
+            self._launch()
+            setting = f"option {name}" if value is None else f"option {name}={value}"
+            try:
+                self.command(setting, line, keep_open=True, record=default is None)
+            except ngspice.SimulationError:
+                continue
+            if default is not None:
+                self.command(f"option {name}={default}", record=False)
+            self.retried += 1
+            return True
+        return False
 
     def _quit(self):
         if self.process.poll() is None:
@@ -368,15 +452,15 @@ class Session:
 # BENCH
 
 def deck(header, cells):
-    """rx_afe with its trim DAC, hysteresis off, a DC source in series with the coil's resistance."""
+    """rx_afe with its trim DAC, a DC source and a ramp in series with the coil's resistance."""
     return "\n".join([
         "akesil receiver offset",
         header,
         cells,
-        "* SUPPLY, HYSTERESIS OFF, TRIM CODE",
-        "* The latch's hysteresis stays off, so that DC analyses read its trip point.",
-        "* The DAC's own hyst_en is low for the search, as offset_cal holds it, and high where",
-        "* the trimmed offset and the step are read, as in operation.",
+        "* SUPPLY, HYSTERESIS, TRIM CODE",
+        "* The latch's hysteresis is off for the DC analyses, which read its trip point, and on",
+        "* for the ramps, which read its thresholds. The DAC's own hyst_en is low for the search,",
+        "* as offset_cal holds it, and high wherever a trip point or a threshold is read.",
         "Vsup vdd 0 {vdd}",
         "Vhyst hyst_src 0 0",
         "Rhyst hyst_src hyst 1k",
@@ -385,7 +469,8 @@ def deck(header, cells):
         *[f"Vcode{bit} code{bit}_src 0 0\nRcode{bit} code{bit}_src code{bit} 1k" for bit in range(5, -1, -1)],
         "* INPUT",
         "* The coil shorts the input at DC, so the offset source sits in series with its resistance.",
-        "Vin src_p src_n 0",
+        "Vin src_p ramp 0",
+        "Vramp ramp src_n dc 0 pulse(0 0 0 1n 1n 1n 1)",
         f"Rcoil_p inp src_p {COIL_OHMS}",
         f"Rcoil_n src_n inn {COIL_OHMS}",
         "* RECEIVER",
@@ -411,6 +496,7 @@ class Receiver:
         self.vdd = vdd
         self.code = None
         self.searching = None
+        self.hysteresis = False
 
     def condition(self, vdd, temp=None):
         self.vdd = vdd
@@ -423,6 +509,9 @@ class Receiver:
         if self.searching is not None:
             searching, self.searching = self.searching, None
             self.set_search(searching)
+        if self.hysteresis:
+            self.hysteresis = False
+            self.set_hysteresis(True)
 
     def set_search(self, searching):
         """The DAC's half step on for the search, off for operation."""
@@ -430,6 +519,13 @@ class Receiver:
             return
         self.session.command(f"alter vhalf dc={0.0 if searching else self.vdd}")
         self.searching = searching
+
+    def set_hysteresis(self, on):
+        """The latch's hyst_en, high in operation and low for the search and its trip points."""
+        if on == self.hysteresis:
+            return
+        self.session.command(f"alter vhyst dc={self.vdd if on else 0.0}")
+        self.hysteresis = on
 
     def set_code(self, code):
         if code == self.code:
@@ -442,6 +538,7 @@ class Receiver:
     def high(self, code, vin, searching=False):
         self.set_code(code)
         self.set_search(searching)
+        self.set_hysteresis(False)
         self.session.command(f"alter vin dc={vin:.6e}")
         out = self.session.op("v(out)")
         outb = self.session.value("v(outb)")
@@ -451,12 +548,13 @@ class Receiver:
         return out > outb
 
     def calibrate(self):
-        return calibrate(lambda code: self.high(code, 0.0, searching=True), self.offset)
+        return calibrate(lambda code: self.high(code, 0.0, searching=True), self.offset, self.thresholds)
 
     def offset(self, code):
-        """Trip point at this code with the DAC in operation."""
+        """Trip point at this code, hysteresis off and the DAC in operation."""
         self.set_code(code)
         self.set_search(False)
+        self.set_hysteresis(False)
         return swept_trip(self.crossing)
 
     def crossing(self, start, stop, step, direction):
@@ -468,10 +566,32 @@ class Receiver:
                               f"from {start * 1e3:.2f} to {stop * 1e3:.2f} mV, not at the rails")
         return edge
 
+    def thresholds(self, code, around, first_span=FIRST_RAMP_SPAN, widest_span=WIDEST_SPAN):
+        """Inputs that set and reset the latch at this code, hysteresis on and the DAC in
+        operation, from a ramp around a trip point that doubles until it crosses the band."""
+        self.set_code(code)
+        self.set_search(False)
+        self.set_hysteresis(True)
+        self.session.command("alter vin dc=0")
+        span = first_span
+        while True:
+            pulse, top, stop = ramp_points(around, span)
+            time, vin, pair = self.session.ramp("vramp", pulse, stop, RAMP_STEP,
+                                                ["v(src_p)-v(src_n)", "v(out)-v(outb)"])
+            found = ramp_thresholds(time, vin, pair, top, self.vdd)
+            if found is not None:
+                break
+            if span >= widest_span:
+                raise OffsetError(f"the latch does not set and reset once each on a ramp of "
+                                  f"+-{span * 1e3:.0f} mV around {around * 1e3:.2f} mV")
+            span = min(2 * span, widest_span)
+        self.set_hysteresis(False)
+        return found
+
     def trim(self):
-        """The searched code and its offset alone, without the untrimmed offset and the step."""
+        """The searched code and its trip point alone, without the thresholds and the step."""
         code = successive_approximation(lambda code: self.high(code, 0.0, searching=True))[0]
-        return {"code": code, "trimmed": self.offset(code)}
+        return {"code": code, "trip": self.offset(code)}
 
 
 def corner_vdd(header):
@@ -482,14 +602,19 @@ def corner_vdd(header):
 
 
 def report(result):
-    """Figures in mV, and the trimmed offset in steps where the step has the right sign.
+    """Figures in mV, and the search's residue in steps where the step has the right sign.
 
-    A step that is not positive leaves half_steps out, so its row reads as not measured and
-    fails, and calibrate's notes give the cause."""
-    figures = {"untrimmed_mv": 1e3 * result["untrimmed"], "trimmed_mv": 1e3 * result["trimmed"],
+    The offsets are the centres of the thresholds with hysteresis on, and the trip points
+    with hysteresis off are what the search nulls. A step that is not positive leaves
+    half_steps out, so its row reads as not measured and fails, and calibrate's notes give
+    the cause."""
+    figures = {"untrimmed_mv": 1e3 * result["untrimmed"], "untrimmed_trip_mv": 1e3 * result["untrimmed_trip"],
+               "trimmed_mv": 1e3 * result["trimmed"], "trip_mv": 1e3 * result["trip"],
+               "set_mv": 1e3 * result["set"], "reset_mv": 1e3 * result["reset"],
+               "trip_to_centre_mv": 1e3 * (result["trimmed"] - result["trip"]),
                "trim_code": result["code"], "step_mv": 1e3 * result["step"]}
     if result["step"] > 0:
-        figures["half_steps"] = abs(result["trimmed"]) / result["step"]
+        figures["half_steps"] = abs(result["trip"]) / result["step"]
     return figures
 
 
@@ -532,7 +657,7 @@ def drift_header(process, seed):
 
 
 def drift(process="ss", seed=1, folder=None):
-    """Trim at 1.26 V and -40 C, read the offset with the same code and sample at 1.14 V and 125 C."""
+    """Trim at 1.26 V and -40 C, read the offset in operation with the same code and sample at 1.14 V and 125 C."""
     folder = Path(folder or ROOT / "build/sim/rxbench/drift" / f"{process}_seed{seed}")
     session = Session(deck(drift_header(process, seed), ngspice.cells_netlist()), folder, "drift")
     try:
@@ -541,12 +666,14 @@ def drift(process="ss", seed=1, folder=None):
         for note in trimmed["notes"]:
             print(note, file=sys.stderr)
         receiver.condition(1.14, 125)
-        drifted = receiver.offset(trimmed["code"])
+        hot_trip = receiver.offset(trimmed["code"])
+        hot = threshold_centre(*receiver.thresholds(trimmed["code"], hot_trip))
     finally:
         session.close()
     cold = report(trimmed)
     return {"cold_untrimmed_mv": cold["untrimmed_mv"], "cold_trimmed_mv": cold["trimmed_mv"],
-            "trim_code": cold["trim_code"], "cold_step_mv": cold["step_mv"], "hot_trimmed_mv": 1e3 * drifted}
+            "cold_trip_mv": cold["trip_mv"], "trim_code": cold["trim_code"], "cold_step_mv": cold["step_mv"],
+            "hot_trimmed_mv": 1e3 * hot, "hot_trip_mv": 1e3 * hot_trip}
 
 
 def main(argv=None):

@@ -408,7 +408,7 @@ def figures(corner=None, folder=None, search=True):
     sensitivity = bench.sensitivity()
     result = {"errors": sensitivity["errors"], "bits": sensitivity["bits"], "pulse_mv": sensitivity["pulse_mv"],
               "smallest_lobe_mv": sensitivity["smallest_lobe_mv"], "afe_ma": sensitivity["afe_ma"],
-              "trim_code": trimmed["code"], "trimmed_mv": 1e3 * trimmed["trimmed"]}
+              "trim_code": trimmed["code"], "trip_mv": 1e3 * trimmed["trip"]}
 
     # Recovered range over the coupling scale
     # Levels below the sensitivity level are aimed a little under, those above a little over,

@@ -43,37 +43,36 @@ XRf4b s3b cb vss rppd w=0.5u l=4.5u ; 2.4 kohm, chain gain 10 at 3 GHz
 * One detector for each sign. The mirror output is 0.6 of the diode side, so a detector
 * fires only once its own side carries most of the tail current, about 5 mV at the
 * input at tt. The threshold is a current ratio, so it follows the transconductance of
-* the same kind of stage. With hyst_en low part of each diode is switched out, and the
-* positive detector alone trips at the centre of the two thresholds.
+* the same kind of stage.
 XMpa pd ca pt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; input pair, 94 uA a side at balance
 XMpb po cb pt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; input pair, 94 uA a side at balance
 XMpt pt vm vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; tail, mirror of the replica, fast output slew
 XMpd pd pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; mirror diode, pole near 10 GHz
 XMpm po pd vdd vdd sg13_lv_pmos w=2.45u l=0.13u ng=1 ; 0.65 of the diode sets the threshold
-XMpe po pd pe vdd sg13_lv_pmos w=2.65u l=0.13u ng=1 ; with it the mirror is 1.3:1, trim trip at the thresholds centre
-XMps pe hyst_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; on while hysteresis is off
 XMna nd cb nt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; as the positive detector
 XMnb no ca nt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; as the positive detector
 XMnt nt vm vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; as the positive detector
 XMnd nd nd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; as the positive detector
 XMnm no nd vdd vdd sg13_lv_pmos w=2.45u l=0.13u ng=1 ; as the positive detector
-XMne no nd ne vdd sg13_lv_pmos w=2.65u l=0.13u ng=1 ; as the positive detector
-XMns ne hyst_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as the positive detector
 
 * RESTORING STAGES
 * The detector output rests near 0.2 V and swings to about 0.9 V for 100 ps. A first
 * inverter with a strong nmos trips near 0.4 V, so short detections still reach a rail.
+* The second positive stage is a nand with the trim comparator's complement, which stays
+* high in operation and sets the latch with hyst_en low.
 XMp1p p1 po vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ; weak pull-up, low trip point
 XMp1n p1 po vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; strong pull-down, low trip point
 XMn1p n1 no vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ; as the positive side
 XMn1n n1 no vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as the positive side
 XMp2p detp p1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; drives one gate of the set nand
-XMp2n detp p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives one gate of the set nand
+XMp2n detp p1 p2s vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives one gate of the set nand
+XMp2c detp cob vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; sets with hyst_en low, small
+XMp2e p2s cob vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; on in operation, wide so a detection ends quickly
 XMn2p detn n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as the positive side
 XMn2n detn n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as the positive side
 
 * BLANKING
-* An accepted detection of one sign blocks the other sign for about 250 ps at tt, which
+* An accepted detection of one sign blocks the other sign for 250 to 280 ps at tt, which
 * covers the trailing lobe. Blanking starts from the detection itself, never from a
 * change of the output, so a pulse that leaves the latch as it was still blanks its own
 * trailing lobe. Each blanking node is active low and named for the detector it blocks
@@ -84,20 +83,45 @@ XMra ra resetb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; accepted reset, active h
 XMran ra resetb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; accepted reset, active high
 XMbsn blknb sa vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; starts the blanking within one gate
 XMbsp blknb sa vdd vdd sg13_lv_pmos w=0.8u l=0.2u ng=1 ; weak recovery sets the blanking time
-XCbs blknb vss cap_cmim w=2.6u l=2.6u ; 10 fF, with the weak pmos 250 ps at tt
+XCbs blknb vss cap_cmim w=2.6u l=2.6u ; 10 fF, with the weak pmos 250 to 280 ps at tt
 XMbrn blkpb ra vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as the set side
 XMbrp blkpb ra vdd vdd sg13_lv_pmos w=0.8u l=0.2u ng=1 ; as the set side
 XCbr blkpb vss cap_cmim w=2.6u l=2.6u ; as the set side
 
+* TRIM COMPARATOR
+* With hyst_en low the latch follows a comparator of po against no, whose complement cob
+* drives the set through the second positive stage and the reset through the reset source.
+* Both detectors keep their mirrors, so the two outputs are equal exactly where the two
+* detections are equally far from firing, which is the centre of the thresholds in
+* operation, and the mismatch of either detector reaches the search. The comparator has
+* no current in operation, and its pair sees the detector outputs through pass devices,
+* so they carry only junctions.
+XMgp po hb gp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; passes po, at rest 0.2 to 0.3 V
+XMgn no hb gn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; passes no, at rest 0.2 to 0.3 V
+XMhp gp hb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; pair off in operation
+XMhn gn hb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; pair off in operation
+XMbi bn vm vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ; reference from the replica, 8 uA at tt
+XMbs pbias hb bn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; on while hysteresis is off
+XMbd pbias pbias vdd vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 ; bias diode
+XMbu pbias hb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; bias off in operation
+XMct ct pbias vdd vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 ; tail, the reference current
+XMca cd gp ct vdd sg13_lv_pmos w=2u l=1u ng=1 ; pmos pair for inputs of 0.2 to 0.3 V, 1.6 mV sigma each
+XMcb co gn ct vdd sg13_lv_pmos w=2u l=1u ng=1 ; pmos pair for inputs of 0.2 to 0.3 V, 1.6 mV sigma each
+XMcd cd cd vss vss sg13_lv_nmos w=2u l=4u ng=1 ; mirror diode, 1.4 mV sigma
+XMcm co cd vss vss sg13_lv_nmos w=2u l=4u ng=1 ; mirror, 1.4 mV sigma
+XMcz co hyst_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds co low in operation
+XMc1n cob co vss vss sg13_lv_nmos w=2u l=4u ng=1 ; as the mirror, so it trips with co at cd
+XMc1p cob pbias vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ; half the tail, no systematic offset
+XMc1h cob hb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; holds cob high in operation
+
 * RESET SOURCE
-* With hysteresis off the reset is taken as the complement of the positive detection,
-* so the latch follows the sign of the offset with no dead band between the detectors.
+* The negative detection in operation, the comparator's complement with hyst_en low.
 XMhbp hb hyst_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; static level, small
 XMhbn hb hyst_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static level, small
 XMxnn detn hyst_en re vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the negative detection
 XMxnp detn hb re vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; passes the negative detection
-XMxpn p1 hb re vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the inverted positive detection
-XMxpp p1 hyst_en re vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; passes the inverted positive detection
+XMxcn cob hb re vss sg13_lv_nmos w=1u l=0.13u ng=1 ; passes the comparator's complement
+XMxcp cob hyst_en re vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; passes the comparator's complement
 
 * GATED SET AND RESET
 XMs1 setb detp sg vss sg13_lv_nmos w=2u l=0.13u ng=1 ; nand, detection

@@ -235,3 +235,31 @@ At ff_cold_wcs the output is the inverted data one bit late from 52.5 mV up, as 
 Every failing case is a row of ``signoff/pending`` under the receiver front end
 (receiver_corners), and the redesign of the front end must run these crossings again.
 
+Offset with the trim comparator
+-------------------------------
+
+The offset bench ran again at the six crossings with the present rx_afe, whose latch follows a
+comparator of the two detector outputs while hyst_en is low, and the present rx_trim_dac
+(``python3 -m akesil.offset --corner NAME``, no mismatch, schematic design runs). The offset is
+now the centre of the set and reset thresholds with hysteresis on, and the trip is the input at
+which the latch changes state with hysteresis off. The thresholds are read on a ramp of 1 mV/ns,
+so each lies about the latch's delay beyond its slow-ramp value.
+
+===========  ==========  ==========  =====  ========  ==========  ===========
+Crossing     Offset      Trip        Code   Step      Set         Reset
+             (mV)        (mV)               (mV)      (mV)        (mV)
+===========  ==========  ==========  =====  ========  ==========  ===========
+ss_cold_hv   -0.05       0.00        0      2.85      8.01        -8.11
+ff_hot_lv    -0.07       -0.03       0      2.63      4.39        -4.52
+ss_hot_bcs   -0.08       -0.01       0      2.74      18.88       -19.04
+ss_cold_bcs  -0.20       -0.02       0      2.82      124.55      -124.95
+ff_hot_wcs   -0.05       -0.03       0      2.94      2.16        -2.27
+ff_cold_wcs  -0.02       0.00        0      2.70      2.01        -2.04
+===========  ==========  ==========  =====  ========  ==========  ===========
+
+The trip lies within 0.2 mV of the offset at every crossing, and the step is positive at every
+crossing, ff_hot_wcs among them. The untrimmed and trimmed figures of the table above are trip
+points with hysteresis off, of the cells of commit 6514548. The thresholds of +-125 mV at
+ss_cold_bcs show how little gain the chain keeps there. The sense bench was not run again at the
+crossings, because the chain and detectors are those of the cell above.
+

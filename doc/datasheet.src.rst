@@ -225,7 +225,9 @@ fits its trims into the quiet window that the schedule leaves.
    Each trim first checks with hysteresis on that both latches and the recovered word clock stay
    still for 32 clocks. It then turns hysteresis off and runs successive approximation on the
    latch sign, sign first and then five magnitude bits, with a majority of 16 decisions a step.
-   A last step of eight decisions at each neighbouring code picks the nearer one.
+   With hysteresis off the latch follows a comparator of the two detector outputs, which are
+   equal at the centre of the thresholds in operation, and the trim DAC adds half a unit
+   against its sign bit, so the search ends on the code nearest that centre.
 3. It releases the receive dividers and waits for eight edges of the recovered word clock's
    heartbeat, then for eight edges of the data latch.
 4. It runs every clock delay code from 0 to 63 for 32 words and takes the centre of the longest

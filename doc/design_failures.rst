@@ -565,7 +565,10 @@ Operating point near the trip at ss_cold
    About one operating point in a thousand of the offset search near the latch's trip failed every
    stepping method. The offset session now retries it once from a fresh ngspice with its settings
    replayed and a higher DC iteration limit; a retry in the same ngspice returned a floating node's
-   value without a warning, and a second failure still stops the bench.
+   value without a warning. With the trim comparator, one sample's sweep at ss_cold started 1 mV
+   from the comparator's balance and failed with the higher limit too. A second retry, again from
+   a fresh ngspice, sets noopiter, which starts at gmin stepping, and keeps it for the rest of the
+   run; a third failure stops the bench.
 
 Blanking nodes of the present front end
    The afe bench read the blanking as active-high nodes blkp and blkn, and the present cell's
@@ -642,4 +645,47 @@ Model stepping cost
    time counted in femtoseconds cost 11% more instructions than $realtime and was reverted. A
    20 ps ceiling on the delay fit moved the code-0 delay by 11.3 ps and a 1 ns ceiling on the
    threshold ramp moved the thresholds by 0.05 mV, so both keep their steps.
+
+Trim search nulled a point away from the operating centre
+   The offset bench read the latch's trip point with hysteresis off, which is the point that the
+   search nulls, so it could show only the search's residue. With hysteresis off the positive
+   detector decided alone through a mirror switched to 1.3:1, against 0.65:1 for both thresholds
+   in operation. At ss_cold the chain's DC gain is below one and the detector pairs run near weak
+   inversion, where the pair maps the current ratio onto its input as a logarithm, so without
+   mismatch the trip lay at -21.5 mV against a thresholds' centre of 0.0 mV. The negative
+   detector's mismatch never reached the search either. The offset bench now reads the offset in
+   operation as the centre of the set and reset thresholds on a ramp with hysteresis on, at the
+   trained code, and prints the trip beside it. On the cells of commit 30e0442 it gave -3.40 to
+   45.46 mV at ss_cold over ten samples, 9 of them outside +-10 mV (``signoff sim
+   signoff/akesil.toml offset --corner ss_cold``, schematic, design run). A dc sweep with
+   hysteresis on lost the latch state in some samples, as the model's characterisation had found,
+   so the bench reads a ramp, whose lag at 1 mV/ns cancels in the centre (0.25 mV/ns moved one
+   sample's centre by 0.01 mV in a design run whose script was not kept).
+
+   A 1:1 extension in place of 1.3:1 put the nominal trip within 0.7 mV of the centre, but over
+   ten samples the centre lay -28.2 to 25.3 mV from the trip at code 0: one detector's mismatch
+   against the mean of both, multiplied at the input by the chain's low gain. The input at which
+   the two detector outputs are equal, read from dc sweeps of the unchanged detectors, lay within
+   2.3 mV of the centre at ss_cold and 0.8 mV at the other corners, wherever the dc sweep of the
+   latch held its state. That is the kept fix: with hyst_en low a comparator of po against no
+   drives both latch inputs, and both detectors keep their mirrors. A first comparator with a
+   switch for its tail and an inverter after its mirror reached -4.3 mV at ss_cold and -4.1 mV at
+   ff_hot, where one sample's detectors had little gain and the comparator's own systematic
+   offset (its output had to reach the inverter's trip) showed. These two studies were design
+   runs whose scripts were not kept. The kept comparator is biased from the replica and has a
+   second stage sized as its mirror, so it decides with its output at the diode's voltage.
+
+   The comparator first reached the latch through a transmission gate on the set side, like the
+   one on the reset side. The set then came later (blanking after a set 280 ps against 245.7 ps
+   at tt, afe bench), the model's fit gave the rising output edge 40 ps more delay than the
+   falling one, and training on the model moved the clock code from 19 to 44, where the model's
+   margin was 0.799 of the transistors' at tt, under model_margin's 0.8 (lane bench, design
+   run). The second positive restoring stage is now a nand of p1 and the comparator's
+   complement, which stays high in operation, so the set path keeps its gate count. The lane at
+   tt then trains to clock code 20 with 0 errors in 280 bits and a model margin of 0.948 of the
+   transistors' (``signoff sim signoff/akesil.toml lane --corner tt``, schematic, design run).
+   The offset bench gives a trimmed offset of -2.26 to 2.82 mV at ss_cold and within 1.44 mV at
+   the other corners, with the centre -1.85 to 1.88 mV from the trip at ss_cold and -0.84 to
+   0.18 mV elsewhere (``signoff sim signoff/akesil.toml offset --corner C``, ten samples,
+   schematic, design runs, and ``design/rx_afe/trim_centre/``).
 

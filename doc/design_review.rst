@@ -35,8 +35,9 @@ Findings of the first review
      - Threshold 30 mV +-5 mV input-referred, trim step at most 4 mV at the lowest-gain corner.
      - The lane at tt (errors), the sense bench (the 40 mV pulse at ss_hot and ss_cold, the
        smallest and largest recovered leading lobe) and the offset bench (trimmed offset over ten
-       mismatch samples at every corner), both in the sign-off. offset_trimmed is met at every
-       corner in the CI run of commit 7598902 (worst 2.77 mV), and the sense bench's rows are
+       mismatch samples at every corner), both in the sign-off. offset_trimmed, the centre of
+       the thresholds with hysteresis on, is met at every corner (worst 2.82 mV at ss_cold, design
+       runs of the offset bench, schematic), and the sense bench's rows are
        open in ``signoff/pending`` (sensitivity, sensitivity_smallest, sensitivity_largest). Recorded
        lane runs at tt with the data lane's trim one step off the trained code fail in both
        directions (115 errors in 277 bits at +1, the preamble lost at -1), so the front end's
@@ -274,11 +275,12 @@ each is given below as open.
      - A detector made of inverters on the stages' rail stays DC-coupled. A detector behind a
        coupling capacitor takes the trim current on its own side of it, and its offset is
        measured with pulses, as half the difference of the two input-referred thresholds.
-     - The offset bench with ten samples at every corner: offset_trimmed (met at every corner by
-       the present DC-coupled front end, worst 2.77 mV), trim_step (met, 2.73 mV at ss_cold) and
-       trim_half_step (the trim within half a step, 0.742 steps at tt), all in the CI run of
-       commit 7598902 (schematic). With the DAC's half step during the search trim_half_step is
-       0.37 to 0.486 steps at the five corners (design runs, schematic). The logic bench's trim cases run on the model's committed tt
+     - The offset bench with ten samples at every corner: offset_trimmed, the centre of the
+       thresholds with hysteresis on at the trained code (met at every corner by the present
+       DC-coupled front end, worst 2.82 mV at ss_cold), trim_step (met, 2.82 mV at ss_cold) and
+       trim_half_step (the trip with hysteresis off within half a step, 0.48 steps at tt; 0.33 to
+       0.51 at the other corners), in design runs of ``signoff sim signoff/akesil.toml offset``
+       (schematic). The logic bench's trim cases run on the model's committed tt
        parameter set (``tests/cases/model_params_tt.svh``), which must be refitted whenever the
        front end changes.
    * - 19. The first revision's current-limited rail (ideal 100 uA reference, 2.1 to 2.6 GHz)
@@ -304,18 +306,36 @@ each is given below as open.
        so the pulse gain has no parameter of its own; a detection charge (overdrive integrated
        past the threshold) stands for the detector's need of overdrive. The model now also has a
        blanking of each sign, a detection hold and a delay for each output edge, and the
-       committed tt set fits a 250 ps pole, 154.2 mV ps, and 404 ps of blanking after a set and
-       458 ps after a reset.
+       committed tt set fits a 245 ps pole, 141.4 mV ps, and 396 ps of blanking after a set and
+       474 ps after a reset.
      - model_pulse and model_margin at every corner: 1.04 and 0.988 at tt, both met there (lane
        bench, CI run of commit 7598902), with no figure at the other corners. Open in
        ``signoff/pending`` (akesil:spec:model_pulse, akesil:spec:model_margin).
+
+Found in our own runs
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 34 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With hysteresis off one detector trips through a 1.3:1 mirror, 21.5 mV below the
+       thresholds' centre at ss_cold.
+     - blocks offset_trimmed at ss_cold
+     - A comparator of both detector outputs drives the latch.
+     - offset_trimmed, read as the thresholds' centre with hysteresis on.
 
 Drawn receiver front end against its schematic
 ----------------------------------------------
 
 Drawing rx_afe split every gain stage and both detector pairs into two fingers a half (the
 detector tails into four), and its extraction replaced the estimated wire capacitors. The
-figures below are sense, offset and model benches at tt, each run once outside CI on the drawn
+comparison below is of the cell and drawing before the trim comparator, whose offsets were trip
+points with hysteresis off. The figures below are sense, offset and model benches at tt, each run once outside CI on the drawn
 sizes (schematic) and on the extraction of layout/rx_afe.py; each that moved by more than 10% is
 given with its cause.
 

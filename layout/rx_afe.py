@@ -5,6 +5,10 @@ import klayout.db as db
 OUT = "build/gds/rx_afe.gds"
 PORTS = ["inp", "inn", "itrimp", "itrimn", "hyst_en", "out", "outb", "vdd", "vss"]
 
+# Detector-to-latch nets take their spines and tracks first. A few fF more wiring on them stops lone pulses
+# from setting the latch.
+PATH = ["po", "no", "p2", "p2s", "n2", "re", "setb", "resetb"]
+
 # LAYERS
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
@@ -14,6 +18,8 @@ METAL1_LABEL, METAL3_LABEL = (8, 25), (30, 25)
 
 # GRID
 SLOT = 1.6          # one finger and its three pin columns
+LONG = 0.2          # longest channel a slot holds, a longer one widens its column
+PASS = 0.4          # more width for a transmission gate, its joined input and output further apart
 TRACK = 0.8         # Metal3 track pitch over a row, wide for less coupling
 SPINE = 1.2         # Metal4 spine pitch
 RAIL = 1.9          # rail, tap and source strap below the devices of a row
@@ -64,33 +70,43 @@ GAIN = [res("Rtp", "inp", "vm", 2, 0.5), res("Rtn", "inn", "vm", 2, 0.5),
 
 DETECT = [*[(mos("Mpt", "pt", "vm", "vss", 4), None)] * 4,
           *pair("Mp", ("pd", "po"), ("s4a", "s4b"), "pt", 8,
-                [mos("Mpd", "pd", "pd", "vdd", 4), mos("Mpm", "po", "pd", "vdd", 2.45),
-                 mos("Mpe", "po", "pd", "pe", 2.65), mos("Mps", "pe", "hyst_en", "vdd", 2)]),
+                [mos("Mpd", "pd", "pd", "vdd", 4), mos("Mpm", "po", "pd", "vdd", 2.45), None, None]),
+          (mos("Mgp", "po", "hb", "gp", 0.3), mos("Mhp", "gp", "hb", "vdd", 0.3)),
           (mos("Mp1n", "p1", "po", "vss", 2), mos("Mp1p", "p1", "po", "vdd", 0.4)),
-          (mos("Mp2n", "p2", "p1", "vss", 1), mos("Mp2p", "p2", "p1", "vdd", 2)),
+          (mos("Mp2e", "p2s", "cob", "vss", 4), mos("Mp2c", "p2", "cob", "vdd", 0.3)),
+          (mos("Mp2n", "p2", "p1", "p2s", 1), mos("Mp2p", "p2", "p1", "vdd", 2)),
           (mos("Mn2n", "n2", "n1", "vss", 1), mos("Mn2p", "n2", "n1", "vdd", 2)),
           (mos("Mn1n", "n1", "no", "vss", 2), mos("Mn1p", "n1", "no", "vdd", 0.4)),
+          (mos("Mgn", "no", "hb", "gn", 0.3), mos("Mhn", "gn", "hb", "vdd", 0.3)),
           *pair("Mn", ("nd", "no"), ("s4b", "s4a"), "nt", 8,
-                [mos("Mns", "ne", "hyst_en", "vdd", 2), mos("Mne", "no", "nd", "ne", 2.65),
-                 mos("Mnm", "no", "nd", "vdd", 2.45), mos("Mnd", "nd", "nd", "vdd", 4)]),
+                [None, None, mos("Mnm", "no", "nd", "vdd", 2.45), mos("Mnd", "nd", "nd", "vdd", 4)]),
           *[(mos("Mnt", "nt", "vm", "vss", 4), None)] * 4]
 
-LOGIC = [(mos("Mbsn", "blknb", "sa", "vss", 2), mos("Mbsp", "blknb", "sa", "vdd", 0.8, "0.2")),
-         (mos("Msan", "sa", "setb", "vss", 1), mos("Msa", "sa", "setb", "vdd", 2)),
-         (mos("Ms2", "sg", "blkpb", "vss", 2), mos("Ms4", "setb", "blkpb", "vdd", 1)),
+COMPARE = [(mos("Mbi", "bn", "vm", "vss", 0.3, "1"), mos("Mbd", "pbias", "pbias", "vdd", 0.6, "0.26")),
+           (mos("Mbs", "pbias", "hb", "bn", 0.3), mos("Mbu", "pbias", "hb", "vdd", 0.3)),
+           (mos("Mcz", "co", "hyst_en", "vss", 0.3), mos("Mct", "ct", "pbias", "vdd", 0.6, "0.26")),
+           (mos("Mcd", "cd", "cd", "vss", 2, "4"), mos("Mca", "cd", "gp", "ct", 2, "1")),
+           (mos("Mcm", "co", "cd", "vss", 2, "4"), mos("Mcb", "co", "gn", "ct", 2, "1")),
+           (mos("Mc1n", "cob", "co", "vss", 2, "4"), mos("Mc1p", "cob", "pbias", "vdd", 0.3, "0.26")),
+           (None, mos("Mc1h", "cob", "hb", "vdd", 0.3))]
+
+LOGIC = [*COMPARE,
          (mos("Ms1", "setb", "p2", "sg", 2), mos("Ms3", "setb", "p2", "vdd", 1)),
+         (mos("Ms2", "sg", "blkpb", "vss", 2), mos("Ms4", "setb", "blkpb", "vdd", 1)),
+         (mos("Msan", "sa", "setb", "vss", 1), mos("Msa", "sa", "setb", "vdd", 2)),
+         (mos("Mbsn", "blknb", "sa", "vss", 2), mos("Mbsp", "blknb", "sa", "vdd", 0.8, "0.2")),
          (mos("Mq3", "q", "setb", "qs", 2), mos("Mq1", "q", "setb", "vdd", 1)),
          (mos("Mq4", "qs", "qb", "vss", 2), mos("Mq2", "q", "qb", "vdd", 1)),
          (mos("Mobn", "outb", "q", "vss", 1), mos("Mobp", "outb", "q", "vdd", 2)),
          (mos("Mon", "out", "qb", "vss", 1), mos("Mop", "out", "qb", "vdd", 2)),
          (mos("Mqb4", "qr", "q", "vss", 2), mos("Mqb2", "qb", "q", "vdd", 1)),
          (mos("Mqb3", "qb", "resetb", "qr", 2), mos("Mqb1", "qb", "resetb", "vdd", 1)),
-         (mos("Mr1", "resetb", "re", "rg", 2), mos("Mr3", "resetb", "re", "vdd", 1)),
          (mos("Mr2", "rg", "blknb", "vss", 2), mos("Mr4", "resetb", "blknb", "vdd", 1)),
+         (mos("Mr1", "resetb", "re", "rg", 2), mos("Mr3", "resetb", "re", "vdd", 1)),
+         (mos("Mxnn", "n2", "hyst_en", "re", 1), mos("Mxnp", "n2", "hb", "re", 1)),
+         (mos("Mxcn", "cob", "hb", "re", 1), mos("Mxcp", "cob", "hyst_en", "re", 1)),
          (mos("Mran", "ra", "resetb", "vss", 1), mos("Mra", "ra", "resetb", "vdd", 2)),
          (mos("Mbrn", "blkpb", "ra", "vss", 2), mos("Mbrp", "blkpb", "ra", "vdd", 0.8, "0.2")),
-         (mos("Mxnn", "n2", "hyst_en", "re", 1), mos("Mxpp", "p1", "hyst_en", "re", 1)),
-         (mos("Mxpn", "p1", "hb", "re", 1), None), (None, mos("Mxnp", "n2", "hb", "re", 1)),
          (mos("Mhbn", "hb", "hyst_en", "vss", 0.3), mos("Mhbp", "hb", "hyst_en", "vdd", 0.6))]
 
 CAPS = [("cap", "Cb", "vm", "vss", 12), ("cap", "Cbs", "blknb", "vss", 2.6), ("cap", "Cbr", "blkpb", "vss", 2.6)]
@@ -136,12 +152,20 @@ def contacts(x0, y0, x1, y1):
             square(CONT, (x0 + x1) / 2, (y0 + y1) / 2 + offset, 0.08)
 
 
-def entry_pins(entry, x0, rail):
+def span_of(column):
+    """Width of a column, one slot widened by the longest channel in it, or for a transmission gate."""
+    lengths = [float(entry[6]) for entry in column if entry and entry[0] == "mos"]
+    n_entry, p_entry = column
+    transmission = bool(n_entry and p_entry and n_entry[2] == p_entry[2] and n_entry[4] == p_entry[4])
+    return round(SLOT + max([length - LONG for length in lengths] + [0.0]) + PASS * transmission, 3)
+
+
+def entry_pins(entry, x0, rail, span):
     """Nets of a device's pins, their Metal2 columns and their heights above the device base."""
     _, name, d, g, s, w, l = entry
     if d == g == s == rail:
         return []
-    found = [(g, x0 + 0.3, w + 0.85), (d, x0 + 1.3, w + 0.35)]
+    found = [(g, x0 + 0.3, w + 0.85), (d, x0 + span - 0.3, w + 0.35)]
     return found + [(s, x0 + 0.8, -0.35)] * (s != rail)
 
 
@@ -159,19 +183,19 @@ class Row:
     def box(self, layer, x0, u0, x1, u1):
         box(layer, x0, self.y(u0), x1, self.y(u1))
 
-    def connect(self, entry, x0):
-        for net, x, u in entry_pins(entry, x0, self.rail):
+    def connect(self, entry, x0, span):
+        for net, x, u in entry_pins(entry, x0, self.rail, span):
             square(VIA1, x, self.y(u), 0.095)
             self.pins.append((net, x, self.y(u)))
 
-    def mos(self, entry, x0):
+    def mos(self, entry, x0, span):
         _, name, d, g, s, w, l = entry
         fx = x0 + 0.4
         cell = place(self.kind, {"w": f"{w:g}u", "l": f"{l}u", "ng": "1"}, fx, self.base,
                      db.DTrans.M0 if self.sign < 0 else db.DTrans.R0)
         source, drain = [b.moved(fx, 0) for b in shapes(cell, METAL1)]
         gate = shapes(cell, GATPOLY)[0].moved(fx, 0)
-        gx, left, right = gate.center().x, x0 + 0.1, x0 + SLOT - 0.1
+        gx, left, right = gate.center().x, x0 + 0.1, x0 + span - 0.1
         if d == g == s == self.rail:
             # Dummy: every terminal on the rail, the gate contacted between the device and the rail.
             self.box(GATPOLY, gate.left, -0.18, gate.right, -0.95)
@@ -193,7 +217,7 @@ class Row:
         else:
             self.box(METAL1, source.left, 0, source.right, -0.5)
             self.box(METAL1, source.left, -0.5, x0 + 0.95, -0.2)
-        self.connect(entry, x0)
+        self.connect(entry, x0, span)
 
     def res(self, entry, left, right):
         """A resistor turned to lie along the row under its rail, its far head brought out to a free column."""
@@ -270,19 +294,20 @@ def columns_at(columns):
             resistors.append((x, column))
         else:
             placed.append((x, column))
-            x += SLOT
+            x += span_of(column)
     return placed, rings, resistors, x
 
 
 def pack(pins, spines):
-    """Track of each net over a row, from the middle of the pair, nets that do not overlap sharing a track."""
+    """Track of each net over a row, from the middle of the pair, nets that do not overlap sharing a track.
+    The PATH nets go first, nearest the middle, where a track has one close neighbour."""
     xs = {}
     for net, x, _ in pins:
         xs.setdefault(net, []).append(x)
     span = {net: (min(found + [spines.get(net, found[0])]) - 0.3, max(found + [spines.get(net, found[0])]) + 0.3)
             for net, found in xs.items()}
     tracks, used = {}, {}
-    for net in sorted(xs, key=lambda n: (span[n][0], n)):
+    for net in sorted(xs, key=lambda n: (n not in PATH, span[n][0], n)):
         track = 0
         while any(span[net][0] < b + 0.4 and a < span[net][1] + 0.4 for a, b in used.get(track, [])):
             track += 1
@@ -291,11 +316,16 @@ def pack(pins, spines):
     return tracks, span
 
 
-def sides(n_pins, p_pins):
+def sides(n_pins, p_pins, onward):
     """Pins that reach a track over the nmos row and over the pmos row. A pmos pin above an nmos pin of
-    its own net joins it straight across the middle and needs no track of its own."""
-    below = {(net, x) for net, x, _ in n_pins}
-    return n_pins, [pin for pin in p_pins if (pin[0], pin[1]) not in below]
+    its own net joins it straight across the middle, and the two reach a track on one side only: the side
+    of the net's other pins, else the pmos side for a net that goes on to a row above."""
+    joined = {(net, x) for net, x, _ in n_pins} & {(net, x) for net, x, _ in p_pins}
+    lone_n = {net for net, x, _ in n_pins if (net, x) not in joined}
+    lone_p = {net for net, x, _ in p_pins if (net, x) not in joined}
+    upper = {net for net, x in joined if net not in lone_n and (net in lone_p or net in onward)}
+    return ([pin for pin in n_pins if (pin[0], pin[1]) not in joined or pin[0] not in upper],
+            [pin for pin in p_pins if (pin[0], pin[1]) not in joined or pin[0] in upper])
 
 
 def stack(x, y):
@@ -305,9 +335,9 @@ def stack(x, y):
         square(metal, x, y, 0.3)
 
 
-def caps_at():
+def caps_at(x):
     """Each capacitor's x and its pins: the bottom plate's and the top plate's columns."""
-    placed, x = [], 0.0
+    placed = []
     for _, name, plate, bottom, side in CAPS:
         island = x + 1.8 + side + 1.4
         placed.append((x, side, [(bottom, x + 0.6, 0.0), (plate, island + 1.0, 0.86)]))
@@ -315,34 +345,70 @@ def caps_at():
     return placed
 
 
+def x_of(plan, name):
+    """Left edge of the column that holds a device."""
+    return next(x for x, column in plan[0] if any(entry and entry[1] == name for entry in column))
+
+
 # PLAN
 plans = [columns_at(columns) for columns in (GAIN, DETECT, LOGIC)]
-width = max(plan[3] for plan in plans)
-shifts = [0.0, width - plans[1][3], width - plans[2][3]]      # detectors over the last gain stage, logic over them
+detect = x_of(plans[2], "Ms1") - x_of(plans[1], "Mp2n")       # detp rises straight to the set nand
+shifts = [detect + plans[1][3] - plans[0][3], detect, 0.0]     # detectors over the last gain stage
+shifts = [shift - min(shifts) for shift in shifts]
+width = max(shift + plan[3] for shift, plan in zip(shifts, plans))
 plans = [([(x + shift, column) for x, column in placed], [r + shift for r in rings],
           under([(x + shift, entry) for x, entry in resistors], [(x + shift, c) for x, c in placed]))
          for (placed, rings, resistors, length), shift in zip(plans, shifts)]
-caps = caps_at()
+caps = caps_at(shifts[0])
 
 planned = []                # per pair: nmos pins and pmos pins, x only
 for placed, rings, resistors in plans:
     heads = [(net, x, 0.0) for entry, left, right in resistors for net, x in ((entry[2], left), (entry[3], right))]
-    planned.append(([pin for x0, column in placed if column[0] for pin in entry_pins(column[0], x0, "vss")] + heads,
-                    [pin for x0, column in placed if column[1] for pin in entry_pins(column[1], x0, "vdd")]))
+    planned.append(([pin for x0, column in placed if column[0]
+                     for pin in entry_pins(column[0], x0, "vss", span_of(column))] + heads,
+                    [pin for x0, column in placed if column[1]
+                     for pin in entry_pins(column[1], x0, "vdd", span_of(column))]))
 cap_pins = [pin for _, _, found in caps for pin in found]
 
 # SPINES AND CHANNELS
-halves = [half for n_pins, p_pins in planned for half in sides(n_pins, p_pins)] + [cap_pins]
+halves = []
+for index, (n_pins, p_pins) in enumerate(planned):
+    onward = {pin[0] for pins in planned[index + 1:] for half in pins for pin in half}
+    halves += sides(n_pins, p_pins, onward)
+halves.append(cap_pins)
 where = {}
 for index, found in enumerate(halves):
     for net, x, _ in found:
         where.setdefault(net, set()).add(index)
-spines = {"vss": -1.0, "vdd": -1.6}
-for net in sorted(net for net in where if len(where[net]) > 1 and net not in spines):
+
+
+def added(net, x):
+    """Metal3 that a spine at x adds to the tracks of a net."""
+    found = 0.0
+    for half in halves:
+        xs = [pin_x for name, pin_x, _ in half if name == net]
+        if xs:
+            found += max(min(xs) - x, x - max(xs), 0.0)
+    return round(found, 3)
+
+
+def spread(net):
+    """Distance between the outermost pins of a net."""
     xs = [x for found in halves for name, x, _ in found if name == net]
-    target = round(sum(xs) / len(xs) / SPINE) * SPINE
-    candidates = sorted((n * SPINE for n in range(1, int(width / SPINE))), key=lambda c: (abs(c - target), c))
-    spines[net] = next(c for c in candidates if all(abs(c - t) >= SPINE for t in spines.values()))
+    return max(xs) - min(xs)
+
+
+# Each spine where it adds least Metal3, nets with close pins first as they have the fewest good places. A tie
+# goes over the net's pins in its busiest channel, so that its long run takes a quieter one.
+spines = {"vss": -1.0, "vdd": -1.6}
+shared = [net for net in where if len(where[net]) > 1 and net not in spines]
+for net in sorted(shared, key=lambda net: (net not in PATH, spread(net), net)):
+    busiest = max((found for found in halves if net in {pin[0] for pin in found}), key=len)
+    xs = [x for name, x, _ in busiest if name == net]
+    target = sum(xs) / len(xs)
+    candidates = sorted((round(n * SPINE, 3) for n in range(1, int(width / SPINE))),
+                        key=lambda c: (added(net, c), abs(c - target), c))
+    spines[net] = next(c for c in candidates if all(abs(c - t) > SPINE - 0.001 for t in spines.values()))
 channels = [pack(found, spines) for found in halves]
 
 # ROWS
@@ -360,10 +426,10 @@ for index, (placed, rings, resistors) in enumerate(plans):
     nrow = Row("nmos", y + depth, +1)
     prow = Row("pmos", nrow.base + n_top + 0.4 + p_top, -1)
     track_ys += [(nrow.y(n_top - 0.4), -TRACK), (prow.y(p_top - 0.4), TRACK)]
-    for x0, (n_entry, p_entry) in placed:
-        for row, entry in ((nrow, n_entry), (prow, p_entry)):
+    for x0, column in placed:
+        for row, entry in zip((nrow, prow), column):
             if entry is not None:
-                row.mos(entry, x0)
+                row.mos(entry, x0, span_of(column))
     for entry, left, right in resistors:
         nrow.res(entry, left, right)
     for start, end in zip(rings[::2], rings[1::2]):
@@ -375,9 +441,9 @@ for index, (placed, rings, resistors) in enumerate(plans):
     for net, x, y_pin in prow.pins:
         if (net, x) in ends:
             box(METAL2, x - 0.1, ends[(net, x)] - 0.145, x + 0.1, y_pin + 0.145)
-        else:
-            all_pins.append((p_channel, net, x, y_pin))
-    all_pins.extend((n_channel, net, x, y_pin) for net, x, y_pin in nrow.pins)
+    for channel, row in ((n_channel, nrow), (p_channel, prow)):
+        reach = {(net, x) for net, x, _ in halves[channel]}
+        all_pins.extend((channel, net, x, y_pin) for net, x, y_pin in row.pins if (net, x) in reach)
     pairs.append((nrow, prow))
     y = prow.base + RAIL + 0.6
 

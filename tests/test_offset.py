@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from akesil import ngspice, offset
@@ -5,16 +6,22 @@ from akesil import ngspice, offset
 MV = 1e-3
 
 
-def receiver(untrimmed, step, half=0.5):
+def receiver(untrimmed, step, half=0.5, shift=0.0, band=10 * MV):
     """A receiver whose trip point moves down by step for each code. During the search the
-    DAC adds half steps against its sign bit, which is low at code zero."""
+    DAC adds half steps against its sign bit, which is low at code zero. With hysteresis on
+    its thresholds lie band / 2 either side of the trip point moved by shift."""
     def trip(code):
         return untrimmed - code * step
 
     def decide(code):
         return 0.0 > trip(code) + (half if code >= 0 else -half) * step
 
-    return decide, trip
+    def thresholds(code, around):
+        assert around == pytest.approx(trip(code))
+        centre = trip(code) + shift
+        return centre + band / 2, centre - band / 2
+
+    return decide, trip, thresholds
 
 
 def swept(trip, band=0.0, swapped=False):
@@ -103,17 +110,97 @@ def test_band_centre_swapped_wide_or_garbled_raises(rising, falling):
         offset.band_centre(rising, falling)
 
 
+# THRESHOLDS ON A RAMP
+
+def test_ramp_points_known_answer():
+    pulse, top, stop = offset.ramp_points(2 * MV, 10 * MV)
+    assert pulse == pytest.approx([-8 * MV, 12 * MV, 5e-9, 20e-9, 20e-9, 5e-9, 1.0])
+    assert top == pytest.approx(27.5e-9) and stop == pytest.approx(55e-9)
+
+
+@pytest.mark.parametrize("span", [0.0, -1 * MV])
+def test_ramp_points_without_a_span_raise(span):
+    with pytest.raises(ValueError):
+        offset.ramp_points(0.0, span)
+
+
+def latch_on_ramp(set_at, reset_at, span=20 * MV, start_high=False, swap=False, chatter=False):
+    """A hysteresis latch on the bench's ramp around zero, as the output pair."""
+    pulse, top, stop = offset.ramp_points(0.0, span)
+    time = np.linspace(0.0, stop, 2201)
+    low, high, delay, rise, fall, width, _ = pulse
+    vin = np.interp(time, [0, delay, delay + rise, delay + rise + width, stop - delay, stop],
+                    [low, low, high, high, low, low])
+    state, pair = start_high, []
+    for index, value in enumerate(vin):
+        state = value > set_at or (state and value > reset_at)
+        if swap:
+            state = not state
+        if chatter and abs(value - set_at - 2 * MV) < 0.05 * MV and time[index] < top:
+            state = False
+        pair.append(1.2 if state else -1.2)
+    return time, vin, np.array(pair), top
+
+
+@pytest.mark.parametrize("set_at, reset_at", [(3 * MV, -2 * MV), (-4 * MV, -9 * MV), (1 * MV, 1 * MV)])
+def test_ramp_thresholds_known_answer(set_at, reset_at):
+    time, vin, pair, top = latch_on_ramp(set_at, reset_at)
+    found = offset.ramp_thresholds(time, vin, pair, top, 1.2)
+    assert found == pytest.approx((set_at, reset_at), abs=0.02 * MV)
+
+
+@pytest.mark.parametrize("set_at, reset_at, start_high", [(25 * MV, 0.0, False), (0.0, -25 * MV, False),
+                                                          (25 * MV, -25 * MV, True)])
+def test_ramp_thresholds_band_not_crossed_is_none(set_at, reset_at, start_high):
+    time, vin, pair, top = latch_on_ramp(set_at, reset_at, start_high=start_high)
+    assert offset.ramp_thresholds(time, vin, pair, top, 1.2) is None
+
+
+def test_ramp_thresholds_latch_against_the_slope_or_chattering_raises():
+    time, vin, pair, top = latch_on_ramp(3 * MV, -2 * MV, chatter=True)
+    with pytest.raises(offset.OffsetError, match="changes state"):
+        offset.ramp_thresholds(time, vin, pair, top, 1.2)
+    time, vin, pair, top = latch_on_ramp(3 * MV, -2 * MV)
+    pair[(time > top) & (vin < -10 * MV) & (vin > -11 * MV)] = 1.2
+    with pytest.raises(offset.OffsetError, match="changes state"):
+        offset.ramp_thresholds(time, vin, pair, top, 1.2)
+
+
+def test_ramp_thresholds_garbled_input_raises():
+    time, vin, pair, top = latch_on_ramp(3 * MV, -2 * MV)
+    with pytest.raises(ValueError):
+        offset.ramp_thresholds(time, vin[:-1], pair, top, 1.2)
+    vin = vin.copy()
+    vin[40] = float("nan")
+    with pytest.raises(ValueError):
+        offset.ramp_thresholds(time, vin, pair, top, 1.2)
+    with pytest.raises(offset.OffsetError, match="outside"):
+        offset.ramp_thresholds(time, np.nan_to_num(vin), pair, 2 * time[-1], 1.2)
+
+
+@pytest.mark.parametrize("set_at, reset_at, centre", [(5 * MV, -3 * MV, 1 * MV), (-2 * MV, -8 * MV, -5 * MV),
+                                                      (4 * MV, 4 * MV, 4 * MV)])
+def test_threshold_centre_known_answer(set_at, reset_at, centre):
+    assert offset.threshold_centre(set_at, reset_at) == pytest.approx(centre)
+
+
+@pytest.mark.parametrize("set_at, reset_at", [(-3 * MV, 5 * MV), (float("nan"), 0.0), (None, 0.0), (0.0, float("-inf"))])
+def test_threshold_centre_swapped_or_garbled_raises(set_at, reset_at):
+    with pytest.raises(offset.OffsetError):
+        offset.threshold_centre(set_at, reset_at)
+
+
 # SUCCESSIVE APPROXIMATION
 
 def test_sar_decisions_in_order():
-    decide, _ = receiver(7.3 * MV, 2.5 * MV)
+    decide, _, _ = receiver(7.3 * MV, 2.5 * MV)
     code, decisions = offset.successive_approximation(decide)
     assert code == 3
     assert decisions == [(0, False), (16, True), (8, True), (4, True), (2, False), (3, False)]
 
 
 def test_sar_negative_offset_sets_sign():
-    decide, _ = receiver(-7.3 * MV, 2.5 * MV)
+    decide, _, _ = receiver(-7.3 * MV, 2.5 * MV)
     code, decisions = offset.successive_approximation(decide)
     assert decisions[0] == (0, True)
     assert code == -3
@@ -121,7 +208,7 @@ def test_sar_negative_offset_sets_sign():
 
 
 def test_sar_without_half_step_stops_a_step_short():
-    decide, _ = receiver(7.3 * MV, 2.5 * MV, half=0.0)
+    decide, _, _ = receiver(7.3 * MV, 2.5 * MV, half=0.0)
     assert offset.successive_approximation(decide)[0] == 2
 
 
@@ -129,30 +216,27 @@ def test_sar_without_half_step_stops_a_step_short():
     (7.3, 2.5, 3), (5.5, 2.5, 2), (-7.3, 2.5, -3), (-5.5, 2.5, -2), (6.6, 2.5, 3), (-6.1, 2.5, -2),
     (0.4, 2.8, 0), (-0.4, 2.8, 0), (1.6, 2.8, 1), (-1.6, 2.8, -1), (62.0, 2.0, 31), (-60.9, 2.0, -30)])
 def test_calibrate_ends_on_the_nearest_code(untrimmed, step, code):
-    decide, trip = receiver(untrimmed * MV, step * MV)
-    result = offset.calibrate(decide, trip)
+    result = offset.calibrate(*receiver(untrimmed * MV, step * MV))
     assert result["code"] == code
-    assert abs(result["trimmed"]) <= step * MV / 2 + offset.RESOLUTION
+    assert abs(result["trip"]) <= step * MV / 2 + offset.RESOLUTION
+    assert result["trimmed"] == pytest.approx(result["trip"], abs=1e-12)
     assert result["untrimmed"] == pytest.approx(untrimmed * MV, abs=offset.RESOLUTION)
     assert result["step"] == pytest.approx(step * MV, abs=offset.RESOLUTION)
 
 
 @pytest.mark.parametrize("half, code", [(0.4, 2), (0.6, 3)])
 def test_calibrate_follows_the_half_step_it_is_given(half, code):
-    decide, trip = receiver(6.25 * MV, 2.5 * MV, half)
-    assert offset.calibrate(decide, trip)["code"] == code
+    assert offset.calibrate(*receiver(6.25 * MV, 2.5 * MV, half))["code"] == code
 
 
 def test_calibrate_full_scale_keeps_the_residue():
-    decide, trip = receiver(100 * MV, 2.5 * MV)
-    result = offset.calibrate(decide, trip)
+    result = offset.calibrate(*receiver(100 * MV, 2.5 * MV))
     assert result["code"] == 31
     assert result["trimmed"] == pytest.approx(22.5 * MV, abs=offset.RESOLUTION)
 
 
 def test_calibrate_dac_of_the_wrong_sign_is_caught():
-    decide, trip = receiver(0.4 * MV, -2.5 * MV, half=0.0)
-    result = offset.calibrate(decide, trip)
+    result = offset.calibrate(*receiver(0.4 * MV, -2.5 * MV, half=0.0))
     assert result["code"] == 31
     assert result["step"] == pytest.approx(-2.5 * MV, abs=offset.RESOLUTION)
     assert result["trimmed"] == pytest.approx(77.9 * MV, abs=offset.RESOLUTION)
@@ -161,8 +245,7 @@ def test_calibrate_dac_of_the_wrong_sign_is_caught():
 
 
 def test_calibrate_dead_dac_keeps_the_offset():
-    decide, trip = receiver(-8.4 * MV, 0.0)
-    result = offset.calibrate(decide, trip)
+    result = offset.calibrate(*receiver(-8.4 * MV, 0.0))
     assert result["code"] == -31
     assert result["trimmed"] == pytest.approx(-8.4 * MV, abs=offset.RESOLUTION)
     assert result["step"] == pytest.approx(0.0, abs=offset.RESOLUTION)
@@ -170,34 +253,60 @@ def test_calibrate_dead_dac_keeps_the_offset():
 
 
 def test_calibrate_working_dac_has_no_notes():
-    decide, trip = receiver(7.3 * MV, 2.5 * MV)
-    assert offset.calibrate(decide, trip)["notes"] == []
+    assert offset.calibrate(*receiver(7.3 * MV, 2.5 * MV))["notes"] == []
 
 
-@pytest.mark.parametrize("trimmed, half_steps", [(1.2, 0.4), (-1.2, 0.4), (2.4, 0.8), (-3.3, 1.1)])
-def test_report_trimmed_offset_in_steps(trimmed, half_steps):
-    found = offset.report({"untrimmed": 9 * MV, "trimmed": trimmed * MV, "code": 3, "step": 3 * MV})
-    assert found["half_steps"] == pytest.approx(half_steps)
-    assert found["step_mv"] == pytest.approx(3.0)
-    assert found["trimmed_mv"] == pytest.approx(trimmed)
+@pytest.mark.parametrize("shift, untrimmed, trimmed", [(6.0, 13.3, 5.8), (-6.0, 1.3, -6.2), (0.0, 7.3, -0.2)])
+def test_calibrate_reads_the_offset_at_the_thresholds_centre(shift, untrimmed, trimmed):
+    result = offset.calibrate(*receiver(7.3 * MV, 2.5 * MV, shift=shift * MV, band=20 * MV))
+    assert result["code"] == 3
+    assert result["trip"] == pytest.approx(-0.2 * MV)
+    assert result["untrimmed_trip"] == pytest.approx(7.3 * MV)
+    assert result["untrimmed"] == pytest.approx(untrimmed * MV)
+    assert result["trimmed"] == pytest.approx(trimmed * MV)
+    assert (result["set"], result["reset"]) == pytest.approx(((trimmed + 10) * MV, (trimmed - 10) * MV))
 
 
-@pytest.mark.parametrize("step", [0.0, -2.5 * MV])
+def test_calibrate_thresholds_swapped_raise():
+    decide, trip, _ = receiver(7.3 * MV, 2.5 * MV)
+    with pytest.raises(offset.OffsetError, match="above"):
+        offset.calibrate(decide, trip, lambda code, around: (around - 3 * MV, around + 3 * MV))
+
+
+def found(trip, centre, step=3.0, code=3):
+    return {"untrimmed": 9 * MV, "untrimmed_trip": 8 * MV, "trimmed": centre * MV, "trip": trip * MV,
+            "set": (centre + 5) * MV, "reset": (centre - 5) * MV, "code": code, "step": step * MV}
+
+
+@pytest.mark.parametrize("trip, half_steps", [(1.2, 0.4), (-1.2, 0.4), (2.4, 0.8), (-3.3, 1.1)])
+def test_report_trip_in_steps_and_the_centre_as_offset(trip, half_steps):
+    figures = offset.report(found(trip, 2 * trip))
+    assert figures["half_steps"] == pytest.approx(half_steps)
+    assert figures["step_mv"] == pytest.approx(3.0)
+    assert figures["trip_mv"] == pytest.approx(trip)
+    assert figures["trimmed_mv"] == pytest.approx(2 * trip)
+    assert figures["trip_to_centre_mv"] == pytest.approx(trip)
+    assert (figures["set_mv"], figures["reset_mv"]) == pytest.approx((2 * trip + 5, 2 * trip - 5))
+    assert (figures["untrimmed_mv"], figures["untrimmed_trip_mv"]) == pytest.approx((9.0, 8.0))
+
+
+@pytest.mark.parametrize("step", [0.0, -2.5])
 def test_report_step_of_the_wrong_sign_has_no_half_steps(step):
-    found = offset.report({"untrimmed": 9 * MV, "trimmed": 1 * MV, "code": 31, "step": step})
-    assert "half_steps" not in found and found["trimmed_mv"] == pytest.approx(1.0)
+    figures = offset.report(found(1.0, 1.5, step=step, code=31))
+    assert "half_steps" not in figures and figures["trimmed_mv"] == pytest.approx(1.5)
 
 
 def test_report_missing_figure_raises():
+    incomplete = found(1.0, 1.0)
+    del incomplete["trip"]
     with pytest.raises(KeyError):
-        offset.report({"untrimmed": 9 * MV, "trimmed": 1 * MV, "code": 3})
+        offset.report(incomplete)
 
 
 @pytest.mark.parametrize("untrimmed, half_steps", [(7.3, 0.08), (6.1, 0.44), (-6.1, 0.44), (-1.1, 0.44)])
 def test_calibrated_receiver_in_steps_within_half(untrimmed, half_steps):
-    decide, trip = receiver(untrimmed * MV, 2.5 * MV)
-    found = offset.report(offset.calibrate(decide, trip))
-    assert found["half_steps"] == pytest.approx(half_steps, abs=0.01)
+    figures = offset.report(offset.calibrate(*receiver(untrimmed * MV, 2.5 * MV, shift=3 * MV)))
+    assert figures["half_steps"] == pytest.approx(half_steps, abs=0.01)
 
 
 def test_dac_step_from_either_side():
@@ -275,11 +384,14 @@ def test_receiver_output_off_the_rails_raises(out, outb):
 
 class ModelSession:
     """A receiver whose trip point moves down by step for each code, driven by the bench's
-    alters. The DAC's half step moves it against the sign bit while vhalf is low."""
+    alters. The DAC's half step moves it against the sign bit while vhalf is low. With
+    vhyst high its latch sets band / 2 above the trip point moved by shift and resets as far
+    below it, and a ramp reads it."""
 
-    def __init__(self, untrimmed, step, vdd=1.2):
-        self.untrimmed, self.step, self.vdd = untrimmed, step, vdd
-        self.levels, self.vin, self.ops, self.searching = {}, 0.0, 0, None
+    def __init__(self, untrimmed, step, vdd=1.2, shift=0.0, band=10 * MV):
+        self.untrimmed, self.step, self.vdd, self.shift, self.band = untrimmed, step, vdd, shift, band
+        self.levels, self.vin, self.ops, self.searching, self.hysteresis = {}, 0.0, 0, None, False
+        self.spans = []
 
     def command(self, *lines):
         for line in lines:
@@ -288,6 +400,8 @@ class ModelSession:
                 self.vin = float(value)
             elif name == "vhalf":
                 self.searching = float(value) < self.vdd / 2
+            elif name == "vhyst":
+                self.hysteresis = float(value) > self.vdd / 2
             else:
                 self.levels[int(name[len("vcode"):])] = float(value) > self.vdd / 2
         return []
@@ -303,6 +417,7 @@ class ModelSession:
     def trip(self):
         if self.searching is None:
             raise AssertionError("the DAC's hyst_en was never set")
+        assert not self.hysteresis
         half = 0.0 if not self.searching else (-0.5 if self.levels.get(5) else 0.5) * self.step
         return self.untrimmed - self.code() * self.step + half
 
@@ -319,18 +434,53 @@ class ModelSession:
         self.sweep = (start, stop)
         return swept(self.trip())[0](start, stop, step, direction)
 
+    def ramp(self, source, pulse, stop, step, expressions):
+        assert source == "vramp" and self.hysteresis and self.searching is False
+        assert self.vin == 0.0
+        self.ops += 1
+        low, high, delay, rise, fall, width, _ = pulse
+        self.spans.append(round((high - low) / 2, 9))
+        time = np.arange(0.0, stop, step)
+        vin = np.interp(time, [0, delay, delay + rise, delay + rise + width, delay + rise + width + fall, stop],
+                        [low, low, high, high, low, low])
+        self.searching, self.hysteresis = False, False
+        centre = self.trip() + self.shift
+        self.hysteresis = True
+        state, pair = vin[0] > centre, []
+        for value in vin:
+            state = value > centre + self.band / 2 or (state and value > centre - self.band / 2)
+            pair.append(self.vdd if state else -self.vdd)
+        return time, vin, np.array(pair)
+
 
 @pytest.mark.parametrize("untrimmed, step, code", [(7.3, 2.5, 3), (-7.3, 2.5, -3), (1.6, 2.8, 1), (-1.3, 2.8, 0),
                                                    (-60.9, 2.0, -30), (62.0, 2.0, 31)])
 def test_receiver_searches_with_the_half_step_and_reads_without(untrimmed, step, code):
-    whole = offset.Receiver(ModelSession(untrimmed * MV, step * MV), 1.2).calibrate()
+    whole = offset.Receiver(ModelSession(untrimmed * MV, step * MV, shift=2 * MV), 1.2).calibrate()
     session = ModelSession(untrimmed * MV, step * MV)
     trimmed = offset.Receiver(session, 1.2).trim()
     assert trimmed["code"] == whole["code"] == code
     assert session.searching is False
-    assert trimmed["trimmed"] == pytest.approx(whole["trimmed"], abs=1e-12)
-    assert trimmed["trimmed"] == pytest.approx(untrimmed * MV - code * step * MV, abs=offset.RESOLUTION)
+    assert trimmed["trip"] == pytest.approx(whole["trip"], abs=1e-12)
+    assert trimmed["trip"] == pytest.approx(untrimmed * MV - code * step * MV, abs=offset.RESOLUTION)
+    assert whole["trimmed"] == pytest.approx(whole["trip"] + 2 * MV, abs=0.1 * MV)
     assert session.ops < 25
+
+
+@pytest.mark.parametrize("band, spans", [(10, [40]), (100, [40, 80]), (330, [40, 80, 160, 320])])
+def test_receiver_thresholds_widen_the_ramp_until_it_crosses_the_band(band, spans):
+    session = ModelSession(4 * MV, 2.5 * MV, shift=-1 * MV, band=band * MV)
+    receiver = offset.Receiver(session, 1.2)
+    set_at, reset_at = receiver.thresholds(1, 1.5 * MV)
+    assert session.spans == [span * MV for span in spans]
+    assert (set_at, reset_at) == pytest.approx(((0.5 + band / 2) * MV, (0.5 - band / 2) * MV), abs=0.06 * MV)
+    assert not session.hysteresis and not receiver.hysteresis
+
+
+def test_receiver_thresholds_beyond_the_widest_ramp_raise():
+    receiver = offset.Receiver(ModelSession(0.0, 2.5 * MV, band=700 * MV), 1.2)
+    with pytest.raises(offset.OffsetError, match="does not set and reset"):
+        receiver.thresholds(0, 0.0)
 
 
 # NGSPICE SESSION
@@ -358,6 +508,22 @@ def test_session_sweep_crossing_or_none(tmp_path):
         assert session.crossing("vin", 2 * MV, 5 * MV, 0.1 * MV, "rise") is None
         with pytest.raises(ngspice.SimulationError):
             session.crossing("vnowhere", -5 * MV, 5 * MV, 0.1 * MV, "rise")
+    finally:
+        session.close()
+
+
+def test_session_ramp_reads_the_transient(tmp_path):
+    deck = "ramp\nVramp a 0 dc 0 pulse(0 0 0 1n 1n 1n 1)\nR1 a b 1k\nR2 b 0 3k\n.end\n"
+    session = offset.Session(deck, tmp_path)
+    try:
+        pulse, top, stop = offset.ramp_points(0.0, 20 * MV)
+        time, source, divided = session.ramp("vramp", pulse, stop, offset.RAMP_STEP, ["v(a)", "v(b)"])
+        assert time[-1] == pytest.approx(stop)
+        assert source[0] == pytest.approx(-20 * MV) and np.interp(top, time, source) == pytest.approx(20 * MV)
+        assert np.interp(top - 2.5e-9 - 20e-9, time, source) == pytest.approx(0.0, abs=0.01 * MV)
+        assert divided == pytest.approx(0.75 * source, abs=1e-9)
+        with pytest.raises(ngspice.SimulationError):
+            session.ramp("vramp", pulse, stop, offset.RAMP_STEP, ["v(a)", "v(nowhere)"])
     finally:
         session.close()
 
@@ -414,12 +580,24 @@ def test_session_retries_a_failed_operating_point_from_a_fresh_ngspice(scripted)
     assert ("option", "itl1") not in session.settings
 
 
-def test_session_operating_point_that_fails_twice_raises(scripted):
-    session = scripted([True, True])
+def test_session_second_retry_keeps_noopiter_for_the_run(scripted):
+    session = scripted([True, True, False, False])
+    session.command("alter vin dc=2e-3")
+    assert session.op("v(out)") == 0.5
+    assert (session.ops, session.retried, len(session.launches)) == (1, 1, 3)
+    assert session.launches[2][:session.launches[2].index("op")] == ["echo loaded", "alter vin dc=2e-3", "option noopiter"]
+    assert session.settings[("option", "noopiter")] == "option noopiter"
+    session._quit()
+    session._launch()
+    assert "option noopiter" in session.launches[3]
+
+
+def test_session_operating_point_that_fails_every_retry_raises(scripted):
+    session = scripted([True, True, True])
     with pytest.raises(ngspice.SimulationError, match="could not be simulated"):
         session.op("v(out)")
-    assert (session.ops, session.retried, len(session.launches)) == (0, 0, 2)
-    assert session.quits >= 2
+    assert (session.ops, session.retried, len(session.launches)) == (0, 0, 3)
+    assert session.quits >= 3
 
 
 def test_session_operating_point_without_trouble_stays_in_one_ngspice(scripted):

@@ -35,21 +35,41 @@ third of its peak. rx_afe therefore keeps its state in logic rather than in an a
 |---|---|---|
 | termination | 2 x 100 ohm rppd to a replica of the gain inverters | input common mode at their trip point |
 | gain | two pairs of a transconductance inverter (4u/8u) into an inverter with a 2.4 kohm rppd feedback resistor | gain 10 at 3 GHz (1) |
-| detectors | one mirror-loaded comparator for each sign, mirror 0.61:1 | thresholds +4.46 / -4.47 mV input-referred (2) |
-| blanking | an accepted detection of one sign blocks the other for the trailing lobe | blanking started by a reset ends 401 ps after its detection (3) |
-| latch | NAND latch set by the positive and reset by the negative detector | |
-| trim | reset from the complement of the positive detection, mirror 1.3:1 | trip 1.1 mV below the thresholds' centre (2) |
-| rx_trim_dac | sign and five binary bits, each unit sinking from one trim input and sourcing into the other, biased by a 0.35u pmos at the trip point of a half-size replica of the first inverter; half a unit against the sign bit while hyst_en is low | step 2.35 to 3.11 mV over five corners and ten mismatch samples, trimmed offset within 1.35 mV, within 0.37 of a step at tt (4) |
+| detectors | one mirror-loaded comparator for each sign, mirror 0.61:1 | thresholds +4.44 / -4.46 mV input-referred (2) |
+| blanking | an accepted detection of one sign blocks the other for the trailing lobe | blanking ends 245.7 ps after a set and 280.0 ps after a reset (2) |
+| latch | NAND latch set by the positive and reset by the negative detection | |
+| trim comparator | with hyst_en low, a comparator of the two detector outputs sets the latch through the second positive stage and resets it through the reset source | trip within 1.88 mV of the thresholds' centre at ss_cold and 0.84 mV at the other corners (3) |
+| rx_trim_dac | sign and five binary bits, each unit sinking from one trim input and sourcing into the other, biased by a 0.35u pmos at the trip point of a half-size replica of the first inverter; half a unit against the sign bit while hyst_en is low | step 2.36 to 3.11 mV over five corners and ten mismatch samples, trimmed offset -2.26 to 2.82 mV, trip within 0.51 of a step (3) |
 
 1. Design run before the pairs were drawn in fingers, not repeated since.
-2. The model's characterisation at code 0 (`model/characterise.py`: a slow ramp of 0.1 mV/ns with hysteresis on, a DC sweep in 0.25 mV steps with it off) in the model bench of the CI run of commit 7598902, schematic. The committed parameter set holds the same fit.
-3. Design runs with the pairs in fingers. The committed parameter set fits 460 ps after a reset and 408 ps after a set, counted from the end of the detection, at tt.
-4. Offset bench of the CI run of commit 13efadb (`signoff sim signoff/akesil.toml offset --corner C`), ten samples a corner, schematic. The step is 2.49 to 3.11 mV at ss_cold (2.775 mV around the trimmed code, the trim_step row), and the codes run from -17 to 3. trim_half_step is held at tt; design runs of the same bench gave 0.38, 0.486, 0.45 and 0.41 steps at ss_hot, ss_cold, ff_hot and ff_cold.
+2. afe bench at the trimmed code (`signoff sim signoff/akesil.toml afe --corner tt`), design run of the present cell, schematic. The thresholds are read on a ramp of 0.1 mV/ns with hysteresis on, and the blanking from the end of a detection of each sign. The committed parameter set fits 396 ps after a set and 474 ps after a reset.
+3. Offset bench (`signoff sim signoff/akesil.toml offset --corner C`), ten samples a corner, design runs of the present cells, schematic (table below).
 
-With hyst_en low the receiver compares without hysteresis, which the offset search uses. The
-plan disables hysteresis by switching extra diode loads across a cross-coupled pair. rx_afe
-has no cross-coupled analog pair, so it changes the detectors' mirror ratio and the reset
-source instead.
+With hyst_en low the latch follows a comparator of po against no, the outputs of the two
+detectors, and the offset search runs on that decision. Both detectors keep their mirrors, so
+their outputs are equal where both detections are equally far from firing, which is the centre
+of the thresholds in operation, and the mismatch of both detectors reaches the search. The
+comparator is biased from the replica and draws no current in operation, and its pair sees the
+detector outputs through pass devices. The plan disables hysteresis by switching extra diode
+loads across a cross-coupled pair. rx_afe has no cross-coupled analog pair, so it switches the
+latch's set and reset sources instead.
+
+The receiver's offset in operation is the centre of the input that sets the latch and the input
+that resets it with hysteresis on, and the offset bench reads both on a ramp of 1 mV/ns at the
+trained code, whose lag cancels in the centre. It prints the trip point with hysteresis off,
+which the search nulls, beside it. Over ten mismatch samples a corner (offset bench, design
+runs, schematic):
+
+| Corner | Offset before trim (mV) | Offset after trim (mV) | Trip after trim (mV) | Centre less trip (mV) | Step (mV) | Codes |
+|---|---|---|---|---|---|---|
+| tt | -10.62 to 5.09 | -0.98 to 1.22 | -0.94 to 1.25 | -0.15 to 0.07 | 2.36 to 2.69 | -4 to 2 |
+| ss_hot | -8.49 to 6.61 | -1.44 to 1.03 | -1.35 to 1.17 | -0.26 to 0.18 | 2.62 to 2.93 | -3 to 3 |
+| ss_cold | -22.55 to 28.12 | -2.26 to 2.82 | -0.74 to 0.94 | -1.85 to 1.88 | 2.55 to 3.11 | -9 to 10 |
+| ff_hot | -14.81 to 5.85 | -0.43 to 1.09 | -0.55 to 1.17 | -0.84 to 0.12 | 2.76 to 3.09 | -5 to 2 |
+| ff_cold | -12.35 to 4.40 | -1.27 to 0.99 | -1.28 to 0.97 | -0.15 to 0.05 | 2.56 to 2.89 | -5 to 2 |
+
+The trip after trim is within 0.48 of a step at tt (trim_half_step), 0.51 at ss_hot, 0.33 at
+ss_cold, 0.42 at ff_hot and 0.48 at ff_cold.
 
 The front end works at tt only. A design run on the cells of commit 6514548 recovered 32.5 to
 70.3 mV at ff_hot with the trim at code 0, but in the CI run of commit 7598902 the sense bench at
@@ -65,11 +85,12 @@ gain, its dominant and second pole from an ac fit, both thresholds from a slow r
 after a detection of each sign and the supply current, all at the trimmed code. It probes the
 internal nodes `ca`, `cb`, `detp`, `detn` and the blanking of each detector, as an
 active-high pair (`blkp`, `blkn`) or an active-low pair (`blkpb`, `blknb`, the present cell's). At
-tt (schematic, `signoff sim signoff/akesil.toml afe --corner tt`, design run) it gives a complex
-pole pair of 40.4 ps, thresholds of +-4.46 mV, a pulse gain of 3.76 and blanking of 245 ps after
-a set and 279.5 ps after a reset. At ss_cold the pole is 57.2 ps, no threshold lies within
-+-60 mV and the pulse gain is 0.118, and at ss_hot and ss_cold nothing is detected, so the
-bench stops there without a blanking time.
+tt (schematic, `signoff sim signoff/akesil.toml afe --corner tt`, design run of the present cell)
+it gives a complex pole pair of 43.2 ps, thresholds of +4.44 and -4.46 mV, a pulse gain of 3.70
+and blanking of 245.7 ps after a set and 280.0 ps after a reset. On the cell before the trim
+comparator, whose chain is the same, the pole was 57.2 ps at ss_cold and the pulse gain 0.118, no
+threshold lay within +-60 mV there, and at ss_hot and ss_cold nothing was detected, so the bench
+stopped there without a blanking time.
 
 Three redesigns of the chain and six further detectors for that window were built as design runs, and none is
 adopted, because none recovers the lane's data (`doc/design_failures.rst`, with the netlists and scripts in
@@ -109,14 +130,20 @@ an LVS match of 83 devices and 9 ports, and the offset bench on the extraction w
 trim DAC as its fixture (trimmed offset -1.21 to 1.26 mV over 10 samples at each of tt, ss_cold
 and ff_hot, the worst at tt). Note that this configuration holds the offset row only. No data,
 sensitivity or timing row is judged on the extraction, and the extraction does not carry data
-(below). The block is 47.2 x 60.9 um (2872 um2) with 227 fF of extracted wiring. The layout
-fault (the last gain stage's pmos drawn at half width) fails its LVS in the same run.
+(below). The layout fault (the last gain stage's pmos drawn at half width) fails its LVS in the same
+run. The present drawing, with the trim comparator, is 56.3 x 59.5 um (3347 um2) with 248.5 fF
+of extracted wiring, and matches its 98 devices and 9 ports in LVS with zero DRC errors
+(`signoff run signoff/rx_afe.toml --only drc,lvs,pex`, design run). The comparator sits at one
+end of the logic row and reaches the detector outputs only through its pass devices, and the
+detector-to-latch nets carry 4.9 to 7.2 fF of extracted capacitance (po 6.4, no 7.2, detp 5.6,
+detn 6.7, re 5.2, setb 4.9, resetb 5.3 fF), against 5.8 to 11.2 fF on the former drawing.
 
 The drawn block is not yet back in the models configuration, which still simulates the
-schematic of rx_afe. On its extraction the sense bench at tt recovers no leading lobe
-error-free from 25.7 to 88.9 mV (design runs outside CI), because the detector-to-latch nets
-carry 4 to 11 fF of wiring where the schematic assumed 0 to 1 fF, and lone pulses no longer
-set the latch in time. A front end re-timed for the drawn loads recovered 45.5 to 52.5 mV on
+schematic of rx_afe. On the extraction of the former drawing the sense bench at tt recovered
+no leading lobe error-free from 25.7 to 88.9 mV (design runs outside CI), because the
+detector-to-latch nets carried 4 to 11 fF of wiring where the schematic assumed 0 to 1 fF, and
+lone pulses no longer set the latch in time. The present drawing has not been run in the sense
+bench. A front end re-timed for the drawn loads recovered 45.5 to 52.5 mV on
 its own extraction, and the same with a lower detector mirror and the detector and latch
 re-placed 52.5 to 62.2 mV, both too narrow for the model's characterisation
 (`doc/design_failures.rst`). One detection threshold after the chain covers lobes within a ratio
@@ -190,25 +217,25 @@ Each sign's blanking lets a set that follows a reset come out later, as the tran
 the clock lane's train of opposite pulses a bit apart then gives the duty-cycle error of the
 transistor clock lane. The committed parameter set (`tests/cases/model_params_tt.svh`, fitted
 on the schematic at tt by `python3 model/characterise.py --corner tt --out
-tests/cases/model_params_tt.svh` on the present cells) holds a 250 ps pole, 154.2 mV ps,
-404 ps of blanking after a set and 458 ps after a reset, a 50 ps hold, and 352.1 and 353.0 ps for
-rising and falling edges. The model bench of the CI run of commit 13efadb fitted the same values
-at tt; its fit leaves a mismatch of 2.1 of the replay's 39 edges, and the train's rising edges
-come 52.4 ps after its falling ones on the model against 49.6 ps on transistors (its
+tests/cases/model_params_tt.svh` on the present cells) holds a 245 ps pole, 141.4 mV ps,
+396 ps of blanking after a set and 474 ps after a reset, a 50 ps hold, and 330.7 and 340.4 ps for
+rising and falling edges. The model characterisation inside a lane bench design run at tt
+(`signoff sim signoff/akesil.toml lane --corner tt`) fitted the same values; its fit leaves a
+mismatch of 4.03 of the replay's 41 edges, against the 4.1 that the fit allows, and the train's
+rising edges come 67.6 ps after its falling ones on the model against 66.6 ps on transistors (its
 `model_params.json`). Each fit is a module beside the model it fits (`model/fit_*.py`).
 The delay cell's model carries its 9.9 ps rising-against-falling difference and ckrb's lead over
 ckr, and each retiming flop is judged on its own clock. A detection that blanking holds
 back keeps the slope at the end of the detection that started the blanking, so the error-rate
-estimate includes the clock lane's jitter (4.74 ps rms at tt, model bench of the CI run of commit
-13efadb, model).
+estimate includes the clock lane's jitter (4.69 ps rms at tt, `python3 -m akesil.plots`, model).
 The model bench (`python3 -m akesil.model`) runs the real RTL around the model in Icarus
 through bring-up and a PRBS run, and the lane bench then runs the transistor lane at the codes
 that training found. `doc/training_trace.png`, `doc/model_eye.png` and `doc/bathtub.png` show
 the training, the data eye and the bathtub of the error-rate estimate on the model at tt with the
 committed parameter set (`python3 -m akesil.plots --out doc`, model). That run trained to codes
-0/0 and clock code 19 (eye 13 to 26), and its eye leaves 152 ps before and 156 ps after the
-sampling edge (0.304 / 0.313 UI), with the estimate below 1e-12 over 241.5 ps of sampling phase
-at 4.74 ps of jitter and 0.191 mV of noise.
+0/0 and clock code 20 (eye 14 to 26), and its eye leaves 155 ps before and 129 ps after the
+sampling edge (0.310 / 0.258 UI), with the estimate below 1e-12 over 217 ps of sampling phase
+at 4.69 ps of jitter and 0.192 mV of noise.
 
 The logic bench took 109 CPU s for its 17 cases (`python3 -m akesil.logic`, model, design run
 after the merge), and the model bench 3.1 CPU minutes at tt, against 283 s and 4.5 minutes with
@@ -369,7 +396,9 @@ commit 6514548. Every block but the receiver front end met the rows of its neare
 there. The front end fails at five of the six crossings. The serialiser and delay benches ran
 again with the present tx_mux2, clk_div2 and rx_delay (design runs, schematic): both work at every
 crossing, and the delay step reaches 32.2 and 33.3 ps at ff_hot_lv and ff_hot_wcs, where no row
-holds it. rx_trim_dac and rx_afe have changed since and have not been run at the crossings again.
+holds it. The offset bench ran again at every crossing with the present rx_afe and rx_trim_dac:
+the offset lies within -0.20 to -0.02 mV and the trip within 0.2 mV of it, and the trim step is
+2.63 to 2.94 mV. The sense bench has not been run at the crossings since the trim comparator.
 
 ## Using it
 
