@@ -42,12 +42,12 @@ MEASURED = {
                     lobe_mv=61.89, trail_mv=29.65, overhead_pj=1.540),
 }
 
-# LANE AT TT (schematic, lane bench in the CI run of commit 7598902)
-LANE_PULSE_MV = {"tt": 48.4, "ss_hot": None, "ff_cold": None}
-LANE_MARGIN_UI = {"tt": 0.311, "ss_hot": None, "ff_cold": None}
+# LANE AT TT (schematic, lane bench in the CI run of commit 408caa6)
+LANE_PULSE_MV = {"tt": 48.3, "ss_hot": None, "ff_cold": None}
+LANE_MARGIN_UI = {"tt": 0.272, "ss_hot": None, "ff_cold": None}
 LANE_ENERGY_PJ = {"tt": 13.51, "ss_hot": None, "ff_cold": None}
 
-# RETIMING (schematic, ser, delay and flop_window benches in the CI run of commit 7598902,
+# RETIMING (schematic, ser, delay and flop_window benches in the CI runs of commits 7598902 and 408caa6,
 # with no flop_window run at ff_cold; the delay step at tt from signoff sim ... delay --corner tt)
 NARROWEST_BIT_PS = {"tt": 480.4, "ss_hot": 479.5, "ff_cold": 486.3}
 FLOP_CENTRE_PS = {"tt": -4.8, "ss_hot": -7.6, "ff_cold": None}

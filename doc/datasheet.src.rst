@@ -266,7 +266,7 @@ run or failed. Clearing it and writing start retrains the delay with the trained
 are 0 when manual mode was entered from reset.
 
 On the model at tt the whole bring-up took 3,855 word clocks in the model bench of the CI run of
-commit ce7d843 (printed by the bench, not among the report's values, because the training_time
+commit 408caa6 (printed by the bench, not among the report's values, because the training_time
 row has no value at ss_hot and ss_cold).
 
 Registers
@@ -337,10 +337,10 @@ corner.
 
 The report gives no value at any corner for a row that has none at one of its corners, so the
 lane's rows read "no value" at tt as well. In the same CI run the lane bench at tt trained on the
-model to the codes 32, 32, 32 and 19 (data trim, clock trim, data delay, clock delay) and
-printed 0 errors in 280 bits, a setup and hold margin of 0.375 and 0.312 UI (schematic), and a
+model to the codes 0, 0, 32 and 20 (data trim, clock trim, data delay, clock delay) and
+printed 0 errors in 280 bits, a setup and hold margin of 0.367 and 0.272 UI (schematic), and a
 received leading lobe of 48.3 mV against 50.3 mV on the model. The model's pulse is therefore
-1.04 times the transistors', and its margin of 0.304 UI is 0.974 times theirs, both within the
+1.04 times the transistors', and its margin of 0.258 UI is 0.948 times theirs, both within the
 0.8 to 1.2 that model_pulse and model_margin allow.
 
 Error-rate estimate
@@ -360,16 +360,16 @@ Gaussian. It assumes:
 A detection that blanking holds back takes its time from the blanking, which runs from the end
 of the other sign's detection, so the model keeps the slope at that end. The clock lane's
 train, whose next pulse arrives inside the blanking, therefore adds its jitter too. The estimate
-is read from the model's eye, whose margin at tt is 0.974 times the transistors' (row
-model_margin). In the CI run of commit ce7d843 the model bench at tt printed
-a log10 error rate of -225.5 with 0.191 mV and 4.74 ps rms over 2,552 bits, which the report
+is read from the model's eye, whose margin at tt is 0.948 times the transistors' (row
+model_margin). In the CI run of commit 408caa6 the model bench at tt printed
+a log10 error rate of -165.9 with 0.192 mV and 4.69 ps rms over 2,552 bits, which the report
 does not take, because these rows have no value at ss_hot and ss_cold.
 
 Energy and area
 ---------------
 
 The lane takes {{akesil:energy@tt}} pJ a bit at tt for the data bit with its whole clock path
-(lane bench, schematic). In the CI run of commit ce7d843 the lane bench printed 10.59 pJ of
+(lane bench, schematic). In the CI run of commit 408caa6 the lane bench printed 10.59 pJ of
 this on the transmitting die and 2.93 pJ on the receiving die. The coil driver takes
 {{akesil:txdrv_energy@tt}} pJ a transition (txdrv bench, schematic), of which 5.76 pJ is the
 series capacitor's 2 C VDD^2. rx_afe draws {{akesil:afe_current@tt}} mA at tt (sense bench,
@@ -377,7 +377,7 @@ schematic).
 
 The logic routed by the stock OpenROAD flow takes 4,119 um2 on the logic die (tx_top, 181 cells)
 and 40,799 um2 on the memory die (rx_top, 2,325 cells), as the flow bench of the CI run of commit
-ce7d843 printed them. The drawn front end is {{rx_afe:rx_afe.area_um2}} um2 with
+408caa6 printed them. The drawn front end is {{rx_afe:rx_afe.area_um2}} um2 with
 {{rx_afe:rx_afe.wiring_fF}} fF of extracted wiring (extracted layout). The other analog blocks
 are not drawn, so their area is not known yet.
 

@@ -24,8 +24,8 @@ Findings of the first review
        most 100 fF across the receive input.
      - ``test_received_pulse_within_20_percent_of_lane`` in ``tests/test_link_budget.py`` holds
        the leading lobe of ``budget/link_budget.py`` (50.1 mV at tt, model) within 20% of the
-       49.3 mV of an earlier lane run that the test carries; the lane bench of the CI run of
-       commit 7598902 gave 48.4 mV (schematic). The lane prints the lobe as received_pulse, a
+       48.3 mV that the lane bench of the CI run of commit 408caa6 gave (schematic), which the
+       test carries. The lane prints the lobe as received_pulse, a
        stretch row with no limit, and model_pulse holds the model against it (1.04 at tt in the
        same run, open in ``signoff/pending`` at the other corners, where the lane does not
        run). The txdrv bench prints ``rx_pulse_mv`` and ``rx_trail_mv`` at tt, ss_hot, ss_cold
@@ -36,8 +36,8 @@ Findings of the first review
      - The lane at tt (errors), the sense bench (the 40 mV pulse at ss_hot and ss_cold, the
        smallest and largest recovered leading lobe) and the offset bench (trimmed offset over ten
        mismatch samples at every corner), both in the sign-off. offset_trimmed, the centre of
-       the thresholds with hysteresis on, is met at every corner (worst 2.82 mV at ss_cold, design
-       runs of the offset bench, schematic), and the sense bench's rows are
+       the thresholds with hysteresis on, is met at every corner (worst 2.82 mV at ss_cold, CI
+       run of commit 408caa6, schematic), and the sense bench's rows are
        open in ``signoff/pending`` (sensitivity, sensitivity_smallest, sensitivity_largest). Recorded
        lane runs at tt with the data lane's trim one step off the trained code fail in both
        directions (115 errors in 277 bits at +1, the preamble lost at -1), so the front end's
@@ -200,8 +200,8 @@ Findings of the review of the revised receiver plan
      - The deserialiser's sixteen kit flops are replaced by rx_dff, the lane takes its codes from
        training on the model instead of searches of its own, its decks power up from zero so
        that KLU solves them, and its word sources set no breakpoints.
-     - The lane's CPU seconds a nanosecond, printed by the lane bench (5.38 s/ns at tt in the CI
-       run of commit 7598902, pending against 4).
+     - The lane's CPU seconds a nanosecond, printed by the lane bench (3.37 s/ns at tt in the CI
+       run of commit 408caa6, within 4 and above the aim of 3, pending for the aim).
    * - 14. The energy allotment added to more than 15 pJ/bit.
      - blocks the energy row
      - The bridge is cut to its 20 ohm allowance and the predriver taper with it, and the series
@@ -279,7 +279,7 @@ each is given below as open.
        thresholds with hysteresis on at the trained code (met at every corner by the present
        DC-coupled front end, worst 2.82 mV at ss_cold), trim_step (met, 2.82 mV at ss_cold) and
        trim_half_step (the trip with hysteresis off within half a step, 0.48 steps at tt; 0.33 to
-       0.51 at the other corners), in design runs of ``signoff sim signoff/akesil.toml offset``
+       0.51 at the other corners), in the offset bench of the CI run of commit 408caa6
        (schematic). The logic bench's trim cases run on the model's committed tt
        parameter set (``tests/cases/model_params_tt.svh``), which must be refitted whenever the
        front end changes.
@@ -308,8 +308,8 @@ each is given below as open.
        blanking of each sign, a detection hold and a delay for each output edge, and the
        committed tt set fits a 245 ps pole, 141.4 mV ps, and 396 ps of blanking after a set and
        474 ps after a reset.
-     - model_pulse and model_margin at every corner: 1.04 and 0.988 at tt, both met there (lane
-       bench, CI run of commit 7598902), with no figure at the other corners. Open in
+     - model_pulse and model_margin at every corner: 1.04 and 0.948 at tt, both met there (lane
+       bench, CI run of commit 408caa6), with no figure at the other corners. Open in
        ``signoff/pending`` (akesil:spec:model_pulse, akesil:spec:model_margin).
 
 Found in our own runs

@@ -8,9 +8,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "budget"))
 import link_budget as budget  # noqa: E402
 
-# LANE AT TT (schematic, lane bench in the CI run of commit 7598902)
-LANE_PULSE_MV = 48.4            # smallest received leading lobe
-LANE_MARGIN_UI = 0.311          # retiming margin, worse side, at the trained codes
+# LANE AT TT (schematic, lane bench in the CI run of commit 408caa6)
+LANE_PULSE_MV = 48.3            # smallest received leading lobe
+LANE_MARGIN_UI = 0.272          # retiming margin, worse side, at the trained codes
 LANE_ENERGY_PJ = 13.51
 LANE_TRANSMIT_PJ = 10.59
 LANE_RECEIVE_PJ = 2.93

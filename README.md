@@ -42,8 +42,8 @@ third of its peak. rx_afe therefore keeps its state in logic rather than in an a
 | rx_trim_dac | sign and five binary bits, each unit sinking from one trim input and sourcing into the other, biased by a 0.35u pmos at the trip point of a half-size replica of the first inverter; half a unit against the sign bit while hyst_en is low | step 2.36 to 3.11 mV over five corners and ten mismatch samples, trimmed offset -2.26 to 2.82 mV, trip within 0.51 of a step (3) |
 
 1. Design run before the pairs were drawn in fingers, not repeated since.
-2. afe bench at the trimmed code (`signoff sim signoff/akesil.toml afe --corner tt`), design run of the present cell, schematic. The thresholds are read on a ramp of 0.1 mV/ns with hysteresis on, and the blanking from the end of a detection of each sign. The committed parameter set fits 396 ps after a set and 474 ps after a reset.
-3. Offset bench (`signoff sim signoff/akesil.toml offset --corner C`), ten samples a corner, design runs of the present cells, schematic (table below).
+2. afe bench at the trimmed code (`signoff sim signoff/akesil.toml afe --corner tt`), CI run of commit 408caa6, schematic. The thresholds are read on a ramp of 0.1 mV/ns with hysteresis on, and the blanking from the end of a detection of each sign. The committed parameter set fits 396 ps after a set and 474 ps after a reset.
+3. Offset bench (`signoff sim signoff/akesil.toml offset --corner C`), ten samples a corner, CI run of commit 408caa6, schematic (table below).
 
 With hyst_en low the latch follows a comparator of po against no, the outputs of the two
 detectors, and the offset search runs on that decision. Both detectors keep their mirrors, so
@@ -57,14 +57,14 @@ latch's set and reset sources instead.
 The receiver's offset in operation is the centre of the input that sets the latch and the input
 that resets it with hysteresis on, and the offset bench reads both on a ramp of 1 mV/ns at the
 trained code, whose lag cancels in the centre. It prints the trip point with hysteresis off,
-which the search nulls, beside it. Over ten mismatch samples a corner (offset bench, design
-runs, schematic):
+which the search nulls, beside it. Over ten mismatch samples a corner (offset bench, CI run
+of commit 408caa6, schematic):
 
 | Corner | Offset before trim (mV) | Offset after trim (mV) | Trip after trim (mV) | Centre less trip (mV) | Step (mV) | Codes |
 |---|---|---|---|---|---|---|
 | tt | -10.62 to 5.09 | -0.98 to 1.22 | -0.94 to 1.25 | -0.15 to 0.07 | 2.36 to 2.69 | -4 to 2 |
-| ss_hot | -8.49 to 6.61 | -1.44 to 1.03 | -1.35 to 1.17 | -0.26 to 0.18 | 2.62 to 2.93 | -3 to 3 |
-| ss_cold | -22.55 to 28.12 | -2.26 to 2.82 | -0.74 to 0.94 | -1.85 to 1.88 | 2.55 to 3.11 | -9 to 10 |
+| ss_hot | -8.49 to 6.61 | -1.44 to 1.03 | -1.34 to 1.17 | -0.26 to 0.18 | 2.62 to 2.93 | -3 to 3 |
+| ss_cold | -22.55 to 28.12 | -2.26 to 2.82 | -0.73 to 0.94 | -1.85 to 1.88 | 2.55 to 3.11 | -9 to 10 |
 | ff_hot | -14.81 to 5.85 | -0.43 to 1.09 | -0.55 to 1.17 | -0.84 to 0.12 | 2.76 to 3.09 | -5 to 2 |
 | ff_cold | -12.35 to 4.40 | -1.27 to 0.99 | -1.28 to 0.97 | -0.15 to 0.05 | 2.56 to 2.89 | -5 to 2 |
 
@@ -72,9 +72,9 @@ The trip after trim is within 0.48 of a step at tt (trim_half_step), 0.51 at ss_
 ss_cold, 0.42 at ff_hot and 0.48 at ff_cold.
 
 The front end works at tt only. A design run on the cells of commit 6514548 recovered 32.5 to
-70.3 mV at ff_hot with the trim at code 0, but in the CI run of commit 7598902 the sense bench at
+70.3 mV at ff_hot with the trim at code 0, but in the CI run of commit 408caa6 the sense bench at
 ff_hot, whose trim search also ends at code 0, returns the inverted data at every level from
-31.4 to 74.5 mV. A self-biased inverter is in weak inversion at ss_cold (19 uA for a 4u/8u
+39.4 to 74.5 mV and 32 errors of 127 at 31.4 mV. A self-biased inverter is in weak inversion at ss_cold (19 uA for a 4u/8u
 inverter against 101 uA at tt, DC design runs, schematic), so the chain's pulse gain falls below
 one there, and at ff_cold the slow tail after each pulse fires both detectors.
 
@@ -85,12 +85,11 @@ gain, its dominant and second pole from an ac fit, both thresholds from a slow r
 after a detection of each sign and the supply current, all at the trimmed code. It probes the
 internal nodes `ca`, `cb`, `detp`, `detn` and the blanking of each detector, as an
 active-high pair (`blkp`, `blkn`) or an active-low pair (`blkpb`, `blknb`, the present cell's). At
-tt (schematic, `signoff sim signoff/akesil.toml afe --corner tt`, design run of the present cell)
+tt (schematic, `signoff sim signoff/akesil.toml afe --corner tt`, CI run of commit 408caa6)
 it gives a complex pole pair of 43.2 ps, thresholds of +4.44 and -4.46 mV, a pulse gain of 3.70
-and blanking of 245.7 ps after a set and 280.0 ps after a reset. On the cell before the trim
-comparator, whose chain is the same, the pole was 57.2 ps at ss_cold and the pulse gain 0.118, no
-threshold lay within +-60 mV there, and at ss_hot and ss_cold nothing was detected, so the bench
-stopped there without a blanking time.
+and blanking of 245.7 ps after a set and 280.0 ps after a reset. At ss_cold in the same run the
+fit takes a dominant pole of 536.5 ps, the thresholds are +-46.4 mV and the pulse gain is 0.113,
+and at ss_hot and ss_cold nothing is detected, so the bench stops there without a blanking time.
 
 Three redesigns of the chain and six further detectors for that window were built as design runs, and none is
 adopted, because none recovers the lane's data (`doc/design_failures.rst`, with the netlists and scripts in
@@ -125,15 +124,14 @@ the rows and carry the supplies, and every port is labelled in the top cell. The
 schematic.
 
 `signoff run signoff/rx_afe.toml`, a configuration of kind analog that holds rx_afe alone,
-ended SIGNOFF PASS in the CI run of commit 13efadb: zero DRC errors in the kit's KLayout deck,
-an LVS match of 83 devices and 9 ports, and the offset bench on the extraction with the schematic
-trim DAC as its fixture (trimmed offset -1.21 to 1.26 mV over 10 samples at each of tt, ss_cold
-and ff_hot, the worst at tt). Note that this configuration holds the offset row only. No data,
-sensitivity or timing row is judged on the extraction, and the extraction does not carry data
-(below). The layout fault (the last gain stage's pmos drawn at half width) fails its LVS in the same
-run. The present drawing, with the trim comparator, is 56.3 x 59.5 um (3347 um2) with 248.5 fF
-of extracted wiring, and matches its 98 devices and 9 ports in LVS with zero DRC errors
-(`signoff run signoff/rx_afe.toml --only drc,lvs,pex`, design run). The comparator sits at one
+ended SIGNOFF PASS in the CI run of commit 408caa6: zero DRC errors in the kit's KLayout deck,
+an LVS match of 98 devices and 9 ports, and the offset bench on the extraction with the schematic
+trim DAC as its fixture (trimmed offset, the centre of the thresholds with hysteresis on,
+-1.36 to 0.50 mV at tt, -2.01 to 0.31 mV at ss_cold and -1.96 to 0.69 mV at ff_hot over 10
+samples each). Note that this configuration holds the offset row only. No data, sensitivity or
+timing row is judged on the extraction, and the extraction does not carry data (below). The
+layout fault (the last gain stage's pmos drawn at half width) fails its LVS in the same run. The
+block is 56.3 x 59.5 um (3347 um2) with 248.5 fF of extracted wiring. The comparator sits at one
 end of the logic row and reaches the detector outputs only through its pass devices, and the
 detector-to-latch nets carry 4.9 to 7.2 fF of extracted capacitance (po 6.4, no 7.2, detp 5.6,
 detn 6.7, re 5.2, setb 4.9, resetb 5.3 fF), against 5.8 to 11.2 fF on the former drawing.
@@ -263,11 +261,11 @@ one sign-off run give them. `make datasheet RUN="CI run of commit X"` writes it 
 datasheet, from the reports in `build/signoff`. A row that has no value at one of its corners
 has none at any corner in the report, so model_pulse, model_margin and the other lane rows read
 "no value" at tt as well. In the same CI run the lane bench at tt printed a model pulse of 1.04
-and a model margin of 0.974 times the transistors' (model and schematic), both within their
+and a model margin of 0.948 times the transistors' (model and schematic), both within their
 limits of 0.8 to 1.2.
 
 <!-- results: generated by python3 -m akesil.datasheet, do not edit -->
-Generated by `python3 -m akesil.datasheet --run "CI run of commit ce7d843" --report /work/runs/ci_keep/ce7d843` from the sign-off reports of the CI run of commit ce7d843 (SIGNOFF OPEN for akesil, SIGNOFF PASS for rx_afe).
+Generated by `python3 -m akesil.datasheet --run "CI run of commit 408caa6" --report /work/runs/ci_keep/408caa6` from the sign-off reports of the CI run of commit 408caa6 (SIGNOFF OPEN for akesil, SIGNOFF PASS for rx_afe).
 
 Each figure is marked by its source: the schematic or the extracted netlist, the real-number model, the channel model or the routed logic. A range gives the least and the greatest value of a mismatch run. "no value" marks a corner at which the row is held but the report gives no value, and a blank marks a corner at which the row is not held. A count after "of" is the number of bits compared. The status is the report's own.
 
@@ -283,8 +281,8 @@ Each figure is marked by its source: the schematic or the extracted netlist, the
 | `received_pulse` (mV) | received differential pulse peak at the receiver input (transistors) |  | no value | no value | no value | no value | no value | no limit | not measured (stretch) |
 | `model_pulse` | received pulse peak, model over transistors |  | no value | no value | no value | no value | no value | at least 0.8, at most 1.2 | not measured |
 | `model_margin` | retiming margin, model over transistors |  | no value | no value | no value | no value | no value | at least 0.8, at most 1.2 | not measured |
-| `offset_trimmed` (mV) | input-referred receiver offset after trim, worst of the mismatch run (transistors) | schematic | -0.67 to 0.95 (10 samples) | -0.99 to 1.03 (10 samples) | -1.29 to 1.345 (10 samples) | -1.21 to 1.35 (10 samples) | -1.075 to 1.14 (10 samples) | at least -10, at most 10 | met on the schematic |
-| `offset_untrimmed` (mV) | input-referred receiver offset before trim, mismatch run (transistors) | schematic | -11.33 to 2.735 (10 samples) | -11.42 to 1.03 (10 samples) | -45.1 to 6.895 (10 samples) | -13.56 to 8.115 (10 samples) | -12.27 to 3.375 (10 samples) | no limit | measured on the schematic (stretch) |
+| `offset_trimmed` (mV) | input-referred receiver offset after trim, worst of the mismatch run (transistors) | schematic | -0.9758 to 1.219 (10 samples) | -1.437 to 1.033 (10 samples) | -2.26 to 2.816 (10 samples) | -0.4259 to 1.093 (10 samples) | -1.272 to 0.9906 (10 samples) | at least -10, at most 10 | met on the schematic |
+| `offset_untrimmed` (mV) | input-referred receiver offset before trim, mismatch run (transistors) | schematic | -10.62 to 5.088 (10 samples) | -8.487 to 6.611 (10 samples) | -22.55 to 28.12 (10 samples) | -14.81 to 5.85 (10 samples) | -12.35 to 4.4 (10 samples) | no limit | measured on the schematic (stretch) |
 | `sensitivity` (bits) | bit errors recovering 40 mV differential pulses at 2 Gb/s, extracted receiver (transistors) | schematic |  | 127 of 127 | 127 of 127 |  |  | at most 0 | missed on the schematic |
 | `sensitivity_bits` (bits) | bits compared in the sensitivity run (transistors) | schematic |  | 127 | 127 |  |  | at least 127 | met on the schematic |
 | `sensitivity_level` (mV) | largest differential input pulse of the sensitivity run | schematic |  | 39.41 | 39.87 |  |  | at most 40 | met on the schematic |
@@ -309,7 +307,7 @@ Each figure is marked by its source: the schematic or the extracted netlist, the
 | `txdrv_energy` (pJ) | coil driver supply energy a transition, whole driver with its 2 pF loop (transistors) | schematic | 7.094 |  |  |  |  | at most 6.8 | missed on the schematic |
 | `sensitivity_smallest` (mV) | smallest leading lobe at the receiver input recovered without error, every run from it to the largest error-free (transistors) |  |  | no value | no value |  |  | at most 32 | not measured |
 | `sensitivity_largest` (mV) | largest leading lobe at the receiver input recovered without error, every run from it to the smallest error-free (transistors) |  |  |  |  | no value | no value | at least 73 | not measured |
-| `afe_current` (mA) | rx_afe supply current averaged over the 40 mV sensitivity run, trim current included (transistors) | schematic | 1.211 |  |  |  |  | no limit | measured on the schematic (stretch) |
+| `afe_current` (mA) | rx_afe supply current averaged over the 40 mV sensitivity run, trim current included (transistors) | schematic | 1.237 |  |  |  |  | no limit | measured on the schematic (stretch) |
 | `model_trained_setup` (UI) | after training on the model, nearest data transition before the sampling edge (model) |  |  | no value | no value |  |  | at least 0.2 | not measured |
 | `model_trained_hold` (UI) | after training on the model, nearest data transition after the sampling edge (model) |  |  | no value | no value |  |  | at least 0.2 | not measured |
 | `deserialiser_errors` (bits) | bit errors of the rx_dff shift registers and parallel capture, 184 PRBS7 bits at 2 Gb/s, a word never captured counted in full (transistors) | schematic | 0 | 0 | 0 | 0 | 0 | at most 0 | met on the schematic |
@@ -323,13 +321,13 @@ Each figure is marked by its source: the schematic or the extracted netlist, the
 | `afe_threshold_neg` (mV) | magnitude of the input that resets the latch on a slow ramp, hysteresis on, trimmed offset included (transistors) |  | no value | no value | no value | no value | no value | at least 13, at most 23 | not measured |
 | `afe_blank_set` (ps) | from the end of a positive detection to the end of the negative detector's blanking, lone pulses of the corner (transistors) |  | no value | no value | no value | no value | no value | at least 280, at most 420 | not measured |
 | `afe_blank_reset` (ps) | from the end of a negative detection to the end of the positive detector's blanking, lone pulses of the corner (transistors) |  | no value | no value | no value | no value | no value | at least 280, at most 420 | not measured |
-| `trim_step` (mV) | input-referred trim step around the trimmed code (transistors) | schematic |  |  | 2.775 |  |  | at most 4 | met on the schematic |
-| `trim_half_step` (steps) | trimmed offset over the trim step, worst of the mismatch run (transistors) | schematic | 0.004044 to 0.3704 (10 samples) |  |  |  |  | at most 0.5 | met on the schematic |
-| `offset_trimmed (rx_afe)` (mV) | input-referred receiver offset after trim, worst of the mismatch run, extracted front end (transistors) | extracted | -0.97 to 1.26 (10 samples) |  | -0.745 to 1.105 (10 samples) | -1.205 to 1.16 (10 samples) |  | at least -10, at most 10 | met |
+| `trim_step` (mV) | input-referred trim step around the trimmed code (transistors) | schematic |  |  | 2.822 |  |  | at most 4 | met on the schematic |
+| `trim_half_step` (steps) | trip point with hysteresis off at the trained code over the trim step, the search's residue, worst of the mismatch run (transistors) | schematic | 0.007752 to 0.4817 (10 samples) |  |  |  |  | at most 0.5 | met on the schematic |
+| `offset_trimmed (rx_afe)` (mV) | input-referred receiver offset after trim, the centre of the thresholds with hysteresis on at the trained code, worst of the mismatch run, extracted front end (transistors) | extracted | -1.357 to 0.5003 (10 samples) |  | -2.009 to 0.3076 (10 samples) | -1.955 to 0.6949 (10 samples) |  | at least -10, at most 10 | met |
 <!-- end of results -->
 
 The sign-off's fault runs plant five slips in copies of the project, and the CI runs of commits
-7598902 and 13efadb caught each of them, with the same figures (schematic where a circuit is simulated). The logic fault fails
+7598902, 13efadb and 408caa6 caught each of them, with the same figures (schematic where a circuit is simulated). The logic fault fails
 logic_bench with 5 failed checks. The delay cell's load capacitors at a quarter of their width
 fail delay_range (677.5 ps at ff_cold). The deserialiser flop's keeper drawn ten times wider fails
 deserialiser_errors (88 errors of 184 bits at every corner). The retiming flop's tail drawn ten
@@ -348,11 +346,11 @@ the CI run of commit 75c46f2, against the 4 s that the CPU budget allows. rx_del
 are now one nmos gate capacitor a cell, switched by its source and drain (308 to 164 devices),
 tx_mux2 and clk_div2 hold their nodes with weak unclocked keepers, the word and aggressor inputs
 reach their cells through the source impedance alone, and trtol is 10 (crossings within 3.7 ps on
-a 36 ns design deck). In the CI run of commit 13efadb the lane at tt cost 4.85 s/ns and gave 0 errors
-in 280 bits, a setup and hold margin of 0.375 / 0.312 UI at clock code 19 and 13.51 pJ/bit
-(schematic). The CI run of commit 7598902, whose lane lacked only the trim DAC's half-step
-devices, cost 5.38 s/ns, so the figure moves with the machine's load, and it is still above 4
-(pending lane_cost). Its bit count is the PRBS7 bits sent less the
+a 36 ns design deck). In the CI run of commit 408caa6 the lane at tt cost 3.37 s/ns and gave 0 errors
+in 280 bits, a setup and hold margin of 0.367 / 0.272 UI at clock code 20 and 13.51 pJ/bit
+(schematic). The CI runs of commits 13efadb and 7598902, on lanes of a few devices fewer, cost
+4.85 and 5.38 s/ns, so the figure moves with the machine's load; it is within 4 in the last run
+and above the aim of 3 (pending lane_cost). Its bit count is the PRBS7 bits sent less the
 latency, so a recovered clock that stops reads as errors. One word of alternating bits goes
 ahead of the PRBS7 to set both receive latches, and is not counted.
 
@@ -364,20 +362,21 @@ of 0.039 (128 pH) to the facing coil, -0.0045 to the coplanar neighbour and -0.0
 coupling, the receive coil and the front end's shaping to the latch margin and the energy per
 bit at tt, ss_hot and ff_cold, each figure marked model or schematic with its source. With the
 committed parameter set it prints, at tt, a leading lobe of 50.1 mV, a retiming margin of
-0.295 UI each side and 14.19 pJ/bit (model). The lane bench of the CI run of commit
-7598902 gave 48.4 mV, 0.311 UI and 13.51 pJ/bit at tt (schematic), so the budget is 3.6% above
-the lane in the lobe, 5.1% below its worse side in the margin and 5.0% above it in the energy.
+0.252 UI each side and 14.19 pJ/bit (model). The lane bench of the CI run of commit
+408caa6 gave 48.3 mV, 0.272 UI and 13.51 pJ/bit at tt (schematic), so the budget is 3.7% above
+the lane in the lobe, 7.4% below its worse side in the margin and 5.0% above it in the energy.
 The script's retiming inputs (narrowest bit, flop window centre, delay step) are those of the
-same CI run, with the delay step at tt from `signoff sim signoff/akesil.toml delay --corner tt`
-(26.8 ps, schematic, design run), because CI runs the delay bench at the other corners only.
-`tests/test_link_budget.py` holds the lobe, the margin and the energy within 20% of the lane
-figures of that CI run.
+same CI run, and of the CI run of commit 7598902, which gave the same figures, with the delay
+step at tt from `signoff sim signoff/akesil.toml delay --corner tt` (26.8 ps, schematic, design
+run), because CI runs the delay bench at the other corners only. `tests/test_link_budget.py`
+holds the lobe, the margin and the energy within 20% of the lane figures of the CI run of commit
+408caa6.
 
 The drift bench (`python3 -m akesil.drift`, row drift_errors at ss_hot) trains on the model at
 1.26 V and -40 C and runs the transistor lane at 1.14 V and 125 C with those codes. `make
 drift_reverse` trains at 1.14 V and 125 C and runs at 1.26 V and -40 C (ss process, `PROCESS=tt`
 for typical). At ss both directions stop in characterisation, because the front end detects none
-of its replayed pulses (the drift bench at ss_hot in the CI run of commit 7598902, and `python3 -m
+of its replayed pulses (the drift bench at ss_hot in the CI run of commit 408caa6, and `python3 -m
 akesil.drift --process ss --train hot --reference`, design run). At tt process the model cannot
 be characterised at 1.26 V and -40 C, where trailing lobes flip the latch back. Trained at 1.14 V
 and 125 C, the lane at 1.26 V and -40 C gave 135 errors in 271 bits, and the same codes at 1.14 V
@@ -388,7 +387,7 @@ the tt ends. One drift run costs about 30 CPU minutes.
 The receive clock's two phases carry equal loads: ckrb drives five dummy rx_dff clock inputs
 beside its divider, so it rises 1.2 to 5.2 ps before ckr falls at the five corners, against 12.8
 to 22.5 ps before (`python3 design/clock_balance/skew.py`, schematic, design runs). The lane
-figures of the CI run of commit 7598902 above are with these loads.
+figures of the CI run of commit 408caa6 above are with these loads.
 
 Outside the locked corners, every block's shortest bench ran at six crossings of process,
 supply, temperature and passives (`make crossed`, `doc/crossed_corners.rst`), with the cells of
