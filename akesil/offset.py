@@ -638,22 +638,25 @@ def figures(corner=None, folder=None):
 
 # DRIFT
 
+def mismatch_header(header, seed):
+    """A corner header with the kit's mismatch models drawn by seed, or as it is for seed 0."""
+    if not seed:
+        return header
+    lines = [line + "_mismatch" if line.startswith(".lib") else line for line in header.splitlines()]
+    return "\n".join(lines + [f".option seed={seed}"]) + "\n"
+
+
 def drift_header(process, seed):
     """Corner header for the drift case: the process's mismatch models drawn by seed, trim at 1.26 V and -40 C."""
     header = corners.header({"ss": "ss_cold", "ff": "ff_cold", "tt": "tt"}[process])
-    models = "_mismatch" if seed else ""
     lines = []
     for line in header.splitlines():
-        if line.startswith(".lib"):
-            line += models
-        elif line.startswith(".temp"):
+        if line.startswith(".temp"):
             line = ".temp -40"
         elif line.startswith(".param vdd"):
             line = ".param vdd=1.26"
         lines.append(line)
-    if seed:
-        lines.append(f".option seed={seed}")
-    return "\n".join(lines) + "\n"
+    return mismatch_header("\n".join(lines) + "\n", seed)
 
 
 def drift(process="ss", seed=1, folder=None):

@@ -72,8 +72,8 @@ XMn2p detn n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as the positive side
 XMn2n detn n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as the positive side
 
 * BLANKING
-* An accepted detection of one sign blocks the other sign for 250 to 280 ps at tt, which
-* covers the trailing lobe. Blanking starts from the detection itself, never from a
+* An accepted detection of one sign blocks the other sign, for 246 ps after a set and
+* 280 ps after a reset at tt (afe bench), which covers the trailing lobe. Blanking starts from the detection itself, never from a
 * change of the output, so a pulse that leaves the latch as it was still blanks its own
 * trailing lobe. Each blanking node is active low and named for the detector it blocks
 * (blknb after a set, blkpb after a reset). It falls at once and recovers through a weak pmos.
@@ -83,7 +83,7 @@ XMra ra resetb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; accepted reset, active h
 XMran ra resetb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; accepted reset, active high
 XMbsn blknb sa vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; starts the blanking within one gate
 XMbsp blknb sa vdd vdd sg13_lv_pmos w=0.8u l=0.2u ng=1 ; weak recovery sets the blanking time
-XCbs blknb vss cap_cmim w=2.6u l=2.6u ; 10 fF, with the weak pmos 250 to 280 ps at tt
+XCbs blknb vss cap_cmim w=2.6u l=2.6u ; 10 fF, with the weak pmos the blanking after a set
 XMbrn blkpb ra vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as the set side
 XMbrp blkpb ra vdd vdd sg13_lv_pmos w=0.8u l=0.2u ng=1 ; as the set side
 XCbr blkpb vss cap_cmim w=2.6u l=2.6u ; as the set side
@@ -100,18 +100,18 @@ XMgp po hb gp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; passes po, at rest 0.2 to 0
 XMgn no hb gn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; passes no, at rest 0.2 to 0.3 V
 XMhp gp hb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; pair off in operation
 XMhn gn hb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; pair off in operation
-XMbi bn vm vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ; reference from the replica, 8 uA at tt
+XMbi bn vm vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ; reference from the replica, 6 uA at tt
 XMbs pbias hb bn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; on while hysteresis is off
 XMbd pbias pbias vdd vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 ; bias diode
 XMbu pbias hb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; bias off in operation
 XMct ct pbias vdd vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 ; tail, the reference current
 XMca cd gp ct vdd sg13_lv_pmos w=2u l=1u ng=1 ; pmos pair for inputs of 0.2 to 0.3 V, 1.6 mV sigma each
 XMcb co gn ct vdd sg13_lv_pmos w=2u l=1u ng=1 ; pmos pair for inputs of 0.2 to 0.3 V, 1.6 mV sigma each
-XMcd cd cd vss vss sg13_lv_nmos w=2u l=4u ng=1 ; mirror diode, 1.4 mV sigma
-XMcm co cd vss vss sg13_lv_nmos w=2u l=4u ng=1 ; mirror, 1.4 mV sigma
+XMcd cd cd vss vss sg13_lv_nmos w=2u l=4u ng=1 ; mirror diode, 1.3 mV sigma
+XMcm co cd vss vss sg13_lv_nmos w=2u l=4u ng=1 ; mirror, 1.3 mV sigma
 XMcz co hyst_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds co low in operation
 XMc1n cob co vss vss sg13_lv_nmos w=2u l=4u ng=1 ; as the mirror, so it trips with co at cd
-XMc1p cob pbias vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ; half the tail, no systematic offset
+XMc1p cob pbias vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ; half the tail, the current of one side of the pair
 XMc1h cob hb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; holds cob high in operation
 
 * RESET SOURCE

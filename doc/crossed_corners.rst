@@ -241,7 +241,7 @@ Offset with the trim comparator
 The offset bench ran again at the six crossings with the present rx_afe, whose latch follows a
 comparator of the two detector outputs while hyst_en is low, and the present rx_trim_dac
 (``python3 -m akesil.offset --corner NAME``, no mismatch, schematic design runs). The offset is
-now the centre of the set and reset thresholds with hysteresis on, and the trip is the input at
+the centre of the set and reset thresholds with hysteresis on, and the trip is the input at
 which the latch changes state with hysteresis off. The thresholds are read on a ramp of 1 mV/ns,
 so each lies about the latch's delay beyond its slow-ramp value.
 
@@ -260,6 +260,7 @@ ff_cold_wcs  -0.02       0.00        0      2.70      2.01        -2.04
 The trip lies within 0.2 mV of the offset at every crossing, and the step is positive at every
 crossing, ff_hot_wcs among them. The untrimmed and trimmed figures of the table above are trip
 points with hysteresis off, of the cells of commit 6514548. The thresholds of +-125 mV at
-ss_cold_bcs show how little gain the chain keeps there. The sense bench was not run again at the
-crossings, because the chain and detectors are those of the cell above.
+ss_cold_bcs show how little gain the chain keeps there. The sense bench has not been run at the
+crossings with the present cell, whose chain and detectors are those of the cell above but
+whose set path and detector loads are not.
 

@@ -662,14 +662,14 @@ Trim search nulled a point away from the operating centre
    so the bench reads a ramp, whose lag at 1 mV/ns cancels in the centre (0.25 mV/ns moved one
    sample's centre by 0.01 mV in a design run whose script was not kept).
 
-   A 1:1 extension in place of 1.3:1 put the nominal trip within 0.7 mV of the centre, but over
+   A 1:1 extension in place of 1.3:1 put the nominal trip within 0.74 mV of the centre, but over
    ten samples the centre lay -28.2 to 25.3 mV from the trip at code 0: one detector's mismatch
    against the mean of both, multiplied at the input by the chain's low gain. The input at which
-   the two detector outputs are equal, read from dc sweeps of the unchanged detectors, lay within
+   the two detector outputs are equal, read from dc sweeps of the unchanged detectors (schematic), lay within
    2.3 mV of the centre at ss_cold and 0.8 mV at the other corners, wherever the dc sweep of the
    latch held its state. That is the kept fix: with hyst_en low a comparator of po against no
    drives both latch inputs, and both detectors keep their mirrors. A first comparator with a
-   switch for its tail and an inverter after its mirror reached -4.3 mV at ss_cold and -4.1 mV at
+   switch for its tail and an inverter after its mirror reached a trimmed offset of -4.3 mV at ss_cold and -4.1 mV at
    ff_hot, where one sample's detectors had little gain and the comparator's own systematic
    offset (its output had to reach the inverter's trip) showed. These two studies were design
    runs whose scripts were not kept. The kept comparator is biased from the replica and has a
@@ -677,15 +677,16 @@ Trim search nulled a point away from the operating centre
 
    The comparator first reached the latch through a transmission gate on the set side, like the
    one on the reset side. The set then came later (blanking after a set 280 ps against 245.7 ps
-   at tt, afe bench), the model's fit gave the rising output edge 40 ps more delay than the
+   at tt, afe bench, schematic), the model's fit gave the rising output edge 40 ps more delay than the
    falling one, and training on the model moved the clock code from 19 to 44, where the model's
-   margin was 0.799 of the transistors' at tt, under model_margin's 0.8 (lane bench, design
-   run). The second positive restoring stage is now a nand of p1 and the comparator's
+   margin was 0.799 of the transistors' at tt, under model_margin's 0.8 (lane bench, model and schematic,
+   design run). The second positive restoring stage is now a nand of p1 and the comparator's
    complement, which stays high in operation, so the set path keeps its gate count. The lane at
    tt then trains to clock code 20 with 0 errors in 280 bits and a model margin of 0.948 of the
-   transistors' (``signoff sim signoff/akesil.toml lane --corner tt``, schematic, design run).
+   transistors' (``signoff sim signoff/akesil.toml lane --corner tt``, model and schematic, design
+   run, and the same in the CI run of commit 408caa6).
    The offset bench gives a trimmed offset of -2.26 to 2.82 mV at ss_cold and within 1.44 mV at
    the other corners, with the centre -1.85 to 1.88 mV from the trip at ss_cold and -0.84 to
    0.18 mV elsewhere (``signoff sim signoff/akesil.toml offset --corner C``, ten samples,
-   schematic, design runs, and ``design/rx_afe/trim_centre/``).
+   schematic, design runs and the CI run of commit 408caa6, and ``design/rx_afe/trim_centre/``).
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from akesil import ngspice, offset
+from akesil import corners, ngspice, offset
 
 MV = 1e-3
 
@@ -640,3 +640,22 @@ def test_failures_keep_other_errors_inside_recovered_stepping():
 def test_failures_keep_a_second_singular_matrix_after_recovery():
     lines = SWEEP_RECOVERED[:4] + ["Warning: singular matrix:  check nodes xafe.q and vsup#branch"]
     assert offset.failures(lines) == [lines[-1]]
+
+
+def test_mismatch_header_draws_a_sample():
+    header = offset.mismatch_header(corners.header("ss_cold"), 7)
+    lines = header.splitlines()
+    libs = [line for line in lines if line.startswith(".lib")]
+    assert libs and all(line.endswith("_mismatch") for line in libs)
+    assert lines[-1] == ".option seed=7" and ".temp -40" in lines
+
+
+def test_mismatch_header_without_a_seed_is_the_corner_header():
+    assert offset.mismatch_header(corners.header("ss_cold"), 0) == corners.header("ss_cold")
+
+
+def test_drift_header_trims_cold_at_high_supply():
+    lines = offset.drift_header("ss", 3).splitlines()
+    assert ".temp -40" in lines and ".param vdd=1.26" in lines and lines[-1] == ".option seed=3"
+    assert all(line.endswith("_mismatch") for line in lines if line.startswith(".lib"))
+    assert not any(line.endswith("_mismatch") for line in offset.drift_header("tt", 0).splitlines())

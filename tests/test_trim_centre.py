@@ -34,14 +34,3 @@ def test_mirror_variant_keeps_the_device_order():
 def test_mirror_variant_of_another_cell_raises():
     with pytest.raises(ValueError, match="XMxcn"):
         centre.mirror_variant(CELL.replace("XMxcn ", "XMxqn "))
-
-
-def test_mismatch_header_draws_a_sample():
-    header = centre.mismatch_header("ss_cold", 7)
-    libs = [line for line in header.splitlines() if line.startswith(".lib")]
-    assert libs and all(line.endswith("_mismatch") for line in libs)
-    assert ".option seed=7" in header.splitlines() and ".temp -40" in header.splitlines()
-
-
-def test_header_without_mismatch_for_seed_zero():
-    assert centre.mismatch_header("ss_cold", 0) == corners.header("ss_cold")

@@ -46,19 +46,10 @@ def variants(cell_text, extensions):
 
 # RUNS
 
-def mismatch_header(corner, seed):
-    """The corner's header with the kit's mismatch models and one sample's seed, or without
-    mismatch for seed 0."""
-    if not seed:
-        return corners.header(corner)
-    lines = [line + "_mismatch" if line.startswith(".lib") else line for line in corners.header(corner).splitlines()]
-    return "\n".join(lines + [f".option seed={seed}"]) + "\n"
-
-
 def centre_from_trip(job):
     """Trip point with hysteresis off and the thresholds' centre with it on, both at code 0."""
     name, cell, corner, seed, folder = job
-    header = mismatch_header(corner, seed)
+    header = offset.mismatch_header(corners.header(corner), seed)
     cells = ngspice.cells_netlist(["rx_trim_dac"]) + "\n" + cell
     session = offset.Session(offset.deck(header, cells), Path(folder) / f"{name}_{corner}_{seed}")
     try:

@@ -134,7 +134,8 @@ layout fault (the last gain stage's pmos drawn at half width) fails its LVS in t
 block is 56.3 x 59.5 um (3347 um2) with 248.5 fF of extracted wiring. The comparator sits at one
 end of the logic row and reaches the detector outputs only through its pass devices, and the
 detector-to-latch nets carry 4.9 to 7.2 fF of extracted capacitance (po 6.4, no 7.2, detp 5.6,
-detn 6.7, re 5.2, setb 4.9, resetb 5.3 fF), against 5.8 to 11.2 fF on the former drawing.
+detn 6.7, re 5.2, setb 4.9, resetb 5.3 fF; extracted layout, design run of `signoff run
+signoff/rx_afe.toml --only drc,lvs,pex`).
 
 The drawn block is not yet back in the models configuration, which still simulates the
 schematic of rx_afe. On the extraction of the former drawing the sense bench at tt recovered
@@ -217,8 +218,8 @@ transistor clock lane. The committed parameter set (`tests/cases/model_params_tt
 on the schematic at tt by `python3 model/characterise.py --corner tt --out
 tests/cases/model_params_tt.svh` on the present cells) holds a 245 ps pole, 141.4 mV ps,
 396 ps of blanking after a set and 474 ps after a reset, a 50 ps hold, and 330.7 and 340.4 ps for
-rising and falling edges. The model characterisation inside a lane bench design run at tt
-(`signoff sim signoff/akesil.toml lane --corner tt`) fitted the same values; its fit leaves a
+rising and falling edges. The model characterisation inside the lane bench of the CI run of
+commit 408caa6 fitted the same values at tt; its fit leaves a
 mismatch of 4.03 of the replay's 41 edges, against the 4.1 that the fit allows, and the train's
 rising edges come 67.6 ps after its falling ones on the model against 66.6 ps on transistors (its
 `model_params.json`). Each fit is a module beside the model it fits (`model/fit_*.py`).
