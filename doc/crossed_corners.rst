@@ -92,7 +92,9 @@ ff_cold_wcs  0           485.6        28.5      1188       met
 ===========  ==========  ===========  ========  =========  ========================================
 
 The delay step row (at most 30 ps) is held at ss_hot and ss_cold, and every slow crossing meets
-it. With the gate-capacitor loads the largest step is now at the fast hot crossings (32.2 and
+it as predicted. Like the delay bench in the sign-off, these runs predict the step from the
+single-bit weights on the assumption that they add, and no pair of neighbouring codes at a carry
+was run at the crossings (pending row delay_step_carry). With the gate-capacitor loads the largest step is now at the fast hot crossings (32.2 and
 33.3 ps), against 19.7 and 20.6 ps with the former switched loads and 28.5 ps at the locked
 ff_hot corner (CI run of commit 7598902). A step of 33.3 ps puts half a step at 16.7 ps against
 the timing budget's 15 ps, which is made at the slow corner. No row holds the step at a fast

@@ -343,6 +343,20 @@ received leading lobe of 48.3 mV against 50.3 mV on the model. The model's pulse
 1.04 times the transistors', and its margin of 0.258 UI is 0.948 times theirs, both within the
 0.8 to 1.2 that model_pulse and model_margin allow.
 
+offset_trimmed is the receiver's offset in operation, the centre of the input that sets the
+latch and the input that resets it with hysteresis on, which the offset bench reads at the
+trained code on a ramp of 1 mV/ns. The trip with hysteresis off, which offset_cal nulls, is
+printed beside it and is not the row's figure.
+
+delay_step is a prediction. The delay bench runs code 0, each single bit and code 63, and the
+step between neighbouring codes is predicted from the single-bit weights on the assumption that
+they add, so no pair of neighbouring codes at a carry is simulated. Simulated directly at ss_hot
+(design run outside CI, schematic), with rx_delay driven by rx_afe's output inverter and loaded
+as the lane's clock chain, the step from code 23 to code 24 on a falling input edge fails the
+30 ps limit, and the result is the same at half the time step. The rising edge stays inside the
+limit. The row's status above is that of the prediction, and the failing step is listed under
+Unmet rows (delay_step_carry).
+
 Error-rate estimate
 -------------------
 

@@ -85,9 +85,10 @@ Findings of the first review
      - The ``delay`` bench (code 0, each single bit and code 63, about 1.5 CPU minutes a corner)
        and the project rows delay_step (at most 30 ps at ss_hot and ss_cold) and delay_range (at
        least 1000 ps at ff_hot and ff_cold) in the sign-off: 27.5 ps at ss_hot and 1083 ps at
-       ff_cold in the CI run of commit 7598902 (schematic). The step is predicted from the bit
-       weights; a 64-code run at ss_cold, made once on the former rx_delay, before its loads
-       became one gate capacitor a cell, found 27.8 ps against 26.0 ps predicted. The
+       ff_cold in the CI run of commit 408caa6 (schematic). The step is predicted from additive
+       single-bit weights. Simulated directly at ss_hot with the lane's driver and load, the
+       falling-edge step from code 23 to 24 fails 30 ps, open in ``signoff/pending``
+       (delay_step_carry). The
        logic bench case with the eye centre near the end of the code range, where a clean run
        that reaches code 63 is passed over for the longest run bounded by closures.
    * - 9. A lane that never toggles trains as clean.

@@ -56,8 +56,9 @@ latch's set and reset sources instead.
 
 The receiver's offset in operation is the centre of the input that sets the latch and the input
 that resets it with hysteresis on, and the offset bench reads both on a ramp of 1 mV/ns at the
-trained code, whose lag cancels in the centre. It prints the trip point with hysteresis off,
-which the search nulls, beside it. Over ten mismatch samples a corner (offset bench, CI run
+trained code, whose lag cancels in the centre. This centre is the figure of offset_trimmed. The
+bench prints the trip point with hysteresis off, which the search nulls, beside it, and that
+trip is not the row's figure. Over ten mismatch samples a corner (offset bench, CI run
 of commit 408caa6, schematic):
 
 | Corner | Offset before trim (mV) | Offset after trim (mV) | Trip after trim (mV) | Centre less trip (mV) | Step (mV) | Codes |
@@ -327,6 +328,16 @@ Each figure is marked by its source: the schematic or the extracted netlist, the
 | `offset_trimmed (rx_afe)` (mV) | input-referred receiver offset after trim, the centre of the thresholds with hysteresis on at the trained code, worst of the mismatch run, extracted front end (transistors) | extracted | -1.357 to 0.5003 (10 samples) |  | -2.009 to 0.3076 (10 samples) | -1.955 to 0.6949 (10 samples) |  | at least -10, at most 10 | met |
 <!-- end of results -->
 
+offset_trimmed is the centre of the thresholds with hysteresis on at the trained code, as the
+offset table above gives it, and not the trip with hysteresis off. delay_step is a prediction
+from the delay bench's single-bit weights on the assumption that they add, and no pair of
+neighbouring codes at a carry is simulated. Simulated directly at ss_hot (design run outside CI,
+schematic), with rx_delay driven by rx_afe's output inverter and loaded as the lane's clock
+chain, the step from code 23 to code 24 on a falling input edge fails the 30 ps limit, and the
+result is the same at half the time step. The rising edge stays inside it. The row's status
+above is that of the prediction, and the failing step is open in `signoff/pending`
+(delay_step_carry).
+
 The sign-off's fault runs plant five slips in copies of the project, and the CI runs of commits
 7598902, 13efadb and 408caa6 caught each of them, with the same figures (schematic where a circuit is simulated). The logic fault fails
 logic_bench with 5 failed checks. The delay cell's load capacitors at a quarter of their width
@@ -366,7 +377,8 @@ committed parameter set it prints, at tt, a leading lobe of 50.1 mV, a retiming 
 0.252 UI each side and 14.19 pJ/bit (model). The lane bench of the CI run of commit
 408caa6 gave 48.3 mV, 0.272 UI and 13.51 pJ/bit at tt (schematic), so the budget is 3.7% above
 the lane in the lobe, 7.4% below its worse side in the margin and 5.0% above it in the energy.
-The script's retiming inputs (narrowest bit, flop window centre, delay step) are those of the
+The script's retiming inputs (narrowest bit, flop window centre, delay step predicted from the
+bit weights) are those of the
 same CI run, and of the CI run of commit 7598902, which gave the same figures, with the delay
 step at tt from `signoff sim signoff/akesil.toml delay --corner tt` (26.8 ps, schematic, design
 run), because CI runs the delay bench at the other corners only. `tests/test_link_budget.py`
@@ -395,7 +407,7 @@ supply, temperature and passives (`make crossed`, `doc/crossed_corners.rst`), wi
 commit 6514548. Every block but the receiver front end met the rows of its nearest locked corner
 there. The front end fails at five of the six crossings. The serialiser and delay benches ran
 again with the present tx_mux2, clk_div2 and rx_delay (design runs, schematic): both work at every
-crossing, and the delay step reaches 32.2 and 33.3 ps at ff_hot_lv and ff_hot_wcs, where no row
+crossing, and the predicted delay step reaches 32.2 and 33.3 ps at ff_hot_lv and ff_hot_wcs, where no row
 holds it. The offset bench ran again at every crossing with the present rx_afe and rx_trim_dac:
 the offset lies within -0.20 to -0.02 mV and the trip within 0.2 mV of it, and the trim step is
 2.63 to 2.94 mV. The sense bench has not been run at the crossings since the trim comparator.
