@@ -56,10 +56,10 @@ def edge_delays(time, clock, out, outb, supply):
             "skew": np.concatenate([outb_falls - out_rises, outb_rises - out_falls])}
 
 
-def read_run(folder):
+def read_run(folder, codes=CODES):
     """Edge delays of every code of a delay bench run, from its delay_code_N.txt files."""
     runs = {}
-    for code in CODES:
+    for code in codes:
         waves = measure.read_wrdata(Path(folder) / f"delay_code_{code}.txt", VECTORS)
         time, clock = waves["v(clk)"]
         runs[code] = edge_delays(time, clock, waves["v(out)"][1], waves["v(outb)"][1],
@@ -117,6 +117,20 @@ def figures(runs):
     result["pattern"] = max(float(abs(runs[PATTERN_CODE][edge][0] - runs[PATTERN_CODE][edge][-1]))
                             for edge in ("rise", "fall"))
     return result
+
+
+def neighbour_steps(delays):
+    """Step from each code to the next, delay(c + 1) less delay(c), for every pair of
+    neighbouring codes in delays (code to seconds), lowest code first.
+
+    A sweep with no neighbouring pair, or a delay that is not a finite number, fails."""
+    if any(not math.isfinite(float(value)) for value in delays.values()):
+        raise ValueError("a delay is not a finite number")
+    steps = {code: float(delays[code + 1]) - float(delays[code])
+             for code in sorted(delays) if code + 1 in delays}
+    if not steps:
+        raise ValueError(f"no two neighbouring codes among {sorted(delays)}")
+    return steps
 
 
 # TABLE OF EVERY CODE

@@ -348,14 +348,17 @@ latch and the input that resets it with hysteresis on, which the offset bench re
 trained code on a ramp of 1 mV/ns. The trip with hysteresis off, which offset_cal nulls, is
 printed beside it and is not the row's figure.
 
-delay_step is a prediction. The delay bench runs code 0, each single bit and code 63, and the
-step between neighbouring codes is predicted from the single-bit weights on the assumption that
-they add, so no pair of neighbouring codes at a carry is simulated. Simulated directly at ss_hot
-(design run outside CI, schematic), with rx_delay driven by rx_afe's output inverter and loaded
-as the lane's clock chain, the step from code 23 to code 24 on a falling input edge fails the
-30 ps limit, and the result is the same at half the time step. The rising edge stays inside the
-limit. The row's status above is that of the prediction, and the failing step is listed under
-Unmet rows (delay_step_carry).
+delay_step is a prediction. The delay bench drives rx_delay from a kit buffer and runs code 0,
+each single bit and code 63. The step between neighbouring codes is predicted from the
+single-bit weights on the assumption that they add, so no pair of neighbouring codes at a carry
+is simulated in the sign-off. We ran every code with rx_afe's latch and output inverter as the
+driver and the lane's clock loads (``python3 design/rx_delay/carry.py``, design runs,
+schematic). On a falling input edge the step from code 23 to code 24 is 32.70 ps at ss_hot
+(32.58 ps at half the time step), which fails the 30 ps limit, and the rising edge's step is
+21.93 ps. The largest falling step is 35.99 ps at ss_hot and 38.84 ps at ss_cold (code 39 to
+40). From code 57 or 58 up the cell loses the first clock pulse after a quiet input. The row's
+status above is that of the prediction, and both faults are listed under Unmet rows
+(delay_step_carry, delay_pulse_loss).
 
 Error-rate estimate
 -------------------

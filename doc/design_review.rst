@@ -86,9 +86,9 @@ Findings of the first review
        and the project rows delay_step (at most 30 ps at ss_hot and ss_cold) and delay_range (at
        least 1000 ps at ff_hot and ff_cold) in the sign-off: 27.5 ps at ss_hot and 1083 ps at
        ff_cold in the CI run of commit 408caa6 (schematic). The step is predicted from additive
-       single-bit weights. Simulated directly at ss_hot with the lane's driver and load, the
-       falling-edge step from code 23 to 24 fails 30 ps, open in ``signoff/pending``
-       (delay_step_carry). The
+       single-bit weights. Driven by rx_afe's latch at the lane's loads, the falling step
+       reaches 35.99 ps at ss_hot and 38.84 ps at ss_cold (``design/rx_delay/carry.py``,
+       schematic), open in ``signoff/pending`` (delay_step_carry). The
        logic bench case with the eye centre near the end of the code range, where a clean run
        that reaches code 63 is passed over for the longest run bounded by closures.
    * - 9. A lane that never toggles trains as clean.

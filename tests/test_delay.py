@@ -223,6 +223,17 @@ def test_read_run_garbled_file_fails(tmp_path):
         delay.read_run(tmp_path)
 
 
+def test_read_run_of_chosen_codes_known_answer(tmp_path):
+    rise = linear(3.0e-9, BINARY)
+    fall = linear(3.02e-9, BINARY)
+    write_run(tmp_path, rise, fall, skip=(1, 2))
+    runs = delay.read_run(tmp_path, [4, 8])
+    assert sorted(runs) == [4, 8]
+    assert runs[8]["rise"][-1] - runs[4]["rise"][-1] == pytest.approx(4 * UNIT, abs=0.05e-12)
+    with pytest.raises(FileNotFoundError):
+        delay.read_run(tmp_path, [1])
+
+
 # TABLE OF EVERY CODE
 
 def test_table_from_bit_weights_known_answer():
@@ -258,3 +269,37 @@ def test_table_from_figures_needs_every_figure():
         delay.table_from_figures(found)
     with pytest.raises(ValueError, match="delay0"):
         delay.table_from_figures({f"weight{bit}": BINARY[bit] for bit in range(6)})
+
+
+def test_neighbour_steps_known_answer():
+    delays = {22: 700e-12, 23: 720e-12, 24: 755e-12, 25: 772e-12}
+    steps = delay.neighbour_steps(delays)
+    assert list(steps) == [22, 23, 24]
+    assert steps[23] == pytest.approx(35e-12)
+    assert steps[22] == pytest.approx(20e-12)
+
+
+def test_neighbour_steps_largest_in_either_order():
+    low_first = delay.neighbour_steps({0: 0.0, 1: 40e-12, 2: 50e-12})
+    high_first = delay.neighbour_steps({0: 0.0, 1: 10e-12, 2: 50e-12})
+    assert max(low_first, key=low_first.get) == 0
+    assert max(high_first, key=high_first.get) == 1
+    assert max(low_first.values()) == pytest.approx(40e-12)
+    assert max(high_first.values()) == pytest.approx(40e-12)
+
+
+def test_neighbour_steps_keep_the_sign_of_a_falling_delay():
+    steps = delay.neighbour_steps({7: 300e-12, 8: 290e-12})
+    assert steps[7] == pytest.approx(-10e-12)
+
+
+def test_neighbour_steps_without_neighbours_fail():
+    with pytest.raises(ValueError):
+        delay.neighbour_steps({3: 1e-10, 5: 2e-10})
+    with pytest.raises(ValueError):
+        delay.neighbour_steps({})
+
+
+def test_neighbour_steps_not_a_number_fails():
+    with pytest.raises(ValueError):
+        delay.neighbour_steps({3: 1e-10, 4: float("nan")})

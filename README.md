@@ -329,14 +329,18 @@ Each figure is marked by its source: the schematic or the extracted netlist, the
 <!-- end of results -->
 
 offset_trimmed is the centre of the thresholds with hysteresis on at the trained code, as the
-offset table above gives it, and not the trip with hysteresis off. delay_step is a prediction
-from the delay bench's single-bit weights on the assumption that they add, and no pair of
-neighbouring codes at a carry is simulated. Simulated directly at ss_hot (design run outside CI,
-schematic), with rx_delay driven by rx_afe's output inverter and loaded as the lane's clock
-chain, the step from code 23 to code 24 on a falling input edge fails the 30 ps limit, and the
-result is the same at half the time step. The rising edge stays inside it. The row's status
-above is that of the prediction, and the failing step is open in `signoff/pending`
-(delay_step_carry).
+offset table above gives it, and not the trip with hysteresis off.
+
+delay_step is a prediction from the delay bench's single-bit weights on the assumption that they
+add, and the bench drives rx_delay from a kit buffer, so no pair of neighbouring codes at a carry
+is simulated in CI. Simulated at every code with rx_afe's latch and output inverter as the driver
+and the lane's clock loads (`python3 design/rx_delay/carry.py`, design runs, schematic), the step
+from code 23 to code 24 on a falling input edge is 32.70 ps at ss_hot, 32.58 ps at half the time
+step, and fails the 30 ps limit. The rising edge's step is 21.93 ps. The largest falling step is
+35.99 ps at ss_hot and 38.84 ps at ss_cold (code 39 to 40), and from code 57 or 58 up the cell
+loses the first clock pulse after a quiet input (`design/rx_delay/README.md`). The row's status
+above is that of the prediction. The failing steps and the lost pulse are open in
+`signoff/pending` (delay_step_carry, delay_pulse_loss).
 
 The sign-off's fault runs plant five slips in copies of the project, and the CI runs of commits
 7598902, 13efadb and 408caa6 caught each of them, with the same figures (schematic where a circuit is simulated). The logic fault fails
@@ -434,6 +438,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 - `doc/design_failures.rst`: the design failures met on the way, with cause and fix.
 - `doc/crossed_corners.rst`: the block benches at the crossed corners.
 - `design/rx_afe/`: design runs of the front end redesigns that were not adopted, each with its netlist, scripts and, where it has one, a README with every figure and its command.
+- `design/rx_delay/`: rx_delay run at every code with the front end's latch as its driver and the lane's clock loads, with its figures and commands.
 - `doc/channel_loss.png`: transfer and pulse response of the channel model.
 - `doc/training_trace.png`, `doc/model_eye.png`: bring-up and data eye on the model at tt.
 - `doc/rx_afe_layout.png`: the drawn receiver front end (`make layout_png`).
