@@ -12,8 +12,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 AFE = ROOT / "cells/rx_afe.spice"
 LANE = ROOT / "lane/lane.spice"
-LAST_FALL = 1.72e-9       # the bench clock's second fall
-CODE_TIME = 45e-12        # run length a code above code 0, whose delay is within 4.5 ns as in the delay bench
+LAST_FALL = 1.72e-9       # the second reset pulse, from which each run is timed
+CODE_TIME = 45e-12        # run length a code; code 0 is within 4.5 ns, as in the delay bench, and 0.5 ns is spare
 
 
 class CarryError(ValueError):
