@@ -449,6 +449,66 @@ Capture-latch decision behind the diode-loaded stage
    pair can be degenerated with its tails saturated, a capture trip set by like devices, and a
    short set and reset pulse from a small gate of its own.
 
+Chain on a current-limited rail
+   Route A's gain stage was made faster at ss_cold (``design/rx_afe/route_h/``, whose README gives
+   every figure with its command, schematic, design runs). Its inverters are twice route A's
+   widths and hang from a rail behind a 124u pmos header mirroring an rppd reference, and the
+   analog wells sit a diode pmos's source-gate voltage below the rail, 0.53 V at ss_cold and
+   0.29 V at ff_hot. Its pulse gain to the taps lies within 0.87 to 1.06 of tt, its dominant pole
+   within 15.9 to 33.3 ps with the next at least six times faster, its ramp thresholds within
+   13.6 to 17.3 mV (route A gave 9.45 mV at ff_hot), and it draws 0.59 mA at tt. On a 40 mV lobe
+   at ss_cold its taps rise 21.0 mV over their balance, against 14.2 mV on route A's, and an
+   ideal detector is error-free on its taps at every corner at 40 mV and at 32 mV at the slow
+   corners. The header still drops 41 mV at ss_cold, which a reference that rises at the slow
+   cold corner would take back. Its trim step and offset have not been run. The decisions below
+   were tried behind it.
+
+Current-mode latch decision
+   A CML latch for each sign behind route A's taps (``design/rx_afe/route_g/``), an input pair and
+   a cross-coupled pair on shared rppd loads behind a peaking pair, detected no lobe at ss_cold or
+   tt (127 errors of 127 on the recorded 40 mV taps), and its DC trip moved from -20 to +12 mV
+   about the balance over the corners. The input pair and the cross pair push the same way at
+   rest, so the latch rests 130 to 200 mV from its tipping point, and a lobe 29 mV over the
+   balance at tt moved it only from -133 to -4.5 mV. A latch gains over an amplifier only once it
+   starts at its tipping point, which without a clock nothing here provides. Not adopted.
+
+Peaking decision with a ratio-set latch comparator
+   A peaking pair and a flat pair into a comparator whose pmos diodes carry cross-coupled pmos of
+   1.1 times their width (``design/rx_afe/route_f/``), biased from a constant-gm reference, held
+   its DC trip within 3 mV of the balance at tt, ss_cold and ss_hot but recovered nothing on route
+   A's recorded taps (127 errors of 127 at tt and ss_cold at 40 mV and at ff_hot at 73 mV). On
+   taps at 0.75 V its input pair carries about 12 uA a side at ss_cold, so the peaking pair boosts
+   only 1.2 to 1.3 over its DC gain and the two stages reach 1.3 to 1.8 over the lobe, and the
+   latch node moved 70 mV of its 0.23 V rest offset on a lobe 24 mV over the balance. Not
+   adopted.
+
+Raised taps into resistor-loaded pairs
+   Route H's chain was given taps near 0.95 V, each fed through a 16 fF cap_cmim with an rppd
+   divider to vdd setting its level and, by the divider's ratio, the threshold, so the taps peak
+   the lobe about 1.5 times over DC and the detector pairs keep 0.24 to 0.41 V across their tails
+   at every corner (``design/rx_afe/route_i/``). Three or five resistor-loaded nmos pairs behind
+   them recovered no bit at tt or ss_cold at 40 mV. A pair's gain is its transconductance over its
+   current times the load's drop, and the next pair's tail leaves about 0.2 V of drop, so a pair
+   fast enough for the lobe gains 1.0 to 1.5 (1.15 to 1.4 loaded in the front end), and five of
+   them reached 1.95 from the coil at 1 GHz at ss_cold. With pmos current-source loads beside the
+   rppd each pair gained about 3.2 at DC but 1.75 to 1.85 over the lobe, so the second pair's output, 117 mV from its
+   balance at rest, came only to 14 mV from it on a lobe at tt. Flat or integrating pairs both
+   lose the lobe against the rest offset; only a gain that is larger over the lobe than at DC
+   keeps it. Not adopted.
+
+Blanking timer on rppd and cap_cmim
+   A blanking timer of its own for each sign (``design/rx_afe/blanking/``) empties a timing node
+   during the detection and recharges it through 4.3 kohm of rppd into 14 fF of cap_cmim and the
+   gate of a 4u/1u nmos, tripping an inverter of p to n 2. It blanks 286.3 to 418.8 ps after the
+   detection ends at the five corners and the six crossings, and re-arms on the clock lane's
+   pattern. About 45% of its time comes from the nmos gate, which takes charge only above its
+   threshold and so cancels part of the trip inverter's lag at the slow corners. The kit's rppd
+   and cap_cmim spread alone 0.805 to 1.232 times, and within each pair of a crossing and its
+   corner (ss_cold and ss_cold_bcs, for example) only the passives differ, so no trip that follows
+   the devices can take that ratio back; a timer on rppd and cap_cmim alone did not fit the
+   window at the crossings. Its margins are 6.3 ps at ff_cold and 1.2 ps at ss_cold, with no
+   mismatch run. Kept as a design run.
+
 Start taken while the search ran on
    After a time-out of the delay search the search kept running, and a start 760 clocks later
    passed through clock and data detect into the search, where the new search start was ignored
