@@ -266,3 +266,15 @@ ss_cold_bcs show how little gain the chain keeps there. The sense bench has not 
 crossings with the present cell, whose chain and detectors are those of the cell above but
 whose set path and detector loads are not.
 
+
+Receiver candidates
+-------------------
+
+Two parts of the receiver redesign, kept as design runs outside ``cells/``, were run at the six
+crossings (schematic). Route H's chain (``design/rx_afe/route_h/``, whose README gives the table
+and commands) keeps its pole, pulse gain and well current within their targets at every
+crossing, but its ramp threshold falls to 11.7 mV at ff_hot_lv, below the 13 mV of the receiver
+window. The blanking timer (``design/rx_afe/blanking/``) blanks 286.3 to 418.8 ps after a
+detection over the five corners and the six crossings, 306.0 ps at ff_hot_lv to 372.3 ps at
+ss_cold_hv among the crossings. Neither is in the front end yet, and no front end built on them
+recovers data, so the sense and offset benches have not been run on them at the crossings.

@@ -496,6 +496,19 @@ Raised taps into resistor-loaded pairs
    lose the lobe against the rest offset; only a gain that is larger over the lobe than at DC
    keeps it. Not adopted.
 
+Peaking decision behind the faster chain
+   Route D's decision behind route H's chain (``design/rx_afe/route_j/``, whose README gives every
+   run with its command) detects at tt and ss_cold, but gave 44 and 50 errors of 127 at 40 mV on
+   the sense deck: its four peaking stages (zero near 580 ps, about 14 over the lobe against 1.5 at
+   DC) lower the threshold for pulses to a few millivolts, so each detection lasts about 500 ps,
+   from the trailing lobe of one pulse into the next, and the blanking counted from its end covers
+   the next pulse of the other sign. Four stages with a zero near 114 ps (3 kohm bypassed by 38 fF)
+   cross once per lobe of their own sign at ss_cold, for about 80 ps, but route D's mirror
+   converter then lifts its output at most 300 mV over the restoring inverter's trip and the
+   inverter falls only to 0.6 to 0.9 V there. A converter on a pmos current source of half its
+   tail swings 0.3 to 1.0 V at ss_cold behind five stages, but the fifth stage brings the
+   trailing lobes back (45 errors of 127 at ss_cold, 44 at tt, 2.69 mA at tt). Not adopted.
+
 Blanking timer on rppd and cap_cmim
    A blanking timer of its own for each sign (``design/rx_afe/blanking/``) empties a timing node
    during the detection and recharges it through 4.3 kohm of rppd into 14 fF of cap_cmim and the

@@ -118,15 +118,17 @@ def main(argv=None):
     parser.add_argument("--cell", required=True, help="rx_afe variant netlist")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+    failed = 0
     for corner in args.corner or CORNERS:
         try:
             figures = run(args.what, corner, args.cell, args.out)
         except (ngspice.SimulationError, ValueError, KeyError) as error:
             print(f"{corner} {args.what} failed: {error}")
+            failed += 1
             continue
         print(corner, args.what, " ".join(f"{k} {v:.4g}" if isinstance(v, float) else f"{k} {v}"
                                          for k, v in figures.items()), flush=True)
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

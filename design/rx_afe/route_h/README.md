@@ -122,3 +122,24 @@ rppd between the reference diode and the header gate (5 to 15 kohm, 120u header)
 0.82 mA at tt and 1.4 to 1.6 mA at ff_hot for an ss_cold drop of 23 to 27 mV, no better a trade
 than a wider header. A stronger diode well
 (1u into 100 kohm) leaked 1.4 uA at ss_hot.
+
+## Crossed corners
+
+The chain at the six crossings of akesil/corners.py, from the same commands with
+`--corner ss_cold_hv --corner ff_hot_lv --corner ss_hot_bcs --corner ss_cold_bcs --corner ff_hot_wcs --corner ff_cold_wcs`
+and `--out build/sim/route_h/crossed` (design runs, schematic). The pulse gain is over tt's 1.441.
+
+| Crossing | DC gain | pole / second pole (ps) | ramp thresholds (mV) | pulse gain (over tt) | chain current (mA) | well current (nA) | rail drop (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 1.961 | 23.6 / 3.5 | +17.69 / -17.71 | 1.431 (0.99) | 0.420 | 0.004 | 94 |
+| ff_hot_lv | 1.809 | 17.8 / 2.7 | +11.68 / -11.70 | 1.422 (0.99) | 0.825 | 42 | 228 |
+| ss_hot_bcs | 1.826 | 24.7 / 3.6 | +15.14 / -15.26 | 1.343 (0.93) | 0.517 | 371 | 100 |
+| ss_cold_bcs | 1.865 | 32.1 / 4.6 | +17.86 / -17.84 | 1.231 (0.85) | 0.288 | 0.005 | 35 |
+| ff_hot_wcs | 1.849 | 17.4 / 2.7 | +15.05 / -15.09 | 1.468 (1.02) | 0.862 | 36 | 335 |
+| ff_cold_wcs | 1.937 | 17.4 / 2.7 | +17.40 / -17.41 | 1.522 (1.06) | 0.675 | 0.003 | 231 |
+
+Every crossing keeps the pole, the pulse gain and the well current within their targets. The
+threshold falls to 11.7 mV at ff_hot_lv, below the 13 mV of the Receiver window: the taps set
+it as 0.052 of (vdd - load), the low supply lowers that difference, and the fast devices on the
+limited rail sit lowest at 125 C. By proportion (not run), a tap difference of 0.058 would lift it to about 13 mV there
+and put tt near 18 mV.
