@@ -10,7 +10,6 @@ from design.rx_afe.route_e import replay as route_e
 
 ROOT = ngspice.ROOT
 PORTS = "ca cb cc cd hyst_en out outb vdd vss"
-RAMP = route_e.RAMP
 
 
 # DECK
@@ -27,21 +26,8 @@ def decision_text(path):
 
 
 def deck(header, text, time, taps, stop, probes, hyst=1):
-    return "\n".join([
-        "decision on replayed taps", header,
-        f".include {lane.STDCELLS}",
-        text,
-        "* The supply ramps up from zero, so the operating point is the unpowered circuit.",
-        f"Vsup vdd 0 pwl(0 0 {RAMP:.1e} {{vdd}})",
-        lane.static_source("hyst", "hyst_en", hyst),
-        *[route_e.pwl(f"tap{index}", f"t{index}", time, value) for index, value in enumerate(taps)],
-        "Xdec t0 t1 t2 t3 hyst_en out outb vdd 0 decision",
-        "Cw_out out 0 5f", "Cw_outb outb 0 2f",
-        ".option rshunt=1e12",
-        f".tran {lane.STEP:.1e} {stop:.4e} 0 {sense.MAX_STEP:.1e}",
-        ".control", "run",
-        "wrdata waves.txt v(out) i(vsup) " + " ".join(probes),
-        ".endc", ".end"])
+    return route_e.replay_deck("decision on replayed taps", header, text, time, taps, stop,
+                               ["v(out)", "i(vsup)", *probes], hyst, includes=[f".include {lane.STDCELLS}"])
 
 
 # RUNS

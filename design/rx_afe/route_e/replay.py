@@ -95,10 +95,11 @@ def pwl(name, node, time, value):
     return f"V{name} {node} 0 pwl({points})"
 
 
-def deck(header, cell_text, time, taps, stop, hyst=1):
+def replay_deck(title, header, subckt, time, taps, stop, saved, hyst=1, includes=()):
+    """A decision subcircuit driven by the four taps as PWL sources, its output loaded."""
     return "\n".join([
-        "route E decision on replayed taps", header,
-        decision(cell_text),
+        title, header, *includes,
+        subckt,
         "* The supply ramps up from zero, so the operating point is the unpowered circuit.",
         f"Vsup vdd 0 pwl(0 0 {RAMP:.1e} {{vdd}})",
         lane.static_source("hyst", "hyst_en", hyst),
@@ -108,9 +109,13 @@ def deck(header, cell_text, time, taps, stop, hyst=1):
         ".option rshunt=1e12",
         f".tran {lane.STEP:.1e} {stop:.4e} 0 {sense.MAX_STEP:.1e}",
         ".control", "run",
-        "wrdata waves.txt " + " ".join(p.replace("v(", "v(xdec.") if p not in ("v(out)", "i(vsup)") else p
-                                        for p in PROBES),
+        "wrdata waves.txt " + " ".join(saved),
         ".endc", ".end"])
+
+
+def deck(header, cell_text, time, taps, stop, hyst=1):
+    saved = [p.replace("v(", "v(xdec.") if p not in ("v(out)", "i(vsup)") else p for p in PROBES]
+    return replay_deck("route E decision on replayed taps", header, decision(cell_text), time, taps, stop, saved, hyst)
 
 
 # RUNS

@@ -3,10 +3,9 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from akesil import corners, measure, ngspice, offset, sense
 from design.rx_afe.route_d import lobes
+from design.rx_afe.route_e import whole
 
 ROOT = ngspice.ROOT
 
@@ -15,7 +14,7 @@ ROOT = ngspice.ROOT
 
 def run(corner, cell, scale, code, folder, probes=(), stop=None):
     """The sense bench's deck with the candidate in place of rx_afe, its errors and probes."""
-    text = ngspice.cells_netlist().replace((ROOT / "cells/rx_afe.spice").read_text(), Path(cell).read_text())
+    text = whole.cells_with(cell)
     header = corners.header(corner)
     bits = sense.stream()
     deck = sense.deck(header, text, scale, (int(code < 0), abs(code)), bits)
