@@ -43,9 +43,9 @@ def build(spec, tail=6, width=2, conv_load=10e3, body="vdd", blank="d", conv_tai
     tail_text = decision[decision.index("* TRIP REPLICAS"):]
     lines = ["* DETECTOR BIAS", f"XRdb vdd db vss rppd w=0.5u l={rppd(db)}",
              "XMdb db db vss vss sg13_lv_nmos w=2u l=0.26u ng=1", "", "* PULSE DETECTORS"]
-    for sign, inputs, conv in (("p", ("ca", "cb"), ("pd", "po", "pt")), ("n", ("cc", "cd"), ("nd", "no", "nt"))):
+    for sign, inputs, converter in (("p", ("ca", "cb"), ("pd", "po", "pt")), ("n", ("cc", "cd"), ("nd", "no", "nt"))):
         body_lines, high, low = stages(sign, inputs, spec, tail, width)
-        d, o, t = conv
+        d, o, t = converter
         lines += body_lines
         if conv == "mirror":
             lines += [f"XM{sign}a {d} {high} {t} vss sg13_lv_nmos w=2u l=0.13u ng=2",
