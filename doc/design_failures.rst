@@ -509,6 +509,23 @@ Peaking decision behind the faster chain
    tail swings 0.3 to 1.0 V at ss_cold behind five stages, but the fifth stage brings the
    trailing lobes back (45 errors of 127 at ss_cold, 44 at tt, 2.69 mA at tt). Not adopted.
 
+Edge-accepting decision behind the four-stage chain
+   Route H's chain, four peaking stages with a zero near 114 ps, a converter pair whose pmos source
+   copies a replica of its own tail at 1/1.8, two restoring inverters, a nand meant to cut a short
+   pulse from each rising edge (at tt the detection follows the level instead), and an
+   acceptance in which a detection is taken and starts the other sign's blanking only while its
+   own sign is not blanked (``design/rx_afe/route_k/``, whose README gives
+   every variant with its command, schematic, design runs). It is the first redesign that
+   recovers 40 mV data error-free: 0 errors of 127 at tt, ss_hot and ff_cold, and at 73 mV at
+   ff_cold. It fails at ff_hot (69 errors), where a trailing crossing and the next lobe merge in
+   the first inverter, and at ss_cold (127), where the converter, under a fourth stage at 0.82
+   to 0.92 V, lifts its output only to 0.71 V. It draws 2.51 mA at tt against 1.9 mA. A source
+   ratio of 1.85 in place of 1.8 takes tt from 0 to 38 errors, so it would not hold under
+   mismatch, and the ratio puts the converter's DC trip off the balance: the afe bench at tt
+   reads ramp thresholds of +5.85 and -10.07 mV and a trip of -11.95 mV with hysteresis off.
+   Not adopted. The next step is a decision whose trip is a ratio of like currents at the
+   balance and which does not need the converter pair's headroom at ss_cold.
+
 Blanking timer on rppd and cap_cmim
    A blanking timer of its own for each sign (``design/rx_afe/blanking/``) empties a timing node
    during the detection and recharges it through 4.3 kohm of rppd into 14 fF of cap_cmim and the

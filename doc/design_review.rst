@@ -166,7 +166,7 @@ Findings of the review of the revised receiver plan
        PRBS7 without error for leading lobes from 0.85 to 1.15 times the lane's (45 to 60 mV), and
        misses at 0.75 and 1.3 times. The sense bench prints the smallest and largest recovered
        lobe at every corner, held by project rows at ss and ff. At ss_hot, ss_cold and ff_cold the
-       front end recovers nothing, and four redesigns of it failed there too (design failures
+       front end recovers nothing, and the redesigns of it so far failed there too (design failures
        note); the rows are pending.
    * - 11. Blanking of 250 ps at ff_cold overruns the UI at ss_hot.
      - blocks the lane

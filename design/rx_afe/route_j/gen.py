@@ -23,10 +23,11 @@ def stages(sign, inputs, spec, tail, width):
         m, n = f"{s}{index}m", f"{s}{index}n"
         a, b = (f"{s}{index}s", f"{s}{index}r") if rs else (f"{s}{index}s", f"{s}{index}s")
         w = 2 if index == 1 else width
+        tail_w = tail[index - 1] if isinstance(tail, (list, tuple)) else tail
         lines += [f"XM{s}{index}a {m} {high} {a} vss sg13_lv_nmos w={w}u l=0.13u ng=2",
                   f"XM{s}{index}b {n} {low} {b} vss sg13_lv_nmos w={w}u l=0.13u ng=2",
-                  f"XM{s}{index}t {a} db vss vss sg13_lv_nmos w={tail}u l=0.26u ng=3",
-                  f"XM{s}{index}u {b} db vss vss sg13_lv_nmos w={tail}u l=0.26u ng=3",
+                  f"XM{s}{index}t {a} db vss vss sg13_lv_nmos w={tail_w}u l=0.26u ng=3",
+                  f"XM{s}{index}u {b} db vss vss sg13_lv_nmos w={tail_w}u l=0.26u ng=3",
                   f"XR{s}{index}m vdd {m} vss rppd w=0.5u l={rppd(load)}",
                   f"XR{s}{index}n vdd {n} vss rppd w=0.5u l={rppd(load)}"]
         if rs:

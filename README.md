@@ -92,25 +92,26 @@ and blanking of 245.7 ps after a set and 280.0 ps after a reset. At ss_cold in t
 fit takes a dominant pole of 536.5 ps, the thresholds are +-46.4 mV and the pulse gain is 0.113,
 and at ss_hot and ss_cold nothing is detected, so the bench stops there without a blanking time.
 
-Three redesigns of the chain and six further detectors for that window were built as design runs, and none is
-adopted, because none recovers the lane's data (`doc/design_failures.rst`, with the netlists and scripts in
-`design/rx_afe/`). One inverter stage into diode-connected inverters of a third, with forward
-well bias, met the pole and the thresholds at four corners (dominant pole 11.6 to 40.7 ps, ramp
-thresholds 13.8 to 18.1 mV, 9.4 mV at ff_hot), and a stage on a rail whose gain a servo holds to
-a ratio of rppd resistors held its pulse gain within 7% of tt and its thresholds within 15.8 to
-21.4 mV. Behind both, the detection decision has to turn 3 to 50 mV of overdrive lasting about
-40 ps into a logic edge, and every linear detector tried keeps about 0.8 of the pulse against
-its DC gain while multiplying the threshold at rest, and every regenerative one rested too deep.
-An ideal detector with 345 ps of blanking behind the first chain is error-free at all five
-corners at 32, 40 and 73 mV, and a detector model with a peaking of about three after the
-thresholds at a DC gain of one is error-free in all twelve runs. Four such peaking stages on
-transistors fired on lone lobes of both signs at every corner, but returned each lobe's area as
-a tail that fires the detector again about 500 ps later, so they recovered no data (37 errors of
-127 at tt in the 40 mV run). Three nmos pairs a sign into a current-mode capture latch behind the
-same taps set the latch right on lone lobes at tt and ff_cold, but recovered no data either (44
-errors of 127 at 40 mV at tt on the replayed taps, nothing detected at ss_cold, latches firing on
-their own at ss_hot and ff_hot; `design/rx_afe/route_e/`, schematic, design runs). The rows that
-depend on the front end are open in `signoff/pending`.
+The redesigns for that window are design runs, each with its netlist, scripts and README in
+`design/rx_afe/`, and none is adopted, because none recovers the lane's data at every corner
+(`doc/design_failures.rst`). One chain meets the window's rules on its own: one inverter stage
+into diode-connected inverters of a third, on a current-limited rail with a well bias that
+follows temperature (`route_h`), keeps its pulse gain within 0.87 to 1.06 of tt, its dominant
+pole within 15.9 to 33.3 ps and its ramp thresholds within 13.6 to 17.3 mV at the five corners,
+and an ideal detector with 345 ps of blanking is error-free on its taps at all five at 40 mV. A
+blanking timer on rppd and cap_cmim with an nmos gate (`blanking`) blanks 286.3 to 418.8 ps after
+a detection at the five corners and the six crossings. The decision behind the chain is the open
+part: on route H's taps it has to turn 11 to 26 mV over the balance, lasting 54 to 71 ps (32
+and 40 mV lobes), into a logic edge, and a resistor-loaded pair with a pole of 13 ps or less gains
+only 1.0 to 1.5 at ss_cold while multiplying the threshold at rest.
+Of the decisions tried, current-mode latches, ratio-set latch comparators and flat or integrating
+pairs on raised taps detected nothing at tt or ss_cold; four peaking stages with a long zero detected
+at every corner but held each detection about 500 ps (44 errors of 127 at 40 mV at tt);
+four peaking stages with a zero near 114 ps into a converter whose source copies its own tail,
+with an acceptance that ignores a detection starting inside the other sign's blanking
+(`route_k`), recover 40 mV error-free at tt, ss_hot and ff_cold (127 bits, schematic, design
+runs), but fail at ff_hot and ss_cold, draw 2.51 mA at tt, and move the ramp thresholds to
++5.85 and -10.07 mV at tt. The rows that depend on the front end are open in `signoff/pending`.
 
 ## Layout of the receiver front end
 
