@@ -510,21 +510,25 @@ Peaking decision behind the faster chain
    trailing lobes back (45 errors of 127 at ss_cold, 44 at tt, 2.69 mA at tt). Not adopted.
 
 Edge-accepting decision behind the four-stage chain
-   Route H's chain, four peaking stages with a zero near 114 ps, a converter pair whose pmos source
-   copies a replica of its own tail at 1/1.8, two restoring inverters, a nand meant to cut a short
-   pulse from each rising edge (at tt the detection follows the level instead), and an
-   acceptance in which a detection is taken and starts the other sign's blanking only while its
-   own sign is not blanked (``design/rx_afe/route_k/``, whose README gives
-   every variant with its command, schematic, design runs). It is the first redesign that
-   recovers 40 mV data error-free: 0 errors of 127 at tt, ss_hot and ff_cold, and at 73 mV at
-   ff_cold. It fails at ff_hot (69 errors), where a trailing crossing and the next lobe merge in
-   the first inverter, and at ss_cold (127), where the converter, under a fourth stage at 0.82
-   to 0.92 V, lifts its output only to 0.71 V. It draws 2.51 mA at tt against 1.9 mA. A source
-   ratio of 1.85 in place of 1.8 takes tt from 0 to 38 errors, so it would not hold under
-   mismatch, and the ratio puts the converter's DC trip off the balance: the afe bench at tt
-   reads ramp thresholds of +5.85 and -10.07 mV and a trip of -11.95 mV with hysteresis off.
-   Not adopted. The next step is a decision whose trip is a ratio of like currents at the
-   balance and which does not need the converter pair's headroom at ss_cold.
+   Route H's chain, four peaking stages with a zero near 114 ps, a converter, two restoring
+   inverters, a nand meant to cut a short pulse from each rising edge, and an acceptance in which
+   a detection is taken and starts the other sign's blanking only while its own sign is not
+   blanked (``design/rx_afe/route_k/``, whose README gives every variant with its command,
+   schematic, design runs, no mismatch, trim code 0). With a converter whose pmos source copies
+   a replica of its own tail at 1/1.8 (k20) it recovered 40 mV data at tt, ss_hot and ff_cold and
+   failed at ff_hot, where a trailing crossing and the next lobe merged in the first inverter, and
+   at ss_cold, where the converter under a fourth stage at 0.82 to 0.92 V lifted its output only
+   to 0.71 V; the share of the tail put its DC trip off the balance (ramp thresholds of +5.85 and
+   -10.07 mV at tt). With a converter whose output is twice the difference of the pair's two
+   currents through two pmos mirrors and an nmos mirror (o23), it recovers 127 bits of PRBS7 at
+   40 mV without error at all five corners, and at 73 mV at ff_hot and ff_cold. It is not
+   adopted, because it still fails at 32 mV at ss_hot and ss_cold (127 errors), draws 2.81 mA at
+   tt against 1.9 mA, blanks 235 to 242 ps after a detection against 280 to 420 ps, cannot be
+   trimmed (with hysteresis off its edge-pulse set has no DC path, so the offset search sees no
+   change from -320 to 320 mV), and holds its margin only within a few percent of the nmos
+   mirror's ratio (a sink 5% narrow gives 18 errors at tt, 10% wide 127 at ss_hot and ss_cold),
+   which mismatch would take; a set from the level with hysteresis off trims to a trip within
+   0.2 mV but costs 31 to 38 errors at ss_hot.
 
 Blanking timer on rppd and cap_cmim
    A blanking timer of its own for each sign (``design/rx_afe/blanking/``) empties a timing node

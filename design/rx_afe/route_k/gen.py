@@ -30,8 +30,8 @@ def back(o):
         lines += inv(f"{s}3", x3, x2, *o["d"][0:2], l=o["dl"])
         lines += inv(f"{s}4", x4, x3, *o["d"][2:4], l=o["dl"])
         lines += inv(f"{s}5", x5, x4, *o["d"][4:6], l=o["dl"])
-        lines += [f"XM{s}6a {pb} {x2} {s}6x vss sg13_lv_nmos w=1u l=0.13u ng=1",
-                  f"XM{s}6b {s}6x {x5} vss vss sg13_lv_nmos w=1u l=0.13u ng=1",
+        lines += [f"XM{s}6a {pb} {x2} {s}6x vss sg13_lv_nmos w={o['pw']:g}u l=0.13u ng=1",
+                  f"XM{s}6b {s}6x {x5} vss vss sg13_lv_nmos w={o['pw']:g}u l=0.13u ng=1",
                   f"XM{s}6c {pb} {x2} vdd nw sg13_lv_pmos w=1u l=0.13u ng=1",
                   f"XM{s}6d {pb} {x5} vdd nw sg13_lv_pmos w=1u l=0.13u ng=1"]
         lines += inv(f"{s}7", det, pb, 2, 1)
@@ -44,6 +44,24 @@ def back(o):
                   f"XC{s}t {x} vss cap_cmim w={o['ct']}u l={o['ct']}u"]
         lines += inv(f"{s}t", t, x, 2, 0.3, body="vdd")
         lines += inv(f"{s}o", out, t, 2, 1, body="vdd")
+    if o["setsrc"]:
+        # with hysteresis off the set takes the level q2, as the reset takes q3, so a DC input
+        # sets the latch without passing an edge through the pulse cut
+        latch = re.sub(r"^(XMs[13] setb) detp ", r"\1 se ", latch, flags=re.M)
+        lines += ["", "* SET SOURCE",
+                  "XMxsn detp hyst_en se vss sg13_lv_nmos w=2u l=0.13u ng=1",
+                  "XMxsp detp hb se vdd sg13_lv_pmos w=2u l=0.13u ng=1",
+                  "XMxqn q2 hb se vss sg13_lv_nmos w=2u l=0.13u ng=1",
+                  "XMxqp q2 hyst_en se vdd sg13_lv_pmos w=2u l=0.13u ng=1"]
+    if o["setdc"]:
+        # hysteresis off only: q2 pulls the set down beside the nand, and a small nmos diode on each
+        # converter output limits the DC gain so a DC sweep can follow the trip
+        lines += ["", "* DC SET AND GAIN LIMIT, HYSTERESIS OFF",
+                  "XMxs1 setb q2 sx1 vss sg13_lv_nmos w=2u l=0.13u ng=1",
+                  "XMxs2 sx1 hb vss vss sg13_lv_nmos w=2u l=0.13u ng=1"]
+        for s, node in (("p", "po"), ("n", "no")):
+            lines += [f"XM{s}Ld {node} {node} {s}Lx vss sg13_lv_nmos w={o['setdc']:g}u l=0.13u ng=1",
+                      f"XM{s}Ls {s}Lx hb vss vss sg13_lv_nmos w=1u l=0.13u ng=1"]
     lines += ["", "* RESET SOURCE",
               "XMhbp hb hyst_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1",
               "XMhbn hb hyst_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1",
@@ -80,6 +98,30 @@ def build(spec, o):
                       f"XM{sign}b {o_node} {low} vss vss sg13_lv_nmos w={o['cw']}u l={cl}u ng=1",
                       f"XM{sign}m {o_node} {sign}h vdd nw sg13_lv_pmos w={o['src'] * o['mult']}u l=0.13u ng=2"]
             continue
+        if o["conv"] == "ota":
+            # pair into two pmos diodes; one is mirrored to the output, the other turned by an
+            # nmos mirror and sunk from it, so the output trips where the two drain currents are
+            # equal (the fourth stage's balance) and swings to the rails
+            m, d, l, dn = o["om"], o["od"], o["ol"], o["on"]
+            lines += [f"XM{sign}a {sign}da {high} {t} vss sg13_lv_nmos w={o['cw']}u l=0.13u ng=2",
+                      f"XM{sign}b {sign}db {low} {t} vss sg13_lv_nmos w={o['cw']}u l=0.13u ng=2",
+                      f"XM{sign}t {t} db vss vss sg13_lv_nmos w={o['conv_tail']}u l=0.26u ng=4",
+                      f"XM{sign}da {sign}da {sign}da vdd nw sg13_lv_pmos w={d}u l={l}u ng=2",
+                      f"XM{sign}db {sign}db {sign}db vdd nw sg13_lv_pmos w={d}u l={l}u ng=2",
+                      f"XM{sign}m {o_node} {sign}da vdd nw sg13_lv_pmos w={d * m:g}u l={l}u ng=2",
+                      f"XM{sign}e {sign}e {sign}db vdd nw sg13_lv_pmos w={d}u l={l}u ng=2",
+                      f"XM{sign}f {sign}e {sign}e vss vss sg13_lv_nmos w={dn}u l={l}u ng=2",
+                      f"XM{sign}g {o_node} {sign}e vss vss sg13_lv_nmos w={dn * m * o['gs']:g}u l={l}u ng=2"]
+            if o["xc"]:
+                # small cross-coupled pmos across the diodes: more gain near balance, no latch
+                lines += [f"XM{sign}xa {sign}da {sign}db vdd nw sg13_lv_pmos w={o['xc']}u l={l}u ng=1",
+                          f"XM{sign}xb {sign}db {sign}da vdd nw sg13_lv_pmos w={o['xc']}u l={l}u ng=1"]
+            if o["dload"]:
+                # weak diode-connected inverter: holds the output at its own trip at balance, so
+                # the DC gain is finite and the trip stays at the balance
+                dl = inv(f"{sign}L", o_node, o_node, *o["dload"], l=f"{o['dll']}u")
+                lines += dl if o["dload"][0] else dl[1:]
+            continue
         if o["conv"] == "res":
             lines += [f"XM{sign}a vdd {high} {t} vss sg13_lv_nmos w={o['cw']}u l=0.13u ng=2",
                       f"XM{sign}b {o_node} {low} {t} vss sg13_lv_nmos w={o['cw']}u l=0.13u ng=2",
@@ -100,7 +142,7 @@ def build(spec, o):
             # diode-connected copy of the first inverter: the output rests at that inverter's
             # trip when source and pair current are equal
             lines += inv(f"{sign}L", o_node, o_node, *o["dload"])
-    if o["conv"] not in ("replica", "open", "res"):
+    if o["conv"] not in ("replica", "open", "res", "ota"):
         lines += [f"XMhl hl hl vdd nw sg13_lv_pmos w={o['src']}u l=0.13u ng=2",
                   f"XMhr hl db vss vss sg13_lv_nmos w={o['conv_tail'] / o['ratio']:.2f}u l=0.26u ng=2"]
     lines += [""]
@@ -138,10 +180,20 @@ def main(argv=None):
     parser.add_argument("--dl", default="0.13u", help="pulse delay inverters length")
     parser.add_argument("--rt", type=float, default=4400, help="blanking timer rppd ohm")
     parser.add_argument("--ct", type=float, default=3, help="blanking timer cap_cmim side um")
+    parser.add_argument("--dll", type=float, default=0.13, help="ota diode-connected load length um")
+    parser.add_argument("--setdc", type=float, default=0, help="hysteresis-off set from q2 and switched nmos diode of this width on po, no")
+    parser.add_argument("--setsrc", action="store_true", help="set source: detp, or q2 with hysteresis off")
+    parser.add_argument("--gs", type=float, default=1, help="ota output sink over its nominal width (a mirror error)")
+    parser.add_argument("--pw", type=float, default=1, help="edge nand nmos width um")
+    parser.add_argument("--om", type=float, default=2, help="ota output mirror over its diode")
+    parser.add_argument("--od", type=float, default=2, help="ota pmos diode width um")
+    parser.add_argument("--on", type=float, default=1, help="ota nmos diode width um")
+    parser.add_argument("--ol", type=float, default=0.13, help="ota mirror length um")
+    parser.add_argument("--xc", type=float, default=0, help="ota cross-coupled pmos width um")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     spec = [pair(item) for item in args.spec.split(",")]
-    o = {k: getattr(args, k) for k in ("tail", "width", "cw", "src", "conv", "conv_tail", "ratio", "mult", "abody", "rp", "dload", "rl", "cl", "a_src", "db", "a", "b", "d", "dl", "rt", "ct")}
+    o = {k: getattr(args, k) for k in ("tail", "width", "cw", "src", "conv", "conv_tail", "ratio", "mult", "abody", "rp", "dload", "rl", "cl", "a_src", "db", "a", "b", "d", "dl", "rt", "ct", "om", "od", "on", "ol", "xc", "pw", "gs", "setsrc", "dll", "setdc")}
     if args.tails:
         o["tail"] = [float(x) for x in args.tails.split(",")]
     Path(args.out).write_text(build(spec, o))

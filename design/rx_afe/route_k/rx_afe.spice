@@ -73,8 +73,12 @@ XRdb vdd db vss rppd w=0.5u l=45.94u ; 24 kohm, about 45 uA at tt
 XMdb db db vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ; tail reference diode
 
 * PULSE DETECTORS
-* Each converter's pmos source mirrors a 1/1.8 replica of the converter (both input gates, its own
-* tail), so the source follows the tail's real current, which its triode Vds sets, at every corner.
+* Each converter's pair drains into two pmos diodes. One diode is copied to the output, the other
+* is turned by a pmos copy into an nmos diode and sunk from the output, so the output current is
+* twice the difference of the pair's drain currents and the trip is set by ratios of like devices
+* near the fourth stage's balance, not by a share of the tail. The turning copy runs at a lower
+* Vds than its diode, so the sink is a little weak and the output trips slightly before balance;
+* the slow corners need that (a sink 10% wider loses them).
 XMp1a p1m ca p1s vss sg13_lv_nmos w=2u l=0.13u ng=2 ; first pair, taps direct
 XMp1b p1n cb p1r vss sg13_lv_nmos w=2u l=0.13u ng=2 ; first pair, taps direct
 XMp1t p1s db vss vss sg13_lv_nmos w=6u l=0.26u ng=3 ; split tail, three diode widths
@@ -107,14 +111,15 @@ XRp4m vdd p4m vss rppd w=0.5u l=9.40u ; 5 kohm load
 XRp4n vdd p4n vss rppd w=0.5u l=9.40u ; 5 kohm load
 XRp4s p4s p4r vss rppd w=0.5u l=5.56u ; 3 kohm, DC gain near one
 XCp4s p4s p4r cap_cmim w=5.0u l=5.0u ; 38 fF, zero near 110 ps
-XMpha ph p4n prt vss sg13_lv_nmos w=1.11u l=0.13u ng=1 ; replica pair, 1/1.8 of the converter
-XMphb ph p4m prt vss sg13_lv_nmos w=1.11u l=0.13u ng=1 ; gates on both sides, sum constant
-XMphr prt db vss vss sg13_lv_nmos w=8.89u l=0.26u ng=2 ; replica tail, same Vds as the converter's
-XMphl ph ph vdd nw sg13_lv_pmos w=4u l=0.13u ng=2 ; source diode, carries 1/1.8 of the real tail
-XMpa vdd p4n pt vss sg13_lv_nmos w=2u l=0.13u ng=2 ; converter, drain to vdd
-XMpb po p4m pt vss sg13_lv_nmos w=2u l=0.13u ng=2 ; converter output side
-XMpt pt db vss vss sg13_lv_nmos w=16u l=0.26u ng=4 ; 16u tail, in triode at 0.1 to 0.16 V
-XMpm po ph vdd nw sg13_lv_pmos w=4u l=0.13u ng=2 ; source of 1/1.8 of the real tail
+XMpa pda p4n pt vss sg13_lv_nmos w=2u l=0.13u ng=2 ; converter, as before
+XMpb pdb p4m pt vss sg13_lv_nmos w=2u l=0.13u ng=2 ; converter, as before
+XMpt pt db vss vss sg13_lv_nmos w=16u l=0.26u ng=4 ; 16u tail, current sets the slew
+XMpda pda pda vdd nw sg13_lv_pmos w=1.0u l=0.13u ng=2 ; small diode, fast node
+XMpdb pdb pdb vdd nw sg13_lv_pmos w=1.0u l=0.13u ng=2 ; small diode, fast node
+XMpm po pda vdd nw sg13_lv_pmos w=2u l=0.13u ng=2 ; output source, twice the diode
+XMpe pe pdb vdd nw sg13_lv_pmos w=1.0u l=0.13u ng=2 ; turns the other side
+XMpf pe pe vss vss sg13_lv_nmos w=1u l=0.13u ng=2 ; nmos diode
+XMpg po pe vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; output sink, twice the diode
 XMn1a n1m cc n1s vss sg13_lv_nmos w=2u l=0.13u ng=2 ; first pair, taps direct
 XMn1b n1n cd n1r vss sg13_lv_nmos w=2u l=0.13u ng=2 ; first pair, taps direct
 XMn1t n1s db vss vss sg13_lv_nmos w=6u l=0.26u ng=3 ; split tail, three diode widths
@@ -147,22 +152,25 @@ XRn4m vdd n4m vss rppd w=0.5u l=9.40u ; 5 kohm load
 XRn4n vdd n4n vss rppd w=0.5u l=9.40u ; 5 kohm load
 XRn4s n4s n4r vss rppd w=0.5u l=5.56u ; 3 kohm, DC gain near one
 XCn4s n4s n4r cap_cmim w=5.0u l=5.0u ; 38 fF, zero near 110 ps
-XMnha nh n4n nrt vss sg13_lv_nmos w=1.11u l=0.13u ng=1 ; replica pair, 1/1.8 of the converter
-XMnhb nh n4m nrt vss sg13_lv_nmos w=1.11u l=0.13u ng=1 ; gates on both sides, sum constant
-XMnhr nrt db vss vss sg13_lv_nmos w=8.89u l=0.26u ng=2 ; replica tail, same Vds as the converter's
-XMnhl nh nh vdd nw sg13_lv_pmos w=4u l=0.13u ng=2 ; source diode, carries 1/1.8 of the real tail
-XMna vdd n4n nt vss sg13_lv_nmos w=2u l=0.13u ng=2 ; converter, drain to vdd
-XMnb no n4m nt vss sg13_lv_nmos w=2u l=0.13u ng=2 ; converter output side
-XMnt nt db vss vss sg13_lv_nmos w=16u l=0.26u ng=4 ; 16u tail, in triode at 0.1 to 0.16 V
-XMnm no nh vdd nw sg13_lv_pmos w=4u l=0.13u ng=2 ; source of 1/1.8 of the real tail
+XMna nda n4n nt vss sg13_lv_nmos w=2u l=0.13u ng=2 ; converter, as before
+XMnb ndb n4m nt vss sg13_lv_nmos w=2u l=0.13u ng=2 ; converter, as before
+XMnt nt db vss vss sg13_lv_nmos w=16u l=0.26u ng=4 ; 16u tail, current sets the slew
+XMnda nda nda vdd nw sg13_lv_pmos w=1.0u l=0.13u ng=2 ; small diode, fast node
+XMndb ndb ndb vdd nw sg13_lv_pmos w=1.0u l=0.13u ng=2 ; small diode, fast node
+XMnm no nda vdd nw sg13_lv_pmos w=2u l=0.13u ng=2 ; output source, twice the diode
+XMne ne ndb vdd nw sg13_lv_pmos w=1.0u l=0.13u ng=2 ; turns the other side
+XMnf ne ne vss vss sg13_lv_nmos w=1u l=0.13u ng=2 ; nmos diode
+XMng no ne vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; output sink, twice the diode
 
 * RESTORING STAGES AND EDGE PULSES
 * Two inverters only, so a 190-ps gap between a trailing crossing and the own lobe survives.
+* The output rests within 0.11 V of vss at every corner, so the first inverter can trip low
+* and still pass the 0.69 to 0.8 V peaks at the slow corners.
 * The nand of the level and its slow-delayed complement is meant to cut a pulse from each rising
 * edge, but at tt the complement stays above vdd/2 and the detection follows the level. The delay
 * inverters recover fast on the fall so the next edge 80 ps later is seen.
-XMp1p q1 po vdd nw sg13_lv_pmos w=1.0u l=0.13u ng=1 ; strong nmos, trip below vdd/2
-XMp1n q1 po vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ; strong nmos, trip below vdd/2
+XMp1p q1 po vdd nw sg13_lv_pmos w=0.3u l=0.13u ng=1 ; weak pmos, trip near the nmos threshold
+XMp1n q1 po vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ; weak pmos, trip near the nmos threshold
 XMp2p q2 q1 vdd nw sg13_lv_pmos w=2u l=0.13u ng=1 ; restores to a rail
 XMp2n q2 q1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; restores to a rail
 XMp3p q3 q2 vdd nw sg13_lv_pmos w=2u l=0.13u ng=1 ; delay, slow fall, fast recovery
@@ -171,14 +179,14 @@ XMp4p q4 q3 vdd nw sg13_lv_pmos w=0.3u l=0.13u ng=1 ; delay, slow rise, fast rec
 XMp4n q4 q3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; delay, slow rise, fast recovery
 XMp5p q5 q4 vdd nw sg13_lv_pmos w=2u l=0.13u ng=1 ; delay, slow fall, fast recovery
 XMp5n q5 q4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; delay, slow fall, fast recovery
-XMp6a pb q2 p6x vss sg13_lv_nmos w=1u l=0.13u ng=1 ; edge nand, series pair
-XMp6b p6x q5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; edge nand, series pair
+XMp6a pb q2 p6x vss sg13_lv_nmos w=2u l=0.13u ng=1 ; edge nand, 2u for ss_hot
+XMp6b p6x q5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; edge nand, 2u for ss_hot
 XMp6c pb q2 vdd nw sg13_lv_pmos w=1u l=0.13u ng=1 ; edge nand pull-up
 XMp6d pb q5 vdd nw sg13_lv_pmos w=1u l=0.13u ng=1 ; edge nand pull-up
 XMp7p detp pb vdd nw sg13_lv_pmos w=2u l=0.13u ng=1 ; drives set nand and timer stack
 XMp7n detp pb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives set nand and timer stack
-XMn1p m1 no vdd nw sg13_lv_pmos w=1.0u l=0.13u ng=1 ; strong nmos, trip below vdd/2
-XMn1n m1 no vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ; strong nmos, trip below vdd/2
+XMn1p m1 no vdd nw sg13_lv_pmos w=0.3u l=0.13u ng=1 ; weak pmos, trip near the nmos threshold
+XMn1n m1 no vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ; weak pmos, trip near the nmos threshold
 XMn2p m2 m1 vdd nw sg13_lv_pmos w=2u l=0.13u ng=1 ; restores to a rail
 XMn2n m2 m1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; restores to a rail
 XMn3p m3 m2 vdd nw sg13_lv_pmos w=2u l=0.13u ng=1 ; delay, slow fall, fast recovery
@@ -187,8 +195,8 @@ XMn4p m4 m3 vdd nw sg13_lv_pmos w=0.3u l=0.13u ng=1 ; delay, slow rise, fast rec
 XMn4n m4 m3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; delay, slow rise, fast recovery
 XMn5p m5 m4 vdd nw sg13_lv_pmos w=2u l=0.13u ng=1 ; delay, slow fall, fast recovery
 XMn5n m5 m4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; delay, slow fall, fast recovery
-XMn6a nb m2 n6x vss sg13_lv_nmos w=1u l=0.13u ng=1 ; edge nand, series pair
-XMn6b n6x m5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; edge nand, series pair
+XMn6a nb m2 n6x vss sg13_lv_nmos w=2u l=0.13u ng=1 ; edge nand, 2u for ss_hot
+XMn6b n6x m5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; edge nand, 2u for ss_hot
 XMn6c nb m2 vdd nw sg13_lv_pmos w=1u l=0.13u ng=1 ; edge nand pull-up
 XMn6d nb m5 vdd nw sg13_lv_pmos w=1u l=0.13u ng=1 ; edge nand pull-up
 XMn7p detn nb vdd nw sg13_lv_pmos w=2u l=0.13u ng=1 ; drives set nand and timer stack

@@ -93,8 +93,8 @@ fit takes a dominant pole of 536.5 ps, the thresholds are +-46.4 mV and the puls
 and at ss_hot and ss_cold nothing is detected, so the bench stops there without a blanking time.
 
 The redesigns for that window are design runs, each with its netlist, scripts and README in
-`design/rx_afe/`, and none is adopted, because none recovers the lane's data at every corner
-(`doc/design_failures.rst`). One chain meets the window's rules on its own: one inverter stage
+`design/rx_afe/`, and none is adopted yet, for the reasons below and in
+`doc/design_failures.rst`. One chain meets the window's rules on its own: one inverter stage
 into diode-connected inverters of a third, on a current-limited rail with a well bias that
 follows temperature (`route_h`), keeps its pulse gain within 0.87 to 1.06 of tt, its dominant
 pole within 15.9 to 33.3 ps and its ramp thresholds within 13.6 to 17.3 mV at the five corners,
@@ -107,11 +107,13 @@ only 1.0 to 1.5 at ss_cold while multiplying the threshold at rest.
 Of the decisions tried, current-mode latches, ratio-set latch comparators and flat or integrating
 pairs on raised taps detected nothing at tt or ss_cold; four peaking stages with a long zero detected
 at every corner but held each detection about 500 ps (44 errors of 127 at 40 mV at tt);
-four peaking stages with a zero near 114 ps into a converter whose source copies its own tail,
-with an acceptance that ignores a detection starting inside the other sign's blanking
-(`route_k`), recover 40 mV error-free at tt, ss_hot and ff_cold (127 bits, schematic, design
-runs), but fail at ff_hot and ss_cold, draw 2.51 mA at tt, and move the ramp thresholds to
-+5.85 and -10.07 mV at tt. The rows that depend on the front end are open in `signoff/pending`.
+four peaking stages with a zero near 114 ps into a converter whose output is twice the
+difference of its pair's currents, with an acceptance that ignores a detection starting inside
+the other sign's blanking (`route_k`), recover 40 mV data error-free at all five corners and
+73 mV at ff_hot and ff_cold (127 bits, schematic, design runs, no mismatch), the first front end
+here to do so. It is not adopted: it fails at 32 mV at the slow corners, draws 2.81 mA at tt,
+blanks 235 to 242 ps, cannot be trimmed, and holds only within a few percent of one mirror
+ratio. The rows that depend on the front end are open in `signoff/pending`.
 
 ## Layout of the receiver front end
 

@@ -4,9 +4,11 @@ This folder builds the front end from route H's chain (unchanged up to `* DETECT
 peaking pair stages of 3 kohm bypassed by 5u x 5u cap_cmim with 5 kohm loads, route J's
 current-source converter, and a new decision. Every figure below is from the schematic
 (design runs, no mismatch) and names the command that made it. The netlist now recovers 40 mV
-data at tt, ss_hot and ff_cold and fails at ff_hot and ss_cold; see "A source that follows the
-converter's tail" and "State" at the end. The first netlist (k13, tt and ff_cold only) and its
-figures are kept under "The former netlist".
+data at all five corners with a converter whose output is a two-mirror difference of the pair's
+currents (variant o23); see "A converter that trips near the balance" at the end, which also
+gives what it still lacks. The first netlist (k13, tt and ff_cold only) is kept under "The
+former netlist (k13)", and the one before this (k20, tt, ss_hot and ff_cold) under "The former
+netlist (k20)".
 
 ## The decision
 
@@ -120,8 +122,8 @@ sits at the converter's Vds, so the source is 1/ratio of the tail's real current
 corner; with ratio 2 the output trips at the pair's balance. That keeps `po` low at rest at every
 corner, but a source of half the tail is too weak to lift `po` in the 60 to 80 ps that the lobe
 spends past balance: `po` then peaks at 0.60 to 0.70 V, and at ratio 2 (k15) no corner is
-error-free (26 errors at ff_hot, 127 at the others). At ratio 1.8 (k20) the output trips a little before balance. That is the new
-rx_afe.spice.
+error-free (26 errors at ff_hot, 127 at the others). At ratio 1.8 (k20) the output trips a little before balance. That was
+rx_afe.spice until the round below.
 
 `gen.py` has new options for this round: `--conv replica` (with `--ratio` and `--mult`, the
 output source over its diode), `--conv open` (no tail, replica on vss, `--cl` length), `--conv res`
@@ -212,10 +214,11 @@ k95) ss_cold loses its detections again. Full runs of k90 (same command as above
 | errors of 127 | 69 | 127 | 38 | 127 | 37 |
 | afe_ma | 2.72 | 1.92 | 1.69 | 3.58 | 3.46 |
 
-## The netlist
+## The former netlist (k20)
 
-rx_afe.spice is variant k20 (`python3 -m design.rx_afe.route_k.gen --conv replica --ratio 1.8 --a 1:2 --out build/sim/route_k/v/k20.spice`)
-with comments; the devices are the same. It differs from k13 only in the converters' sources
+rx_afe.spice was variant k20 (`python3 -m design.rx_afe.route_k.gen --conv replica --ratio 1.8 --a 1:2 --out build/sim/route_k/v/k20.spice`)
+with comments; the devices were the same. Its commented text is kept as
+build/sim/route_k/k3/k20_commented.spice. It differs from k13 only in the converters' sources
 (replica pair, replica tail and diode on each sign, in place of the shared `hl` reference). It
 keeps route H's chain, the ports, and the nodes akesil/afe.py reads (`ca`, `cb`, `detp`, `detn`,
 `blkpb` and `blknb`, active low).
@@ -233,7 +236,7 @@ keeps route H's chain, the ports, and the nodes akesil/afe.py reads (`ca`, `cb`,
 | ff_cold | 73 mV | 0 | 3.33 | |
 
 40 mV rows from `python3 -m design.rx_afe.route_k.look --corner C --cell design/rx_afe/route_k/rx_afe.spice --out build/sim/route_k/r/fin_C po q1 q2 detp no m1 m2 detn xp xn blkpb blknb setb resetb`
-(design runs, schematic; printed to build/sim/route_k/r_fin_C.txt). The 32 and 73 mV rows are
+(design runs, schematic, run on k20 when it was rx_afe.spice; printed to build/sim/route_k/r_fin_C.txt). The 32 and 73 mV rows are
 from the same command with `--level L`, on build/sim/route_k/v/k20.spice and
 `--out build/sim/route_k/r/k20_C_L` (printed to build/sim/route_k/r_k20_C_L.txt).
 
@@ -241,7 +244,7 @@ The blanking, read from the same 40 mV intervals as the time from the end of a d
 end of the other sign's blanking: 238 ps at tt (both signs), 306 and 287 ps at ss_hot, 189 ps at
 ff_cold. It was not tuned here.
 
-## State
+## State of k20
 
 - ff_hot: 69 errors; the trailing crossing and the own lobe merge in the first inverter (see
   above). The ratio and the first inverter's trip that separate them there lose tt, and the
@@ -249,7 +252,7 @@ ff_cold. It was not tuned here.
   10 uA, k79) takes ff_hot from 0 (k73) to 69 errors. A converter this sensitive to its source
   will not hold under mismatch, so the next step is a decision that is less sensitive to `po`'s
   level between lobes rather than a finer ratio.
-- ss_cold: rx_afe.spice makes no detection. `po` peaks at 0.71 V for about 90 ps, and the first inverter (1:2,
+- ss_cold: k20 makes no detection. `po` peaks at 0.71 V for about 90 ps, and the first inverter (1:2,
   pmos on `nw`) stays at 0.86 V or above for peaks of 0.64 to 0.65 V (k40 to k42) and falls to
   0.59 V for 0.71 V (k20; 0.53 V with its pmos body on vdd, k76). The converter has no
   headroom under a fourth stage at 0.82 to 0.92 V. A fourth stage with a higher common mode
@@ -260,11 +263,11 @@ ff_cold. It was not tuned here.
 - Current: 2.51 mA at tt against 1.9 mA, not reduced. 5u stage tails in place of 6u (k81) lost
   tt (69 errors) and moved afe_ma by only 22 uA. The stage tails' drains sit at 0.08 (first
   stage), 0.23, 0.14 and 0.16 V at tt (`python3 -m design.rx_afe.route_k.trace --corner tt --cell design/rx_afe/route_k/rx_afe.spice --start 1.3e-9 --stop 1.5e-9 --step 100e-12 --out build/sim/route_k/k2/t_fin_tt p1s p2s p3s p4s p1m p4m pt prt`,
-  design run, schematic), so their width sets their current only in part. The split of the
+  design run on k20, schematic), so their width sets their current only in part. The split of the
   supply current between blocks was not measured.
-- Other levels on rx_afe.spice: 32 mV fails at ss_hot (21 errors) and ss_cold (127); 73 mV
+- Other levels on k20: 32 mV fails at ss_hot (21 errors) and ss_cold (127); 73 mV
   passes at ff_cold and fails at ff_hot (69), as 40 mV does there.
-- The afe bench on rx_afe.spice at tt (a scratch copy of the tree with this netlist as
+- The afe bench on k20 at tt (a scratch copy of the tree with this netlist as
   cells/rx_afe.spice, `python3 -m akesil.afe --corner tt --out DIR`, design run, schematic)
   trims to code 2 with the trip with hysteresis off at -11.95 mV, reads ramp thresholds of
   +5.85 and -10.07 mV against route H's +-16.25 mV at the same taps, a pulse gain of 1.437, a
@@ -274,3 +277,170 @@ ff_cold. It was not tuned here.
   from the taps alone, and with hysteresis off the reset source's inverted level does not trip
   where the set does. On the former netlist (k13) the same bench stopped in the trim search,
   with both outputs at 1.149 V at code 0.
+
+## A converter that trips near the balance
+
+The replica source tripped at a fixed share of the tail, so the ramp thresholds moved off the
+taps and the clean corners sat on a knife edge. In this round each converter's pair drains into
+two pmos diodes. One diode is copied 1:2 to the output `po`; the other is copied 1:1 into an nmos
+diode, which is copied 1:2 as a sink on `po`. The output current is then twice the difference of
+the pair's drain currents, so the trip is set by ratios of like devices near the fourth stage's
+balance, and `po` swings from within 0.11 V of vss to 0.69 to 1.05 V without needing the pair's
+headroom (the pair's drains sit a pmos diode below vdd). Because `po` rests near vss at every
+corner, the first inverter can have a weak pmos (0.3:2) that trips near the nmos threshold and
+still keeps the trailing crossing and the own lobe apart. The edge nand's series nmos are 2u in
+place of 1u. Everything behind the nand is k20's.
+
+`gen.py` has new options for this: `--conv ota` with `--od` (pmos diode width), `--on` (nmos
+diode width), `--om` (output over diode), `--ol` (mirror length), `--xc` (cross-coupled pmos
+across the diodes), `--gs` (output sink over its nominal width, a mirror error), `--dload 0:N`
+with `--dll` (a diode-connected nmos on `po`); `--pw` (edge nand nmos width); `--setsrc` (with
+hysteresis off the set takes the level `q2`, as the reset takes `q3`); and `--setdc W` (with
+hysteresis off only, `q2` pulls `setb` down and a switched nmos diode of width W sits on each
+output).
+
+### Runs of the converter
+
+Full sense runs at 40 mV from
+`python3 -m design.rx_afe.route_k.look --corner C --cell build/sim/route_k/v/NAME.spice --out build/sim/route_k/r/NAME_C po q1 q2 detp no m1 m2 detn xp xn blkpb blknb setb resetb`
+(design runs, schematic), printed to build/sim/route_k/r_NAME_C.txt. Each variant is
+`python3 -m design.rx_afe.route_k.gen --conv ota OPTIONS --out build/sim/route_k/v/NAME.spice`;
+the chain, 16u converter tail and 2u pair are k20's unless named. Errors are of 127 bits.
+
+| Variant | options after `--conv ota` | tt | ss_hot | ss_cold | ff_hot | ff_cold | what the probes show |
+|---|---|---|---|---|---|---|---|
+| o1 | `--a 1:2` | 127 | | 127 | 127 | | `po` 0.03 to 0.78 V at ss_cold, `q1` falls to 0.38 V only; at tt detections of 70 ps do not empty `xn` |
+| o2 | `--a 1:2 --om 3` | | | 127 | | | `po` peaks 0.73 V: the wider output copy loads the diode |
+| o3 | `--a 0.5:2` | | | 127 | | | `detp` 0.65 V only |
+| o4 | `--a 0.3:2` | | | 33 | | | full-swing detections |
+| o5 | `--a 0.5:2 --od 1` | 0 | 38 | 26 | 0 | | smaller diodes, faster mirror |
+| o6 | `--a 0.5:2 --xc 1` | | | 127 | | | `po` peaks 0.69 V: the cross pair takes current from the diodes |
+| o7 | `--a 0.3:2 --od 1` | 0 | 38 | **0** | **0** | 0 | ss_hot: a lone lobe's `detp` is 85 ps and 140 ps late, `xp` not emptied |
+| o8, o10 | as o7 with `--a 0.4:2` or `--a 0.45:3` | | 38 | | | | as o7 |
+| o9, o11 | as o5 or o7 with `--om 3` | | 127 | | | | `po` 0.63 V peak |
+| o12 | as o7 with `--d 1:0.3:0.3:1:1:0.3` | | 26 | | | | |
+| o13, o14, o21, o24 | as o7 with other delay inverters (`--d`, `--dl` 0.2u to 0.5u) | | 38 | | | | detection still follows `q2`'s level |
+| o15 | as o7 with `--rt 3600` | | 38 | | | | |
+| o16 | as o7 with `--on 0.5` | | 127 | | | | `po` rests at 0.32 V |
+| o17 | `--a 0.3:2 --od 0.6` | | 63 | | | | `po` rests at 0.24 V |
+| o18 | as o7 with `--conv-tail 24` | | 67 | | | | more trailing crossings |
+| o19, o20 | as o7 with `--conv-tail 8`, `--od` 1 or 2 | | 127 | 127 | | | `po` 0.52 to 0.68 V peak: the output slews on the tail current |
+| o22 | as o7 with `--dl 0.3u --pw 2` | | 38 | | | | |
+| **o23** | `--a 0.3:2 --od 1 --pw 2` | **0** | **0** | **0** | **0** | **0** | 2.81 mA at tt |
+
+At ss_hot the trace of o7 (`python3 -m design.rx_afe.route_k.trace --corner ss_hot --cell build/sim/route_k/v/o7.spice --start 2.0e-9 --stop 3.0e-9 --step 20e-12 --out build/sim/route_k/k3/t_o7_ss_hot p4m p4n pt pda pdb pe po q1`,
+design run, schematic, printed to build/sim/route_k/k3/t_o7_ss_hot.txt) shows the pmos diodes at
+0.27 to 0.47 V, so the 1u diodes run in strong inversion and the pair does not switch fully on the
+fourth stage's 60 to 150 mV; `po` rests at 0.20 to 0.25 V there. The missing detections are the
+lone lobes after quiet data: from `PYTHONPATH=. python3 build/sim/route_k/k3/iv.py build/sim/route_k/r/o7_ss_hot 1.14 5e-9 13e-9 po q2 detp no m2 detn xp xn blkpb blknb setb resetb`
+(intervals over vdd/2 from the same run), the lobe at 8.646 ns gives `q2` 8.761-8.906 ns but
+`detp` only 8.901-8.986 ns, and `xp` does not fall, so the latch is not set. The 2u edge nand
+(o23) fixes that.
+
+### Margins of o23
+
+Same command; `--level L` for the other levels (out `build/sim/route_k/r/NAME_C_L`, printed to
+build/sim/route_k/r_NAME_C_L.txt). All design runs, schematic.
+
+| Variant, 40 mV unless named | options changed from o23 | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| o23, 32 mV | | | 127 | 127 | | |
+| o23, 73 mV | | | | | 0 | 0 |
+| o25 | `--gs 1.1` (sink 10% wide) | 0 | 127 | 127 | 45 | 0 |
+| o29 | `--gs 0.95` | 18 | | | | |
+| o26 | `--gs 0.9` | 69 | | | | |
+| o27 | `--a 0.4:2` | 0 | | | | |
+
+So the trip is not yet at the balance in the sense that matters. In the o7 trace at ss_hot the
+turning pmos copy (`pe`) runs at about 0.35 V of Vsd against 0.85 V for its diode (`pdb`), which
+should make the sink a few percent weak, so that `po` trips a little before balance; the runs
+above agree with that reading, since the slow corners depend on it: a sink 10% wider (o25) loses
+ss_hot and ss_cold, and one 5% narrower (o29) loses tt. The window on that one ratio is therefore
+narrower than 0.95 to 1.1 of nominal, with under 5% on the narrow side; k20 lost tt at 2.8% on its
+replica ratio (k82). Mismatch of the 1u mirror devices could close it; no mismatch run was made.
+At 32 mV the slow corners fail (`po` peaks 0.63 V at ss_hot, 0.73 V at ss_cold); k20 gave 21 and
+127 errors there.
+
+### The afe bench
+
+Each row from a scratch copy of the tree (akesil, cells, lane, model, signoff and channel copied
+to build/sim/route_k/tree, tree31, tree35 or tree36) with the variant as cells/rx_afe.spice, running
+`python3 -m akesil.afe --corner tt --out build/sim/route_k/k3/afe_NAME_tt` there (design runs,
+schematic, printed to build/sim/route_k/k3/afe_NAME_tt.log). Every run that passes the trim stops
+afterwards in the pole fit (the response does not fall 30 times within the sweep).
+
+| Variant | options after `--conv ota --a 0.3:2 --od 1 --pw 2` | trim code | trip, hysteresis off (mV) | ramp thresholds (mV) | pulse gain | blanking after set / reset (ps) | sense errors at 40 mV |
+|---|---|---|---|---|---|---|---|
+| o23 | | stops in the trim: the output does not change from -320 to 320 mV | | | | | 0 at all five |
+| o30 | `--setsrc` | stops in the trim: the DC sweep does not converge at -0.195 mV | | | | | 0 at tt, ss_cold, ff_hot, ff_cold; 31 at ss_hot |
+| o34 | `--setsrc --dload 0:0.15` | -4 | +0.04 | +17.55 / -9.14 | 1.442 | 240 / 242 | 0 at tt, 31 at ss_cold, 38 at ss_hot |
+| o35 | `--setsrc --dload 0:0.15 --gs 1.1` | -1 | +0.18 | +17.58 / -15.44 | 1.441 | 241 / 241 | not run |
+| o33 | `--setsrc --dload 0.15:1 --dll 2` | -3 | -0.26 | +17.23 / -10.91 | 1.441 | 235 / 238 | 127 at tt, ss_cold, ss_hot |
+| o36 | `--setdc 0.15` | -4 | +0.03 | +17.31 / -8.90 | 1.442 | 241 / 241 | 0 at tt and ss_cold, 38 at ss_hot |
+
+o23 has no DC path to the set: with hysteresis off the reset takes the level `q3`, but the set
+only takes `detp`, the nand of `q2` and its delayed complement, which is low at every DC point
+away from the trip. k20 probably passed the trim because its low converter gain left a band of
+input in which `q2` and the delayed complement were both high; this converter's gain would make
+that band too narrow for the sweep. That was not traced. Taking `q2` as the set source with hysteresis off (o30) gives the DC path, but the sweep
+then fails to converge at the trip, and the added switch on the set side costs ss_hot (31 errors).
+A small diode-connected nmos on each output (o34) gives the DC gain a limit, and the bench then
+runs: the positive threshold reads +17.55 mV, in route H's band, but the negative one -9.14 mV at
+the trimmed code, and with the sink 10% wide (o35) +17.58 / -15.44 mV at code -1. The trim centres
+the positive detector only (`q2`, `q3`), so the gap between the two thresholds is the two
+converters' own offsets. The diode, in turn, costs ss_cold and ss_hot on the sense deck (31 and 38
+errors). With the DC path and the diode both switched in only when hysteresis is off (o36,
+`--setdc 0.15`: `q2` pulls `setb` down through an nmos gated by the inverted `hyst_en`, and a
+0.15u nmos diode on each output sits behind a switch of its own) the bench runs and tt and ss_cold
+stay clean, but ss_hot gives 38 errors, as o7 did; the small added load on `po` and `setb` is
+enough there, so ss_hot has no margin in o23 either. At code -4 the thresholds read +17.31 and
+-8.90 mV: the positive one is in route H's band, the negative one is about 8 mV short of it after
+the trim, which moves both detectors together. The blanking figures are 235 to 242 ps, under the 280 to 420 ps of rule 1, as k20's.
+
+## The netlist
+
+rx_afe.spice is variant o23 (`python3 -m design.rx_afe.route_k.gen --conv ota --a 0.3:2 --od 1 --pw 2 --out build/sim/route_k/v/o23.spice`)
+with comments; the devices are the same. It differs from k20 in the converters (pair into two
+pmos diodes, a 1:2 pmos copy and a turned 1:2 nmos sink on `po` and `no`, in place of the replica
+source), the first inverters (0.3:2 in place of 1:2) and the edge nands (2u series nmos). It keeps
+route H's chain, the ports, and the nodes akesil/afe.py reads (`ca`, `cb`, `detp`, `detn`,
+`blkpb` and `blknb`, active low).
+
+| Corner | level | errors of 127 | afe_ma | `po` range (V) |
+|---|---|---|---|---|
+| tt | 40 mV | 0 | 2.81 | 0.04 to 0.83 |
+| ss_hot | 40 mV | 0 | 2.14 | 0.11 to 0.69 |
+| ss_cold | 40 mV | 0 | 1.84 | 0.04 to 0.81 |
+| ff_hot | 40 mV | 0 | 3.92 | 0.08 to 0.74 |
+| ff_cold | 40 mV | 0 | 3.63 | 0.02 to 1.05 |
+| ss_hot | 32 mV | 127 | 1.95 | 0.13 to 0.63 |
+| ss_cold | 32 mV | 127 | 1.64 | 0.05 to 0.73 |
+| ff_hot | 73 mV | 0 | 3.97 | 0.04 to 1.07 |
+| ff_cold | 73 mV | 0 | 3.61 | 0.01 to 1.22 |
+
+40 mV rows from `python3 -m design.rx_afe.route_k.look --corner C --cell design/rx_afe/route_k/rx_afe.spice --out build/sim/route_k/r/fin3_C po q1 q2 detp no m1 m2 detn xp xn blkpb blknb setb resetb`
+(design runs, schematic; printed to build/sim/route_k/r_fin3_C.txt). The 32 and 73 mV rows are
+from the same command with `--level L` on build/sim/route_k/v/o23.spice and
+`--out build/sim/route_k/r/o23_C_L` (printed to build/sim/route_k/r_o23_C_L.txt).
+
+At ff_hot the trailing crossing and the own lobe now make separate edges: `q1` is low at
+2.104-2.174 ns (trailing, its `detp` at 2.190-2.303 ns falls in the blanking) and again from
+2.452 ns (own lobe, `detp` from 2.520 ns). At ss_cold `q1` falls to 0.14 V and `detp` and `detn`
+reach the rails (1.804-2.070 and 2.254-2.555 ns).
+
+## State
+
+- The afe bench does not run on rx_afe.spice: it stops in the trim, because the set has no DC
+  path with hysteresis off. The ramp thresholds of the trip-near-balance converter are known only
+  from o34 and o35, which carry a diode on `po` and lose the slow corners on the sense deck.
+  A DC path and diode switched in only with hysteresis off (o36) let the bench run (+17.31 /
+  -8.90 mV at code -4) but cost ss_hot (38 errors). The next steps are margin at ss_hot for the
+  set path (the lone-lobe `detp` is short and late there), and then the two converters' own
+  offsets at each corner, since the negative threshold sits about 8 mV inside route H's band.
+- The clean corners rest on the turning mirror's Vds error (see "Margins of o23"); a cascode or a
+  longer turning copy would put the trip at the balance, and then the first inverter's trip or
+  the converter's slew has to make up what the slow corners lose. No mismatch run was made.
+- 32 mV fails at ss_hot and ss_cold.
+- Current: 2.81 mA at tt (k20 2.51 mA) against the 1.9 mA budget; the turning branch adds the
+  converter's tail current again on each sign. Not reduced.
+- Blanking 235 to 242 ps at tt (afe bench on o33 to o35), under rule 1's 280 ps; not tuned.
