@@ -69,15 +69,24 @@ def run_op(corner, cell, folder):
     text = Path(cell).read_text()
     rail = re.search(r"^X\S+ va ", text, re.M) is not None
     output = ngspice.run(op_deck(header, cell_netlist(metered(text)), rail), folder, "op")
+    return op_figures(output, offset.corner_vdd(header))
+
+
+def op_figures(output, vdd):
+    """Currents, rail, well bias and rest offsets from the op deck's printed last points.
+
+    Without a rail node the chain sits on vdd, so the drop is zero and the well bias is read
+    from vdd; any other missing vector fails."""
     found = {}
     for line in output.splitlines():
-        match = re.match(r"^\s*(\S+?)(\[last\])?\s*=\s*([-+0-9.eE]+)", line)
+        match = re.match(r"^\s*(\S+?)(\[last\])?\s*=\s*([-+0-9.eE]+)\s*$", line)
         if match:
             found[match.group(1)] = float(match.group(3))
+    rail = found.get("v(xafe.va)", vdd)
     return {"afe_ma": 1e3 * found["-i(vafe)"], "chain_ma": 1e3 * found["i(v.xafe.vchainmeter)"],
             "well_na": 1e9 * found["i(v.xafe.vwellmeter)"],
-            "rail_drop_mv": 1e3 * (offset.corner_vdd(header) - found.get("v(xafe.va)", offset.corner_vdd(header))),
-            "forward_v": found.get("v(xafe.va)", offset.corner_vdd(header)) - found["v(xafe.nw)"],
+            "rail_drop_mv": 1e3 * (vdd - rail),
+            "forward_v": rail - found["v(xafe.nw)"],
             "vm": found["v(xafe.vm)"], "load": found["v(itrimp)"],
             "rest_pos_mv": 1e3 * (found["v(xafe.ca)"] - found["v(xafe.cb)"]),
             "rest_neg_mv": 1e3 * (found["v(xafe.cc)"] - found["v(xafe.cd)"])}

@@ -30,6 +30,19 @@ def deck(header, width, side_current, drop):
                       ".endc", ".end"]), load
 
 
+def corner_frequency(frequency, gain):
+    """First frequency where the gain falls below its lowest-frequency value over root two."""
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, float)
+    if frequency.size < 2 or frequency.shape != gain.shape or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must rise and match the gains")
+    if not np.all(np.isfinite(gain)) or gain[0] <= 0:
+        raise ValueError("gains must be finite and start positive")
+    below = np.flatnonzero(gain < gain[0] / np.sqrt(2))
+    if below.size == 0:
+        raise ValueError("the gain never falls 3 dB within the sweep")
+    return float(frequency[below[0]])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="ss_cold")
@@ -43,9 +56,9 @@ def main(argv=None):
         ngspice.run(text, folder, "stage")
         data = np.loadtxt(folder / "gain.txt")
         frequency, gain = data[:, 0], data[:, 1]
-        corner_frequency = frequency[np.argmax(gain < gain[0] / np.sqrt(2))]
+        corner = corner_frequency(frequency, gain)
         print(f"{width}u {side * 1e6:.0f} uA {load / 1e3:.1f} kohm: gain {gain[0]:.2f}, "
-              f"-3 dB {corner_frequency / 1e9:.1f} GHz, pole {1e12 / (2 * np.pi * corner_frequency):.1f} ps")
+              f"-3 dB {corner / 1e9:.1f} GHz, pole {1e12 / (2 * np.pi * corner):.1f} ps")
     return 0
 
 

@@ -96,21 +96,22 @@ The redesigns for that window are design runs, each with its netlist, scripts an
 `design/rx_afe/`, and none is adopted yet, for the reasons below and in
 `doc/design_failures.rst`. One chain meets the window's rules on its own: one inverter stage
 into diode-connected inverters of a third, on a current-limited rail with a well bias that
-follows temperature (`route_h`), keeps its pulse gain within 0.87 to 1.06 of tt, its dominant
+follows temperature (`route_h`, design runs of `python3 -m design.rx_afe.route_h.chain`, schematic), keeps its pulse gain within 0.87 to 1.06 of tt, its dominant
 pole within 15.9 to 33.3 ps and its ramp thresholds within 13.6 to 17.3 mV at the five corners,
 and an ideal detector with 345 ps of blanking is error-free on its taps at all five at 40 mV. A
-blanking timer on rppd and cap_cmim with an nmos gate (`blanking`) blanks 286.3 to 418.8 ps after
+blanking timer on rppd and cap_cmim with an nmos gate (`blanking`, design runs of `python3 -m design.rx_afe.blanking.bench --events`, schematic) blanks 286.3 to 418.8 ps after
 a detection at the five corners and the six crossings. The decision behind the chain is the open
 part: on route H's taps it has to turn 11 to 26 mV over the balance, lasting 54 to 71 ps (32
 and 40 mV lobes), into a logic edge, and a resistor-loaded pair with a pole of 13 ps or less gains
-only 1.0 to 1.5 at ss_cold while multiplying the threshold at rest.
+only 1.0 to 1.5 at ss_cold while multiplying the threshold at rest (`python3 -m design.rx_afe.route_i.stage`, schematic).
 Of the decisions tried, current-mode latches, ratio-set latch comparators and flat or integrating
 pairs on raised taps detected nothing at tt or ss_cold; four peaking stages with a long zero detected
-at every corner but held each detection about 500 ps (44 errors of 127 at 40 mV at tt);
+at every corner but held each detection about 500 ps (44 errors of 127 at 40 mV at tt, `python3 -m design.rx_afe.route_j.probe`, schematic);
 four peaking stages with a zero near 114 ps into a converter whose output is twice the
 difference of its pair's currents, with an acceptance that ignores a detection starting inside
 the other sign's blanking (`route_k`), recover 40 mV data error-free at all five corners and
-73 mV at ff_hot and ff_cold (127 bits, schematic, design runs, no mismatch), the first front end
+73 mV at ff_hot and ff_cold (127 bits, design runs of `python3 -m design.rx_afe.route_k.look` on
+the sense deck, schematic, no mismatch), the first front end
 here to do so. It is not adopted: it fails at 32 mV at the slow corners, draws 2.81 mA at tt,
 blanks 235 to 242 ps, cannot be trimmed, and holds only within a few percent of one mirror
 ratio. The rows that depend on the front end are open in `signoff/pending`.
